@@ -1,0 +1,74 @@
+PYTHON ?= python3
+SIGNOFF ?= signoff
+SPEC ?= specs/rsd6_sg13g2.toml
+OUT ?= build
+WORKERS ?= 2
+JOBS ?= 2
+
+LIMITS = signoff/rsd_cell.limits.toml
+CONFIG = signoff/rsd_cell.toml
+UNACYC = $(PYTHON) -m unacyc
+TIMES = $(OUT)/times.txt
+VERDICT = $(OUT)/signoff.out
+
+export PDK_ROOT ?= /opt/pdk
+export OMP_NUM_THREADS = 1
+
+SHELL := /bin/bash
+.DELETE_ON_ERROR:
+.PHONY: build test pytest signoff clean
+
+# SOURCES OF EACH STEP
+TABLE_SOURCES = $(LIMITS) unacyc/kit.py $(wildcard unacyc/sim.py unacyc/tables.py)
+SIZING_SOURCES = $(SPEC) unacyc/spec.py $(wildcard unacyc/sizing/*.py)
+NETLIST_SOURCES = unacyc/kit.py $(wildcard unacyc/netlist.py unacyc/netlist/*.py)
+LAYOUT_SOURCES = unacyc/kit.py $(wildcard unacyc/layout/*.py unacyc/layout/*/*.py)
+
+# BUILD
+build: $(OUT)/netlist/.done $(OUT)/gds/.done
+
+$(OUT)/tables/.done: $(TABLE_SOURCES)
+	$(UNACYC) tables --spec $(SPEC) --out $(OUT) --workers $(WORKERS)
+
+$(OUT)/sizing/record.json: $(OUT)/tables/.done $(SIZING_SOURCES)
+	$(UNACYC) size --spec $(SPEC) --out $(OUT)
+
+$(OUT)/netlist/.done: $(OUT)/sizing/record.json $(NETLIST_SOURCES)
+	$(UNACYC) netlist --spec $(SPEC) --out $(OUT)
+
+$(OUT)/gds/.done: $(OUT)/sizing/record.json $(LAYOUT_SOURCES)
+	$(UNACYC) layout --spec $(SPEC) --out $(OUT)
+
+# TESTS AND SIGN-OFF
+# A part prints its wall time and appends "part seconds status" to $(TIMES).
+define timed
+start=$$(date +%s); $(2); status=$$?; seconds=$$(( $$(date +%s) - start )); \
+echo "$(1) $$seconds $$status" >> $(TIMES); \
+printf 'time %-8s %6d s\n' $(1) $$seconds; test $$status -eq 0
+endef
+
+# Only a last line of SIGNOFF PASS or SIGNOFF OPEN lets the run through.
+define signoff_run
+$(SIGNOFF) run $(CONFIG) -j $(JOBS) 2>&1 | tee $(VERDICT); \
+status=$${PIPESTATUS[0]}; verdict=$$(tail -n 1 $(VERDICT)); \
+accepted='^SIGNOFF (PASS|OPEN)([ :]|$$)'; [[ $$status -eq 0 && $$verdict =~ $$accepted ]]
+endef
+
+test:
+	@mkdir -p $(OUT) && rm -f $(VERDICT) && : > $(TIMES)
+	@$(call timed,build,$(MAKE) --no-print-directory build)
+	@$(call timed,pytest,$(PYTHON) -m pytest -q) || true
+	@$(call timed,signoff,$(signoff_run)) || true
+	@while read part seconds status; do \
+	  printf 'time %-8s %6d s  %s\n' $$part $$seconds $$([ $$status = 0 ] && echo passed || echo failed); \
+	done < $(TIMES)
+	@! grep -q ' [1-9][0-9]*$$' $(TIMES)
+
+pytest:
+	$(PYTHON) -m pytest -q
+
+signoff: build
+	@$(signoff_run)
+
+clean:
+	rm -rf $(OUT)/tables $(OUT)/sizing $(OUT)/netlist $(OUT)/gds $(TIMES) $(VERDICT)

@@ -1,0 +1,5 @@
+import sys
+
+from unacyc.cli import main
+
+sys.exit(main())
