@@ -113,19 +113,21 @@ class MosGeometry:
     gates: list = field(default_factory=list)        # poly over Activ, one box for each finger
     diffusions: list = field(default_factory=list)   # x centre of each source/drain column
     strap_rows: dict = field(default_factory=dict)   # net -> y of its Metal2 strap
-    gate_row: int = 0
+    gate_rows: dict = field(default_factory=dict)    # gate net -> y of its Metal2 strap
+    bar_y: int = 0                                   # centre of the poly and Metal1 gate bars
 
 
 def finger_pitch(l):
     return l + 2 * tech.CNT_GATE_S + tech.CNT
 
 
-def mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=None, pitch=tech.PITCH):
+def mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=None, gate_order=None, pitch=tech.PITCH):
     """One Activ strip of fingers with shared source/drain columns.
 
     fingers[i] sits between diffusions[i] and diffusions[i + 1]. Each source/drain net gets a
-    Metal2 strap below the strip, on a row of the routing grid, and each run of neighbouring
-    fingers with one gate net gets a contacted poly bar with a Metal1 bar above the strip.
+    Metal2 strap below the strip, on a row of the routing grid. Each run of neighbouring fingers
+    with one gate net gets a contacted poly bar and a Metal1 bar above the strip, and a Metal1
+    riser from the bar to its gate net's Metal2 strap further up.
     """
     if model not in (tech.NMOS, tech.PMOS):
         raise ValueError(f"{name}: unknown MOS model {model}")
@@ -142,8 +144,10 @@ def mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=None,
     strap_rows = {net: index * pitch for index, net in enumerate(order)}
     ya = (len(order) - 1) * pitch + 300
     yb = ya + wf
-    gate_row = snap_up(yb + tech.CNT_POLY_ACT_S + tech.CNT // 2 + 150, pitch)
-    gate_row = max(gate_row, snap_up(yb + 290, pitch))
+    bar_y = snap_up(yb + 290, tech.GRID)
+    gates = list(gate_order) if gate_order else list(dict.fromkeys(f.gate for f in fingers if not f.tie))
+    first_gate_row = snap_up(bar_y + 300, pitch)
+    gate_rows = {net: first_gate_row + index * pitch for index, net in enumerate(gates)}
 
     # diffusion columns and gates
     end = tech.CNT_ACT_ENC + tech.CNT + tech.CNT_GATE_S
@@ -168,7 +172,7 @@ def mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=None,
             block.box("Cont", db.Box(x - tech.CNT // 2, y, x + tech.CNT // 2, y + tech.CNT))
         row = strap_rows[net]
         bottom = row - tech.V1 // 2 - tech.M1_ENDCAP
-        top = gate_row + 130 if tied.get(index) else column_top
+        top = bar_y + 130 if tied.get(index) else column_top
         block.box("Metal1", db.Box(x - 105, bottom, x + 105, top), net)
         block.box("Via1", centered(x, row, tech.V1, tech.V1), net)
 
@@ -177,14 +181,18 @@ def mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=None,
         block.box("Metal2", db.Box(0, row - tech.WIRE // 2, xr, row + tech.WIRE // 2), net, pin=True)
 
     # gates
-    geometry = MosGeometry(activ=activ, diffusions=column_x, strap_rows=strap_rows, gate_row=gate_row)
-    poly_top = gate_row + 150
+    for net, row in gate_rows.items():
+        block.box("Metal2", db.Box(0, row - tech.WIRE // 2, xr, row + tech.WIRE // 2), net, pin=True)
+
+    # gates
+    geometry = MosGeometry(activ=activ, diffusions=column_x, strap_rows=strap_rows, gate_rows=gate_rows, bar_y=bar_y)
+    poly_top = bar_y + 150
     for x in gate_x:
         block.box("GatPoly", db.Box(x, ya - tech.GAT_ENDCAP, x + l, poly_top))
         geometry.gates.append(db.Box(x, ya, x + l, yb))
     for index, finger in enumerate(fingers):
         if finger.tie:
-            _tie_gate(block, gate_x[index], l, gate_row, column_x[0 if index == 0 else -1], diffusions[0 if index == 0 else -1])
+            _tie_gate(block, gate_x[index], l, bar_y, column_x[0 if index == 0 else -1], diffusions[0 if index == 0 else -1])
     runs = []
     for index, finger in enumerate(fingers):
         if finger.tie:
@@ -194,7 +202,11 @@ def mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=None,
         else:
             runs.append([index, index])
     for first, last in runs:
-        _gate_bar(block, gate_x[first], gate_x[last] + l, gate_row, fingers[first].gate)
+        net = fingers[first].gate
+        center = _gate_bar(block, gate_x[first], gate_x[last] + l, bar_y, net)
+        row = gate_rows[net]
+        block.box("Metal1", db.Box(center - 105, bar_y, center + 105, row + tech.V1 // 2 + tech.M1_ENDCAP), net)
+        block.box("Via1", centered(center, row, tech.V1, tech.V1), net)
 
     block.geometry = geometry
     block.model = model
@@ -222,7 +234,8 @@ def _gate_bar(block, x0, x1, row, net):
     if m1 - m0 < tech.M1_BAR_MIN:
         grow = snap_up((tech.M1_BAR_MIN - (m1 - m0)) / 2, tech.GRID)
         m0, m1 = m0 - grow, m1 + grow
-    block.box("Metal1", db.Box(m0, row - 130, m1, row + 130), net, pin=True)
+    block.box("Metal1", db.Box(m0, row - 130, m1, row + 130), net)
+    return snap((m0 + m1) / 2)
 
 
 def _tie_gate(block, x, l, row, column, net):
@@ -264,7 +277,7 @@ def ring(layout, name, width, height, kind, net, pitch=tech.PITCH):
     if width % pitch or height % pitch or width < 4 * pitch or height < 4 * pitch:
         raise ValueError(f"{name}: ring {width} x {height} nm is not a grid multiple of at least {4 * pitch} nm")
     block = Block(layout, name)
-    activ_width, metal_width = 360, 280
+    activ_width, metal_width = 360, 300
     outer = db.Box(0, 0, width, height)
     for layer, band in (("Activ", activ_width), ("Metal1", metal_width)):
         for box in _frame(outer, band):

@@ -1,0 +1,179 @@
+from pathlib import Path
+
+import klayout.db as db
+
+from unacyc.layout import devices, placer, router, tech
+from unacyc.layout.tech import nm, snap_up
+
+CELL = "ota"
+SUBSTRATE = "vss"
+ROW_LIMIT = 36000        # widest row of unmatched devices, nm
+BLOCK_GAP = 3 * tech.PITCH
+PORT_GAP = 3 * tech.PITCH
+
+
+def ota_part(record):
+    part = record.get("ota", record)
+    for key in ("ports", "devices", "capacitors"):
+        if key not in part:
+            raise ValueError(f"sizing record: ota.{key} is missing")
+    names = [item["name"] for item in part["devices"] + part["capacitors"]]
+    if len(set(names)) != len(names):
+        raise ValueError("sizing record: ota has duplicate device names")
+    for device in part["devices"]:
+        for key in ("name", "model", "w", "l", "nf", "d", "g", "s", "b"):
+            if key not in device:
+                raise ValueError(f"sizing record: ota device {device.get('name', '?')} has no {key}")
+        if device["model"] not in (tech.NMOS, tech.PMOS):
+            raise ValueError(f"sizing record: ota device {device['name']} has unknown model {device['model']}")
+        if device["model"] == tech.NMOS and device["b"] != SUBSTRATE:
+            raise ValueError(f"sizing record: NMOS {device['name']} has bulk {device['b']}, only {SUBSTRATE} is drawn")
+    for capacitor in part["capacitors"]:
+        if capacitor.get("model") != tech.MIM_MODEL:
+            raise ValueError(f"sizing record: ota capacitor {capacitor.get('name', '?')} is not a {tech.MIM_MODEL}")
+    return part
+
+
+def estimated_width(device, dummies=0):
+    nf = int(device["nf"])
+    return (nf + 2 * dummies) * devices.finger_pitch(nm(device["l"])) + 300
+
+
+def pack_rows(records, limit=ROW_LIMIT):
+    """Greedy rows of devices no wider than limit, widest devices first."""
+    rows = []
+    for device in sorted(records, key=lambda d: (-estimated_width(d), d["name"])):
+        width = estimated_width(device)
+        for row in rows:
+            if row["width"] + placer.DEVICE_GAP + width <= limit:
+                row["devices"].append(device)
+                row["width"] += placer.DEVICE_GAP + width
+                break
+        else:
+            rows.append({"devices": [device], "width": width})
+    for row in rows:
+        row["devices"].sort(key=lambda d: d["name"])
+    return [row["devices"] for row in rows]
+
+
+def build(record, layout=None):
+    """Draws the OTA and returns (layout, top block, information about the drawing)."""
+    part = ota_part(record)
+    layout = layout or db.Layout()
+    layout.dbu = tech.DBU
+    top = devices.Block(layout, CELL)
+    pitch = tech.PITCH
+
+    # GROUPS
+    matched = [d for d in part["devices"] if d.get("group") == "pair"]
+    if len(matched) != 2:
+        raise ValueError(f"sizing record: group pair holds {len(matched)} devices, not 2")
+    others = [d for d in part["devices"] if d.get("group") != "pair"]
+    pmos = [d for d in others if d["model"] == tech.PMOS]
+    nmos = [d for d in others if d["model"] == tech.NMOS]
+
+    blocks = []
+    for index, devices_in_row in enumerate(pack_rows(pmos)):
+        bulks = sorted({d["b"] for d in devices_in_row})
+        for bulk in bulks:
+            chosen = [d for d in devices_in_row if d["b"] == bulk]
+            blocks.append(placer.row(layout, f"{CELL}_prow{len(blocks)}", chosen, "ntap", bulk, pitch))
+    for index, devices_in_row in enumerate(pack_rows(nmos)):
+        blocks.append(placer.row(layout, f"{CELL}_nrow{index}", devices_in_row, "ptap", SUBSTRATE, pitch))
+    pair = placer.pair(layout, f"{CELL}_pair", matched[0], matched[1], SUBSTRATE, pitch=pitch)
+    blocks.append(pair)
+
+    # FLOORPLAN: blocks stacked downwards, centred on one vertical line
+    widest = max(block.bbox().width() for block in blocks)
+    y = 0
+    placed = []
+    pair_trans = None
+    for block in blocks:
+        box = block.bbox()
+        dx = tech.snap_down((widest - box.width()) // 2 - box.left, pitch)
+        dy = tech.snap_down(y - box.top, pitch)
+        trans = db.Trans(dx, dy)
+        placed.append(devices.place(top, block, trans))
+        if block is pair:
+            pair_trans = trans
+        y = (trans * box).bottom - BLOCK_GAP
+    stack = db.Box()
+    for item in placed:
+        stack += item.bbox()
+
+    # MIM to the right of the stack
+    caps = []
+    x = snap_up(stack.right + BLOCK_GAP + tech.MIM_M5_ENC + 3 * pitch, pitch)
+    y = snap_up(stack.center().y, pitch)
+    for capacitor in part["capacitors"]:
+        block = devices.mim(layout, f"{CELL}_{capacitor['name']}", nm(capacitor["w"]), nm(capacitor["l"]),
+                            capacitor["plus"], capacitor["minus"], pitch)
+        trans = db.Trans(x, snap_up(y - block.l // 2, pitch))
+        caps.append(devices.place(top, block, trans))
+        y -= block.l + 4 * pitch
+    extent = stack
+    for item in caps:
+        extent += item.bbox()
+
+    # PORTS on Metal4 above the blocks
+    port_y = snap_up(extent.top + PORT_GAP, pitch)
+    port_x = snap_up(extent.left, pitch)
+    ports = {}
+    for index, port in enumerate(part["ports"]):
+        box = devices.centered(port_x + index * 2 * pitch, port_y, tech.PAD, tech.PAD)
+        ports[port] = devices.NetShape("Metal4", box, port)
+
+    # ROUTING
+    nets = {}
+    for item in placed + caps:
+        for pin in item.pins():
+            nets.setdefault(pin.net, []).append(pin)
+    for port, pin in ports.items():
+        nets.setdefault(port, []).append(pin)
+        top.box("Metal4", pin.box, port)
+    unconnected = [net for net, pins in nets.items() if len(pins) < 2 and net not in ports]
+    if unconnected:
+        raise ValueError(f"sizing record: ota nets with a single terminal: {', '.join(sorted(unconnected))}")
+    area = (extent + db.Box(port_x, port_y, port_x, port_y)).enlarged(3 * pitch, 3 * pitch)
+    axis = pair_trans.disp.y + pair.axis
+    mirrors = {}
+    first = []
+    for net, twin in pair.mirror_nets.items():
+        if net != twin:
+            mirrors[net] = twin
+            first.append(net)
+    supplies = [net for net in nets if net in (SUBSTRATE,) or any(d["b"] == net for d in pmos)]
+    pair_nets = first + [twin for twin in mirrors.values()] + [pair.mirror_nets[matched[0]["s"]]]
+    rest = [net for net in nets if net not in pair_nets and net not in supplies]
+    rest.sort(key=lambda net: (_span(nets[net]), net))
+    order = list(dict.fromkeys(pair_nets + rest + sorted(supplies)))
+    obstacles = [shape for shape in top.shapes]
+    wires, grid = router.route_all(area, obstacles, nets, order, mirrors=mirrors, axis=axis, pitch=pitch)
+    for shape in wires:
+        top.box(shape.layer, shape.box, shape.net)
+
+    # LABELS
+    for port, pin in ports.items():
+        top.label("Metal4", pin.box, port)
+
+    info = {
+        "pair": pair, "pair_trans": pair_trans, "blocks": placed, "caps": caps, "ports": ports,
+        "router": grid, "nets": nets, "order": order,
+    }
+    return layout, top, info
+
+
+def _span(pins):
+    box = db.Box()
+    for pin in pins:
+        box += pin.box
+    return box.width() + box.height()
+
+
+def write_ota(record, gds_path):
+    """Draws the OTA of a sizing record into a GDS file. Returns the cell's bounding box in um."""
+    layout, top, _ = build(record)
+    path = Path(gds_path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(path))
+    return top.cell.dbbox()
