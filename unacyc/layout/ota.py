@@ -125,9 +125,14 @@ def build(record, layout=None):
 
     # ROUTING
     nets = {}
+    local = {}
+    pair_placed = placed[blocks.index(pair)]
+    matched_nets = set(pair.mirror_nets) | set(pair.mirror_nets.values())
     for item in placed + caps:
         for pin in item.pins():
             nets.setdefault(pin.net, []).append(pin)
+            if item is pair_placed and pin.net in matched_nets:
+                local.setdefault(pin.net, []).append(pin)
     for port, pin in ports.items():
         nets.setdefault(port, []).append(pin)
         top.box("Metal4", pin.box, port)
@@ -135,20 +140,16 @@ def build(record, layout=None):
     if unconnected:
         raise ValueError(f"sizing record: ota nets with a single terminal: {', '.join(sorted(unconnected))}")
     area = (extent + db.Box(port_x, port_y, port_x, port_y)).enlarged(3 * pitch, 3 * pitch)
-    axis = pair_trans.disp.y + pair.axis
-    mirrors = {}
-    first = []
-    for net, twin in pair.mirror_nets.items():
-        if net != twin:
-            mirrors[net] = twin
-            first.append(net)
-    supplies = [net for net in nets if net in (SUBSTRATE,) or any(d["b"] == net for d in pmos)]
-    pair_nets = first + [twin for twin in mirrors.values()] + [pair.mirror_nets[matched[0]["s"]]]
-    rest = [net for net in nets if net not in pair_nets and net not in supplies]
+    center = pair_placed.trans * pair.center
+    mirrors = {net: twin for net, twin in pair.mirror_nets.items() if net != twin}
+    local_order = list(mirrors) + list(mirrors.values()) + [net for net in pair.mirror_nets if net not in mirrors]
+    local = {net: local[net] for net in local_order if net in local}
+    supplies = sorted({SUBSTRATE} | {d["b"] for d in pmos})
+    rest = [net for net in nets if net not in local and net not in supplies]
     rest.sort(key=lambda net: (_span(nets[net]), net))
-    order = list(dict.fromkeys(pair_nets + rest + sorted(supplies)))
-    obstacles = [shape for shape in top.shapes]
-    wires, grid = router.route_all(area, obstacles, nets, order, mirrors=mirrors, axis=axis, pitch=pitch)
+    order = [net for net in list(local) + rest + supplies if net in nets]
+    wires, grid = router.route_all(area, list(top.shapes), nets, order, local=local, mirrors=mirrors,
+                                   center=center, pitch=pitch)
     for shape in wires:
         top.box(shape.layer, shape.box, shape.net)
 

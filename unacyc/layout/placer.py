@@ -69,8 +69,9 @@ def pair(layout, name, first, second, substrate="vss", dummies=1, pitch=tech.PIT
     """A matched pair in two rows, ABBA over BAAB, with tied dummies at both ends of each row.
 
     The lower row is the upper one mirrored about the horizontal axis with the two devices
-    exchanged, so that a route of one device's net mirrors onto the other's. Both rows sit in
-    a substrate tie ring.
+    exchanged, and each row is symmetric about the vertical axis, so that a route of one
+    device's net turned by 180 degrees about the centre reaches the other's pins. Both rows sit
+    in a substrate tie ring.
     """
     check_pair(first, second)
     if first["model"] != tech.NMOS:
@@ -129,6 +130,7 @@ def pair(layout, name, first, second, substrate="vss", dummies=1, pitch=tech.PIT
     block.pins.extend(devices.Placed(tie, ring_trans).pins())
 
     block.axis = axis_row
+    block.center = db.Point((ring_x0 + ring_x1) // 2, axis_row)
     block.mirror_nets = {first["d"]: second["d"], first["g"]: second["g"], source: source}
     block.rows = {"upper": (upper, upper_trans), "lower": (lower, lower_trans)}
     block.units = {"A": first["name"], "B": second["name"], "per_row": per_row, "unit_fingers": unit_fingers}

@@ -57,6 +57,7 @@ class Router:
         self.v_owner = {layer: np.full((self.ny - 1, self.nx), FREE, dtype=np.int32) for layer in LAYERS}
         self.via_owner = {via: np.full((self.ny, self.nx), FREE, dtype=np.int32) for via in ("Via1", "Via2", "Via3")}
         self.routes = {}
+        self.mirrored_nets = set()
         for shape in shapes:
             self.add_shape(shape)
 
@@ -194,14 +195,19 @@ class Router:
         return None
 
     def route_net(self, net, pins):
-        """Connect every pin of a net. Returns the NetRoute, or raises RoutingError."""
+        """Connect every pin of a net. A pin is a NetShape, or a list of NetShapes already joined.
+
+        Returns the NetRoute, or raises RoutingError.
+        """
         net_id = self.net_id(net)
         groups = []
         for pin in pins:
-            usable = [a for a in self.access(pin) if self.free(a.node[0], a.node[1], a.node[2], net_id)
+            shapes = pin if isinstance(pin, list) else [pin]
+            usable = [a for shape in shapes for a in self.access(shape)
+                      if self.free(a.node[0], a.node[1], a.node[2], net_id)
                       and (not a.via1 or self.via_owner["Via1"][a.node[2], a.node[1]] in (FREE, net_id))]
             if not usable:
-                raise RoutingError(net, f"no free grid node on pin {pin.layer} {pin.box}")
+                raise RoutingError(net, f"no free grid node on pin {shapes[0].layer} {shapes[0].box}")
             groups.append(usable)
         route = NetRoute(net)
         if len(groups) < 2:
@@ -279,7 +285,7 @@ class Router:
         return out
 
     def commit(self, route):
-        self.routes[route.net] = route
+        self.routes.setdefault(route.net, []).append(route)
         shapes = self.shapes_of(route)
         for shape in shapes:
             self.add_shape(shape)
@@ -287,14 +293,16 @@ class Router:
 
     # MIRRORING
 
-    def mirrored(self, route, net, axis_row):
-        """The route reflected about grid row axis_row, renamed to net."""
-        def flip(state):
-            return (state[0], state[1], 2 * axis_row - state[2])
+    def reflected(self, route, net, center):
+        """The route turned by 180 degrees about center (twice the grid indices), renamed to net."""
+        kx, ky = center
+
+        def turn(state):
+            return (state[0], kx - state[1], ky - state[2])
         twin = NetRoute(net)
-        twin.nodes = {flip(s) for s in route.nodes}
-        twin.edges = {(flip(a), flip(b)) for a, b in route.edges}
-        twin.via1 = {(ix, 2 * axis_row - iy) for ix, iy in route.via1}
+        twin.nodes = {turn(s) for s in route.nodes}
+        twin.edges = {(turn(a), turn(b)) for a, b in route.edges}
+        twin.via1 = {(kx - ix, ky - iy) for ix, iy in route.via1}
         return twin
 
     def legal(self, route, pins):
@@ -325,33 +333,53 @@ class Router:
         return True
 
 
-def route_all(area, shapes, nets, order, mirrors=None, axis=None, pitch=tech.PITCH, attempts=6):
+def route_all(area, shapes, nets, order, local=None, mirrors=None, center=None, pitch=tech.PITCH, attempts=6):
     """Route nets (name -> pins) in order, retrying with a failed net moved to the front.
 
-    mirrors maps a net to its twin: the twin first tries the net's route reflected about the
-    grid row at y = axis, and is routed on its own where that does not fit.
-    Returns the list of NetShapes of all routes.
+    local maps a net to the pins that it has inside a matched group. Those are joined first, in
+    the order given, and the rest of the net then starts from that local route. mirrors maps a
+    local net to its twin: the twin first tries the net's local route turned by 180 degrees about
+    the point center, and is routed on its own where that does not fit.
+    Returns the NetShapes of all routes and the router.
     """
+    local = local or {}
     mirrors = mirrors or {}
     order = list(order)
     last_error = None
     for _ in range(attempts):
         router = Router(area, shapes, pitch)
-        axis_row = None if axis is None else (axis - router.y0) // pitch
-        if axis is not None and (axis - router.y0) % pitch:
-            raise ValueError(f"mirror axis y = {axis} is not on a grid row")
+        turn = None
+        if center is not None:
+            doubled = (2 * (center.x - router.x0), 2 * (center.y - router.y0))
+            if doubled[0] % pitch or doubled[1] % pitch:
+                raise ValueError(f"centre {center} of the matched group is not on the half grid")
+            turn = (doubled[0] // pitch, doubled[1] // pitch)
         drawn = []
+        joined = {}
+
+        # matched group first, mirrored where it fits
+        for net, pins in local.items():
+            if net in joined:
+                continue
+            route = router.route_net(net, pins)
+            joined[net] = router.commit(route)
+            twin = mirrors.get(net)
+            if turn and twin and twin in local and twin not in joined and twin != net:
+                candidate = router.reflected(route, twin, turn)
+                if router.legal(candidate, local[twin]):
+                    joined[twin] = router.commit(candidate)
+                    router.mirrored_nets.add(twin)
+        for shapes_of_net in joined.values():
+            drawn.extend(shapes_of_net)
+
         try:
             for net in order:
-                if net in router.routes:
-                    continue
-                route = router.route_net(net, nets[net])
+                pins = list(nets[net])
+                if net in joined:
+                    inside = {id(pin) for pin in local[net]}
+                    pins = [joined[net] + list(local[net])] + [pin for pin in pins if id(pin) not in inside]
+                route = router.route_net(net, pins)
                 drawn.extend(router.commit(route))
-                twin = mirrors.get(net)
-                if twin and twin not in router.routes and twin != net:
-                    candidate = router.mirrored(route, twin, axis_row)
-                    if router.legal(candidate, nets[twin]):
-                        drawn.extend(router.commit(candidate))
             return drawn, router
         except RoutingError as error:
             last_error = error
