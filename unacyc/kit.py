@@ -63,3 +63,11 @@ def spice_env():
     env.setdefault("PDK_ROOT", str(pdk_root().parent))
     env["OMP_NUM_THREADS"] = "1"
     return env
+
+
+# DEVICE OPERATING POINT
+# The lv subcircuits hold one PSP instance named N<device>, so an op quantity of
+# x<name> is @n.x<name>.n<device>[quantity]. PSP's cgg, cgs, cgd and cdd are
+# intrinsic; the overlaps are cgsol and cgdol and the drain junction is cjd.
+def op_vector(instance, device, quantity):
+    return f"@n.{instance}.n{device}[{quantity}]"

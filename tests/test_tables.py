@@ -1,0 +1,254 @@
+import math
+import shutil
+import tomllib
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from unacyc import kit, sim, tables
+
+LIMITS = Path(__file__).parents[1] / "signoff" / "rsd_cell.limits.toml"
+SMALL = tables.Grid(lengths=(0.13e-6, 0.5e-6, 1e-6), vgs=(0.0, 1.2, 0.05),
+                    vds=(0.05, 0.3, 0.6, 1.2), vsb=(0.0, 0.2, 0.2), switch_step=0.02)
+
+
+def corner(name):
+    entries = tomllib.loads(LIMITS.read_text())["corner"]
+    entry = next(entry for entry in entries if entry["name"] == name)
+    return kit.Corner(**entry)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("tables")
+    paths = tables.build(folder, [corner("tt"), corner("ss_cold")], workers=2, grid=SMALL)
+    assert [path.name for path in paths] == ["tt.npz", "ss_cold.npz"]
+    return folder
+
+
+@pytest.fixture(scope="module")
+def table(built):
+    return tables.Tables(built)
+
+
+def op_point(folder, device, corner_name, length, vgs, vds, vsb, ac=False):
+    text, names = tables.op_deck(corner(corner_name), device, length, vgs, vds, vsb, ac=ac)
+    values = sim.run(sim.prepare(folder, text), names + (["cgate", "cdrain"] if ac else []))
+    name = tables.DEVICES[device]
+    op = {quantity: values[kit.op_vector("xm0", name, quantity)] for quantity in tables.OP_QUANTITIES}
+    return tables.per_width(op), values
+
+
+def switch_slope(folder, corner_name, voltage, half=2e-3):
+    """R times W of a transmission gate from the current at +half and -half around voltage."""
+    item = corner(corner_name)
+    lines = sim.header("* switch slope", item)
+    lines += [f"vc c 0 dc {voltage:g}", f"vdn dn c dc {half:g}", f"vsn c sn dc {half:g}",
+              "vg g 0 dc {vdd}", "vb b 0 dc {vdd}",
+              f"xn dn g sn 0 {kit.NMOS} w=1u l=0.13u", f"xp dn 0 sn b {kit.PMOS} w=1u l=0.13u"]
+    lines += sim.control(["op", "let forward = i(vdn)", "print forward",
+                          f"alter vdn dc = {-half:g}", f"alter vsn dc = {-half:g}",
+                          "op", "let backward = i(vdn)", "print backward"])
+    values = sim.run(sim.prepare(folder, lines), ["forward", "backward"])
+    return 4 * half / abs(values["forward"] - values["backward"]) * 1e-6
+
+
+# GM/ID POINTS
+
+@pytest.mark.parametrize("device, corner_name, length, vgs, vds, vsb", [
+    ("nmos", "tt", 0.5e-6, 0.6, 0.6, 0.0),
+    ("pmos", "ss_cold", 1e-6, 0.6, 0.3, 0.2),
+])
+def test_table_point_against_op_and_slope(table, tmp_path, device, corner_name, length, vgs, vds, vsb):
+    mos = table.mos(device, corner_name)
+    direct, _ = op_point(tmp_path / "op", device, corner_name, length, vgs, vds, vsb)
+    for quantity in ("id", "gm", "gds", "cgg", "cdd", "vth", "vdsat"):
+        assert mos.lookup(quantity, length, vgs, vds, vsb) == pytest.approx(direct[quantity], rel=1e-4)
+
+    # gm by hand, from the drain current of two op runs 10 mV apart
+    below, _ = op_point(tmp_path / "below", device, corner_name, length, vgs - 5e-3, vds, vsb)
+    above, _ = op_point(tmp_path / "above", device, corner_name, length, vgs + 5e-3, vds, vsb)
+    slope = (above["id"] - below["id"]) / 10e-3
+    assert mos.lookup("gm", length, vgs, vds, vsb) == pytest.approx(slope, rel=0.02)
+
+
+def test_capacitances_against_ac_admittance(table, tmp_path):
+    length, vgs, vds = 0.5e-6, 0.6, 0.6
+    _, values = op_point(tmp_path, "nmos", "tt", length, vgs, vds, 0.0, ac=True)
+    mos = table.mos("nmos", "tt")
+    assert mos.lookup("cgg", length, vgs, vds) * tables.WIDTH == pytest.approx(values["cgate"], rel=0.02)
+    assert mos.lookup("cdd", length, vgs, vds) * tables.WIDTH == pytest.approx(values["cdrain"], rel=0.02)
+
+
+def test_interpolation_between_grid_points(table, tmp_path):
+    point = (0.7e-6, 0.625, 0.45, 0.1)
+    direct, _ = op_point(tmp_path, "nmos", "tt", *point)
+    mos = table.mos("nmos", "tt")
+    for quantity in ("id", "gm", "cgg", "cdd"):
+        assert mos.lookup(quantity, *point) == pytest.approx(direct[quantity], rel=0.1)
+
+    # the test grid has VDS points at 0.3 and 0.6 only, so gds is the least exact
+    assert mos.lookup("gds", *point) == pytest.approx(direct["gds"], rel=0.25)
+
+
+def test_at_gmid_lands_on_the_requested_gmid(table, tmp_path):
+    point = table.at_gmid("nmos", "tt", gmid=12.0, L=0.5e-6, VDS=0.3, VSB=0.0)
+    assert set(point) >= {"id_w", "gm_gds", "cgg_w", "cdd_w", "vgs", "vdsat", "ft"}
+    assert point["gm_id"] == pytest.approx(12.0, rel=1e-3)
+
+    direct, _ = op_point(tmp_path, "nmos", "tt", 0.5e-6, point["vgs"], 0.3, 0.0)
+    assert direct["gm"] / direct["id"] == pytest.approx(12.0, rel=0.03)
+    assert point["id_w"] == pytest.approx(direct["id"], rel=0.05)
+    assert point["gm_gds"] == pytest.approx(direct["gm"] / direct["gds"], rel=0.1)
+    assert point["ft"] == pytest.approx(direct["gm"] / (2 * math.pi * direct["cgg"]), rel=0.05)
+
+
+def test_at_gmid_limits(table):
+    mos = table.mos("pmos", "ss_cold")
+    vgs = np.arange(0, 1.2001, 2.5e-3)
+    curve = mos.lookup_all(np.full_like(vgs, 0.5e-6), vgs, 0.3, 0.0)
+    ratio = curve["gm"] / curve["id"]
+    peak, least = ratio.max(), ratio[-1]
+
+    assert mos.at_gmid(peak * 0.999, 0.5e-6, 0.3)["gm_id"] == pytest.approx(peak * 0.999, rel=1e-3)
+    with pytest.raises(tables.TableError, match="above the largest"):
+        mos.at_gmid(peak * 1.001, 0.5e-6, 0.3)
+    assert mos.at_gmid(least * 1.001, 0.5e-6, 0.3)["vgs"] < 1.2
+    with pytest.raises(tables.TableError, match="below the smallest"):
+        mos.at_gmid(least * 0.999, 0.5e-6, 0.3)
+
+
+def test_lookup_outside_the_table_raises(table):
+    mos = table.mos("nmos", "tt")
+    assert mos.lookup("gm", 0.13e-6, 0.6, 0.3) > 0
+    assert mos.lookup("gm", 1e-6, 0.6, 1.2, 0.2) > 0
+    for point in ((0.129e-6, 0.6, 0.3, 0.0), (1.01e-6, 0.6, 0.3, 0.0), (0.5e-6, 1.21, 0.3, 0.0),
+                  (0.5e-6, 0.6, 0.04, 0.0), (0.5e-6, 0.6, 0.3, 0.21), (0.5e-6, 0.6, 0.3, -0.01)):
+        with pytest.raises(tables.TableError, match="outside the table"):
+            mos.lookup("gm", *point)
+    with pytest.raises(KeyError):
+        mos.lookup("gain", 0.5e-6, 0.6, 0.3)
+    with pytest.raises(KeyError):
+        table.mos("nokit_nmos", "tt")
+
+
+def test_gm_grows_with_vgs_and_vth_with_vsb(table):
+    for device in ("nmos", "pmos"):
+        mos = table.mos(device, "tt")
+        assert mos.lookup("gm", 0.5e-6, 0.6, 0.3) > mos.lookup("gm", 0.5e-6, 0.5, 0.3)
+        assert mos.lookup("vth", 0.5e-6, 0.6, 0.3, 0.2) > mos.lookup("vth", 0.5e-6, 0.6, 0.3, 0.0)
+
+
+# SWITCHES
+
+@pytest.mark.parametrize("corner_name", ["tt", "ss_cold"])
+def test_switch_resistance_against_op_slope(table, tmp_path, corner_name):
+    voltage = 0.6
+    by_hand = switch_slope(tmp_path, corner_name, voltage)
+    assert table.switch("tg", corner_name).r_w(voltage) == pytest.approx(by_hand, rel=0.05)
+
+
+def test_switch_kinds_add_up(table):
+    for voltage in (0.0, 0.3, 0.6, 1.0):
+        nmos, pmos, gate = (table.switch(kind, "ss_cold") for kind in ("nmos", "pmos", "tg"))
+        conductance = 1 / nmos.r_w(voltage) + 1 / pmos.r_w(voltage)
+        assert gate.r_w(voltage) == pytest.approx(1 / conductance, rel=1e-6)
+        assert gate.cj_w(voltage) == pytest.approx(nmos.cj_w(voltage) + pmos.cj_w(voltage), rel=1e-6)
+        assert gate.c_w(voltage) > gate.cj_w(voltage)
+
+    # NMOS conducts at the bottom and PMOS at the top of the range
+    nmos, pmos = table.switch("nmos", "ss_cold"), table.switch("pmos", "ss_cold")
+    assert nmos.r_w(0.1) < pmos.r_w(0.1)
+    assert pmos.r_w(0.9) < nmos.r_w(0.9)
+
+
+def test_mid_rail_switch_is_worst_at_ss_cold(table):
+    cold, typical = table.switch("tg", "ss_cold"), table.switch("tg", "tt")
+    assert cold.r_w(0.6) > 3 * typical.r_w(0.6)
+    assert cold.r_w(0.6) > cold.r_w(0.4) and cold.r_w(0.6) > cold.r_w(0.8)
+
+
+def test_switch_voltage_outside_the_table_raises(table):
+    gate = table.switch("tg", "ss_cold")
+    assert gate.r_w(1.08) > 0
+    with pytest.raises(tables.TableError, match="outside"):
+        gate.r_w(1.09)
+    with pytest.raises(tables.TableError, match="outside"):
+        gate.cj_w(-0.01)
+    with pytest.raises(KeyError):
+        table.switch("nokit", "tt")
+
+
+# FILES
+
+def test_missing_folder_or_corner_raises(built, tmp_path):
+    with pytest.raises(FileNotFoundError):
+        tables.Tables(tmp_path / "none")
+    with pytest.raises(FileNotFoundError, match="ff_hot"):
+        tables.Tables(built).mos("nmos", "ff_hot")
+    assert tables.Tables(built).corners() == ["ss_cold", "tt"]
+    assert tables.Tables(built).vdd("ss_cold") == pytest.approx(1.08)
+
+
+def test_garbled_table_file_raises(tmp_path):
+    (tmp_path / "tt.npz").write_text("not a table\n")
+    with pytest.raises(tables.TableError, match="tt.npz"):
+        tables.Tables(tmp_path).mos("nmos", "tt")
+
+
+def damaged(built, tmp_path, change):
+    with np.load(built / "tt.npz") as archive:
+        data = {key: archive[key] for key in archive.files}
+    change(data)
+    tmp_path.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(tmp_path / "tt.npz", **data)
+    return tables.Tables(tmp_path)
+
+
+def test_table_with_a_missing_quantity_raises(built, tmp_path):
+    result = damaged(built, tmp_path, lambda data: data.pop("pmos_cgg"))
+    with pytest.raises(tables.TableError, match="pmos_cgg missing"):
+        result.mos("nmos", "tt")
+
+
+def test_table_with_a_value_that_is_not_finite_raises(built, tmp_path):
+    def spoil(data):
+        data["nmos_gm"][0, 0, 0, 0] = np.nan
+    with pytest.raises(tables.TableError, match="nmos_gm holds values that are not finite"):
+        damaged(built, tmp_path, spoil).switch("tg", "tt")
+
+
+def test_table_of_another_corner_or_kit_raises(built, tmp_path):
+    def rename(data):
+        data["corner"] = np.array("ss_cold")
+    with pytest.raises(tables.TableError, match="holds corner ss_cold"):
+        damaged(built, tmp_path / "a", rename).mos("nmos", "tt")
+
+    def other_kit(data):
+        data["kit"] = np.array("nokit")
+    with pytest.raises(tables.TableError, match="kit nokit"):
+        damaged(built, tmp_path / "b", other_kit).mos("nmos", "tt")
+
+
+def test_grid_needs_two_rising_values():
+    with pytest.raises(ValueError, match="vds"):
+        tables.Grid(vds=(0.3,)).check()
+    with pytest.raises(ValueError, match="lengths"):
+        tables.Grid(lengths=(1e-6, 0.5e-6)).check()
+
+
+def test_build_fails_when_a_deck_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(tables, "OP_QUANTITIES", tables.OP_QUANTITIES + ("nokit",))
+    with pytest.raises(sim.SimError, match="tt_nmos"):
+        tables.build(tmp_path, [corner("tt")], workers=1, grid=SMALL)
+
+
+# SPEED
+
+def test_in_deck_sweep_matches_one_process_per_point(tmp_path):
+    grid = tables.Grid(lengths=(0.13e-6, 0.5e-6), vgs=(0.4, 0.6, 0.2), vds=(0.3, 0.6), vsb=(0.0, 0.2, 0.2))
+    result = tables.compare_speed(tmp_path, corner("tt"), "pmos", grid)
+    assert result["points"] == 16
+    assert result["largest_difference"] < 1e-4
+    assert result["ratio"] > 1
