@@ -123,6 +123,12 @@ def test_mos_finger_width_limit(w, fails):
         devices.mos(layout, "m", tech.NMOS, w, 500, 2, "d", "g", "s")
 
 
+def test_strip_ties_only_at_ends():
+    fingers = [devices.Finger("g"), devices.Finger("s", tie=True), devices.Finger("g")]
+    with pytest.raises(ValueError, match="only at the ends"):
+        devices.mos_strip(new_layout(), "m", tech.NMOS, 500, 1000, fingers, ["s", "d", "d", "s"])
+
+
 def test_mos_rejects_unknown_model():
     with pytest.raises(ValueError, match="unknown MOS model"):
         devices.mos(new_layout(), "m", "sg13_hv_nmos", 1000, 500, 1, "d", "g", "s")

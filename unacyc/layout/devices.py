@@ -33,7 +33,7 @@ class Block:
 
     def box(self, layer, box, net=None, pin=False):
         self.cell.shapes(self.layer(layer)).insert(box)
-        if net is not None and (layer.startswith("Metal") or layer.startswith("Via") or layer.startswith("Top")):
+        if net is not None and layer in tech.CONDUCTORS:
             self.shapes.append(NetShape(layer, box, net))
             if pin:
                 self.pins.append(NetShape(layer, box, net))
@@ -138,15 +138,17 @@ def mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=None,
         raise ValueError(f"{name}: l = {l} nm is below the minimum of {tech.LMIN} nm")
     if wf < tech.WFINGER_MIN:
         raise ValueError(f"{name}: finger width {wf} nm is below {tech.WFINGER_MIN} nm, use fewer fingers")
+    if any(finger.tie for finger in fingers[1:-1]):
+        raise ValueError(f"{name}: tied dummies are drawn only at the ends of a strip")
 
     block = Block(layout, name)
     order = list(strap_order) if strap_order else list(dict.fromkeys(diffusions))
     strap_rows = {net: index * pitch for index, net in enumerate(order)}
-    ya = (len(order) - 1) * pitch + 300
+    ya = (len(order) - 1) * pitch + tech.ACTIV_ABOVE_STRAP
     yb = ya + wf
-    bar_y = snap_up(yb + 290, tech.GRID)
+    bar_y = yb + tech.BAR_ABOVE_ACTIV
     gates = list(gate_order) if gate_order else list(dict.fromkeys(f.gate for f in fingers if not f.tie))
-    first_gate_row = snap_up(bar_y + 300, pitch)
+    first_gate_row = snap_up(bar_y + tech.STRAP_ABOVE_BAR, pitch)
     gate_rows = {net: first_gate_row + index * pitch for index, net in enumerate(gates)}
 
     # diffusion columns and gates
@@ -166,27 +168,24 @@ def mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=None,
     y0 = ya + snap((wf - span) / 2)
     column_top = y0 + span + tech.M1_ENDCAP
     tied = {0: fingers[0].tie, len(fingers): fingers[-1].tie}
+    half = tech.M1_COLUMN // 2
     for index, (x, net) in enumerate(zip(column_x, diffusions)):
         for k in range(count):
             y = y0 + k * (tech.CNT + tech.CNT_S)
             block.box("Cont", db.Box(x - tech.CNT // 2, y, x + tech.CNT // 2, y + tech.CNT))
         row = strap_rows[net]
         bottom = row - tech.V1 // 2 - tech.M1_ENDCAP
-        top = bar_y + 130 if tied.get(index) else column_top
-        block.box("Metal1", db.Box(x - 105, bottom, x + 105, top), net)
+        top = bar_y + tech.GATE_BAR // 2 if tied.get(index) else column_top
+        block.box("Metal1", db.Box(x - half, bottom, x + half, top), net)
         block.box("Via1", centered(x, row, tech.V1, tech.V1), net)
 
     # Metal2 straps
-    for net, row in strap_rows.items():
-        block.box("Metal2", db.Box(0, row - tech.WIRE // 2, xr, row + tech.WIRE // 2), net, pin=True)
-
-    # gates
-    for net, row in gate_rows.items():
+    for net, row in list(strap_rows.items()) + list(gate_rows.items()):
         block.box("Metal2", db.Box(0, row - tech.WIRE // 2, xr, row + tech.WIRE // 2), net, pin=True)
 
     # gates
     geometry = MosGeometry(activ=activ, diffusions=column_x, strap_rows=strap_rows, gate_rows=gate_rows, bar_y=bar_y)
-    poly_top = bar_y + 150
+    poly_top = bar_y + tech.POLY_BAR // 2
     for x in gate_x:
         block.box("GatPoly", db.Box(x, ya - tech.GAT_ENDCAP, x + l, poly_top))
         geometry.gates.append(db.Box(x, ya, x + l, yb))
@@ -205,7 +204,7 @@ def mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=None,
         net = fingers[first].gate
         center = _gate_bar(block, gate_x[first], gate_x[last] + l, bar_y, net)
         row = gate_rows[net]
-        block.box("Metal1", db.Box(center - 105, bar_y, center + 105, row + tech.V1 // 2 + tech.M1_ENDCAP), net)
+        block.box("Metal1", db.Box(center - half, bar_y, center + half, row + tech.V1 // 2 + tech.M1_ENDCAP), net)
         block.box("Via1", centered(center, row, tech.V1, tech.V1), net)
 
     block.geometry = geometry
@@ -221,7 +220,7 @@ def _gate_bar(block, x0, x1, row, net):
     if x1 - x0 < tech.CNT + 2 * tech.CNT_POLY_ENC:
         grow = snap_up((tech.CNT + 2 * tech.CNT_POLY_ENC - (x1 - x0)) / 2, tech.GRID)
         x0, x1 = x0 - grow, x1 + grow
-    block.box("GatPoly", db.Box(x0, row - 150, x1, row + 150))
+    block.box("GatPoly", db.Box(x0, row - tech.POLY_BAR // 2, x1, row + tech.POLY_BAR // 2))
     inner0, inner1 = x0 + tech.CNT_POLY_ENC, x1 - tech.CNT_POLY_ENC
     count = max(1, (inner1 - inner0 + tech.CNT_S) // (tech.CNT + tech.CNT_S))
     span = count * tech.CNT + (count - 1) * tech.CNT_S
@@ -234,22 +233,25 @@ def _gate_bar(block, x0, x1, row, net):
     if m1 - m0 < tech.M1_BAR_MIN:
         grow = snap_up((tech.M1_BAR_MIN - (m1 - m0)) / 2, tech.GRID)
         m0, m1 = m0 - grow, m1 + grow
-    block.box("Metal1", db.Box(m0, row - 130, m1, row + 130), net)
+    block.box("Metal1", db.Box(m0, row - tech.GATE_BAR // 2, m1, row + tech.GATE_BAR // 2), net)
     return snap((m0 + m1) / 2)
 
 
 def _tie_gate(block, x, l, row, column, net):
     center = x + l // 2
     half = max(l, tech.CNT + 2 * tech.CNT_POLY_ENC) // 2
-    block.box("GatPoly", db.Box(center - half, row - 150, center + half, row + 150))
+    block.box("GatPoly", db.Box(center - half, row - tech.POLY_BAR // 2, center + half, row + tech.POLY_BAR // 2))
     block.box("Cont", centered(center, row, tech.CNT, tech.CNT))
-    left = min(center - tech.CNT // 2 - tech.M1_ENDCAP, column - 105)
-    right = max(center + tech.CNT // 2 + tech.M1_ENDCAP, column + 105)
-    block.box("Metal1", db.Box(left, row - 130, right, row + 130), net)
+    left = min(center - tech.CNT // 2 - tech.M1_ENDCAP, column - tech.M1_COLUMN // 2)
+    right = max(center + tech.CNT // 2 + tech.M1_ENDCAP, column + tech.M1_COLUMN // 2)
+    block.box("Metal1", db.Box(left, row - tech.GATE_BAR // 2, right, row + tech.GATE_BAR // 2), net)
 
 
-def mos(layout, name, model, w, l, nf, d, g, s, dummies=0, pitch=tech.PITCH):
-    """A multi-finger transistor of total width w, sources at both ends when nf is even."""
+def mos(layout, name, model, w, l, nf, d, g, s, dummies=False, pitch=tech.PITCH):
+    """A multi-finger transistor of total width w, sources at both ends when nf is even.
+
+    With dummies, one tied dummy finger is added at each end.
+    """
     nf = int(nf)
     if nf < 1:
         raise ValueError(f"{name}: nf must be at least 1")
@@ -258,7 +260,7 @@ def mos(layout, name, model, w, l, nf, d, g, s, dummies=0, pitch=tech.PITCH):
         raise ValueError(f"{name}: w = {w} nm does not split into {nf} fingers on the {tech.GRID} nm grid")
     diffusions = [s if i % 2 == 0 else d for i in range(nf + 1)]
     fingers = [Finger(g) for _ in range(nf)]
-    for _ in range(dummies):
+    if dummies:
         fingers = [Finger(diffusions[0], tie=True)] + fingers + [Finger(diffusions[-1], tie=True)]
         diffusions = [diffusions[0]] + diffusions + [diffusions[-1]]
     return mos_strip(layout, name, model, l, wf, fingers, diffusions, strap_order=[s, d] if s != d else [s], pitch=pitch)

@@ -34,9 +34,8 @@ def ota_part(record):
     return part
 
 
-def estimated_width(device, dummies=0):
-    nf = int(device["nf"])
-    return (nf + 2 * dummies) * devices.finger_pitch(nm(device["l"])) + 300
+def estimated_width(device):
+    return int(device["nf"]) * devices.finger_pitch(nm(device["l"])) + 2 * tech.ACT_EXT
 
 
 def pack_rows(records, limit=ROW_LIMIT):
@@ -73,10 +72,8 @@ def build(record, layout=None):
     nmos = [d for d in others if d["model"] == tech.NMOS]
 
     blocks = []
-    for index, devices_in_row in enumerate(pack_rows(pmos)):
-        bulks = sorted({d["b"] for d in devices_in_row})
-        for bulk in bulks:
-            chosen = [d for d in devices_in_row if d["b"] == bulk]
+    for bulk in sorted({d["b"] for d in pmos}):
+        for chosen in pack_rows([d for d in pmos if d["b"] == bulk]):
             blocks.append(placer.row(layout, f"{CELL}_prow{len(blocks)}", chosen, "ntap", bulk, pitch))
     for index, devices_in_row in enumerate(pack_rows(nmos)):
         blocks.append(placer.row(layout, f"{CELL}_nrow{index}", devices_in_row, "ptap", SUBSTRATE, pitch))
@@ -87,15 +84,12 @@ def build(record, layout=None):
     widest = max(block.bbox().width() for block in blocks)
     y = 0
     placed = []
-    pair_trans = None
     for block in blocks:
         box = block.bbox()
         dx = tech.snap_down((widest - box.width()) // 2 - box.left, pitch)
         dy = tech.snap_down(y - box.top, pitch)
         trans = db.Trans(dx, dy)
         placed.append(devices.place(top, block, trans))
-        if block is pair:
-            pair_trans = trans
         y = (trans * box).bottom - BLOCK_GAP
     stack = db.Box()
     for item in placed:
@@ -139,7 +133,10 @@ def build(record, layout=None):
     unconnected = [net for net, pins in nets.items() if len(pins) < 2 and net not in ports]
     if unconnected:
         raise ValueError(f"sizing record: ota nets with a single terminal: {', '.join(sorted(unconnected))}")
-    area = (extent + db.Box(port_x, port_y, port_x, port_y)).enlarged(3 * pitch, 3 * pitch)
+    area = extent
+    for pin in ports.values():
+        area += pin.box
+    area = area.enlarged(3 * pitch, 3 * pitch)
     center = pair_placed.trans * pair.center
     mirrors = {net: twin for net, twin in pair.mirror_nets.items() if net != twin}
     local_order = list(mirrors) + list(mirrors.values()) + [net for net in pair.mirror_nets if net not in mirrors]
@@ -158,7 +155,7 @@ def build(record, layout=None):
         top.label("Metal4", pin.box, port)
 
     info = {
-        "pair": pair, "pair_trans": pair_trans, "blocks": placed, "caps": caps, "ports": ports,
+        "pair": pair, "pair_placed": pair_placed, "blocks": placed, "caps": caps, "ports": ports,
         "router": grid, "nets": nets, "order": order,
     }
     return layout, top, info

@@ -65,7 +65,7 @@ def chain(units):
     return fingers, diffusions
 
 
-def pair(layout, name, first, second, substrate="vss", dummies=1, pitch=tech.PITCH):
+def pair(layout, name, first, second, substrate="vss", dummies=True, pitch=tech.PITCH):
     """A matched pair in two rows, ABBA over BAAB, with tied dummies at both ends of each row.
 
     The lower row is the upper one mirrored about the horizontal axis with the two devices
@@ -96,7 +96,7 @@ def pair(layout, name, first, second, substrate="vss", dummies=1, pitch=tech.PIT
     swapped = {"A": second, "B": first}
     top_fingers, top_diffusions = chain(row_units(top_pattern, records))
     bottom_fingers, bottom_diffusions = chain(row_units(top_pattern, swapped))
-    for _ in range(dummies):
+    if dummies:
         top_fingers = [devices.Finger(top_diffusions[0], tie=True)] + top_fingers + [devices.Finger(top_diffusions[-1], tie=True)]
         top_diffusions = [top_diffusions[0]] + top_diffusions + [top_diffusions[-1]]
         bottom_fingers = [devices.Finger(bottom_diffusions[0], tie=True)] + bottom_fingers + [devices.Finger(bottom_diffusions[-1], tie=True)]
@@ -137,7 +137,7 @@ def pair(layout, name, first, second, substrate="vss", dummies=1, pitch=tech.PIT
     return block
 
 
-def row(layout, name, records, kind, tie_net, pitch=tech.PITCH, dummies=0):
+def row(layout, name, records, kind, tie_net, pitch=tech.PITCH, dummies=False):
     """Devices side by side with their strap rows aligned, inside one tie ring."""
     block = devices.Block(layout, name)
     drawn = []

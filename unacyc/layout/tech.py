@@ -30,6 +30,7 @@ PIN_PURPOSE = 2
 TEXT_PURPOSE = 25
 
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CONDUCTORS = set(METALS) | {"Via1", "Via2", "Via3", "Via4", "TopVia1", "Vmim"}
 VIAS = {  # via between metal i and metal i+1
     "Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1",
 }
@@ -88,6 +89,14 @@ MIM_VIA_ENC = 360        # MIM.d
 MIM_TM1_S = 600          # MIM.e
 VMIM = 420
 VMIM_S = 840             # the kit's own pitch for Vmim arrays
+
+# MOS DRAWING
+M1_COLUMN = 210          # source/drain Metal1, wide enough to land a Via1
+GATE_BAR = 260           # height of the Metal1 gate bar
+POLY_BAR = 300           # height of the poly gate bar, a contact and its enclosure
+ACTIV_ABOVE_STRAP = 300  # Activ bottom above the highest source/drain strap
+BAR_ABOVE_ACTIV = 290    # gate bar centre above the Activ top (Cnt.e and Metal1 space to the columns)
+STRAP_ABOVE_BAR = 300    # lowest gate strap above the gate bar
 
 # ROUTING GRID
 PITCH = 600
