@@ -298,6 +298,16 @@ def test_router_needs_a_grid_node_on_each_pin():
         router.route_all(db.Box(-1200, -1200, 4200, 4200), pins, {"a": pins}, ["a"], attempts=1)
 
 
+@pytest.mark.parametrize("gap, free", [(tech.PAD // 2 + tech.MN_S, True), (tech.PAD // 2 + tech.MN_S - 5, False)])
+def test_router_spacing_limit(gap, free):
+    node_x = 1200
+    other = devices.NetShape("Metal3", db.Box(node_x + gap, 0, node_x + gap + 1000, 1200), "b")
+    grid = router.Router(db.Box(0, 0, 6000, 1200), [other])
+    net = grid.net_id("a")
+    assert grid.free(1, (node_x - grid.x0) // tech.PITCH, 1, net) is free
+    assert grid.free(1, (node_x - grid.x0) // tech.PITCH, 1, grid.net_id("b"))
+
+
 def test_router_reflects_a_route():
     grid = router.Router(db.Box(0, 0, 6000, 6000), [])
     route = router.NetRoute("a", nodes={(0, 1, 2), (0, 2, 2)}, edges={((0, 1, 2), (0, 2, 2))}, via1={(1, 2)})
