@@ -326,6 +326,25 @@ def test_ota_fingers_and_dummies():
     assert info["router"].mirrored_nets == {"d2", "inp"}
 
 
+def test_ota_pair_kept_clear_of_other_nets():
+    layout, top, info = ota.build(example())
+    box = info["pair_placed"].bbox()
+    grid = info["router"]
+    allowed = {"d1", "d2", "inn", "inp", "tail", "vss"}
+    crossing = {net for net, routes in grid.routes.items() for route in routes
+                for shape in grid.shapes_of(route) if shape.box.overlaps(box)}
+    assert crossing and crossing <= allowed
+
+
+def test_router_reserved_area():
+    pins = [strap(0, 1200, 0, "a"), strap(0, 1200, 6000, "a")]
+    keepout = [(db.Box(-2400, 2400, 3600, 3600), {"b"})]
+    with pytest.raises(router.RoutingError, match="net a"):
+        router.route_all(db.Box(-1200, -1200, 2400, 7200), pins, {"a": pins}, ["a"], reserved=keepout, attempts=1)
+    wires, _ = router.route_all(db.Box(-1200, -1200, 2400, 7200), pins, {"a": pins}, ["a"], attempts=1)
+    assert wires
+
+
 def test_ota_ports_labelled_on_metal():
     layout, top, info = ota.build(example())
     texts = {}

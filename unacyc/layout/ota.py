@@ -80,31 +80,30 @@ def build(record, layout=None):
     pair = placer.pair(layout, f"{CELL}_pair", matched[0], matched[1], SUBSTRATE, pitch=pitch)
     blocks.append(pair)
 
-    # FLOORPLAN: blocks stacked downwards, centred on one vertical line
-    widest = max(block.bbox().width() for block in blocks)
+    # FLOORPLAN: blocks stacked downwards on one left edge, capacitors beside the narrow ones
     y = 0
     placed = []
     for block in blocks:
         box = block.bbox()
-        dx = tech.snap_down((widest - box.width()) // 2 - box.left, pitch)
-        dy = tech.snap_down(y - box.top, pitch)
-        trans = db.Trans(dx, dy)
+        trans = db.Trans(tech.snap_down(-box.left, pitch), tech.snap_down(y - box.top, pitch))
         placed.append(devices.place(top, block, trans))
         y = (trans * box).bottom - BLOCK_GAP
     stack = db.Box()
     for item in placed:
         stack += item.bbox()
 
-    # MIM to the right of the stack
     caps = []
-    x = snap_up(stack.right + BLOCK_GAP + tech.MIM_M5_ENC + 3 * pitch, pitch)
-    y = snap_up(stack.center().y, pitch)
+    bottom = stack.bottom + tech.MIM_M5_ENC
     for capacitor in part["capacitors"]:
         block = devices.mim(layout, f"{CELL}_{capacitor['name']}", nm(capacitor["w"]), nm(capacitor["l"]),
                             capacitor["plus"], capacitor["minus"], pitch)
-        trans = db.Trans(x, snap_up(y - block.l // 2, pitch))
-        caps.append(devices.place(top, block, trans))
-        y -= block.l + 4 * pitch
+        y = snap_up(bottom, pitch)
+        span = block.bbox().enlarged(BLOCK_GAP, BLOCK_GAP).moved(0, y)
+        beside = [item.bbox().right for item in placed
+                  if item.bbox().top > span.bottom and item.bbox().bottom < span.top]
+        x = snap_up(max(beside, default=stack.left) + BLOCK_GAP - block.bbox().left, pitch)
+        caps.append(devices.place(top, block, db.Trans(x, y)))
+        bottom = caps[-1].bbox().top + BLOCK_GAP + tech.MIM_M5_ENC
     extent = stack
     for item in caps:
         extent += item.bbox()
@@ -145,8 +144,10 @@ def build(record, layout=None):
     rest = [net for net in nets if net not in local and net not in supplies]
     rest.sort(key=lambda net: (_span(nets[net]), net))
     order = [net for net in list(local) + rest + supplies if net in nets]
+    # only the pair's own nets and the substrate cross the matched pair
+    keepout = [(pair_placed.bbox(), matched_nets | {SUBSTRATE})]
     wires, grid = router.route_all(area, list(top.shapes), nets, order, local=local, mirrors=mirrors,
-                                   center=center, pitch=pitch)
+                                   center=center, reserved=keepout, pitch=pitch)
     for shape in wires:
         top.box(shape.layer, shape.box, shape.net)
 

@@ -58,8 +58,18 @@ class Router:
         self.via_owner = {via: np.full((self.ny, self.nx), FREE, dtype=np.int32) for via in ("Via1", "Via2", "Via3")}
         self.routes = {}
         self.mirrored_nets = set()
+        self.reserved = np.full((self.ny, self.nx), -1, dtype=np.int32)
+        self.reserved_for = []
         for shape in shapes:
             self.add_shape(shape)
+
+    def reserve(self, box, nets):
+        """Keeps every net but the given ones off the grid nodes inside box, on every layer."""
+        index = len(self.reserved_for)
+        self.reserved_for.append({self.net_id(net) for net in nets})
+        rows = self._range(box.bottom - 1, box.top + 1, self.y0, self.ny)
+        cols = self._range(box.left - 1, box.right + 1, self.x0, self.nx)
+        self.reserved[rows[0]:rows[1] + 1, cols[0]:cols[1] + 1] = index
 
     # GRID
 
@@ -106,6 +116,9 @@ class Router:
             self._mark(self.via_owner[shape.layer], rows, cols, net)
 
     def free(self, layer, ix, iy, net):
+        region = self.reserved[iy, ix]
+        if region >= 0 and net not in self.reserved_for[region]:
+            return False
         return self.node_owner[LAYERS[layer]][iy, ix] in (FREE, net)
 
     def edge_free(self, layer, a, b, net):
@@ -333,13 +346,15 @@ class Router:
         return True
 
 
-def route_all(area, shapes, nets, order, local=None, mirrors=None, center=None, pitch=tech.PITCH, attempts=6):
+def route_all(area, shapes, nets, order, local=None, mirrors=None, center=None, reserved=None, pitch=tech.PITCH,
+              attempts=6):
     """Route nets (name -> pins) in order, retrying with a failed net moved to the front.
 
     local maps a net to the pins that it has inside a matched group. Those are joined first, in
     the order given, and the rest of the net then starts from that local route. mirrors maps a
     local net to its twin: the twin first tries the net's local route turned by 180 degrees about
-    the point center, and is routed on its own where that does not fit.
+    the point center, and is routed on its own where that does not fit. reserved lists (box, nets)
+    areas that only those nets may cross.
     Returns the NetShapes of all routes and the router.
     """
     local = local or {}
@@ -348,6 +363,8 @@ def route_all(area, shapes, nets, order, local=None, mirrors=None, center=None, 
     last_error = None
     for _ in range(attempts):
         router = Router(area, shapes, pitch)
+        for box, allowed in reserved or []:
+            router.reserve(box, allowed)
         turn = None
         if center is not None:
             doubled = (2 * (center.x - router.x0), 2 * (center.y - router.y0))
