@@ -318,16 +318,21 @@ def test_router_reflects_a_route():
 
 # OTA
 
-def test_ota_fingers_and_dummies():
+@pytest.fixture(scope="module")
+def drawn():
+    return ota.build(example())
+
+
+def test_ota_fingers_and_dummies(drawn):
     record = example()
-    layout, top, info = ota.build(record)
+    layout, top, info = drawn
     expected = sum(device["nf"] for device in record["ota"]["devices"]) + 4
     assert len(list(gates(layout, top.cell).each())) == expected
     assert info["router"].mirrored_nets == {"d2", "inp"}
 
 
-def test_ota_pair_kept_clear_of_other_nets():
-    layout, top, info = ota.build(example())
+def test_ota_pair_kept_clear_of_other_nets(drawn):
+    layout, top, info = drawn
     box = info["pair_placed"].bbox()
     grid = info["router"]
     allowed = {"d1", "d2", "inn", "inp", "tail", "vss"}
@@ -345,8 +350,8 @@ def test_router_reserved_area():
     assert wires
 
 
-def test_ota_ports_labelled_on_metal():
-    layout, top, info = ota.build(example())
+def test_ota_ports_labelled_on_metal(drawn):
+    layout, top, info = drawn
     texts = {}
     for purpose in (tech.PIN_PURPOSE, tech.TEXT_PURPOSE):
         index = layout.layer(tech.LAYERS["Metal4"][0], purpose)
@@ -361,8 +366,8 @@ def test_ota_ports_labelled_on_metal():
             assert metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() == 1
 
 
-def test_ota_device_count_per_net():
-    layout, top, _ = ota.build(example())
+def test_ota_device_count_per_net(drawn):
+    layout, top, _ = drawn
     counts = gate_counts(layout, top.cell)
     assert counts["inp"] == 4 and counts["inn"] == 4
     assert counts["ibias"] == 8 + 8 + 2 + 2 + 2
@@ -370,8 +375,8 @@ def test_ota_device_count_per_net():
     assert counts["out"] == 0
 
 
-def test_ota_rings_closed():
-    layout, top, info = ota.build(example())
+def test_ota_rings_closed(drawn):
+    layout, top, info = drawn
     rings = [cell for cell in layout.each_cell() if cell.name.endswith("_ring")]
     assert len(rings) == len(info["blocks"])
     for cell in rings:
