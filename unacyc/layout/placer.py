@@ -20,11 +20,11 @@ class Unit:
 
 
 def unit_pattern(units_per_row):
-    """Sequences of device letters for the two rows of a common-centroid pair."""
+    """The upper row of a common-centroid pair; the lower row has the two devices exchanged."""
     if units_per_row == 2:
-        return "ABBA", "BAAB"
+        return "ABBA"
     if units_per_row == 1:
-        return "AB", "BA"
+        return "AB"
     raise ValueError(f"no common-centroid pattern with {units_per_row} units of each device in a row")
 
 
@@ -65,6 +65,12 @@ def chain(units):
     return fingers, diffusions
 
 
+def with_dummies(fingers, diffusions):
+    """One tied dummy finger more at each end of a strip."""
+    fingers = [devices.Finger(diffusions[0], tie=True)] + list(fingers) + [devices.Finger(diffusions[-1], tie=True)]
+    return fingers, [diffusions[0]] + list(diffusions) + [diffusions[-1]]
+
+
 def pair(layout, name, first, second, substrate="vss", dummies=True, pitch=tech.PITCH):
     """A matched pair in two rows, ABBA over BAAB, with tied dummies at both ends of each row.
 
@@ -87,20 +93,19 @@ def pair(layout, name, first, second, substrate="vss", dummies=True, pitch=tech.
         raise ValueError(f"pair {name}: nf = {nf} does not split into units over two rows")
     unit_fingers = nf // (2 * per_row)
     wf = tech.snap(nm(first["w"]) / nf)
-    top_pattern, _ = unit_pattern(per_row)
+    top_pattern = unit_pattern(per_row)
 
     def row_units(pattern, records):
         return [Unit(records[c]["name"], unit_fingers, records[c]["d"], records[c]["g"], records[c]["s"]) for c in pattern]
 
     records = {"A": first, "B": second}
     swapped = {"A": second, "B": first}
+    # the lower row is ABBA with the devices exchanged, that is BAAB
     top_fingers, top_diffusions = chain(row_units(top_pattern, records))
     bottom_fingers, bottom_diffusions = chain(row_units(top_pattern, swapped))
     if dummies:
-        top_fingers = [devices.Finger(top_diffusions[0], tie=True)] + top_fingers + [devices.Finger(top_diffusions[-1], tie=True)]
-        top_diffusions = [top_diffusions[0]] + top_diffusions + [top_diffusions[-1]]
-        bottom_fingers = [devices.Finger(bottom_diffusions[0], tie=True)] + bottom_fingers + [devices.Finger(bottom_diffusions[-1], tie=True)]
-        bottom_diffusions = [bottom_diffusions[0]] + bottom_diffusions + [bottom_diffusions[-1]]
+        top_fingers, top_diffusions = with_dummies(top_fingers, top_diffusions)
+        bottom_fingers, bottom_diffusions = with_dummies(bottom_fingers, bottom_diffusions)
     source = first["s"]
     top_order = [source, first["d"], second["d"]]
     bottom_order = [source, second["d"], first["d"]]
@@ -116,10 +121,9 @@ def pair(layout, name, first, second, substrate="vss", dummies=True, pitch=tech.
     width = upper.bbox().right
     ring_x0 = snap_down(-RING_MARGIN, pitch)
     ring_x1 = snap_up(width + RING_MARGIN, pitch)
-    shift = ((ring_x1 - ring_x0) - width) // 2 + ring_x0
-    shift = tech.snap(shift)
-    axis_row = pitch + snap_up(height + RING_MARGIN, pitch)
+    shift = tech.snap(((ring_x1 - ring_x0) - width) / 2 + ring_x0)
     half = pitch + snap_up(height + RING_MARGIN, pitch)
+    axis_row = half
     upper_trans = db.Trans(0, False, shift, axis_row + pitch)
     lower_trans = db.Trans(0, True, shift, axis_row - pitch)
     tie = devices.ring(layout, f"{name}_ring", ring_x1 - ring_x0, 2 * half, "ptap", substrate, pitch)
