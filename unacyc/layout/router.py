@@ -102,7 +102,7 @@ class Router:
             cols = self._range(box.left - reach, box.right + reach, self.x0, self.nx)
             self._mark(self.node_owner[shape.layer], rows, cols, net)
             half = tech.WIRE // 2 + tech.MN_S
-            # horizontal wire from node i to i + 1 spans x_i - 130 .. x_i + pitch + 130
+            # a wire from node i to i + 1 reaches half a wire width past both nodes
             rows = self._range(box.bottom - half, box.top + half, self.y0, self.ny)
             cols = self._range(box.left - half - self.pitch, box.right + half, self.x0, self.nx - 1)
             self._mark(self.h_owner[shape.layer], rows, cols, net)
