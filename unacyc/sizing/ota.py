@@ -1,0 +1,260 @@
+import math
+
+import numpy as np
+
+from .. import kit
+from . import budget
+
+CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+FINGER_MAX = 4e-6       # widest finger drawn; the kit's model holds to 10 um
+PAIR_FINGERS = 8        # four units of two fingers for the common-centroid pair
+AVT_NMOS = 3.9e-3 * 1e-6  # sigma of delvto for 1 um^2, V*m, from the kit's mismatch library
+
+
+class SizingError(ValueError):
+    pass
+
+
+# DEFAULT CHOICES
+# Free variables of the search, with their ranges. Everything else follows from them.
+SPACE = {
+    "i_tail": (14e-6, 30e-6),
+    "i_out": (20e-6, 45e-6),
+    "gmid_out": (16.0, 22.0),
+    "l_out": (0.2e-6, 0.4e-6),
+}
+FIXED = {
+    "cc": 320e-15,            # set by the reset loop's margin at ff in the loop bench
+    "l_bias": 2e-6,
+    "i_branch": 2.5e-6,       # each cascode-bias branch
+    "l_pair": 1e-6,
+    "l_cascode": 0.5e-6,
+    "gmid_cascode": 20.0,
+    "l_pcascode": 0.5e-6,
+    "gmid_pcascode": 18.0,
+    "l_mirror": 0.5e-6,
+    "gmid_mirror": 14.0,
+    "gmid_bias": 12.0,
+    "l_vbn": 4e-6,
+    "l_vbp": 2e-6,
+    "margin": 0.1,            # cascode bias above the saturation edge, V
+    "offset_sigma": 1.3e-3,   # the OTA's share of the threshold-shift budget
+}
+
+
+def fingers(width, even=False):
+    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    if even and count % 2:
+        count += 1
+    return count
+
+
+def _round(width, step=0.01e-6):
+    return max(0.3e-6, round(width / step) * step)
+
+
+# OPERATING POINTS FROM THE TABLES
+
+def bias_point(table, L, width, current, VDS, VSB=0.0):
+    """Small-signal values of a device of given width carrying a given current."""
+    VSB = min(max(VSB, table.vsb[0]), table.vsb[-1])   # body effect held at the table's edge
+    VDS = min(max(VDS, table.vds[0]), table.vds[-1])
+    vgs = table.vgs[table.vgs > 0.05]
+    curve = table.lookup_all(np.full_like(vgs, L), vgs, VDS, VSB)
+    density = curve["id"]
+    target = current / width
+    if not density[0] < target < density[-1]:
+        raise SizingError(f"{table.device} {table.corner}: {target:.3g} A/m out of the table at L = {L:g}")
+    point = float(np.interp(math.log(target), np.log(np.maximum(density, 1e-30)), vgs))
+    values = table.lookup_all(L, point, VDS, VSB)
+    scaled = {key: values[key] * width for key in ("id", "gm", "gds", "gmb", "cgg", "cgs", "cgd", "cdd", "cjd")}
+    scaled.update(vgs=point, vth=values["vth"], vdsat=values["vdsat"])
+    return scaled
+
+
+def width_for_vgs(table, L, current, vgs, VDS, VSB=0.0):
+    density = table.lookup("id", L, vgs, VDS, VSB)
+    return _round(current / density)
+
+
+def width_for(tables, device, gmid, L, current, VDS, corner="tt"):
+    point = tables.at_gmid(device, corner, gmid, L, VDS)
+    return _round(current / point["id_w"])
+
+
+# SIZES
+
+def devices(tables, spec, x):
+    """Device list of the OTA for a design vector x (free and fixed choices)."""
+    x = {**FIXED, **x}
+    ibias = spec.ibias_a
+    vcm = spec.vcm
+    i_side = (x["i_tail"] - x["i_branch"]) / 2
+
+    w_bias = width_for(tables, "nmos", x["gmid_bias"], x["l_bias"], ibias, 0.45)
+    scale = lambda current: _round(w_bias * current / ibias)
+    area = 2 * (AVT_NMOS / x["offset_sigma"]) ** 2
+    w_pair = _round(max(area / x["l_pair"], 4 * 0.5e-6))
+    w_casc = width_for(tables, "nmos", x["gmid_cascode"], x["l_cascode"], i_side, 0.2)
+    w_pcasc = width_for(tables, "pmos", x["gmid_pcascode"], x["l_pcascode"], i_side, 0.3)
+    w_mirror = width_for(tables, "pmos", x["gmid_mirror"], x["l_mirror"], i_side, 0.2)
+    w_out = width_for(tables, "pmos", x["gmid_out"], x["l_out"], x["i_out"], vcm)
+    # the cascode gates sit one margin above the pair's and the mirror's saturation edges
+    nm, pm = tables.mos("nmos", "tt"), tables.mos("pmos", "tt")
+    casc = bias_point(nm, x["l_cascode"], w_casc, i_side, 0.3, 0.3)
+    pair = bias_point(nm, x["l_pair"], w_pair, i_side, 0.3, 0.3)
+    w_vbn = width_for_vgs(nm, x["l_vbn"], x["i_branch"], casc["vgs"] + pair["vdsat"] + x["margin"], 0.5, 0.3)
+    pcasc = bias_point(pm, x["l_pcascode"], w_pcasc, i_side, 0.3)
+    mirror = bias_point(pm, x["l_mirror"], w_mirror, i_side, 0.2)
+    w_vbp = width_for_vgs(pm, x["l_vbp"], x["i_branch"], pcasc["vgs"] + mirror["vdsat"] + x["margin"], 0.7)
+    w_pdiode = _round(w_mirror * x["i_branch"] / i_side)
+
+    n, p = kit.NMOS, kit.PMOS
+    rows = [
+        ("MB0", n, w_bias, x["l_bias"], "ibias", "ibias", "vss", "vss", None),
+        ("MT", n, scale(x["i_tail"]), x["l_bias"], "tail", "ibias", "vss", "vss", None),
+        ("M1", n, w_pair, x["l_pair"], "x1", "inn", "tail", "vss", "pair"),
+        ("M2", n, w_pair, x["l_pair"], "x2", "inp", "tail", "vss", "pair"),
+        ("M3", n, w_casc, x["l_cascode"], "d1", "vbn", "x1", "vss", None),
+        ("M4", n, w_casc, x["l_cascode"], "o1", "vbn", "x2", "vss", None),
+        ("M5", p, w_pcasc, x["l_pcascode"], "d1", "vbp", "y1", "vdd", None),
+        ("M6", p, w_pcasc, x["l_pcascode"], "o1", "vbp", "y2", "vdd", None),
+        ("M7", p, w_mirror, x["l_mirror"], "y1", "d1", "vdd", "vdd", None),
+        ("M8", p, w_mirror, x["l_mirror"], "y2", "d1", "vdd", "vdd", None),
+        ("M9", p, w_out, x["l_out"], "out", "o1", "vdd", "vdd", None),
+        ("M10", n, scale(x["i_out"]), x["l_bias"], "out", "ibias", "vss", "vss", None),
+        ("MB1", n, scale(x["i_branch"]), x["l_bias"], "vpb", "ibias", "vss", "vss", None),
+        ("MB2", p, w_pdiode, x["l_mirror"], "vpb", "vpb", "vdd", "vdd", None),
+        ("MB3", p, w_pdiode, x["l_mirror"], "vbn", "vpb", "vdd", "vdd", None),
+        ("MB4", n, w_vbn, x["l_vbn"], "vbn", "vbn", "tail", "vss", None),
+        ("MB5", n, scale(x["i_branch"]), x["l_bias"], "vbp", "ibias", "vss", "vss", None),
+        ("MB6", p, w_vbp, x["l_vbp"], "vbp", "vbp", "vdd", "vdd", None),
+    ]
+    result = []
+    for name, model, w, l, d, g, s, b, group in rows:
+        device = {"name": name, "model": model, "w": w, "l": l,
+                  "nf": PAIR_FINGERS if group == "pair" else fingers(w),
+                  "d": d, "g": g, "s": s, "b": b}
+        if group:
+            device["group"] = group
+        result.append(device)
+    side = math.sqrt(x["cc"] / kit.MIM_AREA_CAP)
+    side = round(side / 0.05e-6) * 0.05e-6
+    cap = {"name": "CC", "model": kit.MIM, "w": side, "l": side, "plus": "x2", "minus": "out"}
+    return result, [cap]
+
+
+# PREDICTIONS
+
+def _by_name(device_list):
+    return {device["name"]: device for device in device_list}
+
+
+def corner_point(tables, spec, device_list, cap_list, corner, x):
+    """Operating point of the OTA at one corner from the tables, with headroom."""
+    x = {**FIXED, **x}
+    d = _by_name(device_list)
+    vdd = tables.vdd(corner)
+    vcm = spec.vcm
+    nm, pm = tables.mos("nmos", corner), tables.mos("pmos", corner)
+    i_side = (x["i_tail"] - x["i_branch"]) / 2
+
+    def op(name, table, current, vds, vsb=0.0):
+        device = d[name]
+        return bias_point(table, device["l"], device["w"], current, vds, vsb)
+
+    # first pass at nominal drops, then the node voltages from the results
+    pair = op("M1", nm, i_side, 0.25, 0.2)
+    tail_v = vcm - pair["vgs"]
+    pair = op("M1", nm, i_side, 0.25, max(tail_v, 0.0))
+    tail_v = vcm - pair["vgs"]
+    vbn_diode = op("MB4", nm, x["i_branch"], 0.5, max(tail_v, 0.0))
+    casc = op("M4", nm, i_side, 0.25, 0.35)
+    x_v = tail_v + vbn_diode["vgs"] - casc["vgs"]
+    casc = op("M4", nm, i_side, 0.25, max(min(x_v, 0.4), 0.0))
+    x_v = tail_v + vbn_diode["vgs"] - casc["vgs"]
+    mirror = op("M8", pm, i_side, 0.2)
+    out_stage = op("M9", pm, x["i_out"], vdd - vcm)
+    o1_v = vdd - out_stage["vgs"]
+    d1_v = vdd - mirror["vgs"]
+    pcasc = op("M6", pm, i_side, max(d1_v - o1_v, 0.05) + 0.2, 0.1)
+    vbp_diode = op("MB6", pm, x["i_branch"], 0.7)
+    y_v = vdd - vbp_diode["vgs"] + pcasc["vgs"]
+    pair = op("M2", nm, i_side, max(x_v - tail_v, 0.05), max(tail_v, 0.0))
+    casc = op("M4", nm, i_side, max(o1_v - x_v, 0.05), max(min(x_v, 0.4), 0.0))
+    mirror = op("M8", pm, i_side, max(vdd - y_v, 0.05))
+    pcasc = op("M6", pm, i_side, max(y_v - o1_v, 0.05), 0.0)
+    sink = op("M10", nm, x["i_out"], vcm)
+
+    headroom = {
+        "pair": x_v - tail_v - pair["vdsat"],
+        "cascode": o1_v - x_v - casc["vdsat"],
+        "mirror": vdd - y_v - mirror["vdsat"],
+        "pcascode": y_v - o1_v - pcasc["vdsat"],
+        "tail": tail_v - 0.1,
+        "out_high": vdd - (vcm + 0.25) - out_stage["vdsat"],
+        "out_low": vcm - 0.25 - sink["vdsat"],
+    }
+    return {"pair": pair, "cascode": casc, "pcascode": pcasc, "mirror": mirror,
+            "out": out_stage, "sink": sink, "nodes": {"tail": tail_v, "x": x_v, "o1": o1_v, "y": y_v,
+                                                      "d1": d1_v}, "headroom": headroom}
+
+
+def predict(tables, spec, record_parts, x, corner):
+    """Predicted open-loop gain, loop gain, crossing and phase margin of each configuration."""
+    x = {**FIXED, **x}
+    device_list, cap_list = record_parts["devices"], record_parts["capacitors"]
+    caps, sw, load = record_parts["caps"], record_parts["switches"], record_parts["load"]
+    point = corner_point(tables, spec, device_list, cap_list, corner, x)
+    pair, casc, pcasc, mirror, out_stage, sink = (point[key] for key in
+                                                  ("pair", "cascode", "pcascode", "mirror", "out", "sink"))
+
+    gm1 = pair["gm"]
+    r_n = (casc["gm"] + casc["gmb"]) / (casc["gds"] * pair["gds"])
+    r_p = pcasc["gm"] / (pcasc["gds"] * mirror["gds"])
+    r1 = r_n * r_p / (r_n + r_p)
+    a1 = gm1 * r1
+    a2 = out_stage["gm"] / (out_stage["gds"] + sink["gds"])
+    a0 = a1 * a2
+
+    # virtual ground: pair input (source half-bootstrapped), switch junctions, plate parasitics
+    tg = tables.switch("tg", corner)
+    c_in = 0.5 * pair["cgs"] + pair["cgd"] + max(pair["cgg"] - pair["cgs"] - pair["cgd"], 0.0)
+    c_sw_vg = (2 * sw["transfer"]["w"] + sw["reset"]["w"]) * tg.cj_w(spec.vcm) * 2
+    c_plates = 0.02 * (caps["c1"] + caps["c2"] + caps["c3"])
+    cp = c_in + c_sw_vg + c_plates
+    c_track = caps["c2"] + 2 * sw["track"]["w"] * tg.cj_w(spec.vcm)
+    c_out = out_stage["cdd"] + sink["cdd"] + 2 * load["comparator_cgg"]
+    configs = budget.configurations(caps, cp, load["wiring"] + c_out, c_track)
+
+    cc = x["cc"]
+    c_o1 = out_stage["cgg"] + casc["cdd"] + pcasc["cdd"]
+    c_d1 = 2 * mirror["cgg"] + casc["cdd"] + pcasc["cdd"]
+    p_mirror = mirror["gm"] / (2 * math.pi * c_d1)
+    r_reset = tg.r_w(spec.vcm) / sw["reset"]["w"]
+
+    result = {"a0_db": 20 * math.log10(a0), "gm1": gm1, "gm_out": out_stage["gm"], "cp": cp,
+              "unity_hz": gm1 / (2 * math.pi * cc), "headroom": point["headroom"],
+              "nodes": point["nodes"], "configs": {}}
+    for name, config in configs.items():
+        beta, cl = config["beta"], config["load"]
+        crossing = beta * gm1 / (2 * math.pi * cc)
+        p2 = out_stage["gm"] * cc / (2 * math.pi * (c_o1 * cl + cc * (c_o1 + cl)))
+        lag = math.degrees(math.atan(crossing / p2))
+        lag += math.degrees(math.atan(crossing / p_mirror) - math.atan(crossing / (2 * p_mirror)))
+        if name == "reset":
+            # the reset switch and C3 in parallel, loaded by the virtual ground
+            w = 2 * math.pi * crossing
+            lag += math.degrees(math.atan(w * r_reset * (caps["c3"] + cp)) - math.atan(w * r_reset * caps["c3"]))
+        result["configs"][name] = {
+            "beta": beta, "load": cl,
+            "loop_gain_db": 20 * math.log10(a0 * beta),
+            "crossing_hz": crossing,
+            "phase_margin_deg": 90 - lag,
+        }
+    return result
+
+
+def supply_current(spec, x):
+    x = {**FIXED, **x}
+    return spec.ibias_a + x["i_tail"] + x["i_out"] + 2 * x["i_branch"]
