@@ -112,7 +112,7 @@ def build(record, layout=None):
     port_y = snap_up(extent.top + PORT_GAP, pitch)
     port_x = snap_up(extent.left, pitch)
     ports = {}
-    for index, port in enumerate(part["ports"]):
+    for index, port in enumerate(_port_order(part["ports"])):
         box = devices.centered(port_x + index * 2 * pitch, port_y, tech.PAD, tech.PAD)
         ports[port] = devices.NetShape("Metal4", box, port)
 
@@ -160,6 +160,17 @@ def build(record, layout=None):
         "router": grid, "nets": nets, "order": order,
     }
     return layout, top, info
+
+
+def _port_order(ports):
+    """The inverting input at one end and the output at the other, supplies between.
+
+    A fraction of a femtofarad from inn to out closes a local loop inside
+    the amplifier, which the loop probe at the output sees as lost gain.
+    """
+    first = [port for port in ("inn", "inp", "vss", "ibias", "vdd") if port in ports]
+    last = [port for port in ports if port not in first]
+    return first + last
 
 
 def _span(pins):
