@@ -13,7 +13,7 @@ TRIALS = 200
 PM_MARGIN = 8.0          # predicted phase margin kept above the budget's 60 deg by this much
 # The model's reset margin runs 15 to 25 deg below the loop bench's (the
 # cascode compensation's zero is not in it), so that loop gets its own floor.
-RESET_PM_FLOOR = 40.0
+RESET_PM_FLOOR = 45.0
 COMPARATOR_INPUT = {"w": 4e-6, "l": 0.5e-6}   # estimate until the comparator is sized
 
 

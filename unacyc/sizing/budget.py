@@ -50,7 +50,7 @@ def switches(spec, tables, caps, corner="ss_cold"):
     tau_settle = spec.budget.settle_time_s / math.log(1 / spec.budget.settle_fraction)
     transfer_r = tau_settle / 5 / caps["c1"]
     transfer_w = _round_width(r_w / transfer_r)
-    reset_tau = phase / (1.3 * math.log(spec.vr / 1e-4))
+    reset_tau = phase / (1.15 * math.log(spec.vr / 1e-4))
     reset_w = _round_width(r_w / (reset_tau / caps["c3"]))
     length = kit.LMIN
     return {

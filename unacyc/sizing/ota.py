@@ -24,7 +24,7 @@ SPACE = {
     "l_out": (0.2e-6, 0.4e-6),
 }
 FIXED = {
-    "cc": 400e-15,            # set by the extracted reset loop's margin at ff in the loop bench
+    "cc": 460e-15,            # set by the extracted reset loop's margin at ff in the loop bench
     "l_bias": 2e-6,
     "i_branch": 2.5e-6,       # each cascode-bias branch
     "l_pair": 1e-6,
