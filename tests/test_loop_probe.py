@@ -1,0 +1,93 @@
+import math
+import re
+
+import pytest
+from scipy.optimize import brentq
+
+from unacyc import measure, netlist, sim
+
+OUTPUT = "loop_t.txt"
+A0 = 1000.0
+RO = 1e3
+RP = 1e6   # load of the transconductor, so gm = A0 / RP
+C3 = 100e-15
+
+# C1 and the amplifier pole of each loop copy
+LOOPS = {"input": (200e-15, 4.8e6),
+         "doubling": (300e-15, 8e6),
+         "hold": (50e-15, 2e6),
+         "reset": (100e-15, 12e6)}
+
+
+def bench_record():
+    """The least record that the loop bench writer takes. Only its probe and control lines are used."""
+    switch = {"w": 1e-6, "l": 0.13e-6}
+    return {"vcm": 0.6,
+            "capacitors": {"unit_side": 10e-6, "units": 1},
+            "switches": {name: switch for name in ("reset", "transfer", "sample", "reference", "input", "track")},
+            "load": {"comparator": {"w": 1e-6, "l": 0.13e-6, "node_v": 0.6}, "wiring": 1e-15},
+            "ota_bias": {"ibias": 10e-6}}
+
+
+def probe_deck():
+    """Ideal one-pole amplifiers in the loop bench's probe and control block.
+
+    Copy k has its inverting input on vg<k> and drives a<k> through RO. The
+    probe, the dc inductor from b<k> to vg<k>, the alter lines and wrdata come
+    unchanged from the netlist writer.
+    """
+    bench = netlist.loop_deck(bench_record(), OUTPUT).splitlines()
+    probe = [line for line in bench if re.match(r"(vz|iz|lop)\d+ ", line)]
+    assert len(probe) == 3 * len(netlist.CONFIGURATIONS)
+    control = bench[bench.index(".control"):]
+
+    lines = ["* Tian probe on ideal one-pole amplifiers with a capacitive divider"]
+    for k, name in enumerate(netlist.CONFIGURATIONS):
+        c1, pole = LOOPS[name]
+        lines += [f"* {name.upper()}",
+                  f"g{k} p{k} 0 vg{k} 0 {A0 / RP:g}",
+                  f"rp{k} p{k} 0 {RP:g}",
+                  f"cp{k} p{k} 0 {1 / (2 * math.pi * RP * pole):g}",
+                  f"e{k} o{k} 0 p{k} 0 1",
+                  f"ro{k} o{k} a{k} {RO:g}",
+                  f"c3_{k} b{k} vg{k} {C3:g}",
+                  f"c1_{k} vg{k} 0 {c1:g}"]
+    return lines + probe + control
+
+
+def hand_figures(c1, pole):
+    """Loop gain at 1 kHz and phase margin of the amplifier pole and the pole of RO into C3 in series with C1."""
+    beta = C3 / (C3 + c1)
+    load_pole = 1 / (2 * math.pi * RO * C3 * c1 / (C3 + c1))
+
+    def magnitude(f):
+        return A0 * beta / (math.hypot(1, f / pole) * math.hypot(1, f / load_pole))
+
+    crossing = brentq(lambda f: magnitude(f) - 1, 1e3, 1e10)
+    margin = 180 - math.degrees(math.atan(crossing / pole) + math.atan(crossing / load_pole))
+    return 20 * math.log10(A0 * beta), margin, crossing
+
+
+@pytest.fixture(scope="module")
+def simulated(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("loop_probe")
+    deck = sim.prepare(folder, probe_deck(), "loop.sp")
+    sim.run(deck, ["loop_bench_done"], timeout=300)
+    return measure.loop_file_figures(folder / OUTPUT, netlist.CONFIGURATIONS)
+
+
+@pytest.mark.parametrize("name", netlist.CONFIGURATIONS)
+def test_probe_gives_hand_loop_gain_and_margin(simulated, name):
+    gain_db, margin, crossing = hand_figures(*LOOPS[name])
+    figures = simulated["each"][name]
+
+    assert figures["loop_gain_db"] == pytest.approx(gain_db, abs=0.2)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=2)
+    assert figures["crossing_hz"] == pytest.approx(crossing, rel=0.03)
+
+
+def test_probe_lowest_over_copies(simulated):
+    hand = {name: hand_figures(*LOOPS[name]) for name in netlist.CONFIGURATIONS}
+
+    assert simulated["loop_gain_config"] == min(hand, key=lambda name: hand[name][0]) == "doubling"
+    assert simulated["phase_margin_config"] == min(hand, key=lambda name: hand[name][1]) == "reset"

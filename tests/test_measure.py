@@ -1,0 +1,555 @@
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from unacyc import measure, netlist
+from unacyc.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BENCH = ROOT / "benches" / "loop_measure.py"
+LIMIT = 55.0  # lowest loop gain (dB) and phase margin (deg) allowed
+
+
+def sweep(per_decade=40):
+    return np.logspace(2, 10, 8 * per_decade + 1)
+
+
+def two_pole(frequency, a0, p1, p2):
+    return a0 / ((1 + 1j * frequency / p1) * (1 + 1j * frequency / p2))
+
+
+def with_margin(margin, crossing, p1):
+    """Gain and second pole of a two-pole loop with unity gain at `crossing` and `margin` deg there."""
+    p2 = crossing / math.tan(math.radians(180 - margin) - math.atan(crossing / p1))
+    a0 = math.hypot(1, crossing / p1) * math.hypot(1, crossing / p2)
+    return a0, p2
+
+
+def with_gain(gain_db, p1, p2, at=1e3):
+    """Gain of a two-pole loop with `gain_db` at `at`."""
+    return 10 ** (gain_db / 20) * math.hypot(1, at / p1) * math.hypot(1, at / p2)
+
+
+def probe_values(loop, ratio):
+    """Probe voltages and current of both runs for a loop gain T.
+
+    The driver has an output impedance Zo, the network an input impedance
+    Zl, ratio = Zo/Zl, and the unloaded gain around the loop is H = T (1 + ratio).
+    """
+    unloaded = loop * (1 + ratio)
+    vb = -1 / (1 + unloaded + ratio)
+    return vb, 1 + vb, -(1 + unloaded) / (1 + unloaded + ratio)
+
+
+def write_wrdata(path, frequency, columns):
+    """A file in the layout of ngspice wrdata with wr_singlescale, wr_vecnames and complex vectors."""
+    names = ["frequency"]
+    data = [np.asarray(frequency, dtype=float)]
+    for name, values in columns.items():
+        values = np.asarray(values, dtype=complex)
+        names += [name, name]
+        data += [values.real, values.imag]
+    lines = ["".join(f" {name:<15}" for name in names)]
+    lines += ["".join(f"{value: .8e} " for value in row) for row in zip(*data)]
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def bench_columns(gains, frequency):
+    """vb, va and ip of every configuration for a driver resistance into a capacitive load.
+
+    The resistance and the load make a pole at 2 GHz, so ratio = j f / 2 GHz.
+    """
+    ratio = 1j * frequency / 2e9
+    columns = {}
+    for name, loop in gains.items():
+        vb, va, ip = probe_values(loop, ratio)
+        columns.update({f"vb_{name}": vb, f"va_{name}": va, f"ip_{name}": ip})
+    return columns
+
+
+def bench_gains(frequency):
+    """Loop gains of the four configurations, each with its own figures."""
+    shapes = {"input": (62.0, 80e6), "doubling": (58.0, 120e6), "hold": (66.0, 60e6), "reset": (71.0, 150e6)}
+    gains = {}
+    for name, (margin, crossing) in shapes.items():
+        a0, p2 = with_margin(margin, crossing, 1e5)
+        gains[name] = two_pole(frequency, a0, 1e5, p2)
+    return gains
+
+
+def good_file(path, per_decade=40):
+    frequency = sweep(per_decade)
+    write_wrdata(path, frequency, bench_columns(bench_gains(frequency), frequency))
+    return path
+
+
+# KNOWN FIGURES
+
+@pytest.mark.parametrize("margin, crossing, p1", [
+    (45.0, 2.0e8, 1e5),
+    (60.0, 5.3e7, 2e4),
+    (76.3, 3.7e6, 3e3),
+    (88.0, 7.7e5, 1e4),
+])
+def test_two_pole_loop_figures(margin, crossing, p1):
+    frequency = sweep()
+    a0, p2 = with_margin(margin, crossing, p1)
+    loop = two_pole(frequency, a0, p1, p2)
+
+    measured, measured_crossing = measure.phase_margin(frequency, loop)
+    gain = measure.gain_db_at(frequency, loop)
+
+    assert measured == pytest.approx(margin, abs=0.5)
+    assert measured_crossing == pytest.approx(crossing, rel=0.01)
+    assert gain == pytest.approx(20 * math.log10(abs(two_pole(1e3, a0, p1, p2))), abs=0.05)
+
+
+# LIMITS
+
+@pytest.mark.parametrize("margin", [54.9, 55.1])
+def test_phase_margin_just_past_the_limit(margin):
+    frequency = sweep()
+    a0, p2 = with_margin(margin, 1.37e8, 2e5)
+    figures = measure.loop_figures(frequency, {"input": two_pole(frequency, a0, 2e5, p2)})
+
+    assert (figures["phase_margin_deg"] >= LIMIT) == (margin > LIMIT)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.05)
+
+
+@pytest.mark.parametrize("gain_db", [54.9, 55.1])
+def test_loop_gain_just_past_the_limit(gain_db):
+    # the first pole at 2 kHz puts the gain at 1 kHz about 1 dB below its dc value
+    frequency = sweep()
+    a0 = with_gain(gain_db, 2e3, 4e8)
+    figures = measure.loop_figures(frequency, {"input": two_pole(frequency, a0, 2e3, 4e8)})
+
+    assert (figures["loop_gain_db"] >= LIMIT) == (gain_db > LIMIT)
+    assert figures["loop_gain_db"] == pytest.approx(gain_db, abs=0.01)
+
+
+# LOWEST OVER CONFIGURATIONS
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_lowest_loop_gain_is_picked(worse_first):
+    frequency = sweep()
+    worse = two_pole(frequency, with_gain(52.0, 1e5, 1e9), 1e5, 1e9)
+    better = two_pole(frequency, with_gain(61.0, 1e5, 1e9), 1e5, 1e9)
+    pairs = [("hold", worse), ("reset", better)]
+    gains = dict(pairs if worse_first else pairs[::-1])
+
+    figures = measure.loop_figures(frequency, gains)
+
+    assert figures["loop_gain_config"] == "hold"
+    assert figures["loop_gain_db"] == pytest.approx(52.0, abs=0.01)
+    assert figures["each"]["reset"]["loop_gain_db"] == pytest.approx(61.0, abs=0.01)
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_lowest_phase_margin_is_picked(worse_first):
+    frequency = sweep()
+    a0_worse, p2_worse = with_margin(48.0, 1e8, 1e5)
+    a0_better, p2_better = with_margin(67.0, 1e8, 1e5)
+    pairs = [("doubling", two_pole(frequency, a0_worse, 1e5, p2_worse)),
+             ("input", two_pole(frequency, a0_better, 1e5, p2_better))]
+    gains = dict(pairs if worse_first else pairs[::-1])
+
+    figures = measure.loop_figures(frequency, gains)
+
+    assert figures["phase_margin_config"] == "doubling"
+    assert figures["phase_margin_deg"] == pytest.approx(48.0, abs=0.5)
+    assert figures["each"]["input"]["phase_margin_deg"] == pytest.approx(67.0, abs=0.5)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_lowest_gain_and_margin_come_from_different_configurations(order):
+    frequency = sweep()
+    gains = dict(list(bench_gains(frequency).items())[::order])
+
+    figures = measure.loop_figures(frequency, gains)
+    each = figures["each"]
+
+    assert figures["phase_margin_config"] == "doubling"
+    assert figures["phase_margin_deg"] == each["doubling"]["phase_margin_deg"]
+    assert figures["loop_gain_config"] == "hold"
+    assert figures["loop_gain_db"] == each["hold"]["loop_gain_db"]
+    assert all(figures["loop_gain_db"] < each[name]["loop_gain_db"] for name in each if name != "hold")
+
+
+# TIAN PROBE
+
+def probe_circuit(gain, ro, r3, r1, injected_v, injected_i):
+    """Node solution of an inverting amplifier loop with the probe between a and b.
+
+    The amplifier is a VCVS of gain -gain from n to o behind ro, driving the
+    divider r3 (b to n) and r1 (n to ground). Returns v(b), v(a) and the probe
+    current from a into b.
+    """
+    # unknowns: v(o), v(a), v(b), v(n), VCVS current, probe current
+    matrix = np.array([
+        [1, 0, 0, gain, 0, 0],
+        [-1 / ro, 1 / ro, 0, 0, 1, 0],
+        [1 / ro, -1 / ro, 0, 0, 0, -1],
+        [0, 0, -1 / r3, 1 / r3, 0, 1],
+        [0, 0, 1 / r3, -1 / r3 - 1 / r1, 0, 0],
+        [0, 1, -1, 0, 0, 0],
+    ], dtype=complex)
+    source = np.array([0, 0, 0, -injected_i, 0, injected_v], dtype=complex)
+    solution = np.linalg.solve(matrix, source)
+    return solution[2], solution[1], solution[5]
+
+
+def probe_runs(amplifier, ro, r3, r1):
+    """vb and va of the voltage run and ip of the current run, for each amplifier gain."""
+    first = np.array([probe_circuit(gain, ro, r3, r1, 1, 0) for gain in amplifier])
+    second = np.array([probe_circuit(gain, ro, r3, r1, 0, 1) for gain in amplifier])
+    return first[:, 0], first[:, 1], second[:, 2]
+
+
+@pytest.mark.parametrize("ro, r3, r1", [(1e3, 2e5, 1e5), (5e4, 1e4, 3e4), (1e-3, 1e6, 1e6)])
+def test_tian_recovers_loop_of_a_resistive_divider(ro, r3, r1):
+    frequency = sweep(5)
+    amplifier = 3e3 / (1 + 1j * frequency / 1e6)
+    beta = r1 / (r1 + r3)
+    loaded = amplifier * (r1 + r3) / (ro + r1 + r3)
+
+    loop = measure.tian(*probe_runs(amplifier, ro, r3, r1))
+
+    np.testing.assert_allclose(loop, loaded * beta, rtol=1e-9)
+    assert abs(np.angle(loop[0], deg=True)) < 1
+
+
+@pytest.mark.parametrize("ratio", [1e-6, 0.3, 4.0, 1j * 0.2])
+def test_tian_recovers_a_known_loop(ratio):
+    frequency = sweep()
+    a0, p2 = with_margin(63.0, 9e7, 1e4)
+    loop = two_pole(frequency, a0, 1e4, p2)
+
+    np.testing.assert_allclose(measure.tian(*probe_values(loop, ratio)), loop, rtol=1e-9)
+
+
+@pytest.mark.xfail(strict=True, raises=MeasureError,
+                   reason="an ideal voltage driver gives ip = -1 exactly, so Ti = -ip/(ip+1) divides by zero "
+                          "and tian() raises instead of returning T = Tv")
+def test_tian_with_an_ideal_voltage_driver():
+    frequency = sweep(5)
+    loop = two_pole(frequency, 2e3, 1e5, 3e8)
+    vb = -1 / (1 + loop)
+
+    np.testing.assert_allclose(measure.tian(vb, 1 + vb, -np.ones_like(vb)), loop, rtol=1e-9)
+
+
+def test_tian_positive_feedback_is_refused():
+    frequency = sweep(5)
+    loop = measure.tian(*probe_runs(-3e3 / (1 + 1j * frequency / 1e6), 1e3, 2e5, 1e5))
+
+    assert abs(np.angle(loop[0], deg=True)) > 179
+    with pytest.raises(MeasureError, match="sense"):
+        measure.loop_figures(frequency, {"input": loop})
+
+
+def test_tian_zero_probe_voltage_raises():
+    with pytest.raises(MeasureError):
+        measure.tian([0.0, -1e-3], [1.0, 1.0], [-0.5, -0.5])
+
+
+# WRDATA FILES
+
+def test_read_complex_small_file(tmp_path):
+    frequency = np.array([1e2, 1e3, 1e4, 1e5, 1e6])
+    x = np.array([1 - 2j, 3e-4 + 5e-7j, -0.25 + 0j, 7e3 - 1e-9j, 0 + 1j])
+    y = (1 + 1j * frequency / 1e4) ** -1
+    path = tmp_path / "loop_t_small.txt"
+    write_wrdata(path, frequency, {"x": x, "y": y})
+    assert path.read_text().split("\n")[0].split() == ["frequency", "x", "x", "y", "y"]
+
+    scale, columns = measure.read_complex(path, ["y", "x"])
+
+    assert list(columns) == ["y", "x"]
+    np.testing.assert_allclose(scale, frequency, rtol=1e-8)
+    np.testing.assert_allclose(columns["x"].real, x.real, rtol=1e-8)
+    np.testing.assert_allclose(columns["x"].imag, x.imag, rtol=1e-8)
+    np.testing.assert_allclose(columns["y"], y, rtol=1e-8)
+
+
+def test_loop_file_figures_of_a_good_file(tmp_path):
+    frequency = sweep()
+    gains = bench_gains(frequency)
+    expected = measure.loop_figures(frequency, gains)
+
+    figures = measure.loop_file_figures(good_file(tmp_path / "loop_t.txt"), netlist.CONFIGURATIONS)
+
+    assert figures["loop_gain_config"] == "hold"
+    assert figures["phase_margin_config"] == "doubling"
+    assert figures["loop_gain_db"] == pytest.approx(expected["loop_gain_db"], abs=1e-4)
+    assert figures["phase_margin_deg"] == pytest.approx(expected["phase_margin_deg"], abs=1e-3)
+    assert figures["phase_margin_deg"] == pytest.approx(58.0, abs=0.5)
+
+
+def good_lines(tmp_path):
+    return good_file(tmp_path / "good.txt").read_text().splitlines()
+
+
+def replace_field(line, index, text):
+    fields = line.split()
+    fields[index] = text
+    return " ".join(fields)
+
+
+def is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def glue(line):
+    """Two fields run together, as when a value overflows its column."""
+    fields = line.split()
+    return " ".join([fields[0], fields[1] + fields[2], *fields[3:]])
+
+
+def unparsable(lines):
+    lines[20] = glue(lines[20])
+    return lines
+
+
+def unequal_rows(lines):
+    lines[30] = " ".join(lines[30].split()[:-1])
+    return lines
+
+
+def real_vectors(lines):
+    """Real parts only, as wrdata writes a vector that is not complex."""
+    header = lines[0].split()
+    keep = [0] + list(range(1, len(header), 2))
+    return [" ".join(line.split()[i] for i in keep) for line in lines]
+
+
+def swapped_header(lines):
+    header = lines[0].split()
+    header[1], header[3] = header[3], header[1]
+    return [" ".join(header)] + lines[1:]
+
+
+def missing_vector(lines):
+    return [" ".join(line.split()[:-2]) for line in lines]
+
+
+def not_rising(lines):
+    lines[40], lines[41] = lines[41], lines[40]
+    return lines
+
+
+def repeated_frequency(lines):
+    lines[41] = replace_field(lines[41], 0, lines[40].split()[0])
+    return lines
+
+
+def wrong_scale(lines):
+    return [lines[0].replace("frequency", "time", 1)] + lines[1:]
+
+
+def garbled_frequency(lines):
+    lines[50] = replace_field(lines[50], 0, "nan")
+    return lines
+
+
+INFINITE_VB = pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
+                                reason="read_complex() accepts inf; an infinite vb makes Tv = 0 and T finite, "
+                                       "so the row passes as a false unity crossing")
+
+
+@pytest.mark.parametrize("text, column", [
+    *[(text, column) for text in ("nan", "-nan", "inf", "-inf") for column in (1, 2, 4, 6)
+      if not (text.endswith("inf") and column == 1)],
+    pytest.param("inf", 1, marks=INFINITE_VB),
+    pytest.param("-inf", 1, marks=INFINITE_VB),
+])
+def test_non_finite_probe_value_raises(tmp_path, text, column):
+    lines = good_lines(tmp_path)
+    lines[100] = replace_field(lines[100], column, text)
+    path = tmp_path / "loop_t.txt"
+    path.write_text("\n".join(lines) + "\n")
+
+    with pytest.raises(MeasureError):
+        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+
+
+@pytest.mark.parametrize("garble, message", [
+    (unparsable, "line 21"),
+    (unequal_rows, "unequal length"),
+    (real_vectors, "pair real and imaginary"),
+    (swapped_header, "pair real and imaginary"),
+    (missing_vector, "missing: ip_reset"),
+    (not_rising, "rising"),
+    (repeated_frequency, "rising"),
+    (garbled_frequency, "not finite"),
+    (wrong_scale, "do not fit the header time"),
+    (lambda lines: lines[:1], "too few"),
+    (lambda lines: lines[:3], "too few"),
+    (lambda lines: lines[1:], "do not fit the header"),
+], ids=["unparsable", "unequal_rows", "real_vectors", "swapped_header", "missing_vector", "not_rising",
+        "repeated_frequency", "nan_frequency", "wrong_scale", "header_only", "two_rows", "no_header"])
+def test_garbled_file_raises(tmp_path, garble, message):
+    path = tmp_path / "loop_t.txt"
+    path.write_text("\n".join(garble(good_lines(tmp_path))) + "\n")
+
+    with pytest.raises(MeasureError, match=message):
+        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(MeasureError, match="not found"):
+        measure.loop_file_figures(tmp_path / "loop_t.txt", netlist.CONFIGURATIONS)
+
+
+@pytest.mark.parametrize("text", ["", "\n\n  \n"])
+def test_empty_file_raises(tmp_path, text):
+    path = tmp_path / "loop_t.txt"
+    path.write_text(text)
+
+    with pytest.raises(MeasureError):
+        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+
+
+def test_committed_garbled_case_raises_on_its_bad_line(tmp_path):
+    path = CASES / "loop_t_garbled.txt"
+    with pytest.raises(MeasureError, match="line"):
+        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+
+    # without the bad line the same data measures
+    lines = path.read_text().splitlines()
+    good = [line for line in lines[1:] if len(line.split()) == len(lines[0].split())]
+    good = [line for line in good if all(is_number(field) for field in line.split())]
+    assert len(good) == len(lines) - 2
+    repaired = tmp_path / "loop_t.txt"
+    repaired.write_text("\n".join([lines[0], *good]) + "\n")
+    figures = measure.loop_file_figures(repaired, netlist.CONFIGURATIONS)
+    assert figures["phase_margin_config"] == "doubling"
+
+
+# LOOP SHAPES THAT GIVE NO FIGURES
+
+def shaped_loop(shape, frequency):
+    if shape == "never_unity":
+        return two_pole(frequency, 1e4, 1e7, 1e12)
+    if shape == "below_unity":
+        return two_pole(frequency, 0.5, 1e6, 1e9)
+    if shape == "barely_below_unity":
+        return two_pole(frequency, 0.999, 1e6, 1e9)
+    if shape == "wrong_sense":
+        a0, p2 = with_margin(60.0, 1e8, 1e5)
+        return -two_pole(frequency, a0, 1e5, p2)
+    raise ValueError(shape)
+
+
+SHAPES = {"never_unity": "does not fall to unity",
+          "below_unity": "below unity",
+          "barely_below_unity": "below unity",
+          "wrong_sense": "sense of negative feedback"}
+
+
+@pytest.mark.parametrize("shape, message", SHAPES.items())
+def test_loop_shape_without_figures_raises(shape, message):
+    frequency = sweep()
+    gains = bench_gains(frequency)
+    gains["reset"] = shaped_loop(shape, frequency)
+
+    with pytest.raises(MeasureError, match=message):
+        measure.loop_figures(frequency, gains)
+
+
+@pytest.mark.parametrize("shape, message", SHAPES.items())
+def test_loop_shape_without_figures_in_a_file_raises(tmp_path, shape, message):
+    frequency = sweep()
+    gains = bench_gains(frequency)
+    gains["hold"] = shaped_loop(shape, frequency)
+    path = tmp_path / "loop_t.txt"
+    write_wrdata(path, frequency, bench_columns(gains, frequency))
+
+    with pytest.raises(MeasureError, match=message):
+        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+
+
+def test_no_configuration_raises():
+    with pytest.raises(MeasureError):
+        measure.loop_figures(sweep(), {})
+
+
+@pytest.mark.parametrize("frequency, gain", [
+    ([1e2, 1e3], [10, 1]),
+    ([1e2, 1e3, 1e4], [10, 1]),
+    ([1e2, 1e3, 1e3, 1e4], [10, 5, 1, 0.1]),
+    ([-1e2, 1e3, 1e4, 1e5], [10, 5, 1, 0.1]),
+    ([1e2, 1e4, 1e3, 1e5], [10, 5, 1, 0.1]),
+])
+def test_short_or_unordered_sweep_raises(frequency, gain):
+    with pytest.raises(MeasureError):
+        measure.phase_margin(frequency, gain)
+    with pytest.raises(MeasureError):
+        measure.gain_db_at(frequency, gain)
+
+
+def test_reference_outside_the_sweep_raises():
+    frequency = np.logspace(4, 10, 241)
+    loop = two_pole(frequency, 1e3, 1e5, 1e9)
+    with pytest.raises(MeasureError):
+        measure.gain_db_at(frequency, loop)
+
+
+# POST SCRIPT
+
+def post(folder):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=env,
+                          capture_output=True, text=True, timeout=60)
+
+
+def printed(stdout):
+    values = {}
+    for line in stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        values[name] = float(value)
+    return values
+
+
+def test_post_script_prints_figures(tmp_path):
+    good_file(tmp_path / "loop_t.txt")
+    expected = measure.loop_file_figures(tmp_path / "loop_t.txt", netlist.CONFIGURATIONS)
+
+    completed = post(tmp_path)
+
+    assert completed.returncode == 0, completed.stderr
+    values = printed(completed.stdout)
+    assert values["loop_gain_db"] == pytest.approx(expected["loop_gain_db"], abs=1e-4)
+    assert values["phase_margin_deg"] == pytest.approx(expected["phase_margin_deg"], abs=1e-4)
+    for name in netlist.CONFIGURATIONS:
+        assert f"loop_gain_{name}_db" in values
+        assert f"phase_margin_{name}_deg" in values
+        assert values[f"crossing_{name}_mhz"] == pytest.approx(expected["each"][name]["crossing_hz"] / 1e6,
+                                                               abs=1e-4)
+
+
+@pytest.mark.parametrize("case", ["garbled", "missing", "below_unity"])
+def test_post_script_fails_without_good_data(tmp_path, case):
+    if case == "garbled":
+        (tmp_path / "loop_t.txt").write_text((CASES / "loop_t_garbled.txt").read_text())
+    if case == "below_unity":
+        frequency = sweep()
+        gains = bench_gains(frequency)
+        gains["input"] = shaped_loop("below_unity", frequency)
+        write_wrdata(tmp_path / "loop_t.txt", frequency, bench_columns(gains, frequency))
+
+    completed = post(tmp_path)
+
+    assert completed.returncode != 0
+    assert "loop_gain_db" not in completed.stdout
+    assert "phase_margin_deg" not in completed.stdout
+    assert "loop_measure:" in completed.stderr
