@@ -233,9 +233,6 @@ def test_tian_recovers_a_known_loop(ratio):
     np.testing.assert_allclose(measure.tian(*probe_values(loop, ratio)), loop, rtol=1e-9)
 
 
-@pytest.mark.xfail(strict=True, raises=MeasureError,
-                   reason="an ideal voltage driver gives ip = -1 exactly, so Ti = -ip/(ip+1) divides by zero "
-                          "and tian() raises instead of returning T = Tv")
 def test_tian_with_an_ideal_voltage_driver():
     frequency = sweep(5)
     loop = two_pole(frequency, 2e3, 1e5, 3e8)
@@ -253,9 +250,16 @@ def test_tian_positive_feedback_is_refused():
         measure.loop_figures(frequency, {"input": loop})
 
 
-def test_tian_zero_probe_voltage_raises():
+def test_tian_zero_probe_voltage_gives_ti():
+    # vb = 0 makes Tv infinite, where the loop gain is Ti = -ip/(ip + 1)
+    gain = measure.tian([0.0, -1e-3], [1.0, 1.0], [-0.5, -0.5])
+    assert gain[0] == pytest.approx(1.0)
+
+
+def test_tian_vanishing_denominator_raises():
+    # vb = va/2 with ip = 0 makes the denominator zero
     with pytest.raises(MeasureError):
-        measure.tian([0.0, -1e-3], [1.0, 1.0], [-0.5, -0.5])
+        measure.tian([0.5, 0.5], [1.0, 1.0], [0.0, 0.0])
 
 
 # WRDATA FILES
@@ -361,16 +365,8 @@ def garbled_frequency(lines):
     return lines
 
 
-INFINITE_VB = pytest.mark.xfail(strict=True, raises=pytest.fail.Exception,
-                                reason="read_complex() accepts inf; an infinite vb makes Tv = 0 and T finite, "
-                                       "so the row passes as a false unity crossing")
-
-
 @pytest.mark.parametrize("text, column", [
-    *[(text, column) for text in ("nan", "-nan", "inf", "-inf") for column in (1, 2, 4, 6)
-      if not (text.endswith("inf") and column == 1)],
-    pytest.param("inf", 1, marks=INFINITE_VB),
-    pytest.param("-inf", 1, marks=INFINITE_VB),
+    *[(text, column) for text in ("nan", "-nan", "inf", "-inf") for column in (1, 2, 4, 6)],
 ])
 def test_non_finite_probe_value_raises(tmp_path, text, column):
     lines = good_lines(tmp_path)

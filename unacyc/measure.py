@@ -23,13 +23,15 @@ def tian(vb, va, ip):
     vb = np.asarray(vb, dtype=complex)
     va = np.asarray(va, dtype=complex)
     ip = np.asarray(ip, dtype=complex)
-    with np.errstate(divide="raise", invalid="raise"):
-        try:
-            tv = -va / vb
-            ti = -ip / (ip + 1)
-            return (tv * ti - 1) / (tv + ti + 2)
-        except FloatingPointError as error:
-            raise MeasureError(f"probe values give no loop gain: {error}") from error
+    if not (np.all(np.isfinite(vb)) and np.all(np.isfinite(va)) and np.all(np.isfinite(ip))):
+        raise MeasureError("probe values hold a value that is not finite")
+    # Tian's (Tv Ti - 1)/(Tv + Ti + 2) with Tv = -va/vb and Ti = -ip/(ip + 1),
+    # multiplied out so that an ideal voltage driver (ip = -1) needs no special case
+    numerator = ip * (va - vb) - vb
+    denominator = ip * (vb - va) + 2 * vb - va
+    if np.any(denominator == 0):
+        raise MeasureError("probe values give no loop gain: the denominator vanishes")
+    return numerator / denominator
 
 
 def _check(frequency, gain):
@@ -130,6 +132,8 @@ def read_complex(path, names):
     if any(len(row) != width for row in rows):
         raise MeasureError(f"{path}: rows of unequal length")
     data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value that is not finite")
     names_in = header[1:]
     if header[0] != "frequency" or width != len(header):
         raise MeasureError(f"{path}: {width} columns do not fit the header {' '.join(header[:3])} ...")

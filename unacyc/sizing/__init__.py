@@ -9,7 +9,7 @@ from ..tables import TableError, Tables
 from . import budget, ota
 
 SEED = 7
-TRIALS = 200
+TRIALS = 150
 PM_MARGIN = 8.0          # predicted phase margin kept above the budget's 60 deg by this much
 # The model's reset margin runs 15 to 25 deg below the loop bench's (the
 # cascode compensation's zero is not in it), so that loop gets its own floor.

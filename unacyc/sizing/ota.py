@@ -239,6 +239,12 @@ def predict(tables, spec, record_parts, x, corner):
     for name, config in configs.items():
         beta, cl = config["beta"], config["load"]
         crossing = beta * gm1 / (2 * math.pi * cc)
+        if name == "reset":
+            # above the corner of the reset switch and the virtual ground, C3 and cp divide
+            for _ in range(4):
+                w = 2 * math.pi * crossing
+                divider = abs(complex(1, w * r_reset * caps["c3"]) / complex(1, w * r_reset * (caps["c3"] + cp)))
+                crossing = divider * gm1 / (2 * math.pi * cc)
         p2 = out_stage["gm"] * cc / (2 * math.pi * (c_o1 * cl + cc * (c_o1 + cl)))
         lag = math.degrees(math.atan(crossing / p2))
         lag += math.degrees(math.atan(crossing / p_mirror) - math.atan(crossing / (2 * p_mirror)))
