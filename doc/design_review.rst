@@ -56,8 +56,8 @@ rest.
      - The OTA is sized against all four loop configurations (input transfer,
        doubling transfer, hold, reset), and the loop bench measures all four.
        The rows take the lowest.
-     - tests/test_sizing.py, benches/loop.sp (four configurations at five
-       corners). The hold-phase settle figure belongs to the step bench of
+     - tests/test_sizing.py and the loop bench (four configurations at five
+       corners, on the extracted OTA in ``signoff run``). The hold-phase settle figure belongs to the step bench of
        rsd_cell.
      - Loop bench in this release. Stays on pending for the hold-phase figure.
    * - DR-04
@@ -68,8 +68,8 @@ rest.
      - A telescopic-cascode first stage with a PMOS common-source second
        stage. The gain budget is 55 dB + 20log(1/β) + 6 dB, with the headroom
        checked at ss_cold and 1.08 V.
-     - tests/test_sizing.py (A0 β hand check), benches/loop.sp at ss_hot and
-       ff_hot on the schematic first.
+     - tests/test_sizing.py (A0 β hand check), and the loop bench at all five
+       corners on the schematic and on the extracted OTA.
      - Covered in this release.
    * - DR-05
      - serious
@@ -150,8 +150,8 @@ rest.
      - minor
      - The loop bench left out the comparator inputs on vres.
      - The extracted comparator cells are part of the loop bench.
-     - benches/loop.sp, with the comparator load as an estimate until the
-       comparator cell exists.
+     - The loop bench, with two NMOS gates of the estimated comparator input
+       size on vres until the comparator cell exists.
      - Estimate in this release. Stays on pending for the comparator cell.
    * - DR-13
      - minor

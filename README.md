@@ -53,3 +53,7 @@ Simulations run with `PDK=ihp-sg13g2` and one thread each. The kit's `.spiceinit
 ## Python packages
 
 Python 3.11 with numpy, scipy, optuna, klayout and pytest, all from PyPI. `.ci/run` creates a venv in `build/venv` with `--system-site-packages`, so packages that the machine already has are reused, and installs the five packages with pip. unacyc itself is linked into the venv (a `.pth` file and an `unacyc` launcher), because an editable install would need the wheel package. Where wheel is present, `pip install -e .` gives the same command.
+
+## Status
+
+The integrator OTA is sized, drawn and signed off (DRC, LVS, extraction, and the loop gain and phase margin rows at all five corners after extraction); see `doc/ota.rst` for its figures and the run that made them. The other blocks are on `signoff/pending`.
