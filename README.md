@@ -41,7 +41,7 @@ The same steps run from the command line, each with `--spec`, `--out` and `--wor
 
 | tool | used here | if it is missing |
 |---|---|---|
-| ngspice 45 | tables, benches, sign-off | `.ci/run` installs Debian's ngspice, which is 44.2 in Debian 13, and warns because the project is verified with 45 |
+| ngspice 45 | tables, benches, sign-off | `.ci/run` installs Debian's ngspice, which is 44.2 in Debian 13, and warns because the project's figures were made with 45 |
 | KLayout 0.30 and its Python module | layout generators, DRC | Debian's `klayout`; the Python module comes from PyPI |
 | Magic 8.3 | extraction and DRC in the sign-off | Debian 13 has no package, so Magic must be built from its sources; `.ci/run` stops |
 | Netgen 1.5 | LVS in the sign-off | Debian's `netgen-lvs` (1.5.133), linked as `netgen` inside the venv |
