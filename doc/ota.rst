@@ -162,7 +162,10 @@ Open points
 - The transfer loop crosses at 19.7 MHz at ss_hot, below the 37 MHz that
   0.1 % settling in 30 ns asks. The settling row of the cell will need more
   gm1 per CC, a smaller pair or another compensation of the reset loop.
-- The OTA alone takes about 72 µA (predicted) of the cell's 100 µA.
+- The OTA alone takes 73.7 µA (ss_cold) to 77.5 µA (ff_hot) with its 5 µA
+  bias input, from an operating point of ``build/netlist/ota.spice`` in unity
+  feedback at each corner (71.6 µA predicted from the branch currents), of the
+  cell's 100 µA.
 - Signoff notes that the loop deck's operating point used ngspice's
   transient fallback; the run logs show dynamic gmin stepping, which
   completed.
