@@ -159,6 +159,16 @@ Checks of the figures
 Open points
 -----------
 
+- The search ends with budgets it could not meet, which ``unacyc size``
+  prints and the sizing record lists under ``search.unmet``: the transfer
+  crossing at tt, ss_hot and ff_hot, and the saturation margins of the NMOS
+  cascode at ss_hot (-31 mV predicted) and the PMOS cascode at ff_hot
+  (-63 mV). An operating point of the schematic confirms both cascodes at the
+  edge (M4 33 mV below vdsat at ss_hot, M6 17 mV below at ff_hot). The level
+  of the first-stage output follows vdd - Vsg of M9, while the cascode
+  nodes below and above it follow the tail and vdd, so the window closes from
+  below at ss_hot and from above at ff_hot.
+
 - The transfer loop crosses at 19.7 MHz at ss_hot, below the 37 MHz that
   0.1 % settling in 30 ns asks. The settling row of the cell will need more
   gm1 per CC, a smaller pair or another compensation of the reset loop.

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from unacyc import loop, netlist, spec as specification
+from unacyc import kit, loop, netlist, spec as specification
 from unacyc.sizing import budget, ota
 from unacyc.tables import Tables
 
@@ -95,9 +95,11 @@ def test_pair_area_holds_the_offset_share(spec, tables, record):
 
 
 def test_fingers_stay_inside_the_model_width():
-    assert ota.fingers(4e-6) == 1
-    assert ota.fingers(4.01e-6) == 2
-    assert ota.fingers(44e-6) == 11
+    assert kit.fingers(4e-6) == 1
+    assert kit.fingers(4.01e-6) == 2
+    assert kit.fingers(44e-6) == 11
+    assert kit.fingers(4.01e-6, even=True) == 2
+    assert kit.fingers(9e-6, even=True) == 4
 
 
 def test_record_holds_every_prediction(record):
@@ -182,3 +184,11 @@ def test_loop_gain_against_a0_beta_by_hand(spec, tables, record, simulated):
     measured = simulated["tt"]["each"]["input"]["loop_gain_db"]
     # 3.5 dB is a factor of 1.5, so a factor of 2 in A0 or beta is caught
     assert abs(by_hand - measured) < 3.5, (by_hand, measured)
+
+
+def test_unmet_budgets_are_named_in_the_record(record):
+    unmet = record["search"]["unmet"]
+    assert (record["search"]["shortfall"] > 0) == bool(unmet)
+    for miss in unmet:
+        assert miss["corner"] in ota.CORNERS and miss["budget"]
+        assert math.isfinite(miss["predicted"]) and math.isfinite(miss["wanted"])

@@ -57,31 +57,30 @@ def run_size(args, spec):
     record.unlink(missing_ok=True)
 
     size = _function("unacyc.sizing", "size")
-    size(spec, folder, record)
+    result = size(spec, folder, record)
     if not record.is_file():
         raise StepError(f"sizing finished without writing {record}")
+    for miss in (result or {}).get("search", {}).get("unmet", []):
+        print(f"unacyc size: budget not met at {miss['corner']}: {miss['budget']} "
+              f"{miss['predicted']:.4g} against {miss['wanted']:.4g}")
+
+
+def _from_record(args, folder_name, module, function):
+    record = args.out / "sizing" / "record.json"
+    _require(record, "size")
+    folder = args.out / folder_name
+    (folder / DONE).unlink(missing_ok=True)
+
+    _function(module, function)(record, folder)
+    _finished(folder, str(record))
 
 
 def run_netlist(args, spec):
-    record = args.out / "sizing" / "record.json"
-    _require(record, "size")
-    folder = args.out / "netlist"
-    (folder / DONE).unlink(missing_ok=True)
-
-    write_all = _function("unacyc.netlist", "write_all")
-    write_all(record, folder)
-    _finished(folder, str(record))
+    _from_record(args, "netlist", "unacyc.netlist", "write_all")
 
 
 def run_layout(args, spec):
-    record = args.out / "sizing" / "record.json"
-    _require(record, "size")
-    folder = args.out / "gds"
-    (folder / DONE).unlink(missing_ok=True)
-
-    build_all = _function("unacyc.layout", "build_all")
-    build_all(record, folder)
-    _finished(folder, str(record))
+    _from_record(args, "gds", "unacyc.layout", "build_all")
 
 
 def run_build(args, spec):

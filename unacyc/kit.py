@@ -1,5 +1,6 @@
 """Facts of the IHP SG13G2 kit that the tool relies on."""
 
+import math
 import os
 from dataclasses import dataclass
 from pathlib import Path
@@ -25,6 +26,17 @@ VMAX_DEVICE = 1.32
 # minimum drawn sizes of the lv devices
 LMIN = 0.13e-6
 WMIN = 0.15e-6
+
+# Widest finger drawn. The PSP model holds to 10 um a finger; a 60 um
+# single-finger PMOS simulated with a threshold 0.26 V too high at ss_cold.
+FINGER_MAX = 4e-6
+
+
+def fingers(width, even=False):
+    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+    if even and count % 2:
+        count += 1
+    return count
 
 
 @dataclass(frozen=True)

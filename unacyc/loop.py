@@ -18,25 +18,19 @@ def deck_text(record, corner, ota_file):
 
 
 def run(record, corner, ota_file, folder):
-    deck = sim.prepare(folder, deck_text(record, corner, ota_file), "loop.sp")
-    sim.run(deck, ["loop_bench_done"])
-    return measure.loop_file_figures(Path(folder) / OUTPUT, netlist.CONFIGURATIONS)
-
-
-def _job(arguments):
-    record, corner, ota_file, folder = arguments
-    return corner.name, run(record, corner, ota_file, folder)
+    return run_corners(record, ota_file, folder, [corner], workers=1)[corner.name]
 
 
 def run_corners(record, ota_file, folder, corners=None, workers=2):
     """Loop figures at every corner, one run folder per corner."""
-    from concurrent.futures import ProcessPoolExecutor
     corners = corners or read_corners()
-    jobs = [(record, corner, ota_file, Path(folder) / corner.name) for corner in corners]
-    if workers <= 1:
-        return dict(map(_job, jobs))
-    with ProcessPoolExecutor(max_workers=workers) as pool:
-        return dict(pool.map(_job, jobs))
+    jobs = []
+    for corner in corners:
+        deck = sim.prepare(Path(folder) / corner.name, deck_text(record, corner, ota_file), "loop.sp")
+        jobs.append(sim.Job(deck, ("loop_bench_done",)))
+    sim.run_many(jobs, workers)
+    return {corner.name: measure.loop_file_figures(Path(job.deck).parent / OUTPUT, netlist.CONFIGURATIONS)
+            for corner, job in zip(corners, jobs)}
 
 
 def main(argv=None):

@@ -1,5 +1,4 @@
 import json
-import math
 from pathlib import Path
 
 from . import kit
@@ -40,7 +39,7 @@ def ota_subcircuit(record):
 def _switch(name, a, b, on, width, length, vss="0"):
     """Transmission gate between a and b, held on or off by its gate levels."""
     gate_n, gate_p = ("vdd", vss) if on else (vss, "vdd")
-    fingers = max(1, math.ceil(width / 4e-6 - 1e-9))
+    fingers = kit.fingers(width)
     return [f"X{name}n {a} {gate_n} {b} {vss} {kit.NMOS} w={_um(width)} l={_um(length)} ng={fingers}",
             f"X{name}p {a} {gate_p} {b} vdd {kit.PMOS} w={_um(width)} l={_um(length)} ng={fingers}"]
 
@@ -88,7 +87,7 @@ def loop_configuration(index, name, record):
     lines += _switch(f"s1c{k}", f"t1{k}", "vcm", False, sw["sample"]["w"], sw["sample"]["l"])
     lines += _switch(f"s1r{k}", f"u1{k}", "vcm", transfer_1, sw["reference"]["w"], sw["reference"]["l"])
     lines.append(f"xs1i{k} u1{k} 0 vcm 0 {kit.NMOS} w={_um(sw['input']['w'])} "
-                 f"l={_um(sw['input']['l'])} ng={max(1, math.ceil(sw['input']['w'] / 4e-6 - 1e-9))}")
+                 f"l={_um(sw['input']['l'])} ng={kit.fingers(sw['input']['w'])}")
     # C2: plate t2 faces the virtual ground, plate u2 tracks vres
     lines += _unit_caps(f"c2{k}", f"t2{k}", f"u2{k}", caps)
     lines += _switch(f"s2t{k}", f"t2{k}", f"vg{k}", transfer_2, sw["transfer"]["w"], sw["transfer"]["l"])

@@ -32,14 +32,25 @@ def _parts(tables, spec, x):
             "switches": switches, "load": _load_estimate(tables, spec)}
 
 
-def evaluate(tables, spec, x):
-    """Predictions at every corner and the shortfall against the budgets (0 when all hold)."""
+def evaluate(tables, spec, x, unmet=None):
+    """Predictions at every corner and the shortfall against the budgets (0 when all hold).
+
+    Each budget that a prediction misses is appended to unmet, when given, as
+    (corner, budget, predicted, wanted).
+    """
     parts = _parts(tables, spec, x)
     predictions = {}
     shortfall = 0.0
     b = spec.budget
     settle_tau = (b.settle_time_s * 0.75) / math.log(1 / b.settle_fraction)
     need_crossing = 1 / (2 * math.pi * settle_tau)
+    misses = [] if unmet is None else unmet
+
+    def short(corner, budget_name, value, wanted, weight, amount):
+        if amount > 0:
+            misses.append((corner, budget_name, value, wanted))
+        return weight * amount
+
     for corner in ota.CORNERS:
         try:
             p = ota.predict(tables, spec, parts, x, corner)
@@ -47,13 +58,18 @@ def evaluate(tables, spec, x):
             return None, None, 1e3
         predictions[corner] = p
         for name, config in p["configs"].items():
-            shortfall += max(0.0, b.loop_gain_min_db + b.loop_gain_margin_db - config["loop_gain_db"])
+            gain_floor = b.loop_gain_min_db + b.loop_gain_margin_db
+            shortfall += short(corner, f"loop gain {name}, dB", config["loop_gain_db"], gain_floor, 1,
+                               max(0.0, gain_floor - config["loop_gain_db"]))
             floor = RESET_PM_FLOOR if name == "reset" else b.phase_margin_deg + PM_MARGIN
-            shortfall += max(0.0, floor - config["phase_margin_deg"])
+            shortfall += short(corner, f"phase margin {name}, deg", config["phase_margin_deg"], floor, 1,
+                               max(0.0, floor - config["phase_margin_deg"]))
         for name in ("input", "doubling"):
             crossing = p["configs"][name]["crossing_hz"]
-            shortfall += 10 * max(0.0, math.log(need_crossing / crossing))
-        shortfall += 100 * sum(max(0.0, 0.03 - value) for value in p["headroom"].values())
+            shortfall += short(corner, f"crossing {name}, Hz", crossing, need_crossing, 10,
+                               max(0.0, math.log(need_crossing / crossing)))
+        shortfall += 100 * sum(short(corner, f"headroom {node}, V", value, 0.03, 1, max(0.0, 0.03 - value))
+                               for node, value in p["headroom"].items())
     return parts, predictions, shortfall
 
 
@@ -77,7 +93,8 @@ def size(spec, tables_folder, record_path, trials=TRIALS, seed=SEED):
 
 
 def write_record(tables, spec, x, record_path, search_info=None):
-    parts, predictions, shortfall = evaluate(tables, spec, x)
+    unmet = []
+    parts, predictions, shortfall = evaluate(tables, spec, x, unmet)
     if parts is None:
         raise ota.SizingError("the search found no design inside the tables")
     record = {
@@ -86,6 +103,8 @@ def write_record(tables, spec, x, record_path, search_info=None):
         "spec": spec.source,
         "vcm": spec.vcm,
         "search": {**(search_info or {}), "shortfall": shortfall,
+                   "unmet": [{"corner": corner, "budget": name, "predicted": value, "wanted": wanted}
+                             for corner, name, value, wanted in unmet],
                    "variables": x, "fixed": ota.FIXED},
         "capacitors": parts["caps"],
         "switches": parts["switches"],

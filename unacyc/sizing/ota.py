@@ -6,7 +6,6 @@ from .. import kit
 from . import budget
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
-FINGER_MAX = 4e-6       # widest finger drawn; the kit's model holds to 10 um
 PAIR_FINGERS = 8        # four units of two fingers for the common-centroid pair
 AVT_NMOS = 3.9e-3 * 1e-6  # sigma of delvto for 1 um^2, V*m, from the kit's mismatch library
 
@@ -40,13 +39,6 @@ FIXED = {
     "margin": 0.1,            # cascode bias above the saturation edge, V
     "offset_sigma": 1.3e-3,   # the OTA's share of the threshold-shift budget
 }
-
-
-def fingers(width, even=False):
-    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
-    if even and count % 2:
-        count += 1
-    return count
 
 
 def _round(width, step=0.01e-6):
@@ -133,7 +125,7 @@ def devices(tables, spec, x):
     result = []
     for name, model, w, l, d, g, s, b, group in rows:
         device = {"name": name, "model": model, "w": w, "l": l,
-                  "nf": PAIR_FINGERS if group == "pair" else fingers(w),
+                  "nf": PAIR_FINGERS if group == "pair" else kit.fingers(w),
                   "d": d, "g": g, "s": s, "b": b}
         if group:
             device["group"] = group
