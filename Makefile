@@ -16,16 +16,24 @@ export OMP_NUM_THREADS = 1
 
 SHELL := /bin/bash
 .DELETE_ON_ERROR:
-.PHONY: build test pytest signoff clean
+.PHONY: build test pytest signoff clean FORCE
 
 # SOURCES OF EACH STEP
-TABLE_SOURCES = $(LIMITS) unacyc/kit.py $(wildcard unacyc/sim.py unacyc/tables.py)
-SIZING_SOURCES = $(SPEC) unacyc/spec.py $(wildcard unacyc/sizing/*.py)
-NETLIST_SOURCES = unacyc/kit.py $(wildcard unacyc/netlist.py unacyc/netlist/*.py)
-LAYOUT_SOURCES = unacyc/kit.py $(wildcard unacyc/layout/*.py unacyc/layout/*/*.py)
+TABLE_SOURCES = $(LIMITS) unacyc/kit.py unacyc/sim.py unacyc/tables.py
+SIZING_SOURCES = $(INPUTS) unacyc/spec.py $(wildcard unacyc/sizing/*.py)
+NETLIST_SOURCES = unacyc/kit.py unacyc/netlist.py $(wildcard unacyc/benches/*.py)
+LAYOUT_SOURCES = unacyc/kit.py $(wildcard unacyc/layout/*.py)
 
 # BUILD
 build: $(OUT)/netlist/.done $(OUT)/gds/.done
+
+# The hash of the specification and the limits is rewritten only when their
+# content or the specification's path changes, so that the build follows
+# content rather than file times.
+INPUTS = $(OUT)/inputs.sha256
+$(INPUTS): FORCE
+	@mkdir -p $(OUT); sum="$$(cat $(SPEC) $(LIMITS) | sha256sum | cut -d ' ' -f 1) $(SPEC)"; \
+	[ "$$(cat $@ 2>/dev/null)" = "$$sum" ] || echo "$$sum" > $@
 
 $(OUT)/tables/.done: $(TABLE_SOURCES)
 	$(UNACYC) tables --spec $(SPEC) --out $(OUT) --workers $(WORKERS)
@@ -49,7 +57,7 @@ endef
 
 # Only a last line of SIGNOFF PASS or SIGNOFF OPEN lets the run through.
 define signoff_run
-$(SIGNOFF) run $(CONFIG) -j $(JOBS) 2>&1 | tee $(VERDICT); \
+$(SIGNOFF) run $(CONFIG) -D build=$(OUT) -j $(JOBS) 2>&1 | tee $(VERDICT); \
 status=$${PIPESTATUS[0]}; verdict=$$(tail -n 1 $(VERDICT)); \
 accepted='^SIGNOFF (PASS|OPEN)([ :]|$$)'; [[ $$status -eq 0 && $$verdict =~ $$accepted ]]
 endef
@@ -70,5 +78,7 @@ pytest:
 signoff: build
 	@$(signoff_run)
 
+FORCE:
+
 clean:
-	rm -rf $(OUT)/tables $(OUT)/sizing $(OUT)/netlist $(OUT)/gds $(TIMES) $(VERDICT)
+	rm -rf $(OUT)/tables $(OUT)/sizing $(OUT)/netlist $(OUT)/gds $(OUT)/op $(INPUTS) $(TIMES) $(VERDICT)

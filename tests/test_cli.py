@@ -1,18 +1,20 @@
+import importlib
+import json
 import subprocess
 import sys
 import tomllib
-import types
 from pathlib import Path
 
 import pytest
 
-from unacyc import cli
+from unacyc import cli, sizing
 from unacyc.kit import Corner
 from unacyc.spec import Spec
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-STEP_MODULES = ("unacyc.tables", "unacyc.sizing", "unacyc.netlist", "unacyc.layout")
+SPEC = ROOT / "specs" / "rsd6_sg13g2.toml"
+LIMITS = ROOT / "signoff" / "rsd_cell.limits.toml"
 
 
 def unacyc(*args):
@@ -20,50 +22,82 @@ def unacyc(*args):
                           capture_output=True, text=True, timeout=60)
 
 
+def fake_record(path, spec=SPEC, limits=LIMITS):
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"hashes": sizing.input_hashes(spec, limits), "blocks": {}}))
+
+
 @pytest.fixture
 def steps(monkeypatch):
-    """Stand-in step modules that record their calls in order."""
+    """Stand-in steps that record their calls in order and write what the real ones write."""
     calls = []
 
-    def tables_build(folder, corners, workers):
+    def tables_build(folder, corners, workers, progress=None):
         calls.append(("tables", folder, corners, workers))
         folder.mkdir(parents=True, exist_ok=True)
+        path = folder / "tt.npz"
+        path.write_text("table")
+        return [path]
 
-    def size(spec, tables_folder, record_path):
+    def size(spec, limits, tables_folder, record_path, progress=None):
         calls.append(("size", spec, tables_folder, record_path))
-        record_path.write_text("{}")
+        fake_record(record_path)
+        return {"blocks": {"ota": {"search": {"unmet": []}}}}
 
     def write_all(record_path, folder):
         calls.append(("netlist", record_path, folder))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "ota.spice").write_text("* ota\n")
+        return [folder / "ota.spice"]
+
+    def write_decks(record_path, folder):
+        calls.append(("decks", record_path, folder))
+        (folder / "loop.sp").write_text("* loop\n")
+        return [folder / "loop.sp"]
 
     def build_all(record_path, folder):
         calls.append(("layout", record_path, folder))
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "ota.gds").write_text("gds")
 
-    for name, function_name, function in (
-            ("unacyc.tables", "build", tables_build),
-            ("unacyc.sizing", "size", size),
-            ("unacyc.netlist", "write_all", write_all),
-            ("unacyc.layout", "build_all", build_all)):
-        module = types.ModuleType(name)
-        setattr(module, function_name, function)
-        monkeypatch.setitem(sys.modules, name, module)
+    monkeypatch.setattr(cli.tables, "build", tables_build)
+    monkeypatch.setattr(cli.sizing, "size", size)
+    monkeypatch.setattr(cli.netlist, "write_all", write_all)
+    monkeypatch.setattr(cli.benches, "write_decks", write_decks)
+    monkeypatch.setattr(cli.layout, "build_all", build_all)
     monkeypatch.chdir(ROOT)
     return calls
 
 
+def built(folder):
+    """A complete build folder from the default inputs."""
+    for name in ("tables", "netlist", "gds"):
+        (folder / name).mkdir(parents=True)
+        (folder / name / ".done").write_text("\n")
+    (folder / "netlist" / "ota.spice").write_text("* old ota\n")
+    (folder / "gds" / "ota.gds").write_text("old gds")
+    fake_record(folder / "sizing" / "record.json")
+
+
 # SPEC VERB
-def test_spec_verb_prints_checked_values():
+def test_spec_verb_prints_checked_and_derived_values():
     result = unacyc("spec")
     assert result.returncode == 0, result.stderr
     assert "bits                         6" in result.stdout
     assert "lsb                          0.00625" in result.stdout
     assert result.stdout.count("corner.") == 5
+    # 50 ns transfer phase less two 1 ns gaps and the 8 ns comparator margin
+    assert "budget.settle_time_s         4e-08" in result.stdout
+    assert "budget.loop_gain_db          61" in result.stdout
 
 
 @pytest.mark.parametrize("case, key", [
     ("spec_missing_key", "adc.bits: missing"),
     ("spec_nokit", "kit: unknown kit 'nokit'"),
     ("spec_garbled", "not valid TOML"),
+    ("spec_8bit", "budget.unit_cap_um, budget.units_per_cap, adc.bits, adc.fsr_vpp: kT/C noise"),
+    ("spec_supply_corners", "supply.vdd_min, supply.vdd_max: 1 .. 1.2 V disagree with the corners"),
+    ("spec_no_settling", "timing.gap_s, timing.comparator_margin_s"),
 ])
 def test_spec_verb_bad_input(case, key):
     result = unacyc("spec", "--spec", str(CASES / f"{case}.toml"))
@@ -78,46 +112,17 @@ def test_spec_verb_bad_corners():
 
 
 def test_help_and_unknown_verb():
-    assert unacyc("--help").returncode == 0
+    result = unacyc("--help")
+    assert result.returncode == 0 and "--limits" in unacyc("size", "--help").stdout
     assert unacyc("route").returncode == 2
-
-
-# LOADING WITHOUT THE STEPS
-def test_cli_loads_without_step_modules():
-    code = ("import sys, unacyc.cli; "
-            f"print([m for m in {STEP_MODULES!r} if m in sys.modules])")
-    result = subprocess.run([sys.executable, "-c", code], cwd=ROOT,
-                            capture_output=True, text=True, timeout=60)
-    assert result.returncode == 0, result.stderr
-    assert result.stdout.strip() == "[]"
-
-
-@pytest.mark.parametrize("verb, module", [
-    ("tables", "unacyc.tables"),
-    ("netlist", "unacyc.netlist"),
-    ("layout", "unacyc.layout"),
-])
-def test_missing_step_module(monkeypatch, tmp_path, capsys, verb, module):
-    monkeypatch.chdir(ROOT)
-    monkeypatch.setitem(sys.modules, module, None)
-    (tmp_path / "sizing").mkdir()
-    (tmp_path / "sizing" / "record.json").write_text("{}")
-    assert cli.main([verb, "--out", str(tmp_path)]) == 1
-    assert f"{module} is not available" in capsys.readouterr().err
-
-
-def test_step_module_without_function(steps, tmp_path, capsys, monkeypatch):
-    monkeypatch.setitem(sys.modules, "unacyc.tables", types.ModuleType("unacyc.tables"))
-    assert cli.main(["tables", "--out", str(tmp_path)]) == 1
-    assert "unacyc.tables has no build()" in capsys.readouterr().err
 
 
 # STEP VERBS
 def test_build_runs_every_step_in_order(steps, tmp_path):
     assert cli.main(["build", "--out", str(tmp_path)]) == 0
-    assert [call[0] for call in steps] == ["tables", "size", "netlist", "layout"]
+    assert [call[0] for call in steps] == ["tables", "size", "netlist", "decks", "layout"]
 
-    tables, size, netlist, layout = steps
+    tables, size, netlist, decks, layout = steps
     assert tables[1] == tmp_path / "tables"
     assert [corner.name for corner in tables[2]] == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
     assert all(isinstance(corner, Corner) for corner in tables[2])
@@ -127,9 +132,17 @@ def test_build_runs_every_step_in_order(steps, tmp_path):
     assert isinstance(size[1], Spec) and size[1].bits == 6
     assert size[2:] == (tmp_path / "tables", record)
     assert netlist[1:] == (record, tmp_path / "netlist")
+    assert decks[1:] == (record, tmp_path / "netlist")
     assert layout[1:] == (record, tmp_path / "gds")
     for folder in ("tables", "netlist", "gds"):
         assert (tmp_path / folder / ".done").is_file()
+
+
+def test_every_step_says_what_it_wrote(steps, tmp_path, capsys):
+    assert cli.main(["build", "--out", str(tmp_path)]) == 0
+    out = capsys.readouterr().out
+    for path in ("tables/tt.npz", "sizing/record.json", "netlist/ota.spice", "netlist/loop.sp", "gds/ota.gds"):
+        assert f"wrote {tmp_path / path}" in out, path
 
 
 def test_workers_option(steps, tmp_path):
@@ -144,16 +157,41 @@ def test_bad_workers(steps, tmp_path, value):
     assert err.value.code == 2
 
 
-def test_failed_tables_leave_no_done(steps, tmp_path, monkeypatch):
-    (tmp_path / "tables").mkdir()
-    (tmp_path / "tables" / ".done").write_text("old\n")
+def test_failed_tables_leave_nothing_made_from_them(steps, tmp_path, monkeypatch):
+    built(tmp_path)
 
-    def broken(folder, corners, workers):
+    def broken(folder, corners, workers, progress=None):
         raise RuntimeError("ngspice failed")
-    monkeypatch.setattr(sys.modules["unacyc.tables"], "build", broken)
+    monkeypatch.setattr(cli.tables, "build", broken)
     with pytest.raises(RuntimeError, match="ngspice failed"):
         cli.main(["tables", "--out", str(tmp_path)])
-    assert not (tmp_path / "tables" / ".done").exists()
+    for name in ("tables", "sizing", "netlist", "gds"):
+        assert not (tmp_path / name).exists(), name
+
+
+def test_failed_size_leaves_no_netlist_or_gds(steps, tmp_path, monkeypatch, capsys):
+    built(tmp_path)
+
+    def broken(*args, **kwargs):
+        raise sizing.ota.SizingError("the search found no OTA inside the tables")
+    monkeypatch.setattr(cli.sizing, "size", broken)
+    assert cli.main(["size", "--out", str(tmp_path)]) == 1
+    assert "found no OTA" in capsys.readouterr().err
+    assert (tmp_path / "tables" / ".done").is_file()
+    for name in ("sizing", "netlist", "gds"):
+        assert not (tmp_path / name).exists(), name
+
+
+def test_failed_netlist_leaves_the_gds_and_no_netlist(steps, tmp_path, monkeypatch):
+    built(tmp_path)
+
+    def broken(record_path, folder):
+        raise ValueError("sizing record: ota.ports is missing")
+    monkeypatch.setattr(cli.netlist, "write_all", broken)
+    with pytest.raises(ValueError):
+        cli.main(["netlist", "--out", str(tmp_path)])
+    assert not (tmp_path / "netlist").exists()
+    assert (tmp_path / "gds" / "ota.gds").is_file()
 
 
 def test_size_needs_tables(steps, tmp_path, capsys):
@@ -162,19 +200,29 @@ def test_size_needs_tables(steps, tmp_path, capsys):
     assert steps == []
 
 
-def test_size_must_write_record(steps, tmp_path, capsys, monkeypatch):
-    (tmp_path / "tables").mkdir()
-    (tmp_path / "tables" / ".done").write_text("\n")
-    monkeypatch.setattr(sys.modules["unacyc.sizing"], "size", lambda *args: None)
-    assert cli.main(["size", "--out", str(tmp_path)]) == 1
-    assert "without writing" in capsys.readouterr().err
-
-
-@pytest.mark.parametrize("verb", ["netlist", "layout"])
+@pytest.mark.parametrize("verb", ["netlist", "layout", "op"])
 def test_record_needed(steps, tmp_path, capsys, verb):
     assert cli.main([verb, "--out", str(tmp_path)]) == 1
     assert "record.json is missing" in capsys.readouterr().err
     assert steps == []
+
+
+@pytest.mark.parametrize("verb", ["netlist", "layout"])
+@pytest.mark.parametrize("stale", ["spec", "limits"])
+def test_record_of_other_inputs_is_refused(steps, tmp_path, capsys, verb, stale):
+    other = CASES / "spec_fast.toml"
+    fake_record(tmp_path / "sizing" / "record.json",
+                spec=other if stale == "spec" else SPEC, limits=other if stale == "limits" else LIMITS)
+    assert cli.main([verb, "--out", str(tmp_path)]) == 1
+    assert f"sized from another {stale} file" in capsys.readouterr().err
+    assert steps == []
+
+
+def test_garbled_record_is_refused(steps, tmp_path, capsys):
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing" / "record.json").write_text("{\"hashes\": ")
+    assert cli.main(["netlist", "--out", str(tmp_path)]) == 1
+    assert "not a sizing record" in capsys.readouterr().err
 
 
 def test_bad_spec_stops_before_any_step(steps, tmp_path, capsys):
@@ -185,7 +233,10 @@ def test_bad_spec_stops_before_any_step(steps, tmp_path, capsys):
 
 
 # ENTRY POINT
-def test_entry_point():
+def test_entry_point_runs_the_command(capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
     project = tomllib.loads((ROOT / "pyproject.toml").read_text())
-    assert project["project"]["scripts"]["unacyc"] == "unacyc.cli:main"
-    assert callable(cli.main)
+    module, function = project["project"]["scripts"]["unacyc"].split(":")
+    main = getattr(importlib.import_module(module), function)
+    assert main(["spec"]) == 0
+    assert "lsb" in capsys.readouterr().out

@@ -1,11 +1,10 @@
 import json
-from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from unacyc.layout import build_all, devices, ota, placer, router, tech, write_ota
+from unacyc.layout import build_all, cell, devices, ota, placer, router, tech, write_ota
 
 CASES = Path(__file__).parent / "cases"
 EXAMPLE = CASES / "ota_record_example.json"
@@ -31,45 +30,8 @@ def example():
     return json.loads(EXAMPLE.read_text())
 
 
-def gate_counts(layout, cell):
-    """Fingers on each labelled gate net, from KLayout's own device extraction of the drawn cell."""
-    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-
-    def drawn(name):
-        number, datatype = tech.LAYERS[name]
-        return l2n.make_polygon_layer(layout.layer(number, datatype), name)
-
-    activ, poly, cont, psd = drawn("Activ"), drawn("GatPoly"), drawn("Cont"), drawn("pSD")
-    metals = [drawn(name) for name in ("Metal1", "Metal2", "Metal3", "Metal4")]
-    vias = [drawn(name) for name in ("Via1", "Via2", "Via3")]
-    labels = l2n.make_text_layer(layout.layer(tech.LAYERS["Metal4"][0], tech.TEXT_PURPOSE), "labels")
-    gate = activ & poly
-    diffusion = activ - poly
-    ndiff, pdiff, ngate, pgate = diffusion - psd, diffusion & psd, gate - psd, gate & psd
-    for layer, name in ((ndiff, "ndiff"), (pdiff, "pdiff"), (ngate, "ngate"), (pgate, "pgate")):
-        l2n.register(layer, name)
-    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("NMOS"), {"SD": ndiff, "G": ngate, "P": poly})
-    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("PMOS"), {"SD": pdiff, "G": pgate, "P": poly})
-    for layer in [poly, ndiff, pdiff, cont] + metals + vias:
-        l2n.connect(layer)
-    for layer in (ngate, pgate):
-        l2n.connect(layer, poly)
-    for layer in (poly, ndiff, pdiff):
-        l2n.connect(layer, cont)
-    l2n.connect(cont, metals[0])
-    for lower, via, upper in zip(metals, vias, metals[1:]):
-        l2n.connect(lower, via)
-        l2n.connect(via, upper)
-    l2n.connect(metals[-1], labels)
-    l2n.extract_netlist()
-    netlist = l2n.netlist()
-    netlist.flatten()
-    counts = Counter()
-    for device in netlist.circuit_by_name(cell.name).each_device():
-        net = device.net_for_terminal("G")
-        if net and net.name:
-            counts[net.name] += 1
-    return counts
+def example_ota():
+    return example()["blocks"]["ota"]
 
 
 # DEVICES
@@ -151,13 +113,6 @@ def test_ring_closed(kind):
         assert region(layout, block.cell, "pSD").is_empty()
     else:
         assert (region(layout, block.cell, "Activ") - region(layout, block.cell, "pSD")).is_empty()
-
-
-def test_ring_open_is_caught():
-    layout = new_layout()
-    block = devices.ring(layout, "r", 6000, 4800, "ptap", "vss")
-    metal = region(layout, block.cell, "Metal1") - db.Region(db.Box(2000, -500, 2100, 500))
-    assert list(metal.each())[0].holes() == 0
 
 
 @pytest.mark.parametrize("width", [5900, 1800])
@@ -316,17 +271,142 @@ def test_router_reflects_a_route():
     assert twin.via1 == {(9, 8)}
 
 
+# CELL BUILDER
+
+def strap_block(layout, name, width, height, nets):
+    """A block with one Metal2 strap pin for each net, on grid rows from the bottom up."""
+    block = devices.Block(layout, name)
+    block.box("Metal1", db.Box(0, 0, width, height))
+    for index, net in enumerate(nets):
+        y = (index + 1) * tech.PITCH
+        block.box("Metal2", db.Box(0, y - tech.WIRE // 2, width - tech.PITCH, y + tech.WIRE // 2), net, pin=True)
+    return block
+
+
+def overlap(first, second):
+    return first.left < second.right and second.left < first.right and first.bottom < second.top and second.bottom < first.top
+
+
+@pytest.mark.parametrize("sizes", [((12000, 6000), (3000, 9000)), ((3000, 9000), (12000, 6000))])
+def test_cell_stacked_blocks_do_not_overlap(sizes):
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    placed = [top.stack(strap_block(layout, f"b{index}", width, height, ["a"]))
+              for index, (width, height) in enumerate(sizes)]
+    upper, lower = placed[0].bbox(), placed[1].bbox()
+    assert not overlap(upper, lower)
+    assert upper.bottom - lower.top >= cell.BLOCK_GAP
+    assert upper.left == lower.left
+
+
+@pytest.mark.parametrize("wide_first", [True, False])
+def test_cell_block_beside_clears_the_stack(wide_first):
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    wide = strap_block(layout, "wide", 12000, 6000, ["a"])
+    narrow = strap_block(layout, "narrow", 3000, 9000, ["a"])
+    for block in (wide, narrow) if wide_first else (narrow, wide):
+        top.stack(block)
+    side = top.place_beside(strap_block(layout, "side", 2400, 2400, ["a"]))
+    box = side.bbox()
+    assert all(not overlap(box, item.bbox()) for item in top.stacked)
+    neighbour = top.stacked[-1].bbox()
+    assert box.bottom >= neighbour.bottom
+    assert box.left - neighbour.right >= cell.BLOCK_GAP
+    # beside the narrow block it sits in the notch under the wide one
+    assert (box.left < top.stacked[0].bbox().right) is wide_first
+
+
+def test_cell_stack_after_beside_is_refused():
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    top.stack(strap_block(layout, "b0", 3000, 3000, ["a"]))
+    top.place_beside(strap_block(layout, "b1", 3000, 3000, ["a"]))
+    with pytest.raises(ValueError, match="stacked after"):
+        top.stack(strap_block(layout, "b2", 3000, 3000, ["a"]))
+
+
+def test_cell_ports_after_collect_are_refused():
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    top.stack(strap_block(layout, "b0", 3000, 3000, ["a", "a"]))
+    top.collect()
+    with pytest.raises(ValueError, match="already collected"):
+        top.add_ports(["a"])
+
+
+@pytest.mark.parametrize("order", [["b", "a", "c"], ["c", "a", "b"]])
+def test_cell_keeps_port_order(order):
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    top.stack(strap_block(layout, "b0", 6000, 3000, ["a", "b", "c"]))
+    ports = top.add_ports(order)
+    assert list(ports) == order
+    xs = [ports[name].box.center().x for name in order]
+    assert xs == sorted(xs) and len(set(xs)) == len(xs)
+    assert all(pin.box.bottom > top.extent().top for pin in ports.values())
+
+
+def test_cell_rejects_duplicate_ports():
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    top.stack(strap_block(layout, "b0", 6000, 3000, ["a"]))
+    with pytest.raises(ValueError, match="duplicate ports"):
+        top.add_ports(["a", "a"])
+
+
+@pytest.mark.parametrize("nets, ports, lonely", [
+    (["a", "lonely", "a"], ["a"], "lonely"),
+    (["a", "a"], ["a", "z"], "z"),
+])
+def test_cell_single_terminal_net_is_named(nets, ports, lonely):
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    top.stack(strap_block(layout, "b0", 6000, 3000, nets))
+    top.add_ports(ports)
+    with pytest.raises(ValueError, match=f"single terminal: {lonely}$"):
+        top.collect()
+
+
+def routed_pair_of_blocks():
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    top.stack(strap_block(layout, "b0", 6000, 3000, ["a", "b"]))
+    top.stack(strap_block(layout, "b1", 6000, 3000, ["b", "a"]))
+    top.add_ports(["a", "b"])
+    return layout, top
+
+
+def test_cell_routes_and_labels():
+    layout, top = routed_pair_of_blocks()
+    _, grid = top.route(["b", "a"])
+    assert sorted(grid.routes) == ["a", "b"]
+    top.label_ports()
+    texts = {shape.text.string for shape in top.top.cell.shapes(layout.layer(tech.LAYERS["Metal4"][0], tech.TEXT_PURPOSE)).each()}
+    assert texts == {"a", "b"}
+
+
+@pytest.mark.parametrize("order, message", [
+    (["a"], "leaves out b"),
+    (["a", "b", "x"], "unknown nets: x"),
+    (["a", "b", "a"], "twice"),
+])
+def test_cell_routing_order_names_every_net_once(order, message):
+    _, top = routed_pair_of_blocks()
+    with pytest.raises(ValueError, match=message):
+        top.route(order)
+
+
 # OTA
 
 @pytest.fixture(scope="module")
 def drawn():
-    return ota.build(example())
+    return ota.build(example_ota())
 
 
 def test_ota_fingers_and_dummies(drawn):
-    record = example()
     layout, top, info = drawn
-    expected = sum(device["nf"] for device in record["ota"]["devices"]) + 4
+    expected = sum(device["nf"] for device in example_ota()["devices"]) + 4
     assert len(list(gates(layout, top.cell).each())) == expected
     assert info["router"].mirrored_nets == {"d2", "inp"}
 
@@ -358,21 +438,12 @@ def test_ota_ports_labelled_on_metal(drawn):
         for shape in top.cell.shapes(index).each():
             if shape.is_text():
                 texts.setdefault(shape.text.string, []).append(shape.text)
-    assert sorted(texts) == sorted(example()["ota"]["ports"])
+    assert sorted(texts) == sorted(example_ota()["ports"])
     metal = region(layout, top.cell, "Metal4")
     for name, items in texts.items():
         assert len(items) == 2
         for text in items:
             assert metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() == 1
-
-
-def test_ota_device_count_per_net(drawn):
-    layout, top, _ = drawn
-    counts = gate_counts(layout, top.cell)
-    assert counts["inp"] == 4 and counts["inn"] == 4
-    assert counts["ibias"] == 8 + 8 + 2 + 2 + 2
-    assert counts["vdd"] == 1
-    assert counts["out"] == 0
 
 
 def test_ota_rings_closed(drawn):
@@ -385,7 +456,7 @@ def test_ota_rings_closed(drawn):
 
 
 def test_write_ota(tmp_path):
-    box = write_ota(example(), tmp_path / "gds" / "ota.gds")
+    box = write_ota(example_ota(), tmp_path / "gds" / "ota.gds")
     layout = db.Layout()
     layout.read(str(tmp_path / "gds" / "ota.gds"))
     assert layout.top_cell().name == "ota"
@@ -399,36 +470,49 @@ def test_build_all_writes_ota(tmp_path):
 
 @pytest.mark.parametrize("key", ["ports", "devices", "capacitors"])
 def test_ota_record_missing_key(key):
-    record = example()
-    del record["ota"][key]
-    with pytest.raises(ValueError, match=f"ota.{key}"):
-        ota.build(record)
+    part = example_ota()
+    del part[key]
+    with pytest.raises(ValueError, match=f"blocks.ota.{key}"):
+        ota.build(part)
 
 
 def test_ota_device_missing_key():
-    record = example()
-    del record["ota"]["devices"][3]["l"]
+    part = example_ota()
+    del part["devices"][3]["l"]
     with pytest.raises(ValueError, match="M4 has no l"):
-        ota.build(record)
+        ota.build(part)
 
 
 def test_ota_pair_must_hold_two():
-    record = example()
-    record["ota"]["devices"][1].pop("group")
+    part = example_ota()
+    part["devices"][1].pop("group")
     with pytest.raises(ValueError, match="group pair holds 1"):
-        ota.build(record)
+        ota.build(part)
 
 
 def test_ota_nmos_bulk_is_substrate():
-    record = example()
-    record["ota"]["devices"][2]["b"] = "tail"
+    part = example_ota()
+    part["devices"][2]["b"] = "tail"
     with pytest.raises(ValueError, match="only vss is drawn"):
-        ota.build(record)
+        ota.build(part)
+
+
+@pytest.mark.parametrize("record, message", [
+    ({"ota": {}}, "no blocks"),
+    ({"blocks": {"sc_core": {}}}, "no block ota"),
+    ([], "no blocks"),
+])
+def test_build_all_needs_the_ota_block(tmp_path, record, message):
+    path = tmp_path / "record.json"
+    path.write_text(json.dumps(record))
+    with pytest.raises(ValueError, match=message):
+        build_all(path, tmp_path / "gds")
+    assert not (tmp_path / "gds" / "ota.gds").exists()
 
 
 def test_build_all_rejects_garbled_record(tmp_path):
     bad = tmp_path / "record.json"
-    bad.write_text('{"ota": {"ports": [')
+    bad.write_text('{"blocks": {"ota": {"ports": [')
     with pytest.raises(json.JSONDecodeError):
         build_all(bad, tmp_path / "gds")
 

@@ -4,7 +4,8 @@ import re
 import pytest
 from scipy.optimize import brentq
 
-from unacyc import measure, netlist, sim
+from unacyc import sim
+from unacyc.benches import loop
 
 OUTPUT = "loop_t.txt"
 A0 = 1000.0
@@ -22,11 +23,13 @@ LOOPS = {"input": (200e-15, 4.8e6),
 def bench_record():
     """The least record that the loop bench writer takes. Only its probe and control lines are used."""
     switch = {"w": 1e-6, "l": 0.13e-6}
-    return {"vcm": 0.6,
-            "capacitors": {"unit_side": 10e-6, "units": 1},
-            "switches": {name: switch for name in ("reset", "transfer", "sample", "reference", "input", "track")},
-            "load": {"comparator": {"w": 1e-6, "l": 0.13e-6, "node_v": 0.6}, "wiring": 1e-15},
-            "ota_bias": {"ibias": 10e-6}}
+    return {"levels": {"vcm": 0.6, "vrefp": 0.8, "vrefn": 0.4},
+            "blocks": {
+                "sc_core": {"capacitors": {"unit_side": 10e-6, "units": 1},
+                            "switches": {name: switch for name in
+                                         ("reset", "transfer", "sample", "reference", "input", "track")}},
+                "ota": {"load": {"comparator": {"w": 1e-6, "l": 0.13e-6, "node_v": 0.6}, "wiring": 1e-15},
+                        "bias": {"ibias": 10e-6}}}}
 
 
 def probe_deck():
@@ -36,13 +39,13 @@ def probe_deck():
     probe, the dc inductor from b<k> to vg<k>, the alter lines and wrdata come
     unchanged from the netlist writer.
     """
-    bench = netlist.loop_deck(bench_record(), OUTPUT).splitlines()
+    bench = loop.deck(bench_record(), OUTPUT).splitlines()
     probe = [line for line in bench if re.match(r"(vz|iz|lop)\d+ ", line)]
-    assert len(probe) == 3 * len(netlist.CONFIGURATIONS)
+    assert len(probe) == 3 * len(loop.CONFIGURATIONS)
     control = bench[bench.index(".control"):]
 
     lines = ["* Tian probe on ideal one-pole amplifiers with a capacitive divider"]
-    for k, name in enumerate(netlist.CONFIGURATIONS):
+    for k, name in enumerate(loop.CONFIGURATIONS):
         c1, pole = LOOPS[name]
         lines += [f"* {name.upper()}",
                   f"g{k} p{k} 0 vg{k} 0 {A0 / RP:g}",
@@ -73,21 +76,22 @@ def simulated(tmp_path_factory):
     folder = tmp_path_factory.mktemp("loop_probe")
     deck = sim.prepare(folder, probe_deck(), "loop.sp")
     sim.run(deck, ["loop_bench_done"], timeout=300)
-    return measure.loop_file_figures(folder / OUTPUT, netlist.CONFIGURATIONS)
+    return loop.file_figures(folder / OUTPUT)
 
 
-@pytest.mark.parametrize("name", netlist.CONFIGURATIONS)
+@pytest.mark.parametrize("name", loop.CONFIGURATIONS)
 def test_probe_gives_hand_loop_gain_and_margin(simulated, name):
     gain_db, margin, crossing = hand_figures(*LOOPS[name])
     figures = simulated["each"][name]
 
-    assert figures["loop_gain_db"] == pytest.approx(gain_db, abs=0.2)
-    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=2)
-    assert figures["crossing_hz"] == pytest.approx(crossing, rel=0.03)
+    # the tolerances that doc/ota.rst states
+    assert figures["loop_gain_db"] == pytest.approx(gain_db, abs=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.01)
+    assert figures["crossing_hz"] == pytest.approx(crossing, rel=0.001)
 
 
 def test_probe_lowest_over_copies(simulated):
-    hand = {name: hand_figures(*LOOPS[name]) for name in netlist.CONFIGURATIONS}
+    hand = {name: hand_figures(*LOOPS[name]) for name in loop.CONFIGURATIONS}
 
     assert simulated["loop_gain_config"] == min(hand, key=lambda name: hand[name][0]) == "doubling"
     assert simulated["phase_margin_config"] == min(hand, key=lambda name: hand[name][1]) == "reset"

@@ -5,19 +5,35 @@ from pathlib import Path
 
 import pytest
 
-from unacyc import kit, loop, netlist, spec as specification
-from unacyc.sizing import budget, ota
+from unacyc import kit, sim, sizing
+from unacyc import spec as specification
+from unacyc.benches import loop, ota_op
+from unacyc.sizing import budget, ota, sc_core
+from unacyc.spec import SpecError
 from unacyc.tables import Tables
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 RECORD = BUILD / "sizing" / "record.json"
 OTA_NETLIST = BUILD / "netlist" / "ota.spice"
+LIMITS = ROOT / "signoff" / "rsd_cell.limits.toml"
+FAST = ROOT / "tests" / "cases" / "spec_fast.toml"
+CORNER_NAMES = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
 
 
 @pytest.fixture(scope="module")
 def spec():
     return specification.read(ROOT / "specs" / "rsd6_sg13g2.toml")
+
+
+@pytest.fixture(scope="module")
+def limits():
+    return specification.limits(LIMITS)
+
+
+@pytest.fixture(scope="module")
+def cell(spec, limits):
+    return budget.cell_budget(spec, limits)
 
 
 @pytest.fixture(scope="module")
@@ -37,31 +53,67 @@ def with_budget(spec, **changes):
     return dataclasses.replace(spec, budget=dataclasses.replace(spec.budget, **changes))
 
 
+def corner(name):
+    return next(item for item in specification.corners(LIMITS) if item.name == name)
+
+
+# CELL BUDGET
+
+def test_budget_from_inputs_and_limits(cell):
+    # 50 ns transfer phase less two 1 ns gaps and 8 ns for the comparators; 75 % of it linear
+    assert cell["settle_time_s"] == pytest.approx(40e-9)
+    assert cell["settle_tau_s"] == pytest.approx(30e-9 / math.log(1000))
+    assert cell["crossing_hz"] == pytest.approx(36.6e6, rel=1e-3)
+    assert cell["loop_gain_db"] == 61 and cell["phase_margin_deg"] == 60
+    assert cell["i_tail_a"] == pytest.approx((14e-6, 30e-6))
+
+
+def test_settling_limit_caps_a_slower_clock(spec, limits):
+    slow = dataclasses.replace(spec, clock_hz=5e6)
+    assert slow.settle_window == pytest.approx(90e-9)
+    assert budget.cell_budget(slow, limits)["settle_time_s"] == pytest.approx(40e-9)
+
+
+def test_bias_at_the_current_limit_fails(spec, limits):
+    budget.cell_budget(dataclasses.replace(spec, ibias_a=99.9e-6), limits)
+    with pytest.raises(SpecError, match="bias.ibias_a"):
+        budget.cell_budget(dataclasses.replace(spec, ibias_a=100e-6), limits)
+
+
 # CAPACITORS
 
-def test_unit_capacitor_matches_the_kit_model():
-    # 4 um x 4 um: 16 um^2 at 1.5 fF/um^2 and 16 um of edge at 0.04 fF/um
-    assert budget.unit_capacitance(4e-6) == pytest.approx(24.64e-15, rel=1e-6)
+def test_unit_capacitor_against_an_ac_run(tmp_path):
+    lines = sim.header("* cap_cmim 4 um unit", corner("tt"))
+    lines += ["vin a 0 dc 0 ac 1", f"xc a 0 {kit.MIM} w=4u l=4u m=1"]
+    lines += sim.control(["ac lin 1 1meg 1meg", "let cunit = abs(imag(i(vin)))/(2*pi*1e6)", "print cunit"])
+    measured = sim.run(sim.prepare(tmp_path, lines), ["cunit"])["cunit"]
+    assert sc_core.unit_capacitance(4e-6) == pytest.approx(measured, rel=0.02)
 
 
-def test_capacitors_from_units_and_ktc(spec):
-    caps = budget.capacitors(spec)
-    assert caps["c1"] == caps["c2"] == caps["c3"] == pytest.approx(4 * 24.64e-15)
+def test_capacitors_from_units_and_ktc(spec, cell):
+    caps = sc_core.capacitors(spec, cell)
+    assert caps["c1"] == caps["c2"] == caps["c3"] == pytest.approx(4 * 24.64e-15, rel=1e-3)
     # kT/C of 98.6 fF at 85 C, by hand: sqrt(1.38e-23 * 358.15 / 98.56e-15) = 224 uV
     assert caps["ktc_noise_v"] == pytest.approx(224e-6, rel=0.01)
-    assert caps["ratio_sigma"] == pytest.approx(0.0025 * math.sqrt(2 / 4), rel=1e-6)
+    # 1 % um over a 4 um side is 0.25 % a unit; two capacitors of four units differ by 0.177 %
+    assert caps["ratio_sigma"] == pytest.approx(0.00177, rel=0.01)
 
 
-def test_ktc_just_past_a_tenth_of_an_lsb_fails(spec):
-    # a tenth of an LSB is 625 uV: one 1.3 um unit gives 2.6 fF and 1.2 mV, 2.4 um units pass
-    with pytest.raises(ValueError, match="kT/C"):
-        budget.capacitors(with_budget(spec, unit_cap_um=1.3, units_per_cap=1))
-    budget.capacitors(with_budget(spec, unit_cap_um=2.0, units_per_cap=4))
+@pytest.mark.parametrize("side, fails", [(2.85, True), (2.86, False)])
+def test_ktc_just_past_a_tenth_of_an_lsb(spec, cell, side, fails):
+    # a tenth of the 6.25 mV LSB is 625 uV, which kT/C at 85 C reaches at 12.66 fF:
+    # one unit of 2.85 um holds 12.64 fF, one of 2.86 um 12.73 fF
+    chosen = with_budget(spec, unit_cap_um=side, units_per_cap=1)
+    if fails:
+        with pytest.raises(SpecError, match="budget.unit_cap_um, budget.units_per_cap, adc.bits"):
+            sc_core.capacitors(chosen, cell)
+    else:
+        sc_core.capacitors(chosen, cell)
 
 
 def test_configurations_by_hand():
     caps = {"c1": 100e-15, "c2": 100e-15, "c3": 100e-15}
-    configs = budget.configurations(caps, cp=50e-15, load=30e-15, c_track=110e-15)
+    configs = sc_core.configurations(caps, cp=50e-15, load=30e-15, c_track=110e-15)
     assert configs["input"]["beta"] == pytest.approx(100 / 250)
     assert configs["hold"]["beta"] == pytest.approx(100 / 150)
     assert configs["reset"]["beta"] == 1.0
@@ -69,28 +121,43 @@ def test_configurations_by_hand():
     assert configs["hold"]["load"] == pytest.approx(100 * 50 / 150 * 1e-15 + 110e-15 + 30e-15)
 
 
-# SWITCHES
+# SWITCHES AGAINST AN OP RUN
 
-def test_switch_widths_meet_their_time_constants(spec, tables):
-    caps = budget.capacitors(spec)
-    sw = budget.switches(spec, tables, caps)
-    r_w = tables.switch("tg", "ss_cold").r_w(spec.vcm)
-    # reset: C3 cleared to 0.1 mV from a full residue of 200 mV within the phase
-    tau = r_w / sw["reset"]["w"] * caps["c3"]
-    assert 0.48 / spec.clock_hz / tau > math.log(spec.vr / 1e-4)
-    # transfer: the switch RC is at most a fifth of the settling time constant
-    settle_tau = spec.budget.settle_time_s / math.log(1 / spec.budget.settle_fraction)
-    assert r_w / sw["transfer"]["w"] * caps["c1"] <= settle_tau / 5 * 1.001
+def switch_resistance(folder, width, voltage, name="ss_cold", half=2e-3):
+    """Resistance of a transmission gate of the given width, from two op runs around voltage."""
+    fingers = kit.fingers(width)
+    size = f"w={width * 1e6:.4g}u l=0.13u ng={fingers}"
+    lines = sim.header("* transmission gate", corner(name))
+    lines += [f"vc c 0 dc {voltage:g}", f"vdn dn c dc {half:g}", f"vsn c sn dc {half:g}",
+              "vg g 0 dc {vdd}", "vb b 0 dc {vdd}",
+              f"xn dn g sn 0 {kit.NMOS} {size}", f"xp dn 0 sn b {kit.PMOS} {size}"]
+    lines += sim.control(["op", "let forward = i(vdn)", "print forward",
+                          f"alter vdn dc = {-half:g}", f"alter vsn dc = {-half:g}",
+                          "op", "let backward = i(vdn)", "print backward"])
+    values = sim.run(sim.prepare(folder, lines), ["forward", "backward"])
+    return 4 * half / abs(values["forward"] - values["backward"])
+
+
+def test_transfer_and_reset_switches_against_op_runs(record, cell, tmp_path):
+    sc = record["blocks"]["sc_core"]
+    caps, switches = sc["capacitors"], sc["switches"]
+    vcm = record["levels"]["vcm"]
+    transfer = switch_resistance(tmp_path / "transfer", switches["transfer"]["w"], vcm)
+    reset = switch_resistance(tmp_path / "reset", switches["reset"]["w"], vcm)
+    # the transfer switch takes a fifth of the settling time constant (5.79 ns at 40 ns and 0.1 %)
+    assert transfer * caps["c1"] <= 40e-9 / math.log(1000) / 5 * 1.1
+    # the reset switch clears 200 mV on C3 to 0.1 mV within the 48 ns of a phase
+    assert 48e-9 / (reset * caps["c3"]) >= math.log(0.2 / 1e-4)
 
 
 # OTA DEVICES
 
-def test_pair_area_holds_the_offset_share(spec, tables, record):
-    pair = [device for device in record["ota"]["devices"] if device.get("group") == "pair"]
+def test_pair_area_holds_the_offset_share(record):
+    pair = [device for device in record["blocks"]["ota"]["devices"] if device.get("group") == "pair"]
     assert len(pair) == 2 and pair[0]["w"] == pair[1]["w"] and pair[0]["l"] == pair[1]["l"]
-    area = pair[0]["w"] * pair[0]["l"]
-    sigma = math.sqrt(2) * ota.AVT_NMOS / math.sqrt(area)
-    assert sigma <= ota.FIXED["offset_sigma"] * 1.001
+    # 3.9 mV um of the kit's NMOS for each device, sqrt(2) for the pair, 1.3 mV share
+    sigma = math.sqrt(2) * 3.9e-3 / math.sqrt(pair[0]["w"] * pair[0]["l"] * 1e12)
+    assert sigma <= 1.3e-3 * 1.001
     assert pair[0]["nf"] % 4 == 0
 
 
@@ -102,26 +169,67 @@ def test_fingers_stay_inside_the_model_width():
     assert kit.fingers(9e-6, even=True) == 4
 
 
+def test_record_ties_levels_and_inputs(record):
+    assert record["levels"] == pytest.approx({"vcm": 0.6, "vrefp": 0.8, "vrefn": 0.4, "vthp": 0.7, "vthn": 0.5})
+    assert set(record["hashes"]) == {"spec", "limits"} and all(len(value) == 64 for value in record["hashes"].values())
+    cc = next(cap for cap in record["blocks"]["ota"]["capacitors"] if cap["name"] == "CC")
+    low, high = record["blocks"]["ota"]["search"]["space"]["cc"]
+    assert low <= cc["w"] * cc["l"] * 1.5e-3 * 1.02 and cc["w"] * cc["l"] * 1.5e-3 <= high * 1.02
+
+
 def test_record_holds_every_prediction(record):
-    corners = record["predicted"]["corners"]
-    assert set(corners) == set(ota.CORNERS)
+    corners = record["blocks"]["ota"]["predicted"]["corners"]
+    assert sorted(corners) == sorted(CORNER_NAMES)
     for figures in corners.values():
-        assert set(figures["configs"]) == set(netlist.CONFIGURATIONS)
+        assert sorted(figures["configs"]) == sorted(loop.CONFIGURATIONS)
         for config in figures["configs"].values():
             for key in ("beta", "load", "loop_gain_db", "crossing_hz", "phase_margin_deg"):
                 assert math.isfinite(config[key])
         assert math.isfinite(figures["unity_hz"]) and math.isfinite(figures["a0_db"])
-    assert 0 < record["predicted"]["supply_current_a"] < 100e-6
+    assert 0 < record["blocks"]["ota"]["predicted"]["supply_current_a"] < 100e-6
 
 
-# PREDICTIONS AGAINST THE LOOP BENCH ON THE SCHEMATIC
+def test_unmet_budgets_are_named_in_the_record(record):
+    search = record["blocks"]["ota"]["search"]
+    assert (search["shortfall"] > 0) == bool(search["unmet"])
+    for miss in search["unmet"]:
+        assert miss["corner"] in CORNER_NAMES and miss["budget"]
+        assert math.isfinite(miss["predicted"]) and math.isfinite(miss["wanted"])
+
+
+# A SECOND SPECIFICATION
+
+def test_faster_clock_and_smaller_range_move_the_sizing(spec, limits, tables, record, tmp_path):
+    fast = specification.read(FAST)
+    result = sizing.size(fast, limits, BUILD / "tables", tmp_path / "record.json")
+    slow_ota, fast_ota = record["blocks"]["ota"], result["blocks"]["ota"]
+    # twice the clock: 25 ns phase less 10 ns leaves 15 ns, so the crossing needed grows 2.7 times
+    assert result["budget"]["settle_time_s"] == pytest.approx(15e-9)
+    assert result["budget"]["crossing_hz"] > 2.5 * record["budget"]["crossing_hz"]
+    for name in CORNER_NAMES:
+        slow = slow_ota["predicted"]["corners"][name]["configs"]["input"]["crossing_hz"]
+        quick = fast_ota["predicted"]["corners"][name]["configs"]["input"]["crossing_hz"]
+        assert quick > slow, name
+    assert fast_ota["predicted"]["supply_current_a"] >= slow_ota["predicted"]["supply_current_a"]
+    # 150 mV of residue reference instead of 200 mV, so the reset switch needs less
+    assert result["blocks"]["sc_core"]["switches"]["reset"]["w"] <= record["blocks"]["sc_core"]["switches"]["reset"]["w"]
+    assert result["levels"]["vrefp"] == pytest.approx(0.75) and result["levels"]["vthn"] == pytest.approx(0.525)
+
+
+# PREDICTIONS AGAINST THE SCHEMATIC
 
 @pytest.fixture(scope="module")
-def simulated(record, tmp_path_factory):
+def simulated(record, limits, tmp_path_factory):
     if not OTA_NETLIST.is_file():
         pytest.fail(f"{OTA_NETLIST} missing: run make build first")
     folder = tmp_path_factory.mktemp("loop")
-    return loop.run_corners(record, OTA_NETLIST, folder, workers=2)
+    return loop.run_corners(record, OTA_NETLIST, folder, limits.corners, workers=2)
+
+
+@pytest.fixture(scope="module")
+def operating_points(record, limits, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("op")
+    return ota_op.run_corners(record, OTA_NETLIST, folder, limits.corners, workers=2)
 
 
 def ratio(a, b):
@@ -136,32 +244,33 @@ MARGIN_MISS = pytest.mark.xfail(strict=True, reason="reset phase margin predicte
 
 
 def corners_with(miss, marked):
-    return [pytest.param(corner, marks=miss) if corner in marked else corner for corner in ota.CORNERS]
+    return [pytest.param(name, marks=miss) if name in marked else name for name in CORNER_NAMES]
 
 
-@pytest.mark.parametrize("corner", corners_with(GAIN_MISS, ("ss_cold", "ff_hot")))
-def test_predicted_loop_gain_and_crossing_within_1_5(record, simulated, corner):
-    predicted = record["predicted"]["corners"][corner]["configs"]
-    measured = simulated[corner]["each"]
-    for name in netlist.CONFIGURATIONS:
-        gain = 10 ** (predicted[name]["loop_gain_db"] / 20), 10 ** (measured[name]["loop_gain_db"] / 20)
-        assert ratio(*gain) <= 1.5, (name, predicted[name]["loop_gain_db"], measured[name]["loop_gain_db"])
-        assert ratio(predicted[name]["crossing_hz"], measured[name]["crossing_hz"]) <= 1.5, name
+@pytest.mark.parametrize("name", corners_with(GAIN_MISS, ("ss_cold", "ff_hot")))
+def test_predicted_loop_gain_and_crossing_within_1_5(record, simulated, name):
+    predicted = record["blocks"]["ota"]["predicted"]["corners"][name]["configs"]
+    measured = simulated[name]["each"]
+    for config in loop.CONFIGURATIONS:
+        gain = 10 ** (predicted[config]["loop_gain_db"] / 20), 10 ** (measured[config]["loop_gain_db"] / 20)
+        assert ratio(*gain) <= 1.5, (config, predicted[config]["loop_gain_db"], measured[config]["loop_gain_db"])
+        assert ratio(predicted[config]["crossing_hz"], measured[config]["crossing_hz"]) <= 1.5, config
 
 
-@pytest.mark.parametrize("corner", corners_with(MARGIN_MISS, ("tt",)))
-def test_predicted_phase_margin_within_1_5(record, simulated, corner):
-    predicted = record["predicted"]["corners"][corner]["configs"]
-    measured = simulated[corner]["each"]
-    for name in netlist.CONFIGURATIONS:
-        assert ratio(predicted[name]["phase_margin_deg"], measured[name]["phase_margin_deg"]) <= 1.5, name
+@pytest.mark.parametrize("name", corners_with(MARGIN_MISS, ("tt",)))
+def test_predicted_phase_margin_within_1_5(record, simulated, name):
+    predicted = record["blocks"]["ota"]["predicted"]["corners"][name]["configs"]
+    measured = simulated[name]["each"]
+    for config in loop.CONFIGURATIONS:
+        assert ratio(predicted[config]["phase_margin_deg"], measured[config]["phase_margin_deg"]) <= 1.5, config
 
 
-def test_loop_gain_against_a0_beta_by_hand(spec, tables, record, simulated):
+def test_loop_gain_against_a0_beta_by_hand(tables, record, simulated):
     """A0 from the table's gm and gds at the sized currents, beta from the capacitors."""
-    devices = {device["name"]: device for device in record["ota"]["devices"]}
-    x = record["search"]["variables"]
-    fixed = record["search"]["fixed"]
+    block = record["blocks"]["ota"]
+    devices = {device["name"]: device for device in block["devices"]}
+    x = block["search"]["variables"]
+    fixed = block["search"]["fixed"]
     nm, pm = tables.mos("nmos", "tt"), tables.mos("pmos", "tt")
     side = (x["i_tail"] - fixed["i_branch"]) / 2
 
@@ -177,8 +286,8 @@ def test_loop_gain_against_a0_beta_by_hand(spec, tables, record, simulated):
     sink = point("M10", nm, x["i_out"], 0.6)
     r1 = 1 / (cascode["gds"] * pair["gds"] / cascode["gm"] + pcascode["gds"] * mirror["gds"] / pcascode["gm"])
     a0 = pair["gm"] * r1 * driver["gm"] / (driver["gds"] + sink["gds"])
-    caps = record["capacitors"]
-    cp = record["predicted"]["corners"]["tt"]["cp"]
+    caps = record["blocks"]["sc_core"]["capacitors"]
+    cp = block["predicted"]["corners"]["tt"]["cp"]
     beta = caps["c3"] / (caps["c3"] + caps["c1"] + cp)
     by_hand = 20 * math.log10(a0 * beta)
     measured = simulated["tt"]["each"]["input"]["loop_gain_db"]
@@ -186,9 +295,9 @@ def test_loop_gain_against_a0_beta_by_hand(spec, tables, record, simulated):
     assert abs(by_hand - measured) < 3.5, (by_hand, measured)
 
 
-def test_unmet_budgets_are_named_in_the_record(record):
-    unmet = record["search"]["unmet"]
-    assert (record["search"]["shortfall"] > 0) == bool(unmet)
-    for miss in unmet:
-        assert miss["corner"] in ota.CORNERS and miss["budget"]
-        assert math.isfinite(miss["predicted"]) and math.isfinite(miss["wanted"])
+def test_current_against_the_sum_of_the_branches(record, operating_points):
+    block = record["blocks"]["ota"]
+    x = {**block["search"]["fixed"], **block["search"]["variables"]}
+    by_hand = block["bias"]["ibias"] + x["i_tail"] + x["i_out"] + 2 * x["i_branch"]
+    for name, values in operating_points.items():
+        assert ratio(values["current_a"], by_hand) <= 1.5, (name, values["current_a"], by_hand)

@@ -6,8 +6,8 @@ from pathlib import Path
 import pytest
 
 from unacyc import kit
-from unacyc.spec import (BUDGET_KEYS, TABLES, Budget, Spec, SpecError, corners,
-                         corners_from_dict, describe, from_dict, read)
+from unacyc.spec import (BUDGET_KEYS, TABLES, Budget, Spec, SpecError, check_supply, corners,
+                         corners_from_dict, describe, from_dict, limits, limits_from_dict, read)
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -36,7 +36,7 @@ def test_default_values():
     assert spec.clock_hz == 10e6
     assert (spec.vdd_min, spec.vdd_nominal, spec.vdd_max) == (1.08, 1.2, 1.2)
     assert spec.vcm == 0.6 and spec.ibias_a == 5e-6
-    assert spec.budget.units_per_cap == 4 and spec.budget.settle_time_s == 40e-9
+    assert spec.budget.units_per_cap == 4 and spec.timing.gap_s == 1e-9
     assert spec.kit_module is kit
 
 
@@ -48,6 +48,10 @@ def test_derived_values():
     assert (spec.vthn, spec.vthp) == (pytest.approx(0.5), pytest.approx(0.7))
     assert (spec.vrefn, spec.vrefp) == (pytest.approx(0.4), pytest.approx(0.8))
     assert spec.period == pytest.approx(100e-9)
+    assert spec.transfer_phase == pytest.approx(50e-9)
+    # 50 ns less two 1 ns gaps and the 8 ns comparator margin
+    assert spec.settle_window == pytest.approx(40e-9)
+    assert spec.levels() == pytest.approx({"vcm": 0.6, "vrefp": 0.8, "vrefn": 0.4, "vthp": 0.7, "vthn": 0.5})
 
 
 def test_spec_is_frozen():
@@ -59,7 +63,7 @@ def test_spec_is_frozen():
 def test_describe_lists_values_and_corners():
     text = describe(read(DEFAULT), corners(LIMITS))
     assert "lsb" in text and "0.00625" in text
-    assert "budget.phase_margin_deg" in text
+    assert "budget.phase_margin_margin_deg" in text and "timing.gap_s" in text
     assert "corner.ss_cold" in text and "-40" in text
 
 
@@ -69,6 +73,7 @@ def test_describe_lists_values_and_corners():
     ("spec_wrong_type", "adc.fsr_vpp: expected float, got str"),
     ("spec_out_of_range", "adc.bits: 13 is outside 3 .. 12"),
     ("spec_unknown_key", "budget.settle_time_ns: unknown key"),
+    ("spec_no_settling", "timing.gap_s, timing.comparator_margin_s"),
     ("spec_nokit", "kit: unknown kit 'nokit'"),
     ("spec_vdd_order", "supply.vdd_min"),
     ("spec_vcm_outside", "bias.vcm"),
@@ -125,9 +130,9 @@ def test_just_past_each_limit(data, table, key, rule):
     ("adc", "fsr_vpp", 2.0, {("bias", "vcm"): 1.0, ("supply", "vdd_min"): 2.0,
                              ("supply", "vdd_nominal"): 2.0, ("supply", "vdd_max"): 2.0}),
     ("adc", "clock_hz", 1e5, {}),
-    ("adc", "clock_hz", 1e9, {("budget", "settle_time_s"): 1e-10}),
+    ("adc", "clock_hz", 1e9, {("timing", "gap_s"): 1e-10, ("timing", "comparator_margin_s"): 1e-10}),
     ("adc", "duty", 0.3, {}),
-    ("adc", "duty", 0.7, {("budget", "settle_time_s"): 20e-9}),
+    ("adc", "duty", 0.7, {}),
     ("supply", "vdd_min", 0.5, {("bias", "vcm"): 0.25}),
     ("supply", "vdd_max", 2.0, {}),
     ("bias", "ibias_a", 1e-7, {}),
@@ -137,14 +142,15 @@ def test_just_past_each_limit(data, table, key, rule):
     ("budget", "units_per_cap", 1, {}),
     ("budget", "units_per_cap", 64, {}),
     ("budget", "wiring_cap_f", 0.0, {}),
-    ("budget", "phase_margin_deg", 90.0, {}),
+    ("budget", "phase_margin_margin_deg", 30.0, {}),
+    ("timing", "gap_s", 0.0, {}),
 ])
 def test_at_limit_passes(data, table, key, value, others):
     data = changed(data, table, key, value)
     for (other_table, other_key), other in others.items():
         data[other_table][other_key] = other
     spec = from_dict(data)
-    assert getattr(spec if table != "budget" else spec.budget, key) == value
+    assert getattr({"budget": spec.budget, "timing": spec.timing}.get(table, spec), key) == value
 
 
 # TYPES
@@ -214,12 +220,60 @@ def test_vcm_window_both_sides(data):
             from_dict(changed(data, "bias", "vcm", vcm))
 
 
-def test_settling_inside_transfer_phase(data):
-    from_dict(changed(data, "budget", "settle_time_s", 49.9e-9))
-    with pytest.raises(SpecError, match="^budget.settle_time_s: .* transfer phase"):
-        from_dict(changed(data, "budget", "settle_time_s", 50e-9))
-    with pytest.raises(SpecError, match="^budget.settle_time_s"):
-        from_dict(changed(data, "adc", "duty", 0.61))
+def test_settling_window_inside_the_transfer_phase(data):
+    # 50 ns phase: two gaps of 1 ns and a margin just under 48 ns leave a little time
+    data = changed(data, "timing", "comparator_margin_s", 47.9e-9)
+    assert from_dict(data).settle_window == pytest.approx(0.1e-9)
+    with pytest.raises(SpecError, match="^timing.gap_s, timing.comparator_margin_s: .* no settling time"):
+        from_dict(changed(data, "timing", "comparator_margin_s", 48e-9))
+    with pytest.raises(SpecError, match="adc.duty"):
+        from_dict(changed(data, "adc", "duty", 0.53))
+
+
+# LIMITS
+def test_limits_rows_and_bounds():
+    result = limits(LIMITS)
+    assert result.bound("settling", "max") == 40.0
+    assert result.bound("loop_gain", "min") == 55.0
+    assert result.temp_max == 85.0 and result.vdd_range == (1.08, 1.2)
+
+
+def test_limits_missing_row_or_bound_fails():
+    data = tomllib.loads(LIMITS.read_text())
+    result = limits_from_dict(data, "limits.toml")
+    with pytest.raises(SpecError, match="limits.toml: spec row 'bandwidth' is missing"):
+        result.bound("bandwidth", "min")
+    with pytest.raises(SpecError, match="spec row 'settling' has no number for min"):
+        result.bound("settling", "min")
+    data["spec"][0]["min"] = "55"
+    with pytest.raises(SpecError, match="no number"):
+        limits_from_dict(data).bound("loop_gain", "min")
+
+
+def test_limits_garbled_spec_rows():
+    data = tomllib.loads(LIMITS.read_text())
+    data["spec"] = {"name": "loop_gain"}
+    with pytest.raises(SpecError, match="expected a list"):
+        limits_from_dict(data)
+    data["spec"] = [{"figure": "loop.loop_gain_db"}]
+    with pytest.raises(SpecError, match=r"spec\[0\]: expected a table with a name"):
+        limits_from_dict(data)
+
+
+@pytest.mark.parametrize("key, value, fails", [
+    ("vdd_min", 1.08, False), ("vdd_min", 1.0799, True), ("vdd_min", 1.0801, True),
+    ("vdd_max", 1.2001, True), ("vdd_max", 1.1999, True),
+])
+def test_supply_must_match_the_corners(data, key, value, fails):
+    data = changed(data, "supply", key, value)
+    if key == "vdd_max" and value < 1.2:
+        data["supply"]["vdd_nominal"] = value
+    spec = from_dict(data)
+    if fails:
+        with pytest.raises(SpecError, match="^supply.vdd_min, supply.vdd_max: .* disagree with the corners"):
+            check_supply(spec, limits(LIMITS))
+    else:
+        check_supply(spec, limits(LIMITS))
 
 
 # CORNERS

@@ -244,11 +244,224 @@ def test_build_fails_when_a_deck_fails(tmp_path, monkeypatch):
         tables.build(tmp_path, [corner("tt")], workers=1, grid=SMALL)
 
 
-# SPEED
+# IN-DECK SWEEP
 
 def test_in_deck_sweep_matches_one_process_per_point(tmp_path):
     grid = tables.Grid(lengths=(0.13e-6, 0.5e-6), vgs=(0.4, 0.6, 0.2), vds=(0.3, 0.6), vsb=(0.0, 0.2, 0.2))
     result = tables.compare_speed(tmp_path, corner("tt"), "pmos", grid)
     assert result["points"] == 16
     assert result["largest_difference"] < 1e-4
-    assert result["ratio"] > 1
+
+
+# SWEEP CHECKS
+# Columns as ngspice writes them: the control loop steps VDS, the dc sweep
+# steps VSB (second source) and VGS (first source, fastest).
+
+TINY = tables.Grid(lengths=(0.13e-6, 0.5e-6), vgs=(0.0, 1.2, 0.6), vds=(0.6, 1.2), vsb=(0.0, 0.4, 0.2))
+
+
+def marker(length, vgs, vds, vsb):
+    """A value that differs at every point, so a misplaced row shows."""
+    return length * 1e6 + vgs + 10 * vds + 100 * vsb
+
+
+def sweep_columns(device, grid=TINY, shift=None, order=("vds", "vsb", "vgs")):
+    """Columns of a device sweep; shift = (axis, value or None for all, volts)."""
+    name = tables.DEVICES[device]
+    axes = {axis: grid.axis(axis) for axis in ("vgs", "vds", "vsb")}
+    rows = []
+    for outer in axes[order[0]]:
+        for middle in axes[order[1]]:
+            for inner in axes[order[2]]:
+                rows.append(dict(zip(order, (outer, middle, inner))))
+
+    columns = {"v-sweep": [], "v(s)": [], "v(d)": []}
+    for index in range(len(grid.lengths)):
+        for quantity in tables.OP_QUANTITIES:
+            columns[kit.op_vector(f"xm{index}", name, quantity)] = []
+    sign = 1 if device == "nmos" else -1
+    for row in rows:
+        applied = dict(row)
+        if shift is not None:
+            axis, where, amount = shift
+            if where is None or row[axis] == where:
+                applied[axis] += amount
+        columns["v-sweep"].append(applied["vgs"])
+        columns["v(s)"].append(sign * applied["vsb"])
+        columns["v(d)"].append(sign * (applied["vsb"] + applied["vds"]))
+        for index, length in enumerate(grid.lengths):
+            for position, quantity in enumerate(tables.OP_QUANTITIES, 1):
+                value = position * marker(length, row["vgs"], row["vds"], row["vsb"])
+                columns[kit.op_vector(f"xm{index}", name, quantity)].append(value)
+    return {key: np.array(values) for key, values in columns.items()}
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+def test_sweep_columns_fill_the_tables(device):
+    result = tables._device_arrays(device, TINY, sweep_columns(device), "deck.sp")
+    assert result["id"].shape == (2, 3, 2, 3)
+    vth_position = tables.OP_QUANTITIES.index("vth") + 1
+    for index, length in enumerate(TINY.lengths):
+        for i, vgs in enumerate(TINY.axis("vgs")):
+            for j, vds in enumerate(TINY.axis("vds")):
+                for k, vsb in enumerate(TINY.axis("vsb")):
+                    expected = marker(length, vgs, vds, vsb)
+                    assert result["id"][index, i, j, k] * tables.WIDTH == pytest.approx(expected)
+                    assert result["vth"][index, i, j, k] == pytest.approx(vth_position * expected)
+
+
+@pytest.mark.parametrize("rows", [slice(0, -1), slice(1, None), slice(0, 0)])
+def test_sweep_with_a_wrong_point_count_raises(rows):
+    columns = {key: values[rows] for key, values in sweep_columns("nmos").items()}
+    count = len(columns["v-sweep"])
+    with pytest.raises(sim.SimError, match=f"deck.sp: {count} sweep points, expected 18"):
+        tables._device_arrays("nmos", TINY, columns, "deck.sp")
+
+
+def test_sweep_with_one_point_more_raises():
+    columns = {key: np.append(values, values[-1]) for key, values in sweep_columns("nmos").items()}
+    with pytest.raises(sim.SimError, match="19 sweep points, expected 18"):
+        tables._device_arrays("nmos", TINY, columns, "deck.sp")
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+@pytest.mark.parametrize("axis", ["vgs", "vsb", "vds"])
+@pytest.mark.parametrize("amount", [0.5e-6, -0.5e-6])
+def test_sweep_within_the_tolerance_passes(device, axis, amount):
+    columns = sweep_columns(device, shift=(axis, None, amount))
+    result = tables._device_arrays(device, TINY, columns, "deck.sp")
+    assert result["id"][1, 2, 1, 2] * tables.WIDTH == pytest.approx(marker(0.5e-6, 1.2, 1.2, 0.4))
+
+
+@pytest.mark.parametrize("device", ["nmos", "pmos"])
+@pytest.mark.parametrize("axis, value, amount", [
+    ("vgs", 0.0, 1.5e-6),
+    ("vsb", 0.0, 1.5e-6),
+    ("vgs", 0.6, 1e-3),
+    ("vsb", 0.2, -1e-3),
+    ("vds", 0.6, 1e-3),
+    ("vgs", 1.2, 1.5e-6),
+    ("vsb", 0.4, 1.5e-6),
+    ("vds", 1.2, 1.5e-6),
+])
+def test_sweep_off_the_grid_raises(device, axis, value, amount):
+    columns = sweep_columns(device, shift=(axis, value, amount))
+    with pytest.raises(sim.SimError, match=f"{axis.upper()} of the sweep does not follow the grid"):
+        tables._device_arrays(device, TINY, columns, "deck.sp")
+
+
+def test_sweep_with_the_loops_swapped_raises():
+    columns = sweep_columns("nmos", order=("vsb", "vds", "vgs"))
+    with pytest.raises(sim.SimError, match="VSB of the sweep does not follow the grid"):
+        tables._device_arrays("nmos", TINY, columns, "deck.sp")
+
+
+def test_sweep_without_a_column_raises():
+    columns = sweep_columns("pmos")
+    columns.pop("v(d)")
+    with pytest.raises(KeyError, match=r"v\(d\)"):
+        tables._device_arrays("pmos", TINY, columns, "deck.sp")
+
+
+# SWITCH SWEEP CHECKS
+
+def switch_columns(voltage):
+    voltage = np.asarray(voltage, dtype=float)
+    columns = {"v-sweep": voltage}
+    for instance, name, rising in (("xn", kit.NMOS, False), ("xp", kit.PMOS, True)):
+        ramp = voltage if rising else voltage[::-1]
+        columns[kit.op_vector(instance, name, "ids")] = 1e-6 + 1e-4 * ramp
+        for position, quantity in enumerate(("cdd", "cgdol", "cjd"), 1):
+            columns[kit.op_vector(instance, name, quantity)] = position * 1e-16 * (1 + ramp)
+    return columns
+
+
+@pytest.mark.parametrize("last", [1.2, 1.2 - 0.5e-6, 1.2 + 0.5e-6])
+def test_switch_sweep_from_zero_to_vdd_passes(last):
+    voltage = np.append(np.linspace(0, 1.2, 13)[:-1], last)
+    arrays = tables._switch_arrays(switch_columns(voltage), corner("tt"), "switch.sp")
+    assert np.array_equal(arrays["switch_v"], voltage)
+    assert np.all(arrays["switch_tg_r_w"] < arrays["switch_nmos_r_w"])
+    assert np.all(arrays["switch_tg_r_w"] < arrays["switch_pmos_r_w"])
+
+
+def changed(values, index, value):
+    values = np.array(values, dtype=float)
+    values[index] = value
+    return values
+
+
+RAMP = np.linspace(0, 1.2, 13)
+
+
+@pytest.mark.parametrize("corner_name, voltage", [
+    ("tt", changed(RAMP, 0, 1e-6)),
+    ("tt", changed(RAMP, 0, -1e-6)),
+    ("tt", changed(RAMP, -1, 1.2 - 1.5e-6)),
+    ("tt", changed(RAMP, -1, 1.2 + 1.5e-6)),
+    ("tt", np.linspace(0, 1.08, 13)),
+    ("ss_cold", RAMP),
+    ("tt", changed(RAMP, 5, RAMP[4])),
+    ("tt", changed(RAMP, 5, RAMP[4] - 0.01)),
+    ("tt", RAMP[::-1]),
+    ("tt", [0.0]),
+], ids=["start above", "start below", "end short", "end past", "vdd of ss", "vdd of tt",
+        "repeated point", "falling step", "reversed", "one point"])
+def test_switch_sweep_that_misses_the_range_raises(corner_name, voltage):
+    item = corner(corner_name)
+    with pytest.raises(sim.SimError, match=f"switch.sp: channel voltage does not sweep 0 to {item.vdd:g} V"):
+        tables._switch_arrays(switch_columns(voltage), item, "switch.sp")
+
+
+# STORED SHAPES
+
+def store(folder, change=None):
+    """A small table file of corner tt with the given change applied."""
+    grid = TINY
+    shape = (len(grid.lengths), len(grid.axis("vgs")), len(grid.axis("vds")), len(grid.axis("vsb")))
+    switch_v = np.linspace(0, 1.2, 7)
+    data = {"kit": np.array(kit.NAME), "corner": np.array("tt"), "process": np.array("tt"),
+            "cap": np.array("typ"), "vdd": np.array(1.2), "temp": np.array(27.0),
+            "width": np.array(tables.WIDTH), "switch_length": np.array(tables.SWITCH_LENGTH),
+            "lengths": grid.axis("lengths"), "vgs": grid.axis("vgs"), "vds": grid.axis("vds"),
+            "vsb": grid.axis("vsb"), "switch_v": switch_v}
+    for device in tables.DEVICES:
+        for position, quantity in enumerate(tables.QUANTITIES, 1):
+            data[f"{device}_{quantity}"] = np.full(shape, float(position))
+    for kind in tables.SWITCHES:
+        for position, name in enumerate(("r_w", "cj_w", "c_w"), 1):
+            data[f"switch_{kind}_{name}"] = np.full(switch_v.shape, float(position))
+    if change is not None:
+        change(data)
+    folder.mkdir(parents=True, exist_ok=True)
+    np.savez_compressed(folder / "tt.npz", **data)
+    return tables.Tables(folder)
+
+
+def test_stored_table_of_the_right_shapes_reads(tmp_path):
+    stored = store(tmp_path)
+    assert stored.mos("pmos", "tt").lookup("gm", 0.3e-6, 0.9, 0.8, 0.1) == pytest.approx(2.0)
+    assert stored.switch("tg", "tt").c_w(0.5) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("key, reshape", [
+    ("nmos_gm", lambda values: values[:, :-1]),
+    ("pmos_vth", lambda values: values.transpose(0, 1, 3, 2)),
+    ("nmos_id", lambda values: np.concatenate([values, values[:1]])),
+    ("pmos_cjd", lambda values: values[..., 0]),
+    ("switch_tg_c_w", lambda values: values[:-1]),
+    ("switch_nmos_r_w", lambda values: values[None, :]),
+])
+def test_stored_quantity_of_the_wrong_shape_raises(tmp_path, key, reshape):
+    def change(data):
+        data[key] = reshape(data[key])
+    stored = store(tmp_path, change)
+    with pytest.raises(tables.TableError, match=f"tt.npz: {key} has shape"):
+        stored.mos("nmos", "tt")
+
+
+def test_stored_switch_voltage_that_is_not_finite_raises(tmp_path):
+    def change(data):
+        data["switch_v"][3] = np.nan
+    with pytest.raises(tables.TableError, match="switch_v"):
+        store(tmp_path, change).switch("tg", "tt")

@@ -1,36 +1,43 @@
 import argparse
-import importlib
+import json
+import shutil
 import sys
 import time
 from pathlib import Path
 
-from unacyc import spec as specification
+from . import benches, layout, netlist, sizing, tables
+from . import spec as specification
+from .benches import ota_op
+from .sim import SimError
 
 DONE = ".done"
+
+# what each step rewrites: its own folder and every folder made from it
+REWRITES = {
+    "tables": ("tables", "sizing", "netlist", "gds"),
+    "size": ("sizing", "netlist", "gds"),
+    "netlist": ("netlist",),
+    "layout": ("gds",),
+    "op": ("op",),
+}
 
 
 class StepError(RuntimeError):
     pass
 
 
-def _function(module_name, function_name):
-    # The step modules are imported only when their verb runs, so that the
-    # spec verb and the help work before every step exists.
-    try:
-        module = importlib.import_module(module_name)
-    except ModuleNotFoundError as err:
-        if err.name == module_name:
-            raise StepError(f"{module_name} is not available") from None
-        raise
-    function = getattr(module, function_name, None)
-    if function is None:
-        raise StepError(f"{module_name} has no {function_name}()")
-    return function
+def _say(verb, text):
+    print(f"unacyc {verb}: {text}", flush=True)
 
 
-def _require(path, verb):
-    if not Path(path).exists():
-        raise StepError(f"{path} is missing; run `unacyc {verb}` first")
+def _clear(args, verb):
+    for name in REWRITES[verb]:
+        shutil.rmtree(args.out / name, ignore_errors=True)
+
+
+def _wrote(verb, paths):
+    for path in paths:
+        _say(verb, f"wrote {path}")
 
 
 def _finished(folder, text):
@@ -38,49 +45,95 @@ def _finished(folder, text):
     (folder / DONE).write_text(text + "\n")
 
 
+def _record(args, verb):
+    """The sizing record, refused when it was sized from other inputs than these."""
+    path = args.out / "sizing" / "record.json"
+    if not path.is_file():
+        raise StepError(f"{path} is missing; run `unacyc size` first")
+    try:
+        record = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise StepError(f"{path} is not a sizing record ({error})") from None
+    hashes = sizing.input_hashes(args.spec, args.limits)
+    for name, value in hashes.items():
+        if record.get("hashes", {}).get(name) != value:
+            raise StepError(f"{path} was sized from another {name} file than {getattr(args, name)}; "
+                            f"run `unacyc size` first")
+    return path, record
+
+
 # STEPS
 def run_tables(args, spec):
     corner_list = specification.corners(args.limits)
+    _clear(args, "tables")
     folder = args.out / "tables"
-    (folder / DONE).unlink(missing_ok=True)
 
-    build = _function("unacyc.tables", "build")
-    build(folder=folder, corners=corner_list, workers=args.workers)
+    def progress(done, total, job):
+        _say("tables", f"{done} of {total} runs done ({Path(job.deck).parent.name})")
+
+    try:
+        paths = tables.build(folder=folder, corners=corner_list, workers=args.workers, progress=progress)
+    except SimError as error:
+        raise StepError(str(error)) from None
     _finished(folder, " ".join(corner.name for corner in corner_list))
+    _wrote("tables", paths)
 
 
 def run_size(args, spec):
+    limit_set = specification.limits(args.limits)
+    _clear(args, "size")
     folder = args.out / "tables"
-    _require(folder / DONE, "tables")
-    record = args.out / "sizing" / "record.json"
-    record.parent.mkdir(parents=True, exist_ok=True)
-    record.unlink(missing_ok=True)
+    if not (folder / DONE).is_file():
+        raise StepError(f"{folder / DONE} is missing; run `unacyc tables` first")
+    path = args.out / "sizing" / "record.json"
 
-    size = _function("unacyc.sizing", "size")
-    result = size(spec, folder, record)
-    if not record.is_file():
-        raise StepError(f"sizing finished without writing {record}")
-    for miss in (result or {}).get("search", {}).get("unmet", []):
-        print(f"unacyc size: budget not met at {miss['corner']}: {miss['budget']} "
-              f"{miss['predicted']:.4g} against {miss['wanted']:.4g}")
+    def progress(done, total, best):
+        _say("size", f"{done} of {total} trials, best objective {best:.2f}")
 
-
-def _from_record(args, folder_name, module, function):
-    record = args.out / "sizing" / "record.json"
-    _require(record, "size")
-    folder = args.out / folder_name
-    (folder / DONE).unlink(missing_ok=True)
-
-    _function(module, function)(record, folder)
-    _finished(folder, str(record))
+    try:
+        record = sizing.size(spec, limit_set, folder, path, progress=progress)
+    except (sizing.ota.SizingError, tables.TableError) as error:
+        raise StepError(str(error)) from None
+    for miss in sizing.unmet(record):
+        _say("size", f"budget not met at {miss['corner']}: {miss['budget']} "
+                     f"{miss['predicted']:.4g} against {miss['wanted']:.4g}")
+    _wrote("size", [path])
 
 
 def run_netlist(args, spec):
-    _from_record(args, "netlist", "unacyc.netlist", "write_all")
+    _clear(args, "netlist")
+    path, _ = _record(args, "netlist")
+    folder = args.out / "netlist"
+    written = netlist.write_all(path, folder) + benches.write_decks(path, folder)
+    _finished(folder, str(path))
+    _wrote("netlist", written)
 
 
 def run_layout(args, spec):
-    _from_record(args, "gds", "unacyc.layout", "build_all")
+    _clear(args, "layout")
+    path, _ = _record(args, "layout")
+    folder = args.out / "gds"
+    layout.build_all(path, folder)
+    _finished(folder, str(path))
+    _wrote("layout", sorted(folder.glob("*.gds")))
+
+
+def run_op(args, spec):
+    _clear(args, "op")
+    path, record = _record(args, "op")
+    ota_file = args.out / "netlist" / "ota.spice"
+    if not ota_file.is_file():
+        raise StepError(f"{ota_file} is missing; run `unacyc netlist` first")
+    folder = args.out / "op"
+    try:
+        figures = ota_op.run_corners(record, ota_file, folder / "runs", specification.corners(args.limits),
+                                     args.workers)
+    except SimError as error:
+        raise StepError(str(error)) from None
+    text = ota_op.report(figures, record)
+    (folder / "ota.txt").write_text(text)
+    print(text, end="")
+    _wrote("op", [folder / "ota.txt"])
 
 
 def run_build(args, spec):
@@ -89,7 +142,14 @@ def run_build(args, spec):
 
 
 def run_spec(args, spec):
-    print(specification.describe(spec, specification.corners(args.limits)))
+    limit_set = specification.limits(args.limits)
+    cell = sizing.budget.cell_budget(spec, limit_set)
+    caps = sizing.sc_core.capacitors(spec, cell)
+    print(specification.describe(spec, limit_set.corners))
+    for name, value in cell.items():
+        shown = " .. ".join(f"{item:g}" for item in value) if isinstance(value, tuple) else f"{value:g}"
+        print(f"{'budget.' + name:<28} {shown}")
+    print(f"{'ktc_noise_v':<28} {caps['ktc_noise_v']:g}")
 
 
 STEPS = {
@@ -99,13 +159,14 @@ STEPS = {
     "netlist": run_netlist,
     "layout": run_layout,
     "build": run_build,
+    "op": run_op,
 }
 
 
 def _timed(verb, step, args, spec):
     start = time.monotonic()
     step(args, spec)
-    print(f"unacyc {verb}: done in {time.monotonic() - start:.1f} s", flush=True)
+    _say(verb, f"done in {time.monotonic() - start:.1f} s")
 
 
 # ARGUMENTS
@@ -121,7 +182,7 @@ def parser():
     common.add_argument("--spec", type=Path, default=Path(specification.DEFAULT_SPEC),
                         help="specification TOML (default: %(default)s)")
     common.add_argument("--limits", type=Path, default=Path(specification.DEFAULT_LIMITS),
-                        help="limits file with the corners (default: %(default)s)")
+                        help="limits file with the corners and the rows (default: %(default)s)")
     common.add_argument("--out", type=Path, default=Path("build"),
                         help="build folder (default: %(default)s)")
     common.add_argument("--workers", type=_workers, default=2,
@@ -134,8 +195,10 @@ def parser():
     verbs.add_parser("tables", parents=[common], help="gm/ID and switch tables")
     verbs.add_parser("size", parents=[common], help="sizing record")
     verbs.add_parser("netlist", parents=[common], help="subcircuits and testbenches")
-    verbs.add_parser("layout", parents=[common], help="GDS of the blocks and the cell")
+    verbs.add_parser("layout", parents=[common], help="GDS of the blocks")
     verbs.add_parser("build", parents=[common], help="tables, size, netlist and layout in order")
+    verbs.add_parser("op", parents=[common],
+                     help="OTA current and saturation margins at every corner (schematic)")
     return top
 
 

@@ -34,19 +34,21 @@ BIAS_KEYS = {
     "vcm": (float, 0.0, 2.0),
     "ibias_a": (float, 1e-7, 1e-3),
 }
+TIMING_KEYS = {
+    "gap_s": (float, 0.0, 1e-6),
+    "comparator_margin_s": (float, 0.0, 1e-5),
+}
 BUDGET_KEYS = {
     "unit_cap_um": (float, 2.0, 30.0),
     "units_per_cap": (int, 1, 64),
     "wiring_cap_f": (float, 0.0, 1e-12),
-    "comparator_cap_f": (float, 0.0, 1e-12),
     "settle_fraction": (float, 1e-6, 0.1),
-    "settle_time_s": (float, 1e-10, 1e-5),
+    "settle_share": (float, 0.1, 1.0),
     "loop_gain_margin_db": (float, 0.0, 40.0),
-    "loop_gain_min_db": (float, 20.0, 120.0),
-    "phase_margin_deg": (float, 30.0, 90.0),
-    "supply_current_a": (float, 1e-6, 1e-2),
+    "phase_margin_margin_deg": (float, 0.0, 30.0),
 }
-TABLES = {"adc": ADC_KEYS, "supply": SUPPLY_KEYS, "bias": BIAS_KEYS, "budget": BUDGET_KEYS}
+TABLES = {"adc": ADC_KEYS, "supply": SUPPLY_KEYS, "bias": BIAS_KEYS, "timing": TIMING_KEYS,
+          "budget": BUDGET_KEYS}
 
 CORNER_KEYS = {
     "name": (str, None, None),
@@ -59,17 +61,20 @@ CORNER_REQUIRED = ("name", "process", "vdd", "temp")
 
 
 @dataclass(frozen=True)
+class Timing:
+    gap_s: float
+    comparator_margin_s: float
+
+
+@dataclass(frozen=True)
 class Budget:
     unit_cap_um: float
     units_per_cap: int
     wiring_cap_f: float
-    comparator_cap_f: float
     settle_fraction: float
-    settle_time_s: float
+    settle_share: float
     loop_gain_margin_db: float
-    loop_gain_min_db: float
-    phase_margin_deg: float
-    supply_current_a: float
+    phase_margin_margin_deg: float
 
 
 @dataclass(frozen=True)
@@ -84,6 +89,7 @@ class Spec:
     vdd_nominal: float
     vcm: float
     ibias_a: float
+    timing: Timing
     budget: Budget
     source: str = ""
 
@@ -120,6 +126,19 @@ class Spec:
         return 1.0 / self.clock_hz
 
     @property
+    def transfer_phase(self):
+        return (1.0 - self.duty) / self.clock_hz
+
+    @property
+    def settle_window(self):
+        """Time from the start of the transfer phase until the comparators sample."""
+        return self.transfer_phase - 2 * self.timing.gap_s - self.timing.comparator_margin_s
+
+    def levels(self):
+        return {"vcm": self.vcm, "vrefp": self.vrefp, "vrefn": self.vrefn,
+                "vthp": self.vthp, "vthn": self.vthn}
+
+    @property
     def kit_module(self):
         return KITS[self.kit]
 
@@ -132,6 +151,8 @@ class Spec:
             "vrefp": self.vrefp,
             "vrefn": self.vrefn,
             "period": self.period,
+            "transfer_phase": self.transfer_phase,
+            "settle_window": self.settle_window,
         }
 
 
@@ -218,15 +239,17 @@ def from_dict(data, source=""):
             f"{supply['vdd_min']} V")
 
     # settling must end inside the transfer phase (clock low)
+    timing = values["timing"]
     phase = (1.0 - adc["duty"]) / adc["clock_hz"]
-    budget = values["budget"]
-    if budget["settle_time_s"] >= phase:
+    window = phase - 2 * timing["gap_s"] - timing["comparator_margin_s"]
+    if window <= 0:
         raise SpecError(
-            f"budget.settle_time_s: {budget['settle_time_s']} s does not fit in the "
-            f"{phase:.3g} s transfer phase")
+            f"timing.gap_s, timing.comparator_margin_s: two gaps of {timing['gap_s']:g} s and a margin of "
+            f"{timing['comparator_margin_s']:g} s leave no settling time in the {phase:.3g} s transfer phase "
+            f"of adc.clock_hz {adc['clock_hz']:g} and adc.duty {adc['duty']:g}")
 
-    return Spec(kit=kit_name, budget=Budget(**budget), source=str(source),
-                **adc, **supply, **bias)
+    return Spec(kit=kit_name, timing=Timing(**timing), budget=Budget(**values["budget"]),
+                source=str(source), **adc, **supply, **bias)
 
 
 def read(path=DEFAULT_SPEC):
@@ -286,11 +309,69 @@ def corners(path=DEFAULT_LIMITS):
 def describe(spec, corner_list=()):
     rows = [("spec", spec.source), ("kit", spec.kit)]
     rows += [(item.name, f"{getattr(spec, item.name):g}")
-             for item in fields(spec) if item.name not in ("kit", "budget", "source")]
+             for item in fields(spec) if item.name not in ("kit", "timing", "budget", "source")]
     rows += [(name, f"{value:g}") for name, value in spec.derived().items()]
+    rows += [(f"timing.{item.name}", f"{getattr(spec.timing, item.name):g}")
+             for item in fields(spec.timing)]
     rows += [(f"budget.{item.name}", f"{getattr(spec.budget, item.name):g}")
              for item in fields(spec.budget)]
     rows += [(f"corner.{corner.name}",
               f"{corner.process} {corner.vdd:g} V {corner.temp:g} C cap {corner.cap}")
              for corner in corner_list]
     return "\n".join(f"{name:<28} {value}" for name, value in rows)
+
+
+# LIMITS
+@dataclass(frozen=True)
+class Limits:
+    corners: tuple
+    rows: dict             # row name -> {"min": ..., "max": ..., "figure": ...}
+    source: str = ""
+
+    def bound(self, row, side):
+        where = f"{self.source}: " if self.source else ""
+        if row not in self.rows:
+            raise SpecError(f"{where}spec row {row!r} is missing")
+        value = self.rows[row].get(side)
+        if isinstance(value, bool) or not isinstance(value, (int, float)):
+            raise SpecError(f"{where}spec row {row!r} has no number for {side}")
+        return float(value)
+
+    @property
+    def temp_max(self):
+        return max(corner.temp for corner in self.corners)
+
+    @property
+    def vdd_range(self):
+        values = [corner.vdd for corner in self.corners]
+        return min(values), max(values)
+
+
+def limits_from_dict(data, source=""):
+    corner_list = corners_from_dict(data)
+    rows = {}
+    tables = data.get("spec", [])
+    if not isinstance(tables, list):
+        raise SpecError("spec: expected a list of [[spec]] tables")
+    for index, table in enumerate(tables):
+        if not isinstance(table, dict) or not isinstance(table.get("name"), str):
+            raise SpecError(f"spec[{index}]: expected a table with a name")
+        rows[table["name"]] = table
+    return Limits(corners=tuple(corner_list), rows=rows, source=str(source))
+
+
+def limits(path=DEFAULT_LIMITS):
+    data = _load(path)
+    try:
+        return limits_from_dict(data, source=path)
+    except SpecError as err:
+        raise SpecError(f"{path}: {err}") from None
+
+
+def check_supply(spec, limit_set):
+    """The specification's supply range must be the one its corners simulate."""
+    low, high = limit_set.vdd_range
+    if abs(spec.vdd_min - low) > 1e-9 or abs(spec.vdd_max - high) > 1e-9:
+        raise SpecError(
+            f"supply.vdd_min, supply.vdd_max: {spec.vdd_min:g} .. {spec.vdd_max:g} V disagree with the "
+            f"corners of {limit_set.source or 'the limits file'}, which run {low:g} .. {high:g} V")

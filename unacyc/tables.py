@@ -165,7 +165,7 @@ def _device_arrays(device, grid, columns, deck):
                 np.abs(columns["v(d)"] - columns["v(s)"]).reshape(shape))
     expected = np.meshgrid(vds, vsb, vgs, indexing="ij")
     for got, want, axis in zip(measured, (expected[2], expected[1], expected[0]), ("VGS", "VSB", "VDS")):
-        if not np.allclose(got, want, atol=1e-6):
+        if not np.allclose(got, want, rtol=0, atol=1e-6):
             raise sim.SimError(f"{deck}: {axis} of the sweep does not follow the grid")
 
     tables = {quantity: np.empty((len(grid.lengths), len(vgs), len(vds), len(vsb)))
@@ -218,7 +218,7 @@ def jobs(folder, corners, grid=GRID):
     return result
 
 
-def build(folder=DEFAULT_FOLDER, corners=(), workers=2, grid=GRID):
+def build(folder=DEFAULT_FOLDER, corners=(), workers=2, grid=GRID, progress=None):
     """Simulate and store the tables, one compressed file per corner."""
     folder = Path(folder)
     corners = list(corners)
@@ -226,7 +226,7 @@ def build(folder=DEFAULT_FOLDER, corners=(), workers=2, grid=GRID):
         raise ValueError("no corners to build")
     folder.mkdir(parents=True, exist_ok=True)
     work = jobs(folder, corners, grid)
-    results = sim.run_many(work, workers=workers)
+    results = sim.run_many(work, workers=workers, progress=progress)
 
     written = []
     for index, corner in enumerate(corners):
@@ -439,6 +439,9 @@ def _load(path, corner):
     if str(data["corner"]) != corner:
         raise TableError(f"{path}: holds corner {data['corner']}, not {corner}")
 
+    for axis in ("vdd", "temp", "lengths", "vgs", "vds", "vsb", "switch_v"):
+        if not np.all(np.isfinite(data[axis])):
+            raise TableError(f"{path}: {axis} holds values that are not finite")
     shape = tuple(len(data[axis]) for axis in ("lengths", "vgs", "vds", "vsb"))
     for key in needed[len(Tables.META):]:
         want = shape if not key.startswith("switch_") else data["switch_v"].shape

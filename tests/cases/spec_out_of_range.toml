@@ -16,14 +16,15 @@ vdd_nominal = 1.2
 vcm = 0.6
 ibias_a = 5e-6
 
+[timing]
+gap_s = 1e-9                 # non-overlap gap between the phases
+comparator_margin_s = 8e-9   # the residue is settled this long before the comparators sample
+
 [budget]
-unit_cap_um = 4.0          # side of one cap_cmim unit
-units_per_cap = 4          # C1, C2 and C3 each
-wiring_cap_f = 20e-15      # estimate on vres before layout
-comparator_cap_f = 10e-15  # both comparator inputs on vres, estimate
+unit_cap_um = 4.0            # side of one cap_cmim unit
+units_per_cap = 4            # C1, C2 and C3 each
+wiring_cap_f = 20e-15        # estimate on vres before layout
 settle_fraction = 1e-3
-settle_time_s = 40e-9
-loop_gain_margin_db = 6.0
-loop_gain_min_db = 55.0
-phase_margin_deg = 60.0
-supply_current_a = 100e-6
+settle_share = 0.75          # share of the settling time left to linear settling, the rest slews
+loop_gain_margin_db = 6.0    # above the loop_gain row
+phase_margin_margin_deg = 5.0  # above the phase_margin row

@@ -3,12 +3,22 @@ from pathlib import Path
 
 from unacyc.layout.ota import write_ota
 
+# block name in the sizing record -> writer of its GDS
+WRITERS = {
+    "ota": write_ota,
+}
+
 
 def build_all(record_path, folder):
-    """Writes the GDS of every block that the sizing record describes into folder."""
+    """Writes the GDS of every block of the sizing record that has a layout generator into folder."""
     record = json.loads(Path(record_path).read_text())
-    if "ota" not in record:
-        raise ValueError(f"{record_path}: no ota in the sizing record")
+    blocks = record.get("blocks") if isinstance(record, dict) else None
+    if not isinstance(blocks, dict):
+        raise ValueError(f"{record_path}: the sizing record has no blocks")
+    missing = [name for name in WRITERS if name not in blocks]
+    if missing:
+        raise ValueError(f"{record_path}: the sizing record has no block {', '.join(missing)}")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    write_ota(record, folder / "ota.gds")
+    for name, writer in WRITERS.items():
+        writer(blocks[name], folder / f"{name}.gds")

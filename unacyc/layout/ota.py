@@ -1,22 +1,18 @@
-from pathlib import Path
-
 import klayout.db as db
 
-from unacyc.layout import devices, placer, router, tech
-from unacyc.layout.tech import nm, snap_up
+from unacyc.layout import devices, placer, tech
+from unacyc.layout.cell import Cell
+from unacyc.layout.tech import nm
 
 CELL = "ota"
 SUBSTRATE = "vss"
 ROW_LIMIT = 36000        # widest row of unmatched devices, nm
-BLOCK_GAP = 3 * tech.PITCH
-PORT_GAP = 3 * tech.PITCH
 
 
-def ota_part(record):
-    part = record.get("ota", record)
+def check_part(part):
     for key in ("ports", "devices", "capacitors"):
         if key not in part:
-            raise ValueError(f"sizing record: ota.{key} is missing")
+            raise ValueError(f"sizing record: blocks.ota.{key} is missing")
     names = [item["name"] for item in part["devices"] + part["capacitors"]]
     if len(set(names)) != len(names):
         raise ValueError("sizing record: ota has duplicate device names")
@@ -55,13 +51,12 @@ def pack_rows(records, limit=ROW_LIMIT):
     return [row["devices"] for row in rows]
 
 
-def build(record, layout=None):
-    """Draws the OTA and returns (layout, top block, information about the drawing)."""
-    part = ota_part(record)
-    layout = layout or db.Layout()
-    layout.dbu = tech.DBU
-    top = devices.Block(layout, CELL)
-    pitch = tech.PITCH
+def build(part, layout=None):
+    """Draws the OTA of its part of the sizing record. Returns (layout, top block, information about the drawing)."""
+    check_part(part)
+    cell = Cell(layout or db.Layout(), CELL)
+    layout = cell.layout
+    pitch = cell.pitch
 
     # GROUPS
     matched = [d for d in part["devices"] if d.get("group") == "pair"]
@@ -80,86 +75,31 @@ def build(record, layout=None):
     pair = placer.pair(layout, f"{CELL}_pair", matched[0], matched[1], SUBSTRATE, pitch=pitch)
     blocks.append(pair)
 
-    # FLOORPLAN: blocks stacked downwards on one left edge, capacitors beside the narrow ones
-    y = 0
-    placed = []
-    for block in blocks:
-        box = block.bbox()
-        trans = db.Trans(tech.snap_down(-box.left, pitch), tech.snap_down(y - box.top, pitch))
-        placed.append(devices.place(top, block, trans))
-        y = (trans * box).bottom - BLOCK_GAP
-    stack = db.Box()
-    for item in placed:
-        stack += item.bbox()
-
+    # FLOORPLAN
+    placed = [cell.stack(block) for block in blocks]
     caps = []
-    bottom = stack.bottom + tech.MIM_M5_ENC
     for capacitor in part["capacitors"]:
         block = devices.mim(layout, f"{CELL}_{capacitor['name']}", nm(capacitor["w"]), nm(capacitor["l"]),
                             capacitor["plus"], capacitor["minus"], pitch)
-        y = snap_up(bottom, pitch)
-        span = block.bbox().enlarged(BLOCK_GAP, BLOCK_GAP).moved(0, y)
-        beside = [item.bbox().right for item in placed
-                  if item.bbox().top > span.bottom and item.bbox().bottom < span.top]
-        x = snap_up(max(beside, default=stack.left) + BLOCK_GAP - block.bbox().left, pitch)
-        caps.append(devices.place(top, block, db.Trans(x, y)))
-        bottom = caps[-1].bbox().top + BLOCK_GAP + tech.MIM_M5_ENC
-    extent = stack
-    for item in caps:
-        extent += item.bbox()
-
-    # PORTS on Metal4 above the blocks
-    port_y = snap_up(extent.top + PORT_GAP, pitch)
-    port_x = snap_up(extent.left, pitch)
-    ports = {}
-    for index, port in enumerate(_port_order(part["ports"])):
-        box = devices.centered(port_x + index * 2 * pitch, port_y, tech.PAD, tech.PAD)
-        ports[port] = devices.NetShape("Metal4", box, port)
+        caps.append(cell.place_beside(block))
+    ports = cell.add_ports(_port_order(part["ports"]))
 
     # ROUTING
-    nets = {}
-    local = {}
     pair_placed = placed[blocks.index(pair)]
-    matched_nets = set(pair.mirror_nets) | set(pair.mirror_nets.values())
-    for item in placed + caps:
-        for pin in item.pins():
-            nets.setdefault(pin.net, []).append(pin)
-            if item is pair_placed and pin.net in matched_nets:
-                local.setdefault(pin.net, []).append(pin)
-    for port, pin in ports.items():
-        nets.setdefault(port, []).append(pin)
-        top.box("Metal4", pin.box, port)
-    unconnected = [net for net, pins in nets.items() if len(pins) < 2 and net not in ports]
-    if unconnected:
-        raise ValueError(f"sizing record: ota nets with a single terminal: {', '.join(sorted(unconnected))}")
-    area = extent
-    for pin in ports.values():
-        area += pin.box
-    area = area.enlarged(3 * pitch, 3 * pitch)
-    center = pair_placed.trans * pair.center
-    mirrors = {net: twin for net, twin in pair.mirror_nets.items() if net != twin}
-    local_order = list(mirrors) + list(mirrors.values()) + [net for net in pair.mirror_nets if net not in mirrors]
-    local = {net: local[net] for net in local_order if net in local}
+    cell.match(pair_placed, crossing={SUBSTRATE})  # only the pair's own nets and the substrate cross it
+    nets = cell.collect()
+    local = cell.local_nets()
     supplies = sorted({SUBSTRATE} | {d["b"] for d in pmos})
-    rest = [net for net in nets if net not in local and net not in supplies]
-    rest.sort(key=lambda net: (_span(nets[net]), net))
-    order = [net for net in list(local) + rest + supplies if net in nets]
-    # only the pair's own nets and the substrate cross the matched pair
-    keepout = [(pair_placed.bbox(), matched_nets | {SUBSTRATE})]
-    wires, grid = router.route_all(area, list(top.shapes), nets, order, local=local, mirrors=mirrors,
-                                   center=center, reserved=keepout, pitch=pitch)
-    for shape in wires:
-        top.box(shape.layer, shape.box, shape.net)
-
-    # LABELS
-    for port, pin in ports.items():
-        top.label("Metal4", pin.box, port)
+    rest = cell.by_span(net for net in nets if net not in local and net not in supplies)
+    order = [net for net in local + rest + supplies if net in nets]
+    _, grid = cell.route(order)
+    cell.label_ports()
 
     info = {
-        "pair": pair, "pair_placed": pair_placed, "blocks": placed, "caps": caps, "ports": ports,
+        "cell": cell, "pair": pair, "pair_placed": pair_placed, "blocks": placed, "caps": caps, "ports": ports,
         "router": grid, "nets": nets, "order": order,
     }
-    return layout, top, info
+    return layout, cell.top, info
 
 
 def _port_order(ports):
@@ -173,17 +113,7 @@ def _port_order(ports):
     return first + last
 
 
-def _span(pins):
-    box = db.Box()
-    for pin in pins:
-        box += pin.box
-    return box.width() + box.height()
-
-
-def write_ota(record, gds_path):
-    """Draws the OTA of a sizing record into a GDS file. Returns the cell's bounding box in um."""
-    layout, top, _ = build(record)
-    path = Path(gds_path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    layout.write(str(path))
-    return top.cell.dbbox()
+def write_ota(part, gds_path):
+    """Draws the OTA into a GDS file. Returns the cell's bounding box in um."""
+    _, _, info = build(part)
+    return info["cell"].write(gds_path)

@@ -1,96 +1,14 @@
 from unacyc import kit
-
-DBU = 0.001  # um per database unit; every coordinate below is in nm
-GRID = 5
-
-# GDS LAYERS (layer, datatype)
-LAYERS = {
-    "Activ": (1, 0),
-    "GatPoly": (5, 0),
-    "Cont": (6, 0),
-    "nSD": (7, 0),
-    "Metal1": (8, 0),
-    "pSD": (14, 0),
-    "Via1": (19, 0),
-    "Metal2": (10, 0),
-    "Via2": (29, 0),
-    "Metal3": (30, 0),
-    "NWell": (31, 0),
-    "MIM": (36, 0),
-    "Via3": (49, 0),
-    "Metal4": (50, 0),
-    "Via4": (66, 0),
-    "Metal5": (67, 0),
-    "TopVia1": (125, 0),
-    "TopMetal1": (126, 0),
-    "Vmim": (129, 0),
-    "prBoundary": (189, 4),
-}
-PIN_PURPOSE = 2
-TEXT_PURPOSE = 25
-
-METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
-CONDUCTORS = set(METALS) | {"Via1", "Via2", "Via3", "Via4", "TopVia1", "Vmim"}
-VIAS = {  # via between metal i and metal i+1
-    "Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1",
-}
-
-# FRONT END RULES
-ACT_W = 150
-ACT_S = 210
-ACT_EXT = 230            # Act.c, source/drain extension past the gate
-GAT_S = 180
-GAT_ENDCAP = 180         # Gat.c
-GAT_ACT_S = 70           # Gat.d
-CNT = 160
-CNT_S = 180
-CNT_ACT_ENC = 70         # Cnt.c
-CNT_POLY_ENC = 70        # Cnt.d
-CNT_POLY_ACT_S = 140     # Cnt.e
-CNT_GATE_S = 110         # Cnt.f
-PSD_W = 310
-PSD_GATE_ENC = 300       # pSD.i
-PSD_NGATE_S = 300        # pSD.j
-PSD_TIE_ENC = 30         # pSD.c1
-NW_W = 620
-NW_PACT_ENC = 310        # NW.c
-NW_NACT_S = 310          # NW.d
-NW_NTAP_ENC = 240        # NW.e
-NW_PTAP_S = 240          # NW.f
-NW_S = 1800              # NW.b1, wells of different nets
-
-# BACK END RULES
-M1_W = 160
-M1_S = 180
-M1_ENDCAP = 50           # M1.c1 and V1.c1
-M1_BAR_MIN = 360         # a 260 nm high bar of this length meets M1.d
-V1 = 190
-V1_S = 220
-V1_ENC = 10
-MN_W = 200
-MN_S = 210
-MN_AREA = 144_000        # nm^2
-VN = 190
-VN_S = 220
-VN_ENC = 5
-VN_ENDCAP = 50
-TV1 = 420
-TV1_S = 420
-TV1_M5_ENC = 100
-TV1_TM1_ENC = 420
-TM1_W = 1640
-TM1_S = 1640
-
-# MIM
-MIM_W = 1140
-MIM_S = 600
-MIM_M5_ENC = 600         # MIM.c
-MIM_VIA_ENC = 360        # MIM.d
-MIM_TM1_S = 600          # MIM.e
-VMIM = 420
-VMIM_S = 840             # the kit's own pitch for Vmim arrays
+from unacyc.kit import (  # noqa: F401  kit facts, read here as tech.X
+    ACT_EXT, ACT_S, ACT_W, CNT, CNT_ACT_ENC, CNT_GATE_S, CNT_POLY_ACT_S, CNT_POLY_ENC, CNT_S, CONDUCTORS, DBU,
+    GAT_ACT_S, GAT_ENDCAP, GAT_S, GRID, LAYERS, M1_ENDCAP, M1_S, M1_W, METALS, MIM_M5_ENC, MIM_S, MIM_TM1_S,
+    MIM_VIA_ENC, MIM_W, MN_AREA, MN_S, MN_W, NW_NACT_S, NW_NTAP_ENC, NW_PACT_ENC, NW_PTAP_S, NW_S, NW_W,
+    PIN_PURPOSE, PSD_GATE_ENC, PSD_NGATE_S, PSD_TIE_ENC, PSD_W, TEXT_PURPOSE, TM1_S, TM1_W, TV1, TV1_M5_ENC,
+    TV1_S, TV1_TM1_ENC, V1, V1_ENC, V1_S, VIAS, VMIM, VMIM_S, VN, VN_ENC, VN_ENDCAP, VN_S,
+)
 
 # MOS DRAWING
+M1_BAR_MIN = 360         # a 260 nm high bar of this length meets M1.d
 M1_COLUMN = 210          # source/drain Metal1, wide enough to land a Via1
 GATE_BAR = 260           # height of the Metal1 gate bar
 POLY_BAR = 300           # height of the poly gate bar, a contact and its enclosure

@@ -1,86 +1,40 @@
 import math
 
-from .. import kit
+from ..spec import SpecError, check_supply
 
-BOLTZMANN = 1.380649e-23
-
-
-def unit_capacitance(side, corner_scale=1.0):
-    """cap_cmim of a square unit (area and perimeter terms of the kit's model)."""
-    area = side * side
-    perimeter = 4 * side
-    return corner_scale * kit.MIM_AREA_CAP * area + kit.MIM_PERIM_CAP * perimeter
+# Share of the cell's current limit that each OTA branch may take in the search
+OTA_TAIL_SHARE = (0.14, 0.30)
+OTA_OUTPUT_SHARE = (0.20, 0.45)
 
 
-def capacitors(spec):
-    """C1, C2 and C3 from kT/C and unit matching.
+def cell_budget(spec, limits):
+    """Budgets of the blocks, derived from the specification's inputs and the limits file.
 
-    Each capacitor is the same number of square units. kT/C at the hottest
-    corner must stay below a tenth of an LSB, and the ratio error of C2 to C3
-    from the units' matching is reported for the linearity budget.
+    Every limit is read from the limits file. A specification that the limits
+    or the physics rule out stops here with a message that names its keys.
     """
-    budget = spec.budget
-    side = budget.unit_cap_um * 1e-6
-    units = int(budget.units_per_cap)
-    unit = unit_capacitance(side)
-    total = units * unit
-    noise = math.sqrt(BOLTZMANN * (273.15 + 85) / total)
-    if noise > spec.lsb / 10:
-        raise ValueError(f"kT/C noise {noise * 1e6:.0f} uV of {total * 1e15:.0f} fF exceeds a tenth of an LSB")
-    # the kit's cap_cmim mismatch is about 1 % for a 1 um^2 plate; each unit has side^2 of it
-    unit_sigma = 0.01 / (side * 1e6)
-    ratio_sigma = unit_sigma * math.sqrt(2 / units)
-    return {"unit_side": side, "units": units, "unit": unit, "c1": total, "c2": total, "c3": total,
-            "ktc_noise_v": noise, "ratio_sigma": ratio_sigma}
+    check_supply(spec, limits)
+    b = spec.budget
 
+    settle_limit = limits.bound("settling", "max") * 1e-9
+    settle_time = min(spec.settle_window, settle_limit)
+    linear_time = settle_time * b.settle_share
+    settle_tau = linear_time / math.log(1 / b.settle_fraction)
+    current_limit = limits.bound("supply_current", "max") * 1e-6
+    if spec.ibias_a >= current_limit:
+        raise SpecError(f"bias.ibias_a: {spec.ibias_a:g} A is not below the cell's current limit "
+                        f"{current_limit:g} A")
 
-def switches(spec, tables, caps, corner="ss_cold"):
-    """Switch widths from the ss_cold switch table at each switch's own node voltage.
-
-    The transfer and tracking switches see the vcm node at worst and keep
-    their RC below a fifth of the settling time constant. The reset switch
-    only has to clear C3 to 0.1 mV within the phase, and is kept small
-    because its resistance lowers the feedback factor of the reset loop at
-    high frequency, which protects that loop's phase margin.
-    """
-    vcm = spec.vcm
-    phase = 0.48 / spec.clock_hz
-    tg = tables.switch("tg", corner)
-    r_w = tg.r_w(vcm)
-    tau_settle = spec.budget.settle_time_s / math.log(1 / spec.budget.settle_fraction)
-    transfer_r = tau_settle / 5 / caps["c1"]
-    transfer_w = _round_width(r_w / transfer_r)
-    reset_tau = phase / (1.15 * math.log(spec.vr / 1e-4))
-    reset_w = _round_width(r_w / (reset_tau / caps["c3"]))
-    length = kit.LMIN
     return {
-        "transfer": {"w": transfer_w, "l": length},
-        "sample": {"w": transfer_w, "l": length},
-        "reference": {"w": transfer_w, "l": length},
-        "track": {"w": transfer_w, "l": length},
-        "reset": {"w": reset_w, "l": length},
-        "input": {"w": 2 * transfer_w, "l": length},
-        "r_w_ss_cold": r_w,
-    }
-
-
-def _round_width(width, step=0.1e-6):
-    return max(kit.WMIN * 2, math.ceil(width / step - 1e-9) * step)
-
-
-def configurations(caps, cp, load, c_track):
-    """Feedback factor and load capacitance of each loop configuration.
-
-    cp is the total parasitic capacitance on the virtual ground, load the
-    comparators and wiring on vres, c_track the capacitance that C2 adds to
-    vres while it tracks (its switches' junctions included).
-    """
-    c1, c2, c3 = caps["c1"], caps["c2"], caps["c3"]
-    series = lambda a, b: a * b / (a + b)
-    transfer = {"beta": c3 / (c3 + c1 + cp), "load": series(c3, c1 + cp) + load}
-    return {
-        "input": dict(transfer),
-        "doubling": {"beta": c3 / (c3 + c2 + cp), "load": series(c3, c2 + cp) + load},
-        "hold": {"beta": c3 / (c3 + cp), "load": series(c3, cp) + c_track + load},
-        "reset": {"beta": 1.0, "load": cp + load},
+        "settle_time_s": settle_time,
+        "settle_window_s": spec.settle_window,
+        "settle_tau_s": settle_tau,
+        "crossing_hz": 1 / (2 * math.pi * settle_tau),
+        "loop_gain_db": limits.bound("loop_gain", "min") + b.loop_gain_margin_db,
+        "phase_margin_deg": limits.bound("phase_margin", "min") + b.phase_margin_margin_deg,
+        "current_limit_a": current_limit,
+        "i_tail_a": tuple(share * current_limit for share in OTA_TAIL_SHARE),
+        "i_out_a": tuple(share * current_limit for share in OTA_OUTPUT_SHARE),
+        "temp_max": limits.temp_max,
+        "swing_v": spec.vr + 0.05,
     }

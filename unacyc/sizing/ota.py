@@ -1,13 +1,24 @@
 import math
 
 import numpy as np
+import optuna
 
 from .. import kit
-from . import budget
+from ..tables import TableError
+from . import sc_core
 
-CORNERS = ("tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold")
+PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
 PAIR_FINGERS = 8        # four units of two fingers for the common-centroid pair
-AVT_NMOS = 3.9e-3 * 1e-6  # sigma of delvto for 1 um^2, V*m, from the kit's mismatch library
+SEED = 7
+TRIALS = 150
+PM_MARGIN = 8.0          # predicted phase margin kept above the budget by this much
+# The model's reset margin runs 15 to 30 deg below the loop bench's (the
+# cascode compensation's zero is not in it), so that loop gets its own floor.
+RESET_PM_FLOOR = 45.0
+COMPARATOR_INPUT = {"w": 4e-6, "l": 0.5e-6}   # estimate until the comparator is sized
+# The model cannot see the reset loop's margin (see RESET_PM_FLOOR), so Cc has a floor
+# from the extracted loop bench at ff_hot: 320 fF gave 39.5 deg, 400 fF 53.6 deg, 460 fF 59.9 deg.
+CC_MIN = 460e-15
 
 
 class SizingError(ValueError):
@@ -15,15 +26,18 @@ class SizingError(ValueError):
 
 
 # DEFAULT CHOICES
-# Free variables of the search, with their ranges. Everything else follows from them.
-SPACE = {
-    "i_tail": (14e-6, 30e-6),
-    "i_out": (20e-6, 45e-6),
-    "gmid_out": (16.0, 22.0),
-    "l_out": (0.2e-6, 0.4e-6),
-}
+# Free variables of the search and their ranges; the currents follow the cell's limit.
+def space(budget):
+    return {
+        "i_tail": tuple(budget["i_tail_a"]),
+        "i_out": tuple(budget["i_out_a"]),
+        "gmid_out": (16.0, 22.0),
+        "l_out": (0.2e-6, 0.4e-6),
+        "cc": (CC_MIN, 800e-15),
+    }
+
+
 FIXED = {
-    "cc": 460e-15,            # set by the extracted reset loop's margin at ff in the loop bench
     "l_bias": 2e-6,
     "i_branch": 2.5e-6,       # each cascode-bias branch
     "l_pair": 1e-6,
@@ -85,7 +99,7 @@ def devices(tables, spec, x):
 
     w_bias = width_for(tables, "nmos", x["gmid_bias"], x["l_bias"], ibias, 0.45)
     scale = lambda current: _round(w_bias * current / ibias)
-    area = 2 * (AVT_NMOS / x["offset_sigma"]) ** 2
+    area = 2 * (kit.AVT_NMOS / x["offset_sigma"]) ** 2
     w_pair = _round(max(area / x["l_pair"], 4 * 0.5e-6))
     w_casc = width_for(tables, "nmos", x["gmid_cascode"], x["l_cascode"], i_side, 0.2)
     w_pcasc = width_for(tables, "pmos", x["gmid_pcascode"], x["l_pcascode"], i_side, 0.3)
@@ -142,8 +156,8 @@ def _by_name(device_list):
     return {device["name"]: device for device in device_list}
 
 
-def corner_point(tables, spec, device_list, cap_list, corner, x):
-    """Operating point of the OTA at one corner from the tables, with headroom."""
+def corner_point(tables, spec, device_list, corner, x, swing):
+    """Operating point of the OTA at one corner from the tables, with headroom for the output swing."""
     x = {**FIXED, **x}
     d = _by_name(device_list)
     vdd = tables.vdd(corner)
@@ -184,20 +198,20 @@ def corner_point(tables, spec, device_list, cap_list, corner, x):
         "mirror": vdd - y_v - mirror["vdsat"],
         "pcascode": y_v - o1_v - pcasc["vdsat"],
         "tail": tail_v - 0.1,
-        "out_high": vdd - (vcm + 0.25) - out_stage["vdsat"],
-        "out_low": vcm - 0.25 - sink["vdsat"],
+        "out_high": vdd - (vcm + swing) - out_stage["vdsat"],
+        "out_low": vcm - swing - sink["vdsat"],
     }
     return {"pair": pair, "cascode": casc, "pcascode": pcasc, "mirror": mirror,
             "out": out_stage, "sink": sink, "nodes": {"tail": tail_v, "x": x_v, "o1": o1_v, "y": y_v,
                                                       "d1": d1_v}, "headroom": headroom}
 
 
-def predict(tables, spec, record_parts, x, corner):
+def predict(tables, spec, parts, x, corner, swing):
     """Predicted open-loop gain, loop gain, crossing and phase margin of each configuration."""
     x = {**FIXED, **x}
-    device_list, cap_list = record_parts["devices"], record_parts["capacitors"]
-    caps, sw, load = record_parts["caps"], record_parts["switches"], record_parts["load"]
-    point = corner_point(tables, spec, device_list, cap_list, corner, x)
+    device_list = parts["devices"]
+    caps, sw, load = parts["caps"], parts["switches"], parts["load"]
+    point = corner_point(tables, spec, device_list, corner, x, swing)
     pair, casc, pcasc, mirror, out_stage, sink = (point[key] for key in
                                                   ("pair", "cascode", "pcascode", "mirror", "out", "sink"))
 
@@ -217,7 +231,7 @@ def predict(tables, spec, record_parts, x, corner):
     cp = c_in + c_sw_vg + c_plates
     c_track = caps["c2"] + 2 * sw["track"]["w"] * tg.cj_w(spec.vcm)
     c_out = out_stage["cdd"] + sink["cdd"] + 2 * load["comparator_cgg"]
-    configs = budget.configurations(caps, cp, load["wiring"] + c_out, c_track)
+    configs = sc_core.configurations(caps, cp, load["wiring"] + c_out, c_track)
 
     cc = x["cc"]
     c_o1 = out_stage["cgg"] + casc["cdd"] + pcasc["cdd"]
@@ -256,3 +270,97 @@ def predict(tables, spec, record_parts, x, corner):
 def supply_current(spec, x):
     x = {**FIXED, **x}
     return spec.ibias_a + x["i_tail"] + x["i_out"] + 2 * x["i_branch"]
+
+
+# SEARCH
+
+def load_estimate(tables, spec):
+    cgg = tables.mos("nmos", "tt").lookup("cgg", COMPARATOR_INPUT["l"], 0.6, 0.3) * COMPARATOR_INPUT["w"]
+    return {"wiring": spec.budget.wiring_cap_f,
+            "comparator": {**COMPARATOR_INPUT, "node_v": 0.3},
+            "comparator_cgg": float(cgg)}
+
+
+def evaluate(tables, spec, budget, sc, load, x, unmet=None):
+    """Predictions at every corner and the shortfall against the budgets (0 when all hold).
+
+    sc holds sc_core's capacitors and switches. Each budget that a prediction
+    misses is appended to unmet, when given, as (corner, budget, predicted, wanted).
+    """
+    try:
+        device_list, cap_list = devices(tables, spec, x)
+    except (SizingError, TableError):
+        return None, None, 1e3
+    parts = {"devices": device_list, "capacitors": cap_list, "caps": sc["capacitors"],
+             "switches": sc["switches"], "load": load}
+    predictions = {}
+    shortfall = 0.0
+    need_crossing = budget["crossing_hz"]
+    misses = [] if unmet is None else unmet
+
+    def short(corner, budget_name, value, wanted, weight, amount):
+        if amount > 0:
+            misses.append((corner, budget_name, value, wanted))
+        return weight * amount
+
+    for corner in budget["corners"]:
+        try:
+            p = predict(tables, spec, parts, x, corner, budget["swing_v"])
+        except (SizingError, TableError):
+            return None, None, 1e3
+        predictions[corner] = p
+        for name, config in p["configs"].items():
+            gain_floor = budget["loop_gain_db"]
+            shortfall += short(corner, f"loop gain {name}, dB", config["loop_gain_db"], gain_floor, 1,
+                               max(0.0, gain_floor - config["loop_gain_db"]))
+            floor = RESET_PM_FLOOR if name == "reset" else budget["phase_margin_deg"] + PM_MARGIN
+            shortfall += short(corner, f"phase margin {name}, deg", config["phase_margin_deg"], floor, 1,
+                               max(0.0, floor - config["phase_margin_deg"]))
+        for name in ("input", "doubling"):
+            crossing = p["configs"][name]["crossing_hz"]
+            shortfall += short(corner, f"crossing {name}, Hz", crossing, need_crossing, 10,
+                               max(0.0, math.log(need_crossing / crossing)))
+        shortfall += 100 * sum(short(corner, f"headroom {node}, V", value, 0.03, 1, max(0.0, 0.03 - value))
+                               for node, value in p["headroom"].items())
+    return parts, predictions, shortfall
+
+
+def search(tables, spec, budget, sc, load, trials=TRIALS, seed=SEED, progress=None):
+    """optuna over the free variables, minimising current with every budget met."""
+    ranges = space(budget)
+
+    def objective(trial):
+        x = {name: trial.suggest_float(name, low, high) for name, (low, high) in ranges.items()}
+        _, _, shortfall = evaluate(tables, spec, budget, sc, load, x)
+        return supply_current(spec, x) * 1e6 + 100 * shortfall
+
+    def report(study, trial):
+        if progress and (trial.number + 1) % 25 == 0:
+            progress(trial.number + 1, trials, study.best_value)
+
+    optuna.logging.set_verbosity(optuna.logging.WARNING)
+    study = optuna.create_study(sampler=optuna.samplers.TPESampler(seed=seed))
+    study.optimize(objective, n_trials=trials, callbacks=[report])
+    return study.best_params
+
+
+def size(tables, spec, budget, sc, trials=TRIALS, seed=SEED, progress=None):
+    """The OTA's part of the sizing record."""
+    load = load_estimate(tables, spec)
+    x = search(tables, spec, budget, sc, load, trials, seed, progress)
+    unmet = []
+    parts, predictions, shortfall = evaluate(tables, spec, budget, sc, load, x, unmet)
+    if parts is None:
+        raise SizingError("the search found no OTA inside the tables")
+    return {
+        "ports": list(PORTS),
+        "devices": parts["devices"],
+        "capacitors": parts["capacitors"],
+        "bias": {"ibias": spec.ibias_a},
+        "load": load,
+        "search": {"seed": seed, "trials": trials, "space": space(budget), "shortfall": shortfall,
+                   "unmet": [{"corner": corner, "budget": name, "predicted": value, "wanted": wanted}
+                             for corner, name, value, wanted in unmet],
+                   "variables": x, "fixed": FIXED},
+        "predicted": {"supply_current_a": supply_current(spec, x), "corners": predictions},
+    }

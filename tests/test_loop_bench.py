@@ -7,12 +7,11 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from unacyc import measure, netlist
-from unacyc.measure import MeasureError
+from unacyc.benches import loop as bench
+from unacyc.benches.loop import MeasureError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
-BENCH = ROOT / "benches" / "loop_measure.py"
 LIMIT = 55.0  # lowest loop gain (dB) and phase margin (deg) allowed
 
 
@@ -102,8 +101,8 @@ def test_two_pole_loop_figures(margin, crossing, p1):
     a0, p2 = with_margin(margin, crossing, p1)
     loop = two_pole(frequency, a0, p1, p2)
 
-    measured, measured_crossing = measure.phase_margin(frequency, loop)
-    gain = measure.gain_db_at(frequency, loop)
+    measured, measured_crossing = bench.phase_margin(frequency, loop)
+    gain = bench.gain_db_at(frequency, loop)
 
     assert measured == pytest.approx(margin, abs=0.5)
     assert measured_crossing == pytest.approx(crossing, rel=0.01)
@@ -116,7 +115,7 @@ def test_two_pole_loop_figures(margin, crossing, p1):
 def test_phase_margin_just_past_the_limit(margin):
     frequency = sweep()
     a0, p2 = with_margin(margin, 1.37e8, 2e5)
-    figures = measure.loop_figures(frequency, {"input": two_pole(frequency, a0, 2e5, p2)})
+    figures = bench.figures(frequency, {"input": two_pole(frequency, a0, 2e5, p2)})
 
     assert (figures["phase_margin_deg"] >= LIMIT) == (margin > LIMIT)
     assert figures["phase_margin_deg"] == pytest.approx(margin, abs=0.05)
@@ -127,7 +126,7 @@ def test_loop_gain_just_past_the_limit(gain_db):
     # the first pole at 2 kHz puts the gain at 1 kHz about 1 dB below its dc value
     frequency = sweep()
     a0 = with_gain(gain_db, 2e3, 4e8)
-    figures = measure.loop_figures(frequency, {"input": two_pole(frequency, a0, 2e3, 4e8)})
+    figures = bench.figures(frequency, {"input": two_pole(frequency, a0, 2e3, 4e8)})
 
     assert (figures["loop_gain_db"] >= LIMIT) == (gain_db > LIMIT)
     assert figures["loop_gain_db"] == pytest.approx(gain_db, abs=0.01)
@@ -143,7 +142,7 @@ def test_lowest_loop_gain_is_picked(worse_first):
     pairs = [("hold", worse), ("reset", better)]
     gains = dict(pairs if worse_first else pairs[::-1])
 
-    figures = measure.loop_figures(frequency, gains)
+    figures = bench.figures(frequency, gains)
 
     assert figures["loop_gain_config"] == "hold"
     assert figures["loop_gain_db"] == pytest.approx(52.0, abs=0.01)
@@ -159,7 +158,7 @@ def test_lowest_phase_margin_is_picked(worse_first):
              ("input", two_pole(frequency, a0_better, 1e5, p2_better))]
     gains = dict(pairs if worse_first else pairs[::-1])
 
-    figures = measure.loop_figures(frequency, gains)
+    figures = bench.figures(frequency, gains)
 
     assert figures["phase_margin_config"] == "doubling"
     assert figures["phase_margin_deg"] == pytest.approx(48.0, abs=0.5)
@@ -171,7 +170,7 @@ def test_lowest_gain_and_margin_come_from_different_configurations(order):
     frequency = sweep()
     gains = dict(list(bench_gains(frequency).items())[::order])
 
-    figures = measure.loop_figures(frequency, gains)
+    figures = bench.figures(frequency, gains)
     each = figures["each"]
 
     assert figures["phase_margin_config"] == "doubling"
@@ -218,7 +217,7 @@ def test_tian_recovers_loop_of_a_resistive_divider(ro, r3, r1):
     beta = r1 / (r1 + r3)
     loaded = amplifier * (r1 + r3) / (ro + r1 + r3)
 
-    loop = measure.tian(*probe_runs(amplifier, ro, r3, r1))
+    loop = bench.tian(*probe_runs(amplifier, ro, r3, r1))
 
     np.testing.assert_allclose(loop, loaded * beta, rtol=1e-9)
     assert abs(np.angle(loop[0], deg=True)) < 1
@@ -230,7 +229,7 @@ def test_tian_recovers_a_known_loop(ratio):
     a0, p2 = with_margin(63.0, 9e7, 1e4)
     loop = two_pole(frequency, a0, 1e4, p2)
 
-    np.testing.assert_allclose(measure.tian(*probe_values(loop, ratio)), loop, rtol=1e-9)
+    np.testing.assert_allclose(bench.tian(*probe_values(loop, ratio)), loop, rtol=1e-9)
 
 
 def test_tian_with_an_ideal_voltage_driver():
@@ -238,28 +237,28 @@ def test_tian_with_an_ideal_voltage_driver():
     loop = two_pole(frequency, 2e3, 1e5, 3e8)
     vb = -1 / (1 + loop)
 
-    np.testing.assert_allclose(measure.tian(vb, 1 + vb, -np.ones_like(vb)), loop, rtol=1e-9)
+    np.testing.assert_allclose(bench.tian(vb, 1 + vb, -np.ones_like(vb)), loop, rtol=1e-9)
 
 
 def test_tian_positive_feedback_is_refused():
     frequency = sweep(5)
-    loop = measure.tian(*probe_runs(-3e3 / (1 + 1j * frequency / 1e6), 1e3, 2e5, 1e5))
+    loop = bench.tian(*probe_runs(-3e3 / (1 + 1j * frequency / 1e6), 1e3, 2e5, 1e5))
 
     assert abs(np.angle(loop[0], deg=True)) > 179
     with pytest.raises(MeasureError, match="sense"):
-        measure.loop_figures(frequency, {"input": loop})
+        bench.figures(frequency, {"input": loop})
 
 
 def test_tian_zero_probe_voltage_gives_ti():
     # vb = 0 makes Tv infinite, where the loop gain is Ti = -ip/(ip + 1)
-    gain = measure.tian([0.0, -1e-3], [1.0, 1.0], [-0.5, -0.5])
+    gain = bench.tian([0.0, -1e-3], [1.0, 1.0], [-0.5, -0.5])
     assert gain[0] == pytest.approx(1.0)
 
 
 def test_tian_vanishing_denominator_raises():
     # vb = va/2 with ip = 0 makes the denominator zero
     with pytest.raises(MeasureError):
-        measure.tian([0.5, 0.5], [1.0, 1.0], [0.0, 0.0])
+        bench.tian([0.5, 0.5], [1.0, 1.0], [0.0, 0.0])
 
 
 # WRDATA FILES
@@ -272,7 +271,7 @@ def test_read_complex_small_file(tmp_path):
     write_wrdata(path, frequency, {"x": x, "y": y})
     assert path.read_text().split("\n")[0].split() == ["frequency", "x", "x", "y", "y"]
 
-    scale, columns = measure.read_complex(path, ["y", "x"])
+    scale, columns = bench.read_complex(path, ["y", "x"])
 
     assert list(columns) == ["y", "x"]
     np.testing.assert_allclose(scale, frequency, rtol=1e-8)
@@ -284,9 +283,9 @@ def test_read_complex_small_file(tmp_path):
 def test_loop_file_figures_of_a_good_file(tmp_path):
     frequency = sweep()
     gains = bench_gains(frequency)
-    expected = measure.loop_figures(frequency, gains)
+    expected = bench.figures(frequency, gains)
 
-    figures = measure.loop_file_figures(good_file(tmp_path / "loop_t.txt"), netlist.CONFIGURATIONS)
+    figures = bench.file_figures(good_file(tmp_path / "loop_t.txt"), bench.CONFIGURATIONS)
 
     assert figures["loop_gain_config"] == "hold"
     assert figures["phase_margin_config"] == "doubling"
@@ -375,7 +374,7 @@ def test_non_finite_probe_value_raises(tmp_path, text, column):
     path.write_text("\n".join(lines) + "\n")
 
     with pytest.raises(MeasureError):
-        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+        bench.file_figures(path, bench.CONFIGURATIONS)
 
 
 @pytest.mark.parametrize("garble, message", [
@@ -398,12 +397,12 @@ def test_garbled_file_raises(tmp_path, garble, message):
     path.write_text("\n".join(garble(good_lines(tmp_path))) + "\n")
 
     with pytest.raises(MeasureError, match=message):
-        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+        bench.file_figures(path, bench.CONFIGURATIONS)
 
 
 def test_missing_file_raises(tmp_path):
     with pytest.raises(MeasureError, match="not found"):
-        measure.loop_file_figures(tmp_path / "loop_t.txt", netlist.CONFIGURATIONS)
+        bench.file_figures(tmp_path / "loop_t.txt", bench.CONFIGURATIONS)
 
 
 @pytest.mark.parametrize("text", ["", "\n\n  \n"])
@@ -412,13 +411,13 @@ def test_empty_file_raises(tmp_path, text):
     path.write_text(text)
 
     with pytest.raises(MeasureError):
-        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+        bench.file_figures(path, bench.CONFIGURATIONS)
 
 
 def test_committed_garbled_case_raises_on_its_bad_line(tmp_path):
     path = CASES / "loop_t_garbled.txt"
     with pytest.raises(MeasureError, match="line"):
-        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+        bench.file_figures(path, bench.CONFIGURATIONS)
 
     # without the bad line the same data measures
     lines = path.read_text().splitlines()
@@ -427,7 +426,7 @@ def test_committed_garbled_case_raises_on_its_bad_line(tmp_path):
     assert len(good) == len(lines) - 2
     repaired = tmp_path / "loop_t.txt"
     repaired.write_text("\n".join([lines[0], *good]) + "\n")
-    figures = measure.loop_file_figures(repaired, netlist.CONFIGURATIONS)
+    figures = bench.file_figures(repaired, bench.CONFIGURATIONS)
     assert figures["phase_margin_config"] == "doubling"
 
 
@@ -459,7 +458,7 @@ def test_loop_shape_without_figures_raises(shape, message):
     gains["reset"] = shaped_loop(shape, frequency)
 
     with pytest.raises(MeasureError, match=message):
-        measure.loop_figures(frequency, gains)
+        bench.figures(frequency, gains)
 
 
 @pytest.mark.parametrize("shape, message", SHAPES.items())
@@ -471,12 +470,12 @@ def test_loop_shape_without_figures_in_a_file_raises(tmp_path, shape, message):
     write_wrdata(path, frequency, bench_columns(gains, frequency))
 
     with pytest.raises(MeasureError, match=message):
-        measure.loop_file_figures(path, netlist.CONFIGURATIONS)
+        bench.file_figures(path, bench.CONFIGURATIONS)
 
 
 def test_no_configuration_raises():
     with pytest.raises(MeasureError):
-        measure.loop_figures(sweep(), {})
+        bench.figures(sweep(), {})
 
 
 @pytest.mark.parametrize("frequency, gain", [
@@ -488,23 +487,23 @@ def test_no_configuration_raises():
 ])
 def test_short_or_unordered_sweep_raises(frequency, gain):
     with pytest.raises(MeasureError):
-        measure.phase_margin(frequency, gain)
+        bench.phase_margin(frequency, gain)
     with pytest.raises(MeasureError):
-        measure.gain_db_at(frequency, gain)
+        bench.gain_db_at(frequency, gain)
 
 
 def test_reference_outside_the_sweep_raises():
     frequency = np.logspace(4, 10, 241)
     loop = two_pole(frequency, 1e3, 1e5, 1e9)
     with pytest.raises(MeasureError):
-        measure.gain_db_at(frequency, loop)
+        bench.gain_db_at(frequency, loop)
 
 
 # POST SCRIPT
 
 def post(folder):
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
-    return subprocess.run([sys.executable, str(BENCH)], cwd=ROOT, env=env,
+    return subprocess.run([sys.executable, "-m", "unacyc.benches.loop"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
 
 
@@ -518,7 +517,7 @@ def printed(stdout):
 
 def test_post_script_prints_figures(tmp_path):
     good_file(tmp_path / "loop_t.txt")
-    expected = measure.loop_file_figures(tmp_path / "loop_t.txt", netlist.CONFIGURATIONS)
+    expected = bench.file_figures(tmp_path / "loop_t.txt", bench.CONFIGURATIONS)
 
     completed = post(tmp_path)
 
@@ -526,7 +525,7 @@ def test_post_script_prints_figures(tmp_path):
     values = printed(completed.stdout)
     assert values["loop_gain_db"] == pytest.approx(expected["loop_gain_db"], abs=1e-4)
     assert values["phase_margin_deg"] == pytest.approx(expected["phase_margin_deg"], abs=1e-4)
-    for name in netlist.CONFIGURATIONS:
+    for name in bench.CONFIGURATIONS:
         assert f"loop_gain_{name}_db" in values
         assert f"phase_margin_{name}_deg" in values
         assert values[f"crossing_{name}_mhz"] == pytest.approx(expected["each"][name]["crossing_hz"] / 1e6,
@@ -548,4 +547,28 @@ def test_post_script_fails_without_good_data(tmp_path, case):
     assert completed.returncode != 0
     assert "loop_gain_db" not in completed.stdout
     assert "phase_margin_deg" not in completed.stdout
-    assert "loop_measure:" in completed.stderr
+    assert "loop:" in completed.stderr
+
+
+@pytest.mark.parametrize("angle, fails", [(44.9, False), (45.1, True), (-44.9, False), (-45.1, True)])
+def test_sense_check_just_past_45_degrees(angle, fails):
+    # a loop turned by a fixed angle at the 1 kHz reference
+    frequency = sweep()
+    a0, p2 = with_margin(70.0, 1e8, 1e-3)
+    loop = two_pole(frequency, a0, 1e-3, p2) * np.exp(1j * math.radians(angle)) * 1j
+    at = np.angle(loop[np.searchsorted(frequency, 1e3)], deg=True)
+    assert at == pytest.approx(angle, abs=0.01)
+    if fails:
+        with pytest.raises(MeasureError, match="sense of negative feedback"):
+            bench.phase_margin(frequency, loop)
+    else:
+        bench.phase_margin(frequency, loop)
+
+
+def test_phase_margin_reference_above_the_sweep_raises():
+    frequency = sweep()
+    loop = two_pole(frequency, 1e4, 1e5, 1e9)
+    with pytest.raises(MeasureError, match="lies above the sweep"):
+        bench.phase_margin(frequency, loop, reference=2e10)
+    with pytest.raises(MeasureError, match="below unity"):
+        bench.phase_margin(frequency, loop, reference=frequency[-1])

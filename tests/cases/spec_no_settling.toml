@@ -1,0 +1,30 @@
+# Cyclic RSD ADC cell, 6 bits, on IHP SG13G2
+kit = "ihp-sg13g2"
+
+[adc]
+bits = 6
+fsr_vpp = 0.4          # single-ended full-scale range, V
+clock_hz = 10e6
+duty = 0.5
+
+[supply]
+vdd_min = 1.08
+vdd_max = 1.2
+vdd_nominal = 1.2
+
+[bias]
+vcm = 0.6
+ibias_a = 5e-6
+
+[timing]
+gap_s = 1e-9                 # non-overlap gap between the phases
+comparator_margin_s = 48e-9  # the residue is settled this long before the comparators sample
+
+[budget]
+unit_cap_um = 4.0            # side of one cap_cmim unit
+units_per_cap = 4            # C1, C2 and C3 each
+wiring_cap_f = 20e-15        # estimate on vres before layout
+settle_fraction = 1e-3
+settle_share = 0.75          # share of the settling time left to linear settling, the rest slews
+loop_gain_margin_db = 6.0    # above the loop_gain row
+phase_margin_margin_deg = 5.0  # above the phase_margin row

@@ -1,0 +1,20 @@
+import json
+from pathlib import Path
+
+from . import loop
+
+# bench decks written by the netlist step, by the name the sign-off knows them under
+BENCHES = {loop.NAME: loop}
+
+
+def write_decks(record_path, folder):
+    """The deck of every bench. Returns the paths written."""
+    record = json.loads(Path(record_path).read_text())
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    written = []
+    for name, bench in BENCHES.items():
+        path = folder / f"{name}.sp"
+        path.write_text(bench.deck(record))
+        written.append(path)
+    return written

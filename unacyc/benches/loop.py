@@ -1,0 +1,314 @@
+import math
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from .. import kit, sim
+from ..netlist import um
+
+NAME = "loop"
+OUTPUT = "loop_t.txt"
+CONFIGURATIONS = ("input", "doubling", "hold", "reset")
+
+
+class MeasureError(ValueError):
+    pass
+
+
+# DECK
+
+def _switch(name, a, b, on, width, length, vss="0"):
+    """Transmission gate between a and b, held on or off by its gate levels."""
+    gate_n, gate_p = ("vdd", vss) if on else (vss, "vdd")
+    fingers = kit.fingers(width)
+    return [f"X{name}n {a} {gate_n} {b} {vss} {kit.NMOS} w={um(width)} l={um(length)} ng={fingers}",
+            f"X{name}p {a} {gate_p} {b} vdd {kit.PMOS} w={um(width)} l={um(length)} ng={fingers}"]
+
+
+def _unit_caps(name, plus, minus, cap):
+    side = cap["unit_side"]
+    return [f"X{name} {plus} {minus} {kit.MIM} w={um(side)} l={um(side)} m={cap['units']}"]
+
+
+def _reference_select(name, plate, on_vcm, sw):
+    """The three switches of a driven plate: vrefn, vcm and vrefp, with vcm chosen (D = 0) when on."""
+    width, length = sw["reference"]["w"], sw["reference"]["l"]
+    lines = _switch(f"{name}c", plate, "vcm", on_vcm, width, length)
+    lines += _switch(f"{name}p", plate, "vrefp", False, width, length)
+    lines += _switch(f"{name}n", plate, "vrefn", False, width, length)
+    return lines
+
+
+def configuration(index, name, record):
+    """One copy of the integrator loop held in one configuration.
+
+    The OTA output drives node a, the network sees node b, and the Tian
+    probe sits between them. The inductor closes the loop at dc only, so
+    that switch leakage into the virtual ground cannot push the operating
+    point to a rail, and it is an open circuit at 1 kHz.
+    """
+    k = index
+    sc = record["blocks"]["sc_core"]
+    ota = record["blocks"]["ota"]
+    caps, sw, load = sc["capacitors"], sc["switches"], ota["load"]
+    transfer_1 = name == "input"
+    transfer_2 = name == "doubling"
+    track_2 = name == "hold"
+    reset = name == "reset"
+    lines = [f"* {name.upper()}",
+             f"xota{k} vcm vg{k} a{k} ibias{k} vdd 0 ota",
+             f"ib{k} vdd ibias{k} {ota['bias']['ibias']:g}",
+             f"vz{k} a{k} b{k} dc 0 ac 1",
+             f"iz{k} 0 b{k} dc 0 ac 0",
+             f"lop{k} b{k} vg{k} 1e12"]
+
+    # C3 and its reset switch
+    lines += _unit_caps(f"c3{k}", f"vg{k}", f"b{k}", caps)
+    lines += _switch(f"srst{k}", f"b{k}", f"vg{k}", reset, sw["reset"]["w"], sw["reset"]["l"])
+
+    # comparator inputs and wiring on vres
+    comparator = load["comparator"]
+    for side in (1, 2):
+        lines.append(f"xq{side}{k} q{k} b{k} q{k} 0 {kit.NMOS} w={um(comparator['w'])} "
+                     f"l={um(comparator['l'])} ng=1")
+    lines.append(f"vq{k} q{k} 0 {comparator['node_v']:g}")
+    lines.append(f"cwire{k} b{k} 0 {load['wiring']:g}")
+
+    # C1, top plate t1 and driven plate u1
+    lines += _unit_caps(f"c1{k}", f"t1{k}", f"u1{k}", caps)
+    lines += _switch(f"s1t{k}", f"t1{k}", f"vg{k}", transfer_1, sw["transfer"]["w"], sw["transfer"]["l"])
+    lines += _switch(f"s1c{k}", f"t1{k}", "vcm", False, sw["sample"]["w"], sw["sample"]["l"])
+    lines += _reference_select(f"s1r{k}", f"u1{k}", transfer_1, sw)
+    lines.append(f"xs1i{k} u1{k} 0 vcm 0 {kit.NMOS} w={um(sw['input']['w'])} "
+                 f"l={um(sw['input']['l'])} ng={kit.fingers(sw['input']['w'])}")
+
+    # C2, plate t2 on the virtual-ground side and plate u2 tracking vres
+    lines += _unit_caps(f"c2{k}", f"t2{k}", f"u2{k}", caps)
+    lines += _switch(f"s2t{k}", f"t2{k}", f"vg{k}", transfer_2, sw["transfer"]["w"], sw["transfer"]["l"])
+    lines += _switch(f"s2c{k}", f"t2{k}", "vcm", track_2, sw["sample"]["w"], sw["sample"]["l"])
+    lines += _switch(f"s2a{k}", f"u2{k}", f"b{k}", track_2, sw["track"]["w"], sw["track"]["l"])
+    lines += _reference_select(f"s2r{k}", f"u2{k}", transfer_2, sw)
+    return lines
+
+
+def deck(record, output=OUTPUT):
+    """The loop bench: four loop copies, two ac runs, T written with wrdata.
+
+    Run 1 injects a voltage at every probe, run 2 a current. The loop gain of
+    each copy follows from the two runs by Tian's formula (see tian below).
+    """
+    levels = record["levels"]
+    lines = ["* loop gain of the integrator in four configurations, Tian probe at the OTA output",
+             "vsup vdd 0 {vdd}"]
+    lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn")]
+    for index, name in enumerate(CONFIGURATIONS):
+        lines += configuration(index, name, record)
+    lines += [".control",
+              "set num_threads=1",
+              "op",
+              "ac dec 40 100 10g"]
+    for index in range(len(CONFIGURATIONS)):
+        lines += [f"alter vz{index} acmag=0", f"alter iz{index} acmag=1"]
+    lines += ["ac dec 40 100 10g"]
+    vectors = []
+    for index, name in enumerate(CONFIGURATIONS):
+        lines += [f"let vb_{name} = ac1.v(b{index})",
+                  f"let va_{name} = ac1.v(a{index})",
+                  f"let ip_{name} = ac2.i(vz{index})"]
+        vectors += [f"vb_{name}", f"va_{name}", f"ip_{name}"]
+    lines += ["set wr_singlescale", "set wr_vecnames", "set wr_complex"]
+    lines.append(f"wrdata {output} {' '.join(vectors)}")
+    lines += ["echo loop_bench_done = 1", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def corner_deck(record, corner, ota_file):
+    """The loop bench for one corner on a given OTA netlist (schematic or extracted)."""
+    body = deck(record).splitlines()
+    lines = sim.header(body[0], corner)
+    lines.append(f".include {Path(ota_file).resolve()}")
+    lines += body[1:]
+    return "\n".join(lines) + "\n"
+
+
+def run_corners(record, ota_file, folder, corners, workers=2):
+    """Loop figures at every corner, one run folder per corner."""
+    jobs = []
+    for corner in corners:
+        path = sim.prepare(Path(folder) / corner.name, corner_deck(record, corner, ota_file), "loop.sp")
+        jobs.append(sim.Job(path, ("loop_bench_done",)))
+    sim.run_many(jobs, workers)
+    return {corner.name: file_figures(Path(job.deck).parent / OUTPUT)
+            for corner, job in zip(corners, jobs)}
+
+
+# LOOP GAIN
+
+def tian(vb, va, ip):
+    """Loop gain from a voltage run and a current run of one probe.
+
+    Run 1 puts 1 V in series between the driver node a and the load node b
+    (v(a) - v(b) = 1), run 2 injects 1 A into b. vb and va are the node
+    voltages of run 1, ip the current from a into b through the probe in
+    run 2. With Tv = -va/vb and Ti = -ip/(ip + 1), the loop gain is
+    (Tv Ti - 1)/(Tv + Ti + 2), positive and real at low frequency for
+    negative feedback.
+    """
+    vb = np.asarray(vb, dtype=complex)
+    va = np.asarray(va, dtype=complex)
+    ip = np.asarray(ip, dtype=complex)
+    if not (np.all(np.isfinite(vb)) and np.all(np.isfinite(va)) and np.all(np.isfinite(ip))):
+        raise MeasureError("probe values hold a value that is not finite")
+    # multiplied out, so that an ideal voltage driver (ip = -1) needs no special case
+    numerator = ip * (va - vb) - vb
+    denominator = ip * (vb - va) + 2 * vb - va
+    if np.any(denominator == 0):
+        raise MeasureError("probe values give no loop gain: the denominator vanishes")
+    return numerator / denominator
+
+
+def _check(frequency, gain):
+    frequency = np.asarray(frequency, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if frequency.ndim != 1 or frequency.shape != gain.shape or frequency.size < 3:
+        raise MeasureError("frequency and loop gain need equal lengths of three or more")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(gain))):
+        raise MeasureError("loop gain holds a value that is not finite")
+    if np.any(np.diff(frequency) <= 0) or frequency[0] <= 0:
+        raise MeasureError("frequencies must be positive and rising")
+    return frequency, gain
+
+
+def gain_db_at(frequency, gain, at=1e3):
+    frequency, gain = _check(frequency, gain)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the swept {frequency[0]:g} to {frequency[-1]:g} Hz")
+    magnitude = 20 * np.log10(np.abs(gain))
+    return float(np.interp(math.log10(at), np.log10(frequency), magnitude))
+
+
+def phase_margin(frequency, gain, reference=1e3):
+    """Phase margin at the first unity crossing above the reference frequency.
+
+    The loop must have the sense of negative feedback at the reference
+    (within 45 deg of zero phase); below it, leakage of the off switches
+    may turn the phase, so the search starts there.
+    """
+    frequency, gain = _check(frequency, gain)
+    magnitude = 20 * np.log10(np.abs(gain))
+    start = int(np.searchsorted(frequency, reference))
+    if start >= frequency.size:
+        raise MeasureError(f"reference {reference:g} Hz lies above the sweep")
+    if magnitude[start] <= 0:
+        raise MeasureError(f"loop gain is {magnitude[start]:.3g} dB at {frequency[start]:g} Hz, below unity")
+    if abs(np.angle(gain[start], deg=True)) > 45:
+        raise MeasureError(f"loop gain has {np.angle(gain[start], deg=True):.1f} deg at {frequency[start]:g} Hz, "
+                           "not the sense of negative feedback")
+    below = start + np.nonzero(magnitude[start:] <= 0)[0]
+    if below.size == 0:
+        raise MeasureError(f"loop gain does not fall to unity by {frequency[-1]:g} Hz")
+    upper = int(below[0])
+    lower = upper - 1
+    phase = np.full(frequency.size, np.nan)
+    phase[start:upper + 1] = np.degrees(np.unwrap(np.angle(gain[start:upper + 1])))
+    fraction = magnitude[lower] / (magnitude[lower] - magnitude[upper])
+    log_f = math.log10(frequency[lower]) + fraction * (math.log10(frequency[upper]) - math.log10(frequency[lower]))
+    crossing_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
+    return float(180 + crossing_phase), float(10 ** log_f)
+
+
+def figures(frequency, gains, at=1e3):
+    """Figures of each configuration and the lowest over them.
+
+    gains maps a configuration name to its complex loop gain.
+    """
+    if not gains:
+        raise MeasureError("no configuration to measure")
+    each = {}
+    for name, gain in gains.items():
+        margin, crossing = phase_margin(frequency, gain, at)
+        each[name] = {"loop_gain_db": gain_db_at(frequency, gain, at),
+                      "phase_margin_deg": margin,
+                      "crossing_hz": crossing}
+    worst_gain = min(each, key=lambda name: each[name]["loop_gain_db"])
+    worst_margin = min(each, key=lambda name: each[name]["phase_margin_deg"])
+    return {"loop_gain_db": each[worst_gain]["loop_gain_db"],
+            "loop_gain_config": worst_gain,
+            "phase_margin_deg": each[worst_margin]["phase_margin_deg"],
+            "phase_margin_config": worst_margin,
+            "each": each}
+
+
+# WRDATA FILES
+
+def read_complex(path, names):
+    """Columns of a wrdata file written with wr_singlescale, wr_vecnames and complex vectors.
+
+    Returns the frequency and a dict of complex arrays. A missing file,
+    a missing vector or a line that does not parse raises MeasureError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file not found")
+    lines = [line for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 4:
+        raise MeasureError(f"{path}: {len(lines)} lines, too few to measure")
+    header = lines[0].split()
+    columns = {}
+    rows = []
+    for number, line in enumerate(lines[1:], 2):
+        try:
+            rows.append([float(field) for field in line.split()])
+        except ValueError as error:
+            raise MeasureError(f"{path} line {number}: {line.strip()[:60]}") from error
+    width = len(rows[0])
+    if any(len(row) != width for row in rows):
+        raise MeasureError(f"{path}: rows of unequal length")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: a value that is not finite")
+    names_in = header[1:]
+    if header[0] != "frequency" or width != len(header):
+        raise MeasureError(f"{path}: {width} columns do not fit the header {' '.join(header[:3])} ...")
+    # ngspice names both columns of a complex vector, real part first
+    if len(names_in) % 2 or names_in[0::2] != names_in[1::2]:
+        raise MeasureError(f"{path}: the header does not pair real and imaginary columns")
+    frequency = data[:, 0]
+    for index, name in enumerate(names_in[0::2]):
+        columns[name] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
+    missing = [name for name in names if name not in columns]
+    if missing:
+        raise MeasureError(f"{path}: vectors missing: {', '.join(missing)}")
+    return frequency, {name: columns[name] for name in names}
+
+
+def file_figures(path, configurations=CONFIGURATIONS, at=1e3):
+    names = [f"{kind}_{name}" for name in configurations for kind in ("vb", "va", "ip")]
+    frequency, columns = read_complex(path, names)
+    gains = {name: tian(columns[f"vb_{name}"], columns[f"va_{name}"], columns[f"ip_{name}"])
+             for name in configurations}
+    return figures(frequency, gains, at)
+
+
+# POST SCRIPT OF THE SIGN-OFF
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        result = file_figures(folder / OUTPUT)
+    except MeasureError as error:
+        print(f"loop: {error}", file=sys.stderr)
+        return 1
+    for name, values in result["each"].items():
+        print(f"loop_gain_{name}_db = {values['loop_gain_db']:.4f}")
+        print(f"phase_margin_{name}_deg = {values['phase_margin_deg']:.4f}")
+        print(f"crossing_{name}_mhz = {values['crossing_hz'] / 1e6:.4f}")
+    print(f"loop_gain_db = {result['loop_gain_db']:.4f}")
+    print(f"phase_margin_deg = {result['phase_margin_deg']:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

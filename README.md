@@ -1,6 +1,6 @@
 # unacyc
 
-unacyc sizes, draws and characterises one cell of a cyclic redundant-signed-digit ADC on IHP SG13G2. It reads a specification (`specs/rsd6_sg13g2.toml` by default, 6 bits, 400 mVpp, 10 MHz), builds gm/ID and switch tables from the kit's models, sizes the capacitors, switches and OTA, and writes the netlists and the GDS of every block. The cell is then signed off by the `signoff` command. The design notes are in `doc/`.
+unacyc sizes, draws and characterises one cell of a cyclic redundant-signed-digit ADC on IHP SG13G2. It reads a specification (`specs/rsd6_sg13g2.toml` by default, 6 bits, 400 mVpp, 10 MHz) and the limits of the sign-off (`signoff/rsd_cell.limits.toml`), builds gm/ID and switch tables from the kit's models, sizes the capacitors, switches and OTA, and writes the netlists, the testbenches and the GDS of the blocks that exist so far. The `signoff` command judges the result. The design notes are in `doc/`.
 
 ## Running
 
@@ -18,20 +18,21 @@ On a fresh machine, from the root of a clone:
 | `make signoff` | the build if needed, then the sign-off alone |
 | `make pytest` | pytest alone |
 
-The Makefile takes `PYTHON` (default `python3`), `SPEC`, `OUT` (default `build`), `WORKERS` (simulator processes of the tables, default 2) and `JOBS` (cores given to the sign-off, default 2).
+The Makefile takes `PYTHON` (default `python3`), `SPEC`, `OUT` (default `build`), `WORKERS` (simulator processes of the tables, default 2) and `JOBS` (cores given to the sign-off, default 2). It rebuilds when the content of the specification or the limits changes, not only their time, and `make signoff OUT=dir` signs off the build in `dir`.
 
-The same steps run from the command line, each with `--spec`, `--out` and `--workers`:
+After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `source build/venv/bin/activate`). `python3 -m unacyc` from the root of the clone is the same command. Every verb takes `--spec` (the specification), `--limits` (the limits file with the corners and the rows, default `signoff/rsd_cell.limits.toml`), `--out` (default `build`) and `--workers` (parallel simulator processes):
 
 | verb | writes |
 |---|---|
-| `unacyc spec` | nothing; prints the checked values, the derived ones and the corners |
+| `unacyc spec` | nothing; prints the checked values, the derived budgets and the corners |
 | `unacyc tables` | `build/tables/` |
 | `unacyc size` | `build/sizing/record.json` |
 | `unacyc netlist` | `build/netlist/`, the block subcircuits and the testbenches |
 | `unacyc layout` | `build/gds/` |
 | `unacyc build` | all of the above in order |
+| `unacyc op` | `build/op/ota.txt`, the OTA's supply current and the saturation margin of each device at every corner (schematic) |
 
-`python3 -m unacyc` is the same command. A bad specification stops every verb with a message that names the key.
+Every verb prints the files it wrote, and `tables` and `size` show their progress. A step first removes what it will rewrite and everything made from it, so a failed step leaves no older netlist or GDS behind. The netlist, layout and op steps refuse a sizing record made from another specification or limits file. A specification that cannot be met (kT/C above a tenth of an LSB, an input range outside the supply, a supply range that differs from the corners, no time left to settle) stops every verb with a message that names its keys. The specification holds the designer's inputs only; every limit is read from the limits file.
 
 ## Sign-off
 
@@ -41,7 +42,7 @@ The same steps run from the command line, each with `--spec`, `--out` and `--wor
 
 | tool | used here | if it is missing |
 |---|---|---|
-| ngspice 45 | tables, benches, sign-off | `.ci/run` installs Debian's ngspice, which is 44.2 in Debian 13, and warns because the project's figures were made with 45 |
+| ngspice 45 | tables, benches, sign-off | `.ci/run` installs Debian's ngspice, which is 44.2 in Debian 13, and warns because the project's figures were made with 45; the tools accept 44 or later |
 | KLayout 0.30 and its Python module | layout generators, DRC | Debian's `klayout`; the Python module comes from PyPI |
 | Magic 8.3 | extraction and DRC in the sign-off | Debian 13 has no package, so Magic must be built from its sources; `.ci/run` stops |
 | Netgen 1.5 | LVS in the sign-off | Debian's `netgen-lvs` (1.5.133), linked as `netgen` inside the venv |
@@ -56,4 +57,4 @@ Python 3.11 with numpy, scipy, optuna, klayout and pytest, all from PyPI. `.ci/r
 
 ## Status
 
-The integrator OTA is sized, drawn and signed off (DRC, LVS, extraction, and the loop gain and phase margin rows at all five corners after extraction); see `doc/ota.rst` for its figures and the run that made them. The other blocks are on `signoff/pending`.
+The cell is not signed off. Only the integrator OTA is sized, drawn and extracted; its DRC, LVS and R-C extraction pass in the sign-off, and the loop gain and phase margin rows hold at all five corners on the extracted OTA with the switches and capacitors of the integrator as a bench network (see `doc/ota.rst` for the figures and the run that made them). Every other block, row and view is listed in `signoff/pending` with its reason.
