@@ -1,14 +1,17 @@
 Design review
 =============
 
-The plan of the cell was reviewed before any design work, and every finding
-changed the plan. No requirement or limit was eased. This table keeps the
-findings with the numbers of the review, the fix that went into the design and
-the test or run that covers each one.
+The plan of the cell was reviewed before any design work. Every finding of
+that review changed the plan, and no requirement or limit was eased. The first
+block, the OTA, was reviewed again by simulation once it had passed its loop
+rows, and the plan was fixed where those cases showed it wrong.
 
-A finding whose covering test belongs to a block that is not built yet keeps
-its row ``unacyc:review:DR-NN`` on ``signoff/pending`` until that test exists.
-Where this release covers part of a finding, the row stays on the list for the
+The tables below keep one row for each finding, under the number that the
+review gave it, with the failing case, the fix that went into the design and
+the test or run that covers it. Every row names its covering test or run. A
+finding whose test is not built yet stays on ``signoff/pending`` as
+``unacyc:review:DR-NN`` or ``unacyc:review:R3-NN`` until that test exists.
+Where this release covers part of a finding, its pending row stays for the
 rest.
 
 .. list-table::
@@ -44,9 +47,11 @@ rest.
        ss_cold at its own node voltage, as a transmission gate or
        bootstrapped, and its resistance and junction capacitance enter every
        budget that it touches.
-     - tests/test_tables.py (switch table against a direct op run, at all
-       corners). The track bench, the D = 0 step at ss_cold and the
-       reset-memory figure at all corners belong to the benches of rsd_cell.
+     - tests/test_tables.py::test_switch_resistance_against_op_slope compares
+       the transmission-gate table at 0.6 V with a direct op run, at tt and
+       ss_cold only. The other three corners are not compared. The track
+       bench, the D = 0 step at ss_cold and the reset-memory figure at all
+       corners belong to the benches of rsd_cell.
      - Tables in this release. Stays on pending for the rsd_cell benches.
    * - DR-03
      - serious
@@ -68,8 +73,9 @@ rest.
      - A telescopic-cascode first stage with a PMOS common-source second
        stage. The gain budget is 55 dB + 20log(1/β) + 6 dB, with the headroom
        checked at ss_cold and 1.08 V.
-     - tests/test_sizing.py (A0 β hand check), and the loop bench at all five
-       corners on the schematic and on the extracted OTA.
+     - tests/test_sizing.py::test_loop_gain_against_a0_beta_by_hand, and the
+       loop bench at all five corners on the schematic and on the extracted
+       OTA.
      - Covered in this release.
    * - DR-05
      - serious
@@ -79,11 +85,12 @@ rest.
      - One budget for the effective threshold shift (σ ≤ 1.5 mV for the
        comparator, the OTA offset and the injection together). The pair's Cgg
        is counted in Cp and β, and the comparator inputs in the OTA load.
-     - tests/test_sizing.py (Cgg counted in Cp). The behavioural Monte Carlo
-       with both offsets and a netlist copy with a 3.5 mV offset source that
-       must fail the DNL belong to the behavioural model and the linearity
-       bench.
-     - Cp counting in this release. Stays on pending for the rest.
+     - No test checks the Cgg term of Cp yet, so the Cp counting is in the
+       sizing model only. The behavioural Monte Carlo with both offsets and a
+       netlist copy with a 3.5 mV offset source that must fail the DNL belong
+       to the behavioural model and the linearity bench.
+     - Cp counting in the sizing model in this release, without a test. Stays
+       on pending for the rest.
    * - DR-06
      - serious
      - A ``reset`` in ngspice redraws every mismatch value (two cap_cmim moved
@@ -93,8 +100,10 @@ rest.
      - A Monte Carlo sample is one transient with no reset inside it, seeded
        before its only model load. The composition check runs in the same
        transient as its direct conversions.
-     - tests/test_sim.py (the bench's command sequence on a mismatch deck
-       leaves a device value unchanged, and a reset changes it).
+     - tests/test_sim.py::test_mismatch_survives_the_bench_sequence (the
+       bench's command sequence on a seeded mismatch deck leaves the device
+       values unchanged) and
+       tests/test_sim.py::test_reset_redraws_an_unseeded_mismatch_deck.
      - Covered in this release.
    * - DR-07
      - serious
@@ -203,3 +212,285 @@ Second review of the plan
      - Benches that change sample, double and reset exactly at the setup and
        hold limits.
      - Logic cell, not built. Listed as ``unacyc:miss:R2-01`` on pending.
+
+Review of the first block
+-------------------------
+
+After the OTA had passed the loop gain and phase margin rows, its results were
+reviewed by simulation with a second settling bench, loop variants with other
+Cc values and reset paths, a second specification, bad inputs and a seeded set
+of sizing mutations. R3-13 to R3-16 come from a further review of the plan with
+these fixes in it, and R3-17 and R3-18 from two schematic studies of the
+integrator with the larger comparator load of R3-15.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 27 18 12
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - R3-01
+     - serious
+     - In the reset configuration at ff_hot the extracted OTA's loop gain stays
+       between 0 and -4 dB from 70 to 300 MHz while its phase falls from -110°
+       to -164°. The phase margin reads 60°, but the gain margin is only 1.5 dB
+       (3.0 dB at ff_cold) and the closed loop peaks by about 16 dB near
+       220 MHz. The cause is the right-half-plane zero of the cascode-node
+       compensation near gm4 (Cc + CL) / (2π Cc²), about 130 MHz at 460 fF.
+       Extraction moved the reset crossing from 95 to 126 MHz with less than
+       1 dB of gain change.
+     - The loop bench prints the gain margin and the phase margin at every
+       unity crossing and keeps the worst of each. A gain_margin row of the
+       project's own requires 6 dB or more. The compensation is switched with
+       the phase, or reset is kept away from β = 1.
+     - Measurement tests with two unity crossings and with a gain margin just
+       past 6 dB, and the gain_margin row at five corners.
+     - Gain-margin measurement, its row and the OTA redesign are not built.
+       Stays on pending as ``unacyc:review:R3-01``.
+   * - R3-02
+     - serious
+     - The OTA draws 74 to 78 µA (op in unity feedback, five corners) and its
+       transfer loop crosses at 19.7 MHz at ss_hot. With Cc lowered to 260 fF
+       the crossing reaches 34 to 36 MHz, but the reset phase margin drops to
+       20°. No row judges speed yet, so a copy of the sizing record with Cc
+       doubled (which halved the crossing) and one with Cc's plates swapped
+       both still ended OPEN, and the sign-off could not tell them from the
+       design.
+     - Switched compensation, bypassed cascode bias gates and about half the
+       current. A schematic variant with a 15 µA tail, a 19 µA second stage and
+       193 fF of fixed Cc plus switched Cc in hold and reset reached 63.1 dB,
+       73.6° and 43 to 46 µA at five corners. The step bench on the extracted
+       integrator judges speed, and the ota_tail fault comes with it.
+     - The settling row at five corners. The two mutations that survived stay
+       listed until a row catches them.
+     - OTA redesign, step bench and ota_tail fault are not built. Stays on
+       pending as ``unacyc:review:R3-02``.
+   * - R3-03
+     - serious
+     - At ss_cold the current OTA settles a 200 mV doubling step to 0.1 % in
+       38.0 to 41.5 ns (schematic and extracted, both signs), and a faster OTA
+       still needs 38.8 ns. Doubling the two 6.4 µm gates on the transfer path
+       brings it to 28.0 ns. The budget had sized one switch to a fifth of the
+       time constant, while two switches sit in series near vcm.
+     - The virtual-ground switch and the reference select are sized together,
+       as a series resistance, against the settling budget at ss_cold. vcm may
+       move off the conductance minimum.
+     - The step bench at ss_cold, and a hand check of the series resistance
+       against the switch table.
+     - sc_core with its switch sizing and the step bench are not built. Stays
+       on pending as ``unacyc:review:R3-03``.
+   * - R3-04
+     - serious
+     - In the ss_cold loop run, dynamic gmin, true gmin and source stepping all
+       failed, and ngspice took its transient operating point three times. The
+       design note said that gmin stepping completed, which held at tt only.
+     - The loop bench converges without the fallback at every corner, and the
+       simulation runner treats a fallback as an error.
+     - tests/test_sim.py (fallback tests). The loop bench at five corners in
+       the sign-off is the covering run. Its post script reads only the data
+       file, so the fallback is refused by the runner in the schematic runs of
+       the same bench (tests/test_sizing.py), not by the post script.
+     - Covered in this release.
+   * - R3-05
+     - serious
+     - The PMOS mirror (6.26 µm², 2.2 mV·µm) adds 1.24 mV of offset, which is
+       0.87 to 0.92 mV at the input through gm7/gm1. With the pair's 1.3 mV the
+       OTA alone reaches 1.56 to 1.59 mV, past the 1.5 mV allowed for the whole
+       threshold shift.
+     - The offset budget counts the mirror, and the sizing record lists every
+       share.
+     - The offset table of the sizing record against a hand calculation, the
+       behavioural Monte Carlo, and later the linearity Monte Carlo.
+     - Behavioural model and offset table are not built, and the sizing still
+       gives the 1.3 mV share to the pair alone. Stays on pending as
+       ``unacyc:review:R3-05``.
+   * - R3-06
+     - serious
+     - A size step that failed deleted the sizing record but left the older
+       netlist and GDS, and ``signoff run`` then ended OPEN on those. The
+       sign-off configuration named build/ whatever OUT said. make decided by
+       file time, so a second specification older than the build was never
+       built.
+     - The sizing record carries hashes of the specification and the limits,
+       and each step removes what it will rewrite before it starts. make
+       depends on content, and the configuration takes the build folder from
+       [vars].
+     - tests/test_cli.py::test_failed_size_leaves_no_netlist_or_gds,
+       tests/test_cli.py::test_record_of_other_inputs_is_refused,
+       tests/test_make.py::test_changed_spec_rebuilds_even_when_older and
+       tests/test_make.py::test_newer_spec_with_the_same_content_rebuilds_nothing.
+     - Covered in this release.
+   * - R3-07
+     - serious
+     - A specification with twice the clock was refused, because the settling
+       budget was a fixed 40 ns. With that budget edited it sized, but the tail
+       stayed at the 30 µA top of its range and Cc at a fixed 460 fF, so its
+       OTA was slower than the 6-bit one and failed its sign-off. Its
+       thresholds and references reached no netlist. A valid-looking 8-bit
+       specification stopped in a traceback that named no key.
+     - Budgets follow from the inputs, the search ranges follow the cell's
+       current limit, and a specification that cannot be met stops with a
+       message that names its keys. Cc is a search variable with a floor of
+       460 fF taken from the extracted loop bench, because the sizing model
+       cannot predict the reset loop's margin (R3-09).
+     - tests/test_sizing.py::test_faster_clock_and_smaller_range_move_the_sizing,
+       tests/test_cli.py::test_spec_verb_bad_input (the 8-bit, supply and
+       settling cases), tests/test_spec.py::test_supply_must_match_the_corners
+       and tests/test_sizing.py::test_budget_from_inputs_and_limits.
+     - Covered in this release.
+   * - R3-08
+     - minor
+     - Cascodes sit at the saturation edge (M3 -47 mV and M4 -33 mV at ss_hot,
+       M5 0 mV and M6 -17 mV at ff_hot). Sizing alone reached -44 and -51 mV
+       at best.
+     - A replica bias of the cascode gates. The review also allowed vcm at
+       0.55 V, which R3-13 rules out.
+     - The saturation margin of every device from ``unacyc op`` at five
+       corners. No test or row judges it yet.
+     - OTA redesign with a replica bias is not built. Stays on pending as
+       ``unacyc:review:R3-08``.
+   * - R3-09
+     - minor
+     - The prediction model used the Miller pole-splitting formula for the
+       cascode compensation (second pole 295 MHz against about 820 MHz) and
+       took M6 at VSB = 0.
+     - Both are to be mended in the model, so that the prediction check holds
+       within 1.5. Until then Cc has a floor from the loop bench (R3-07).
+     - tests/test_sizing.py::test_predicted_loop_gain_and_crossing_within_1_5
+       and tests/test_sizing.py::test_predicted_phase_margin_within_1_5.
+     - The model is not mended yet, and these tests carry expected failures
+       (loop gain at ss_cold and ff_hot, reset phase margin at tt). Waits for
+       the OTA redesign. Stays on pending as ``unacyc:review:R3-09``.
+   * - R3-10
+     - minor
+     - Switch leakage drifts vres by 0.1 to 0.4 mV in 200 ns at 85 °C, as much
+       as the 0.2 mV settling band.
+     - The final value was to be a fit of the held tail, with the drift
+       printed as droop. R3-14 replaces the fit by a second held run with no
+       step.
+     - The step bench and its measurement tests (see R3-14).
+     - Step bench is not built. Stays on pending as ``unacyc:review:R3-10``.
+   * - R3-11
+     - minor
+     - Tests ran signoff themselves and compared the text of its LVS messages,
+       and a layout test did a small LVS of its own by counting devices.
+     - These checks belong to signoff, so the tests are removed.
+     - No test. The sign-off run in CI is the only sign-off.
+     - Covered in this release by the removal.
+   * - R3-12
+     - minor
+     - The verbs printed no path and no progress, and the README did not say
+       how to reach the command outside the venv.
+     - Every step prints each file that it writes, and the tables and size
+       steps print their progress. The README says how to reach the command.
+     - tests/test_cli.py::test_every_step_says_what_it_wrote and
+       tests/test_cli.py::test_help_and_unknown_verb. The progress lines have
+       no test.
+     - Covered in this release.
+   * - R3-13
+     - serious
+     - At ss_cold the switch table gives 182 kΩ·µm at 0.55 V against 75 at
+       0.60 V and 47 at 0.62 V, and op runs at 1.08 V and -40 °C agree (a
+       12.8 µm gate 109 against 70 kΩ·µm, the 1.4 µm reset switch 158 against
+       75). At 0.55 V the reset switch leaves 6.3 mV of the last residue on C3
+       (0.07 mV at 0.60 V), and the transfer pair needs 20 µm gates to hold
+       30 ns. A table made at 1 µm overstates 3.2 µm fingers by 1.67 times at
+       0.55 V.
+     - vcm is searched together with the switches and the OTA, and stays out of
+       0.52 to 0.59 V unless the vcm-node switches are bootstrapped. Cascode
+       headroom comes from a replica bias. The switch tables are built at the
+       drawn finger width.
+     - The reset-memory figure and the step bench at ss_cold, and a table point
+       at the drawn finger width against an op run.
+     - sc_core, the vcm search and switch tables at the drawn finger width are
+       not built. The tables are still made from a 1 µm device and vcm is
+       taken from the specification. Stays on pending as
+       ``unacyc:review:R3-13``.
+   * - R3-14
+     - serious
+     - A response of 200 mV (1 - e^(-t/3 ns)) - 0.5 mV e^(-t/60 ns) settles to
+       0.1 % only after 55 ns and is 0.225 mV off at 48 ns. A straight line
+       fitted over 100 to 200 ns reports 27.7 ns, and its slope passes for
+       ordinary leakage.
+     - The drift is taken from a second held run with no step and subtracted,
+       and the final value is the mean of the last 20 ns. The run fails if the
+       slopes of the two tails differ by more than 0.05 mV in 200 ns.
+     - A measurement test with this waveform, which must report a failure.
+     - Step bench and its measurement code are not built. Stays on pending as
+       ``unacyc:review:R3-14``.
+   * - R3-15
+     - serious
+     - With 3.9 mV·µm per NMOS, the 4 µm by 0.5 µm comparator pair of the first
+       loop bench has σ = 3.9 mV on its own. A split that closes (OTA 1.0 mV,
+       comparator 1.08 mV, injection 0.3 mV) needs about 26 µm² per comparator
+       device and about 250 fF of gate on vres for each comparator. The OTA
+       load then grows from about 165 fF to about 640 fF, while every speed and
+       margin figure so far assumed 40 fF of comparator load. β does not
+       change, because vres is the OTA output.
+     - The split is a sizing variable, and the comparator input capacitance
+       that it implies is part of the OTA load from the start. A preamplifier
+       or offset storage is the alternative.
+     - The offset table of the sizing record against a hand calculation, and
+       the loop and step benches with the sized comparator load (later the
+       extracted comparator).
+     - Behavioural model, offset table and comparator sizing are not built,
+       and the sizing still loads vres with the 4 µm by 0.5 µm estimate. Stays
+       on pending as ``unacyc:review:R3-15``.
+   * - R3-16
+     - serious
+     - At tt and 1.08 V a 12.8 µm transmission gate on the vcm node injects a
+       net 1.14 fC at 0.55 V (0.49 fC at 0.60 V), which is 5.8 mV (2.5 mV) on
+       C3 with the same sign in every cycle. That shifts both thresholds, one
+       of them outward, and with σ = 1.5 mV 10 to 30 % of samples exceed
+       0.5 LSB of DNL.
+     - The mean shift is budgeted at 1 mV at every corner. The NMOS and PMOS
+       charge of the vcm-node switches is balanced at the chosen vcm, and C2's
+       bottom-plate switch is matched to the virtual-ground switch.
+     - A transient of the extracted sc_core with the OTA at tt, 1.08 V and
+       every corner that prints the mean shift, and the behavioural Monte Carlo
+       with that mean.
+     - sc_core with its balanced switches and the behavioural model are not
+       built. Stays on pending as ``unacyc:review:R3-16``.
+   * - R3-17
+     - serious
+     - A Monte Carlo of 100 copies of the redesigned NMOS-input OTA at tt gives
+       σ = 1.46 mV at the input (mean -0.35 mV). The first transfer adds 2 Vos
+       to V(1), which only shifts the transfer curve, but every doubling adds
+       Vos and so shifts both thresholds by Vos. The OTA's share is therefore
+       Vos itself. A behavioural Monte Carlo of 300 samples (six decisions,
+       comparator offsets, Vos and a mean injection of 1 mV) gives 38 of 40
+       with 99.8 % and 40 of 40 with 77 % for comparators of 1.2 mV σ, 79 %
+       and 20 % for 2.0 mV, and 6 % and 0.2 % for the 3.9 mV pair of the first
+       loop bench. The 1.5 mV total is the budget of the 40-of-40 goal, and
+       the OTA alone fills it.
+     - A smaller Vos, from a PMOS input pair (2.2 against 3.9 mV·µm) or more
+       area on the pair and mirror paid for in Cp and β, or offset storage. The
+       behavioural model carries the recursion with Vos exactly, and the sizing
+       chooses the split with its Monte Carlo.
+     - The OTA offset Monte Carlo against the offset table of the sizing
+       record, the behavioural Monte Carlo that fixes the split, and later the
+       linearity Monte Carlo.
+     - OTA redesign, behavioural model and offset table are not built. Stays
+       on pending as ``unacyc:review:R3-17``.
+   * - R3-18
+     - serious
+     - With the switched-compensation variant at vcm = 0.60 V the reset loop at
+       ff_hot keeps 3.4 dB of gain margin with 2 × 20 fF of comparator load,
+       1.8 dB with 2 × 100 fF and 0.7 dB with 2 × 250 fF. More second-stage
+       current (up to 38 µA), a zero resistor, more or less reset compensation
+       and a wider reset switch did not raise it. The best bench figure, a
+       fixed 40 kΩ in series with a 6.4 µm reset switch, gave 58 to 60° and
+       6.0 dB at Cc = 320 fF with a 28 MHz transfer crossing at ss_hot, at the
+       cost of the reset time constant (5.1 ns against 5.5 ns) and more
+       injection. A first PMOS-input variant at vcm = 0.45 V was worse (reset
+       loop oscillating at ff_hot, 76 to 81 ns settling, 1.51 mV σ offset).
+     - A compensation that is stable at β = 1 by construction (Miller with a
+       nulling resistor, or cascode-node compensation with a cascode branch of
+       its own and enough gm), or a reset that avoids β = 1.
+     - The gain_margin row at five corners.
+     - OTA redesign and gain_margin row are not built. Stays on pending as
+       ``unacyc:review:R3-18``.

@@ -1,17 +1,24 @@
 Logic cell
 ==========
 
-The logic cell contains the phase generator, the decision latches and the
-reference select. It is drawn from kit transistors as our own gates, like the
-rest of the cell.
+The logic cell is to contain the phase generator, the decision latches and the
+reference select. It will be drawn from kit transistors as our own gates, like
+the rest of the cell.
+
+This note is the plan of the cell. The cell is not built yet, and no netlist,
+bench or layout of it exists. It stays on ``signoff/pending`` as
+``unacyc:cell:logic`` until it is built. Until then the controls are not
+latched, which is listed as ``unacyc:miss:R2-01``.
 
 Control inputs
 --------------
 
 The sequencer drives sample, double and reset once per clock cycle. The logic
-cell samples the three controls on the rising clk edge that starts φ1 and
-holds them in latches through φ1 and φ2 of that cycle. A control that changes
-during the cycle therefore takes effect in the next one.
+cell is to sample the three controls on the rising clk edge that starts φ1 and
+hold them in latches through φ1 and φ2 of that cycle. A control that changes
+during a cycle will therefore take effect in the next one.
+
+The latched controls are to act as follows.
 
 .. list-table::
    :header-rows: 1
@@ -29,10 +36,10 @@ during the cycle therefore takes effect in the next one.
      - C3 is cleared
      - the reference select forces D = 0 (vcm)
 
-The latches are needed because the switches act in both phases of a cycle. An
-unlatched control that falls shortly after the rising edge cuts the reset of
-C3 short and erases part of V(1), and one that changes on the falling edge
-loses the transfer of C1.
+The latches are needed because the switches act in both phases of a cycle.
+Without them, a control that falls shortly after the rising edge would cut the
+reset of C3 short and erase part of V(1), and a control that changes on the
+falling edge would lose the transfer of C1.
 
 Timing
 ------
@@ -50,15 +57,16 @@ Timing
      - rising clk edge that starts φ1
      - 2 ns
 
-Both figures are budgets and will be confirmed by simulation at every corner
-when the cell is built. The testbenches change the controls exactly at the
-setup and hold limits, so that a cell that needs more time fails its bench.
+Both figures are budgets. They are to be confirmed by simulation at every
+corner once the cell is built. The testbenches of the cell will change the
+controls exactly at the setup and hold limits, so that a cell that needs more
+time fails its bench.
 
 Decision latches
 ----------------
 
-The comparators evaluate at the end of φ2 and resolve during φ1, and the
-output latches load pos and neg from the comparators before φ1 ends. The
-decision latches are never cleared, so the last decision of a conversion stays
-valid through the first cycle of the next one. Reset acts on the reference
-select instead.
+The comparators are to evaluate at the end of φ2 and resolve during φ1, and the
+output latches will load pos and neg from the comparators before φ1 ends. The
+decision latches will never be cleared, so the last decision of a conversion
+stays valid through the first cycle of the next one. Reset is to act on the
+reference select instead.

@@ -501,7 +501,25 @@ def test_reference_outside_the_sweep_raises():
 
 # POST SCRIPT
 
-def post(folder):
+CONVERGED_LOG = """Note: Starting dynamic gmin stepping
+Note: Dynamic gmin stepping completed
+loop_bench_done = 1
+"""
+FALLBACK_LOG = """Note: Starting dynamic gmin stepping
+Warning: Dynamic gmin stepping failed
+Note: Starting true gmin stepping
+Warning: True gmin stepping failed
+Note: Starting source stepping
+Warning: source stepping failed
+Note: Transient op started
+Note: Transient op finished successfully
+loop_bench_done = 1
+"""
+
+
+def post(folder, log=CONVERGED_LOG):
+    if log is not None:
+        (Path(folder) / "run.log").write_text(log)
     env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-m", "unacyc.benches.loop"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
@@ -572,3 +590,13 @@ def test_phase_margin_reference_above_the_sweep_raises():
         bench.phase_margin(frequency, loop, reference=2e10)
     with pytest.raises(MeasureError, match="below unity"):
         bench.phase_margin(frequency, loop, reference=frequency[-1])
+
+
+@pytest.mark.parametrize("log, message", [(FALLBACK_LOG, "line 7: operating point found only by the transient fallback"),
+                                          (None, "simulator log not found")])
+def test_post_script_refuses_a_fallback_or_a_missing_log(tmp_path, log, message):
+    good_file(tmp_path / "loop_t.txt")
+    completed = post(tmp_path, log)
+    assert completed.returncode != 0
+    assert "loop_gain_db" not in completed.stdout
+    assert message in completed.stderr

@@ -1,4 +1,5 @@
 import math
+import re
 import shutil
 import subprocess
 from pathlib import Path
@@ -29,8 +30,33 @@ def mismatch_deck(folder, seed):
     return sim.prepare(folder, lines + (CASES / "mismatch_body.sp").read_text().splitlines())
 
 
-def test_ngspice_is_45():
-    assert sim.version() == 45
+def test_ngspice_is_accepted():
+    assert sim.version() >= sim.MIN_VERSION
+
+
+def fake_version(stdout):
+    def run(*args, **kwargs):
+        return subprocess.CompletedProcess(args[0], 0, stdout=stdout, stderr="")
+    return run
+
+
+def test_version_is_read_from_the_banner(monkeypatch):
+    banner = "******\n** ngspice-44.2 : Circuit level simulation program\n"
+    monkeypatch.setattr(subprocess, "run", fake_version(banner))
+    assert sim.version() == 44
+
+
+@pytest.mark.parametrize("stdout", ["", "** ngspice-x : Circuit level simulation program\n", "ngspice 45\n"])
+def test_garbled_version_raises(monkeypatch, stdout):
+    monkeypatch.setattr(subprocess, "run", fake_version(stdout))
+    with pytest.raises(sim.SimError, match="gave no version"):
+        sim.version()
+
+
+def test_version_without_simulator_raises(monkeypatch):
+    monkeypatch.setattr(sim, "NGSPICE", "ngspice-nokit")
+    with pytest.raises(sim.SimError, match="ngspice-nokit not found"):
+        sim.version()
 
 
 # DECK TEXT
@@ -162,6 +188,63 @@ def test_time_out_raises(tmp_path):
         *sim.control(["tran 1p 10u", "print v(out)[0]"])])
     with pytest.raises(sim.SimError, match="did not finish within 1 s"):
         sim.run(deck, ["v(out)[0]"], timeout=1)
+
+
+# OPERATING POINT
+
+STEPPING_FAILED = [
+    "Note: Starting dynamic gmin stepping",
+    "Warning: Dynamic gmin stepping failed",
+    "Note: Starting true gmin stepping",
+    "Warning: True gmin stepping failed",
+    "Note: Starting source stepping",
+]
+
+
+def test_transient_fallback_raises_with_deck_log_and_line():
+    lines = ["Circuit: * bench", *STEPPING_FAILED, "Warning: source stepping failed",
+             "Note: Transient op started", "Note: Transient op finished successfully", "v(out) = 0.6"]
+    with pytest.raises(sim.SimError, match=r"^d.sp: operating point found only by the transient fallback "
+                                           r"at d.log line 8: Note: Transient op started$"):
+        sim.check_log(lines, "d.sp", "d.log")
+
+
+def test_transient_fallback_after_a_progress_line_raises():
+    lines = [*STEPPING_FAILED, "Warning: source stepping failed",
+             " Reference value :  0.00000e+00Note: Transient op started"]
+    with pytest.raises(sim.SimError, match="transient fallback at d.log line 7"):
+        sim.check_log(lines, "d.sp", "d.log")
+
+
+@pytest.mark.parametrize("lines", [
+    ["Note: Starting dynamic gmin stepping", "Note: Dynamic gmin stepping completed"],
+    [*STEPPING_FAILED[:3], "Note: True gmin stepping completed"],
+    [*STEPPING_FAILED, "Note: Source stepping completed"],
+])
+def test_completed_stepping_passes(lines):
+    assert sim.parse_values([*lines, "v(out) = 0.6"], ["v(out)"], "d.sp", "d.log") == {"v(out)": 0.6}
+
+
+def test_deck_that_needs_the_transient_fallback_raises(tmp_path):
+    deck = place("sim_fallback.sp", tmp_path)
+    with pytest.raises(sim.SimError, match="transient fallback") as error:
+        sim.run(deck, ["v(plate)"])
+    message = str(error.value)
+    assert message.startswith(str(deck))
+    number = int(re.search(r" line (\d+):", message).group(1))
+    log = (tmp_path / "sim_fallback.log").read_text().splitlines()
+    assert "Transient op started" in log[number - 1]
+    assert any("source stepping failed" in line for line in log[:number])
+
+
+def test_the_same_plate_converges_when_hot(tmp_path):
+    deck = place("sim_fallback.sp", tmp_path)
+    text = deck.read_text()
+    assert ".temp -40\n" in text
+    deck.write_text(text.replace(".temp -40\n", ".temp 85\n"))
+    plate = sim.run(deck, ["v(plate)"])["v(plate)"]
+    assert 0 < plate < 1.08
+    assert "Transient op" not in (tmp_path / "sim_fallback.log").read_text()
 
 
 # VECTORS

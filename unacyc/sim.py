@@ -2,7 +2,7 @@ import math
 import re
 import shutil
 import subprocess
-from concurrent.futures import ProcessPoolExecutor
+from concurrent.futures import ProcessPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -11,6 +11,7 @@ import numpy as np
 from . import kit
 
 NGSPICE = "ngspice"
+MIN_VERSION = 44  # oldest ngspice the project accepts
 TIMEOUT = 3600  # seconds, a safety net only
 
 # LOG PATTERNS
@@ -24,6 +25,10 @@ ERROR_PATTERNS = [
     re.compile(r"no such vector", re.IGNORECASE),
     re.compile(r"\bfatal\b", re.IGNORECASE),
 ]
+# When gmin and source stepping both fail, ngspice 45 ramps the circuit in a
+# transient run and takes its end as the operating point. That point depends
+# on the ramp and on the capacitors, so a deck that needs it is refused.
+FALLBACK = re.compile(r"\btransient op started\b", re.IGNORECASE)
 VALUE_LINE = re.compile(r"^\s*([A-Za-z_@][^\s=]*)\s*=\s*(\S+)(.*)$")
 WINDOW = re.compile(r"\bfrom=\s*(\S+)\s+to=\s*(\S+)")
 
@@ -114,6 +119,11 @@ def check_log(lines, deck, log):
     for number, line in enumerate(lines, 1):
         if any(pattern.search(line) for pattern in ERROR_PATTERNS):
             raise SimError(f"{deck}: ngspice error at {log} line {number}: {line.strip()}")
+        if FALLBACK.search(line):
+            raise SimError(
+                f"{deck}: operating point found only by the transient fallback at {log} line {number}: "
+                f"{line.strip()}"
+            )
 
         match = VALUE_LINE.match(line)
         window = WINDOW.search(line)
@@ -201,7 +211,10 @@ class Job:
 
 
 def version():
-    completed = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, timeout=60)
+    try:
+        completed = subprocess.run([NGSPICE, "-v"], capture_output=True, text=True, timeout=60)
+    except FileNotFoundError as error:
+        raise SimError(f"{NGSPICE} not found") from error
     match = re.search(r"ngspice-(\d+)", completed.stdout)
     if not match:
         raise SimError(f"{NGSPICE} -v gave no version")
@@ -253,15 +266,29 @@ def run_vectors(deck, output, vectors, names=(), timeout=TIMEOUT):
     return execute(Job(Path(deck), tuple(names), output, tuple(vectors), timeout))
 
 
-def run_many(jobs, workers=2):
-    """Run jobs on a process pool and return their results in job order."""
+def run_many(jobs, workers=2, progress=None):
+    """Run jobs on a process pool and return their results in job order.
+
+    progress, when given, is called with (done, total, job) as each job ends.
+    """
     jobs = list(jobs)
     folders = [Path(job.deck).resolve().parent for job in jobs]
     if len(set(folders)) != len(folders):
         raise ValueError("every job needs its own run folder")
     if workers < 1:
         raise ValueError("workers must be at least 1")
+    results = [None] * len(jobs)
     if workers == 1 or len(jobs) < 2:
-        return [execute(job) for job in jobs]
+        for index, job in enumerate(jobs):
+            results[index] = execute(job)
+            if progress:
+                progress(index + 1, len(jobs), job)
+        return results
     with ProcessPoolExecutor(max_workers=workers) as pool:
-        return list(pool.map(execute, jobs))
+        futures = {pool.submit(execute, job): index for index, job in enumerate(jobs)}
+        for done, future in enumerate(as_completed(futures), 1):
+            index = futures[future]
+            results[index] = future.result()
+            if progress:
+                progress(done, len(jobs), jobs[index])
+    return results

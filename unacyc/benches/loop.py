@@ -90,6 +90,16 @@ def configuration(index, name, record):
     lines += _switch(f"s2c{k}", f"t2{k}", "vcm", track_2, sw["sample"]["w"], sw["sample"]["l"])
     lines += _switch(f"s2a{k}", f"u2{k}", f"b{k}", track_2, sw["track"]["w"], sw["track"]["l"])
     lines += _reference_select(f"s2r{k}", f"u2{k}", transfer_2, sw)
+
+    # A plate whose switches are all off sees only their leakage, about 1 pS at ss_cold, and
+    # there every stepping method of the operating point fails. An inductor to vcm holds such
+    # a plate at dc and is open at every frequency of the sweep.
+    vcm = record["levels"]["vcm"]
+    if not transfer_1:
+        lines += [f"ldc1t{k} t1{k} vcm 1e12", f"ldc1u{k} u1{k} vcm 1e12"]
+    if not (transfer_2 or track_2):
+        lines += [f"ldc2t{k} t2{k} vcm 1e12", f"ldc2u{k} u2{k} vcm 1e12"]
+    lines.append(f".nodeset v(vg{k})={vcm:g} v(a{k})={vcm:g} v(b{k})={vcm:g}")
     return lines
 
 
@@ -294,9 +304,20 @@ def file_figures(path, configurations=CONFIGURATIONS, at=1e3):
 
 # POST SCRIPT OF THE SIGN-OFF
 
+def check_run_log(path):
+    """The simulator's log of the deck must show no transient fallback for an operating point."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: simulator log not found")
+    for number, line in enumerate(path.read_text(errors="replace").splitlines(), 1):
+        if sim.FALLBACK.search(line):
+            raise MeasureError(f"{path} line {number}: operating point found only by the transient fallback")
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
+        check_run_log(folder / "run.log")
         result = file_figures(folder / OUTPUT)
     except MeasureError as error:
         print(f"loop: {error}", file=sys.stderr)
