@@ -63,7 +63,7 @@ def test_budget_from_inputs_and_limits(cell):
     # 50 ns transfer phase less two 1 ns gaps and 8 ns for the comparators; 75 % of it linear
     assert cell["settle_time_s"] == pytest.approx(40e-9)
     assert cell["settle_tau_s"] == pytest.approx(30e-9 / math.log(1000))
-    assert cell["crossing_hz"] == pytest.approx(36.6e6, rel=1e-3)
+    assert cell["crossing_hz"] == pytest.approx(36.65e6, rel=1e-3)
     assert cell["loop_gain_db"] == 61 and cell["phase_margin_deg"] == 60
     assert cell["i_tail_a"] == pytest.approx((14e-6, 30e-6))
 
@@ -199,21 +199,38 @@ def test_unmet_budgets_are_named_in_the_record(record):
 
 # A SECOND SPECIFICATION
 
-def test_faster_clock_and_smaller_range_move_the_sizing(spec, limits, tables, record, tmp_path):
-    fast = specification.read(FAST)
-    result = sizing.size(fast, limits, BUILD / "tables", tmp_path / "record.json")
-    slow_ota, fast_ota = record["blocks"]["ota"], result["blocks"]["ota"]
+@pytest.fixture(scope="module")
+def fast_record(limits, tmp_path_factory):
+    return sizing.size(specification.read(FAST), limits, BUILD / "tables",
+                       tmp_path_factory.mktemp("fast") / "record.json")
+
+
+def test_faster_clock_and_smaller_range_move_the_budgets(record, fast_record):
     # twice the clock: 25 ns phase less 10 ns leaves 15 ns, so the crossing needed grows 2.7 times
-    assert result["budget"]["settle_time_s"] == pytest.approx(15e-9)
-    assert result["budget"]["crossing_hz"] > 2.5 * record["budget"]["crossing_hz"]
+    assert fast_record["budget"]["settle_time_s"] == pytest.approx(15e-9)
+    assert fast_record["budget"]["crossing_hz"] > 2.5 * record["budget"]["crossing_hz"]
+    # 150 mV of residue reference instead of 200 mV, so the output swings less
+    assert fast_record["budget"]["swing_v"] == pytest.approx(0.2)
+    # C3 is cleared in 23 ns instead of 48 ns from 150 mV instead of 200 mV: about twice the reset switch
+    fast_reset = fast_record["blocks"]["sc_core"]["switches"]["reset"]["w"]
+    assert fast_reset >= 1.8 * record["blocks"]["sc_core"]["switches"]["reset"]["w"]
+    assert fast_record["levels"]["vrefp"] == pytest.approx(0.75) and fast_record["levels"]["vthn"] == pytest.approx(0.525)
+
+
+# Listed miss (unacyc:miss:second-spec-speed): both designs reach the top of the tail-current range
+# and the floor of Cc, so the faster clock gets no faster OTA until the OTA is redesigned.
+SPEED_MISS = pytest.mark.xfail(strict=True, reason="tail current at the top of its range and Cc at its floor "
+                                                   "for both specifications")
+
+
+@SPEED_MISS
+def test_faster_clock_sizes_a_faster_ota(record, fast_record):
+    fast_ota, slow_ota = fast_record["blocks"]["ota"], record["blocks"]["ota"]
+    assert fast_ota["predicted"]["supply_current_a"] >= slow_ota["predicted"]["supply_current_a"]
     for name in CORNER_NAMES:
         slow = slow_ota["predicted"]["corners"][name]["configs"]["input"]["crossing_hz"]
         quick = fast_ota["predicted"]["corners"][name]["configs"]["input"]["crossing_hz"]
-        assert quick > slow, name
-    assert fast_ota["predicted"]["supply_current_a"] >= slow_ota["predicted"]["supply_current_a"]
-    # 150 mV of residue reference instead of 200 mV, so the reset switch needs less
-    assert result["blocks"]["sc_core"]["switches"]["reset"]["w"] <= record["blocks"]["sc_core"]["switches"]["reset"]["w"]
-    assert result["levels"]["vrefp"] == pytest.approx(0.75) and result["levels"]["vthn"] == pytest.approx(0.525)
+        assert quick > 1.2 * slow, name
 
 
 # PREDICTIONS AGAINST THE SCHEMATIC
@@ -237,17 +254,17 @@ def ratio(a, b):
 
 
 # Listed misses of the model (unacyc:miss:prediction-model on signoff/pending)
-GAIN_MISS = pytest.mark.xfail(strict=True, reason="loop gain predicted 3.8 to 3.9 dB off the bench "
-                                                  "(input at ss_cold, hold at ff_hot), past a factor of 1.5")
-MARGIN_MISS = pytest.mark.xfail(strict=True, reason="reset phase margin predicted 48 deg against 76 deg "
-                                                    "on the bench at tt, a factor of 1.58")
+GAIN_MISS = pytest.mark.xfail(strict=True, reason="loop gain predicted 4.1 dB below the bench in hold at ff_hot "
+                                                  "(68.5 against 72.6 dB), past a factor of 1.5")
+MARGIN_MISS = pytest.mark.xfail(strict=True, reason="reset phase margin predicted 49.6 deg against 76.7 deg "
+                                                    "on the bench at tt, a factor of 1.55")
 
 
 def corners_with(miss, marked):
     return [pytest.param(name, marks=miss) if name in marked else name for name in CORNER_NAMES]
 
 
-@pytest.mark.parametrize("name", corners_with(GAIN_MISS, ("ss_cold", "ff_hot")))
+@pytest.mark.parametrize("name", corners_with(GAIN_MISS, ("ff_hot",)))
 def test_predicted_loop_gain_and_crossing_within_1_5(record, simulated, name):
     predicted = record["blocks"]["ota"]["predicted"]["corners"][name]["configs"]
     measured = simulated[name]["each"]

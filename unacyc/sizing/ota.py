@@ -16,9 +16,10 @@ PM_MARGIN = 8.0          # predicted phase margin kept above the budget by this 
 # cascode compensation's zero is not in it), so that loop gets its own floor.
 RESET_PM_FLOOR = 45.0
 COMPARATOR_INPUT = {"w": 4e-6, "l": 0.5e-6}   # estimate until the comparator is sized
-# The model cannot see the reset loop's margin (see RESET_PM_FLOOR), so Cc has a floor
-# from the extracted loop bench at ff_hot: 320 fF gave 39.5 deg, 400 fF 53.6 deg, 460 fF 59.9 deg.
-CC_MIN = 460e-15
+# The model cannot see the reset loop's margin (see RESET_PM_FLOOR), so Cc has a floor from
+# the extracted loop bench at ff_hot. With C-only extraction 320, 400 and 460 fF gave 39.5, 53.6
+# and 59.9 deg; with R-C extraction 462 fF gave 38.3 deg and 520 fF 67.0 deg.
+CC_MIN = 520e-15
 
 
 class SizingError(ValueError):
