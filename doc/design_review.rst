@@ -290,10 +290,16 @@ integrator with the larger comparator load of R3-15.
        design note said that gmin stepping completed, which held at tt only.
      - The loop bench converges without the fallback at every corner, and the
        simulation runner treats a fallback as an error.
-     - tests/test_sim.py (fallback tests). The loop bench at five corners in
-       the sign-off is the covering run. Its post script reads only the data
-       file, so the fallback is refused by the runner in the schematic runs of
-       the same bench (tests/test_sizing.py), not by the post script.
+     - tests/test_sim.py (test_transient_fallback_raises_with_deck_log_and_line,
+       test_transient_fallback_after_a_progress_line_raises,
+       test_completed_stepping_passes and
+       test_deck_that_needs_the_transient_fallback_raises, the last on a
+       small deck of our own that needs the fallback), and
+       tests/test_loop_bench.py::test_post_script_refuses_a_fallback_or_a_missing_log.
+       The loop bench at five corners in the sign-off is the covering run. Its
+       post script fails when the simulator's log shows the fallback, and the
+       schematic runs of the same bench in tests/test_sizing.py go through the
+       runner.
      - Covered in this release.
    * - R3-05
      - serious

@@ -5,8 +5,10 @@ The OTA of the switched-capacitor integrator is a telescopic-cascode first
 stage followed by a PMOS common-source second stage. It is sized by
 ``unacyc size`` from the gm/ID tables, written by ``unacyc netlist`` as the
 subcircuit ``ota`` (``build/netlist/ota.spice``) and drawn by ``unacyc layout``
-(``build/gds/ota.gds``). The figures below come from the CI run of commit
-d0cbfb0 on a clean clone (``bash .ci/run``), unless another run is named.
+(``build/gds/ota.gds``). The figures below come from ``bash .ci/run`` on a clean
+clone of commit edcac81 and from ``unacyc op`` on the same build, unless
+another run is named. Later commits of the same release changed no sized
+value.
 
 Circuit
 -------
@@ -44,7 +46,7 @@ Circuit
      - one margin above M6 and the mirror's vdsat
    * - CC
      - cascode compensation, cap_cmim from the output to the source of M4
-     - 460 fF, top plate on ``x2``
+     - searched from 520 fF up, top plate on ``x2``
 
 The NMOS cascode gate is taken from the tail node through MB4, so that the
 pair's drain-source voltage follows the input common mode and the corner.
@@ -58,124 +60,146 @@ ss_cold instead of 0.45 V.
 Sizing
 ------
 
-The search (optuna TPE, seed 7, 150 trials) varies the tail current, the
-second-stage current, and gm/ID and L of M9, and minimises the supply current
-of the OTA. Every corner must hold the loop gain budget (55 dB + 6 dB), a
-predicted phase margin of 68° in the transfer and hold configurations, a
-transfer crossing fast enough for 0.1 % in 30 ns, and 30 mV of headroom on
-every saturation edge. The capacitor budget, the switch widths (from the
-ss_cold switch table at vcm) and the four loop configurations are in
-``unacyc/sizing/budget.py``. The search chose a tail of 30.0 µA and a second
-stage of 31.6 µA (M9 at gm/ID 16.3, L = 0.35 µm). The predicted current of the
-OTA with its bias branches and the bias input is 71.6 µA.
+The budgets follow from the specification's inputs and the limits file
+(``unacyc/sizing/budget.py``). The settling time is the transfer phase less the
+two non-overlap gaps and the comparators' sampling margin, capped by the
+settling row (40 ns at 10 MHz), and three quarters of it is left to linear
+settling, which asks for a transfer crossing of 36.6 MHz. The loop gain
+budget is the row's 55 dB plus 6 dB, the phase margin budget the row's 55°
+plus 5°, and the tail and second-stage current ranges are 14 to 30 % and 20 to
+45 % of the cell's current limit. ``unacyc spec`` prints every derived budget.
 
-The model predicts the reset configuration's phase margin 15° to 30° low,
-because it leaves out the zero of the cascode compensation. The reset loop
-therefore has its own floor of 45° in the model, and CC was raised from
-320 fF to 460 fF until the extracted loop bench held 55° at ff_hot and
-ff_cold (three tries: 320 fF gave 39.5° after extraction, 400 fF gave 53.6°,
-460 fF with a 1.4 µm reset switch gave 59.9°).
+The search (optuna TPE, seed 7, 150 trials) varies the tail current, the
+second-stage current, gm/ID and L of M9, and CC, and minimises the supply
+current of the OTA. Every corner must hold the loop gain budget, a predicted
+phase margin 8° above the budget in the transfer and hold configurations, the
+transfer crossing, and 30 mV of headroom on every saturation edge. The
+capacitors, the switch widths (from the ss_cold switch table at vcm) and the
+four loop configurations are in ``unacyc/sizing/sc_core.py``. The search
+chose a tail of 30.0 µA, a second stage of 26.9 µA (M9 at gm/ID 16.4,
+L = 0.39 µm) and CC = 522 fF. The predicted current of the OTA with its bias
+branches and the bias input is 66.9 µA.
+
+The model predicts the reset configuration's phase margin 20° to 27° low,
+because it leaves out the zero of the cascode compensation, so the reset loop
+has its own floor of 45° in the model and CC has a floor taken from the
+extracted loop bench at ff_hot. With C-only extraction in the earlier release,
+320, 400 and 460 fF gave 39.5°, 53.6° and 59.9° there. With R-C extraction, the
+search's choice of 462 fF gave 38.3° in the sign-off run of the commit before
+the floor was raised, and the floor of 520 fF gives 56.7° (table below). The
+reset loop's gain stays near 0 dB over a wide band (see the design review,
+case R3-01), so the small change of gain that the wire resistance brings
+moves its crossing far up in frequency. The floor stays until the
+compensation is redesigned.
 
 Loop bench
 ----------
 
-The bench holds four copies of the integrator loop, one for each
-configuration, with the switches of sc_core drawn as kit transistors at their
-sized widths, C1 to C3 as four cap_cmim units each, and the comparator inputs
-as two NMOS gates of the estimated size on ``vres``. A voltage and a current
-are injected at the OTA output in two ac runs, and ``benches/loop_measure.py``
-forms the loop gain with Tian's formula and prints the gain at 1 kHz and the
-phase margin of each configuration, and the lowest of each.
+The bench (``unacyc/benches/loop.py``) holds four copies of the integrator
+loop, one for each configuration, with the switches of sc_core drawn as kit
+transistors at their sized widths, C1 to C3 as four cap_cmim units each, the
+reference select of each driven plate as three switches to ``vrefn``, ``vcm``
+and ``vrefp`` with ``vcm`` chosen, and the comparator inputs as two NMOS pairs
+of the estimated size, each with one gate on ``vres`` and one on its threshold
+(``vthp`` or ``vthn``). The levels come from the sizing record. A voltage and a current are injected at
+the OTA output in two ac runs, and the same module forms the loop gain with
+Tian's formula and prints the gain at 1 kHz and the phase margin of each
+configuration, and the lowest of each, as the post script of the sign-off
+(``python3 -m unacyc.benches.loop``).
 
 A 1e12 H inductor closes the loop for the operating point instead of the
 planned 1 TΩ resistor. With the resistor, the leakage of the off switches into
 the virtual ground pushed the output to a rail at tt and ss_hot. The
 inductor's resonance with C3 lies at 0.5 Hz.
 
+A capacitor plate whose switches are all off (C1 in the doubling, hold and
+reset copies, C2 in the input and reset copies) sees only their leakage, about
+1 pS at ss_cold against 6 to 60 pS at the other corners. There every stepping
+method of ngspice failed, and ngspice took its transient fallback, in which
+the open-loop OTA drove the outputs to 0.83 to 0.91 V instead of vcm. Each
+such plate now has a 1e12 H inductor to ``vcm``, which holds it at dc and is
+open at every swept frequency, and each copy has a ``.nodeset`` of its virtual
+ground, output and probe node at vcm. Every operating point at every corner
+now converges by gmin stepping at most. ``unacyc.sim`` raises an error on a
+deck that needs the fallback, and the post script fails the loop bench when
+the simulator's log shows one, so the sign-off cannot take a figure from such
+a point. The loop figures of the earlier release at ss_cold came from the
+fallback and are void.
+
 Results on the extracted OTA
 ----------------------------
 
 ``signoff run signoff/rsd_cell.toml`` in the CI run named above: DRC, LVS and
-extraction pass for ``ota`` (2721 µm²), and both loop rows are met at all
-five corners.
+R-C extraction pass for ``ota`` (2799 µm²), and both loop rows are met at all
+five corners. The table gives the loop gain at 1 kHz, the phase margin and the
+crossing of each configuration.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Input transfer
-     - Doubling transfer
+     - Input and doubling transfer
      - Hold
      - Reset
    * - tt
-     - 68.5 dB, 83.4°
-     - 68.5 dB, 83.4°
-     - 71.6 dB, 81.4°
-     - 80.6 dB, 73.0°
+     - 67.2 dB, 84.1°, 22.0 MHz
+     - 69.5 dB, 82.0°, 33.3 MHz
+     - 81.8 dB, 76.4°, 77.5 MHz
    * - ss_hot
-     - 62.8 dB, 85.2°
-     - 62.8 dB, 85.2°
-     - 66.9 dB, 82.2°
-     - 73.0 dB, 67.8°
+     - 62.9 dB, 85.6°, 17.5 MHz
+     - 66.4 dB, 82.6°, 26.5 MHz
+     - 74.1 dB, 69.6°, 44.0 MHz
    * - ss_cold
-     - 65.1 dB, 90.1°
-     - 65.2 dB, 90.1°
-     - 69.6 dB, 81.4°
-     - 82.1 dB, 68.4°
+     - 68.2 dB, 90.8°, 25.4 MHz
+     - 70.4 dB, 83.4°, 36.4 MHz
+     - 82.8 dB, 69.1°, 41.7 MHz
    * - ff_hot
-     - 64.8 dB, 82.3°
-     - 64.8 dB, 82.3°
-     - 68.5 dB, 80.1°
-     - 77.2 dB, 59.9°
+     - 63.8 dB, 83.0°, 20.5 MHz
+     - 66.8 dB, 80.6°, 30.8 MHz
+     - 77.8 dB, 56.7°, 125.4 MHz
    * - ff_cold
-     - 69.5 dB, 81.9°
-     - 69.5 dB, 81.9°
-     - 72.3 dB, 79.4°
-     - 83.2 dB, 60.6°
+     - 67.7 dB, 82.9°, 28.7 MHz
+     - 69.4 dB, 80.3°, 42.9 MHz
+     - 84.7 dB, 62.1°, 134.0 MHz
 
-The lowest loop gain is 62.8 dB (ss_hot, input transfer) and the lowest phase
-margin 59.9° (ff_hot, reset).
+The lowest loop gain is 62.9 dB (ss_hot, transfer) and the lowest phase
+margin 56.7° (ff_hot, reset), inside the rows but below the plan's 60° budget.
 
-The first extracted run lost 21 dB of loop gain in the transfer and hold
-configurations. The ports ``inn`` and ``out`` were adjacent pads, and their
-0.28 fF of coupling closed a local loop inside the amplifier (A0 of about
-80 dB times 0.28 fF over the 300 fF on the virtual ground), which the probe at
-the output sees as lost gain. The layout now places ``inn`` at one end of the
-pad row and ``out`` at the other.
+The first extracted run of the earlier release lost 21 dB of loop gain in the
+transfer and hold configurations. The ports ``inn`` and ``out`` were adjacent
+pads, and their 0.28 fF of coupling closed a local loop inside the amplifier
+(A0 of about 80 dB times 0.28 fF over the 300 fF on the virtual ground), which
+the probe at the output sees as lost gain. The layout places ``inn`` at one
+end of the pad row and ``out`` at the other.
 
 Checks of the figures
 ---------------------
 
-- ``tests/test_loop_probe.py`` runs the same probe on ideal one-pole amplifiers
-  with capacitive feedback and agrees with A0 β and the analytic phase margin
-  within 0.01 dB and 0.01°.
+- ``tests/test_loop_probe.py`` runs the same probe on ideal one-pole
+  amplifiers with capacitive feedback and requires A0 β and the analytic phase
+  margin within 0.01 dB and 0.01°, and the crossing within 0.1 %.
 - ``tests/test_sizing.py`` compares the loop gain at tt with A0 β computed from
   the tables' gm and gds at the sized currents (within 3.5 dB, a factor of
-  1.5), and every predicted loop gain, crossing and phase margin with the loop
-  bench on the schematic at every corner. Three comparisons miss the factor of
-  1.5 and are kept as strict expected failures, listed as
+  1.5), every predicted loop gain, crossing and phase margin with the loop
+  bench on the schematic at every corner, and the current of ``unacyc op`` with
+  the sum of the branch currents. Two comparisons miss the factor of 1.5 and
+  are kept as strict expected failures, listed as
   ``unacyc:miss:prediction-model``.
 
 Open points
 -----------
 
-- The search ends with budgets it could not meet, which ``unacyc size``
-  prints and the sizing record lists under ``search.unmet``: the transfer
-  crossing at tt, ss_hot and ff_hot, and the saturation margins of the NMOS
-  cascode at ss_hot (-31 mV predicted) and the PMOS cascode at ff_hot
-  (-63 mV). An operating point of the schematic confirms both cascodes at the
-  edge (M4 33 mV below vdsat at ss_hot, M6 17 mV below at ff_hot). The level
-  of the first-stage output follows vdd - Vsg of M9, while the cascode
-  nodes below and above it follow the tail and vdd, so the window closes from
-  below at ss_hot and from above at ff_hot.
-
-- The transfer loop crosses at 19.7 MHz at ss_hot, below the 37 MHz that
-  0.1 % settling in 30 ns asks. The settling row of the cell will need more
-  gm1 per CC, a smaller pair or another compensation of the reset loop.
-- The OTA alone takes 73.7 µA (ss_cold) to 77.5 µA (ff_hot) with its 5 µA
-  bias input, from an operating point of ``build/netlist/ota.spice`` in unity
-  feedback at each corner (71.6 µA predicted from the branch currents), of the
-  cell's 100 µA.
-- Signoff notes that the loop deck's operating point used ngspice's
-  transient fallback; the run logs show dynamic gmin stepping, which
-  completed.
+- ``unacyc op`` (the OTA in unity feedback on the schematic, five corners)
+  gives 67.0 µA (ss_cold) to 71.5 µA (ff_hot) with the 5 µA bias input, against
+  66.9 µA predicted, of the cell's 100 µA.
+- The same run finds M3 47 mV and M4 28 mV below their saturation edge at
+  ss_hot, and M6 22 mV below at ff_hot, as the sizing record's unmet headroom
+  budgets predict. The level of the first-stage output follows vdd - Vsg of
+  M9, while the cascode nodes below and above it follow the tail and vdd, so
+  the window closes from below at ss_hot and from above at ff_hot.
+- The transfer loop crosses at 17.5 MHz at ss_hot after extraction, below the
+  36.6 MHz that the settling budget asks. The settling row will need more gm1
+  per CC or another compensation of the reset loop.
+- The reset loop's gain margin is not measured yet. Its phase margin at ff_hot
+  fell by 21° when R-C extraction added wire resistance, which shows how close
+  the loop runs to instability.

@@ -23,7 +23,7 @@ LOOPS = {"input": (200e-15, 4.8e6),
 def bench_record():
     """The least record that the loop bench writer takes. Only its probe and control lines are used."""
     switch = {"w": 1e-6, "l": 0.13e-6}
-    return {"levels": {"vcm": 0.6, "vrefp": 0.8, "vrefn": 0.4},
+    return {"levels": {"vcm": 0.6, "vrefp": 0.8, "vrefn": 0.4, "vthp": 0.7, "vthn": 0.5},
             "blocks": {
                 "sc_core": {"capacitors": {"unit_side": 10e-6, "units": 1},
                             "switches": {name: switch for name in
@@ -95,3 +95,15 @@ def test_probe_lowest_over_copies(simulated):
 
     assert simulated["loop_gain_config"] == min(hand, key=lambda name: hand[name][0]) == "doubling"
     assert simulated["phase_margin_config"] == min(hand, key=lambda name: hand[name][1]) == "reset"
+
+
+def test_deck_takes_levels_from_the_record():
+    record = bench_record()
+    record["levels"] = {"vcm": 0.55, "vrefp": 0.7, "vrefn": 0.4, "vthp": 0.625, "vthn": 0.475}
+    lines = loop.deck(record).splitlines()
+    for name, value in record["levels"].items():
+        assert f"v{name}src {name} 0 {value:g}" in lines
+    # each driven plate reaches vrefp through an NMOS and a PMOS, and each comparator sees its threshold
+    assert sum(line.startswith("X") and " vrefp " in line for line in lines) == 2 * 2 * len(loop.CONFIGURATIONS)
+    assert sum(line.startswith("xr1") and " vthp " in line for line in lines) == len(loop.CONFIGURATIONS)
+    assert ".nodeset v(vg0)=0.55 v(a0)=0.55 v(b0)=0.55" in lines

@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from helpers import gate_resistance
 from unacyc import kit, sim, sizing
 from unacyc import spec as specification
 from unacyc.benches import loop, ota_op
@@ -123,27 +124,12 @@ def test_configurations_by_hand():
 
 # SWITCHES AGAINST AN OP RUN
 
-def switch_resistance(folder, width, voltage, name="ss_cold", half=2e-3):
-    """Resistance of a transmission gate of the given width, from two op runs around voltage."""
-    fingers = kit.fingers(width)
-    size = f"w={width * 1e6:.4g}u l=0.13u ng={fingers}"
-    lines = sim.header("* transmission gate", corner(name))
-    lines += [f"vc c 0 dc {voltage:g}", f"vdn dn c dc {half:g}", f"vsn c sn dc {half:g}",
-              "vg g 0 dc {vdd}", "vb b 0 dc {vdd}",
-              f"xn dn g sn 0 {kit.NMOS} {size}", f"xp dn 0 sn b {kit.PMOS} {size}"]
-    lines += sim.control(["op", "let forward = i(vdn)", "print forward",
-                          f"alter vdn dc = {-half:g}", f"alter vsn dc = {-half:g}",
-                          "op", "let backward = i(vdn)", "print backward"])
-    values = sim.run(sim.prepare(folder, lines), ["forward", "backward"])
-    return 4 * half / abs(values["forward"] - values["backward"])
-
-
 def test_transfer_and_reset_switches_against_op_runs(record, cell, tmp_path):
     sc = record["blocks"]["sc_core"]
     caps, switches = sc["capacitors"], sc["switches"]
     vcm = record["levels"]["vcm"]
-    transfer = switch_resistance(tmp_path / "transfer", switches["transfer"]["w"], vcm)
-    reset = switch_resistance(tmp_path / "reset", switches["reset"]["w"], vcm)
+    transfer = gate_resistance(tmp_path / "transfer", corner("ss_cold"), switches["transfer"]["w"], vcm)
+    reset = gate_resistance(tmp_path / "reset", corner("ss_cold"), switches["reset"]["w"], vcm)
     # the transfer switch takes a fifth of the settling time constant (5.79 ns at 40 ns and 0.1 %)
     assert transfer * caps["c1"] <= 40e-9 / math.log(1000) / 5 * 1.1
     # the reset switch clears 200 mV on C3 to 0.1 mV within the 48 ns of a phase

@@ -6,6 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
+from helpers import gate_resistance
 from unacyc import kit, sim, tables
 
 LIMITS = Path(__file__).parents[1] / "signoff" / "rsd_cell.limits.toml"
@@ -40,18 +41,9 @@ def op_point(folder, device, corner_name, length, vgs, vds, vsb, ac=False):
     return tables.per_width(op), values
 
 
-def switch_slope(folder, corner_name, voltage, half=2e-3):
-    """R times W of a transmission gate from the current at +half and -half around voltage."""
-    item = corner(corner_name)
-    lines = sim.header("* switch slope", item)
-    lines += [f"vc c 0 dc {voltage:g}", f"vdn dn c dc {half:g}", f"vsn c sn dc {half:g}",
-              "vg g 0 dc {vdd}", "vb b 0 dc {vdd}",
-              f"xn dn g sn 0 {kit.NMOS} w=1u l=0.13u", f"xp dn 0 sn b {kit.PMOS} w=1u l=0.13u"]
-    lines += sim.control(["op", "let forward = i(vdn)", "print forward",
-                          f"alter vdn dc = {-half:g}", f"alter vsn dc = {-half:g}",
-                          "op", "let backward = i(vdn)", "print backward"])
-    values = sim.run(sim.prepare(folder, lines), ["forward", "backward"])
-    return 4 * half / abs(values["forward"] - values["backward"]) * 1e-6
+def switch_slope(folder, corner_name, voltage):
+    """R times W of a 1 um transmission gate around voltage."""
+    return gate_resistance(folder, corner(corner_name), 1e-6, voltage) * 1e-6
 
 
 # GM/ID POINTS

@@ -252,12 +252,16 @@ def from_dict(data, source=""):
                 source=str(source), **adc, **supply, **bias)
 
 
-def read(path=DEFAULT_SPEC):
+def _read(path, reader, **options):
     data = _load(path)
     try:
-        return from_dict(data, source=path)
+        return reader(data, **options)
     except SpecError as err:
         raise SpecError(f"{path}: {err}") from None
+
+
+def read(path=DEFAULT_SPEC):
+    return _read(path, from_dict, source=path)
 
 
 # CORNERS
@@ -299,11 +303,7 @@ def corners_from_dict(data, kit_name=None):
 
 
 def corners(path=DEFAULT_LIMITS):
-    data = _load(path)
-    try:
-        return corners_from_dict(data)
-    except SpecError as err:
-        raise SpecError(f"{path}: {err}") from None
+    return _read(path, corners_from_dict)
 
 
 def describe(spec, corner_list=()):
@@ -361,11 +361,7 @@ def limits_from_dict(data, source=""):
 
 
 def limits(path=DEFAULT_LIMITS):
-    data = _load(path)
-    try:
-        return limits_from_dict(data, source=path)
-    except SpecError as err:
-        raise SpecError(f"{path}: {err}") from None
+    return _read(path, limits_from_dict, source=path)
 
 
 def check_supply(spec, limit_set):

@@ -68,11 +68,12 @@ def configuration(index, name, record):
     lines += _unit_caps(f"c3{k}", f"vg{k}", f"b{k}", caps)
     lines += _switch(f"srst{k}", f"b{k}", f"vg{k}", reset, sw["reset"]["w"], sw["reset"]["l"])
 
-    # comparator inputs and wiring on vres
+    # comparator input pairs, vres against each threshold, and wiring on vres
     comparator = load["comparator"]
-    for side in (1, 2):
-        lines.append(f"xq{side}{k} q{k} b{k} q{k} 0 {kit.NMOS} w={um(comparator['w'])} "
-                     f"l={um(comparator['l'])} ng=1")
+    size = f"w={um(comparator['w'])} l={um(comparator['l'])} ng=1"
+    for side, threshold in ((1, "vthp"), (2, "vthn")):
+        lines.append(f"xq{side}{k} q{k} b{k} q{k} 0 {kit.NMOS} {size}")
+        lines.append(f"xr{side}{k} q{k} {threshold} q{k} 0 {kit.NMOS} {size}")
     lines.append(f"vq{k} q{k} 0 {comparator['node_v']:g}")
     lines.append(f"cwire{k} b{k} 0 {load['wiring']:g}")
 
@@ -112,7 +113,7 @@ def deck(record, output=OUTPUT):
     levels = record["levels"]
     lines = ["* loop gain of the integrator in four configurations, Tian probe at the OTA output",
              "vsup vdd 0 {vdd}"]
-    lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn")]
+    lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn", "vthp", "vthn")]
     for index, name in enumerate(CONFIGURATIONS):
         lines += configuration(index, name, record)
     lines += [".control",

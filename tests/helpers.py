@@ -1,0 +1,15 @@
+from unacyc import kit, sim
+
+
+def gate_resistance(folder, corner, width, voltage, half=2e-3):
+    """Resistance of a transmission gate of minimum length, from op runs at +half and -half around voltage."""
+    size = f"w={width * 1e6:.4g}u l=0.13u ng={kit.fingers(width)}"
+    lines = sim.header("* transmission gate resistance", corner)
+    lines += [f"vc c 0 dc {voltage:g}", f"vdn dn c dc {half:g}", f"vsn c sn dc {half:g}",
+              "vg g 0 dc {vdd}", "vb b 0 dc {vdd}",
+              f"xn dn g sn 0 {kit.NMOS} {size}", f"xp dn 0 sn b {kit.PMOS} {size}"]
+    lines += sim.control(["op", "let forward = i(vdn)", "print forward",
+                          f"alter vdn dc = {-half:g}", f"alter vsn dc = {-half:g}",
+                          "op", "let backward = i(vdn)", "print backward"])
+    values = sim.run(sim.prepare(folder, lines), ["forward", "backward"])
+    return 4 * half / abs(values["forward"] - values["backward"])
