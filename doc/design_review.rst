@@ -33,10 +33,12 @@ rest.
      - A doubler conversion takes six decisions (one sampling cycle and five
        doublings). The code is the decision sum halved, rounded half away from
        zero and clipped to -32 … 31, which gives an ideal DNL of 0.002 LSB.
-     - Behavioural test of the six-decision code within 0.05 LSB, with the
-       five-decision code kept as the failing case, threshold shifts of 3 mV
-       (pass) and 7 mV (fail), and direct conversions next to code 0.
-     - Behavioural model, not built. Stays on pending.
+     - tests/test_behaviour.py (test_ideal_six_decisions_within_0_05_lsb,
+       test_five_decisions_keep_the_middle_code_two_lsb_wide and
+       test_threshold_shift at 3 mV and 7 mV). The direct conversions next to
+       code 0 belong to the linearity bench.
+     - Behavioural part covered in this release. Stays on pending for the
+       direct conversions.
    * - DR-02
      - serious
      - At ss_cold and 1.08 V a minimum-length switch conducts almost nothing
@@ -85,12 +87,16 @@ rest.
      - One budget for the effective threshold shift (σ ≤ 1.5 mV for the
        comparator, the OTA offset and the injection together). The pair's Cgg
        is counted in Cp and β, and the comparator inputs in the OTA load.
-     - No test checks the Cgg term of Cp yet, so the Cp counting is in the
-       sizing model only. The behavioural Monte Carlo with both offsets and a
-       netlist copy with a 3.5 mV offset source that must fail the DNL belong
-       to the behavioural model and the linearity bench.
-     - Cp counting in the sizing model in this release, without a test. Stays
-       on pending for the rest.
+     - tests/test_behaviour.py (test_offset_spread_of_3_5_mv_fails_the_yield,
+       and test_fixed_offset_of_3_5_mv_fails, a strict expected failure,
+       because a fixed 3.5 mV offset is a 3.5 mV threshold shift and costs
+       only 0.043 LSB) and the Monte Carlo of ``unacyc offsets``, which fixes
+       the split (see doc/behaviour.rst). No test checks the Cgg term of Cp
+       yet, and the netlist copy with an offset source that must fail the DNL
+       belongs to the linearity bench.
+     - Behavioural Monte Carlo in this release. The fixed-offset case is listed
+       as ``unacyc:miss:dr05-fixed-offset``. Stays on pending for the netlist
+       copy.
    * - DR-06
      - serious
      - A ``reset`` in ngspice redraws every mismatch value (two cap_cmim moved
@@ -480,8 +486,13 @@ integrator with the larger comparator load of R3-15.
      - The OTA offset Monte Carlo against the offset table of the sizing
        record, the behavioural Monte Carlo that fixes the split, and later the
        linearity Monte Carlo.
-     - OTA redesign, behavioural model and offset table are not built. Stays
-       on pending as ``unacyc:review:R3-17``.
+     - The behavioural Monte Carlo is built (``unacyc offsets``,
+       tests/test_behaviour.py::test_quick_model_figures and
+       tests/test_sizing.py::test_record_holds_the_offset_split_and_its_yield)
+       and fixes the split at 1.5 mV for the OTA, 1.2 mV for each comparator
+       and 1 mV of injection. The OTA offset Monte Carlo against the record and
+       the linearity Monte Carlo are not built. Stays on pending as
+       ``unacyc:review:R3-17``.
    * - R3-18
      - serious
      - With the switched-compensation variant at vcm = 0.60 V the reset loop at

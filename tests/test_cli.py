@@ -42,7 +42,8 @@ def steps(monkeypatch):
     def size(spec, limits, tables_folder, record_path, progress=None):
         calls.append(("size", spec, tables_folder, record_path))
         fake_record(record_path)
-        return {"blocks": {"ota": {"search": {"unmet": []}}}}
+        return {"budget": {"offsets": {"p_38_of_40_lower": 0.995, "target": 0.99}},
+                "blocks": {"ota": {"search": {"unmet": []}}}}
 
     def write_all(record_path, folder):
         calls.append(("netlist", record_path, folder))

@@ -304,3 +304,12 @@ def test_current_against_the_sum_of_the_branches(record, operating_points):
     by_hand = block["bias"]["ibias"] + x["i_tail"] + x["i_out"] + 2 * x["i_branch"]
     for name, values in operating_points.items():
         assert ratio(values["current_a"], by_hand) <= 1.5, (name, values["current_a"], by_hand)
+
+
+def test_record_holds_the_offset_split_and_its_yield(record):
+    split = record["budget"]["offsets"]
+    assert (split["ota_sigma_v"], split["comparator_sigma_v"], split["injection_mean_v"]) == (1.5e-3, 1.2e-3, 1e-3)
+    # the binding row asks 38 of 40; the split must give it with 99 % at the lower bound of its share
+    assert split["p_38_of_40_lower"] >= 0.99
+    assert split["p_40_of_40"] < split["p_38_of_40"] <= 1.0
+    assert split["ratio_sigma"] == pytest.approx(0.00177, rel=0.01)

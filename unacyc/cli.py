@@ -5,7 +5,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import benches, layout, netlist, sizing, tables
+from . import benches, layout, netlist, offsets, paper, sizing, tables
 from . import spec as specification
 from .benches import ota_op
 from .sim import SimError
@@ -19,6 +19,7 @@ REWRITES = {
     "netlist": ("netlist",),
     "layout": ("gds",),
     "op": ("op",),
+    "offsets": ("offsets",),
 }
 
 
@@ -152,6 +153,45 @@ def run_spec(args, spec):
     print(f"{'ktc_noise_v':<28} {caps['ktc_noise_v']:g}")
 
 
+def run_paper(args, spec):
+    try:
+        text = paper.report(args.table)
+    except paper.PaperError as error:
+        raise StepError(str(error)) from None
+    for line in text.splitlines():
+        _say("paper", line)
+
+
+def run_offsets(args, spec):
+    limit_set = specification.limits(args.limits)
+    cell = sizing.budget.cell_budget(spec, limit_set)
+    caps = sizing.sc_core.capacitors(spec, cell)
+    _clear(args, "offsets")
+    folder = args.out / "offsets"
+    folder.mkdir(parents=True)
+
+    start = time.monotonic()
+    points = offsets.grid(spec.vr, spec.fsr_vpp, spec.bits, caps["ratio_sigma"], workers=args.workers)
+    cost = (time.monotonic() - start) * args.workers / (len(points) * offsets.SAMPLES)
+    checks = [offsets.evaluate(spread, spec.vr, spec.fsr_vpp, spec.bits) for spread in offsets.CHECKS]
+    b = spec.budget
+    try:
+        widest = offsets.widest_comparator(points, b.ota_offset_sigma, b.injection_mean)
+    except offsets.behaviour.BehaviourError as error:
+        raise StepError(str(error)) from None
+
+    text = offsets.report(points)
+    text += "\nchecks of the earlier quick model, without capacitor mismatch\n" + offsets.report(checks)
+    text += (f"\nwidest comparator sigma meeting {offsets.COUNT} of {offsets.OF} with {offsets.TARGET:.0%} at the "
+             f"lower bound, OTA {b.ota_offset_sigma * 1e3:g} mV and injection {b.injection_mean * 1e3:g} mV: "
+             f"{widest.spread.comparator_sigma * 1e3:g} mV; the specification holds "
+             f"{b.comparator_offset_sigma * 1e3:g} mV\n")
+    text += f"model cost about {cost * 1e3:.1f} ms of one core a sample, {args.workers} workers\n"
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    _wrote("offsets", [folder / "report.txt"])
+
+
 STEPS = {
     "spec": run_spec,
     "tables": run_tables,
@@ -160,6 +200,8 @@ STEPS = {
     "layout": run_layout,
     "build": run_build,
     "op": run_op,
+    "paper": run_paper,
+    "offsets": run_offsets,
 }
 
 
@@ -199,6 +241,12 @@ def parser():
     verbs.add_parser("build", parents=[common], help="tables, size, netlist and layout in order")
     verbs.add_parser("op", parents=[common],
                      help="OTA current and saturation margins at every corner (schematic)")
+    verbs.add_parser("offsets", parents=[common],
+                     help="behavioural Monte Carlo of the threshold-shift split")
+    verb = verbs.add_parser("paper", parents=[common],
+                            help="recompute the reference paper's kT/C, LSB and Table 2")
+    verb.add_argument("--table", type=Path, default=Path(paper.DEFAULT_TABLE),
+                      help="Table 2 as TSV (default: %(default)s)")
     return top
 
 

@@ -46,6 +46,9 @@ BUDGET_KEYS = {
     "settle_share": (float, 0.1, 1.0),
     "loop_gain_margin_db": (float, 0.0, 40.0),
     "phase_margin_margin_deg": (float, 0.0, 30.0),
+    "ota_offset_sigma": (float, 0.0, 0.05),
+    "comparator_offset_sigma": (float, 0.0, 0.05),
+    "injection_mean": (float, 0.0, 0.05),
 }
 TABLES = {"adc": ADC_KEYS, "supply": SUPPLY_KEYS, "bias": BIAS_KEYS, "timing": TIMING_KEYS,
           "budget": BUDGET_KEYS}
@@ -75,6 +78,9 @@ class Budget:
     settle_share: float
     loop_gain_margin_db: float
     phase_margin_margin_deg: float
+    ota_offset_sigma: float
+    comparator_offset_sigma: float
+    injection_mean: float
 
 
 @dataclass(frozen=True)

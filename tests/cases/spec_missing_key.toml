@@ -27,3 +27,8 @@ settle_fraction = 1e-3
 settle_share = 0.75          # share of the settling time left to linear settling, the rest slews
 loop_gain_margin_db = 6.0    # above the loop_gain row
 phase_margin_margin_deg = 5.0  # above the phase_margin row
+# split of the threshold shift, from `unacyc offsets`: sigmas of the OTA's and each
+# comparator's offset and the mean shift that injection adds to every transfer, V
+ota_offset_sigma = 1.5e-3
+comparator_offset_sigma = 1.2e-3
+injection_mean = 1.0e-3

@@ -4,6 +4,7 @@ from pathlib import Path
 
 from .. import kit
 from ..tables import Tables
+from .. import offsets
 from . import budget, ota, sc_core
 
 # the blocks that the record describes, in the order they are sized
@@ -25,6 +26,7 @@ def size(spec, limits, tables_folder, record_path, trials=ota.TRIALS, seed=ota.S
     cell["corners"] = [corner.name for corner in limits.corners]
 
     caps = sc_core.capacitors(spec, cell)
+    cell["offsets"] = budget.offset_budget(spec, caps["ratio_sigma"])
     switches = sc_core.switches(spec, tables, caps, cell)
     sc = {"capacitors": caps, "switches": switches}
     amplifier = ota.size(tables, spec, cell, sc, trials, seed, progress)
@@ -46,4 +48,11 @@ def size(spec, limits, tables_folder, record_path, trials=ota.TRIALS, seed=ota.S
 
 
 def unmet(record):
-    return record["blocks"]["ota"]["search"]["unmet"]
+    """Every budget that the sizing left unmet, the cell's first."""
+    misses = []
+    split = record["budget"]["offsets"]
+    name = f"p_{offsets.COUNT}_of_{offsets.OF}_lower"
+    if split[name] < split["target"]:
+        misses.append({"corner": "mismatch", "budget": f"offset split, {name}",
+                       "predicted": split[name], "wanted": split["target"]})
+    return misses + record["blocks"]["ota"]["search"]["unmet"]

@@ -1,5 +1,6 @@
 import math
 
+from .. import behaviour, offsets
 from ..spec import SpecError, check_supply
 
 # Share of the cell's current limit that each OTA branch may take in the search
@@ -37,4 +38,25 @@ def cell_budget(spec, limits):
         "i_out_a": tuple(share * current_limit for share in OTA_OUTPUT_SHARE),
         "temp_max": limits.temp_max,
         "swing_v": spec.vr + 0.05,
+    }
+
+
+def offset_budget(spec, ratio_sigma):
+    """The split of the threshold shift and its yield in the behavioural Monte Carlo."""
+    b = spec.budget
+    spread = behaviour.Spread(b.ota_offset_sigma, b.comparator_offset_sigma, b.injection_mean, ratio_sigma)
+    point = offsets.evaluate(spread, spec.vr, spec.fsr_vpp, spec.bits)
+    return {
+        "ota_sigma_v": b.ota_offset_sigma,
+        "comparator_sigma_v": b.comparator_offset_sigma,
+        "injection_mean_v": b.injection_mean,
+        "ratio_sigma": ratio_sigma,
+        "samples": point.samples,
+        "seed": offsets.SEED,
+        "share": point.share,
+        "share_lower": point.lower,
+        f"p_{offsets.COUNT}_of_{offsets.OF}": point.row,
+        f"p_{offsets.COUNT}_of_{offsets.OF}_lower": point.row_lower,
+        f"p_{offsets.OF}_of_{offsets.OF}": point.every,
+        "target": offsets.TARGET,
     }

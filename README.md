@@ -31,6 +31,8 @@ After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `sourc
 | `unacyc layout` | `build/gds/` |
 | `unacyc build` | all of the above in order |
 | `unacyc op` | `build/op/ota.txt`, the OTA's supply current and the saturation margin of each device at every corner (schematic) |
+| `unacyc offsets` | `build/offsets/report.txt`, the behavioural Monte Carlo of the threshold-shift split (see `doc/behaviour.rst`) |
+| `unacyc paper` | nothing; recomputes the reference paper's kT/C, LSB and Table 2 and flags the entry that does not follow (see `doc/paper.rst`) |
 
 Every verb prints the files it wrote, and `tables` and `size` show their progress. A step first removes what it will rewrite and everything made from it, so a failed step leaves no older netlist or GDS behind. The netlist, layout and op steps refuse a sizing record made from another specification or limits file. A specification that cannot be met (kT/C above a tenth of an LSB, an input range outside the supply, a supply range that differs from the corners, no time left to settle) stops every verb with a message that names its keys. The specification holds the designer's inputs only; every limit is read from the limits file.
 
