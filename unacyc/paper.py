@@ -5,6 +5,8 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from scipy.constants import Boltzmann as BOLTZMANN
+
 from . import behaviour
 
 TITLE = "A Versatile 1.4-mW 6-bits CMOS ADC for Pulse-Based UWB Communication Systems"
@@ -12,8 +14,6 @@ CITATION = f'S. Ghamari et al., "{TITLE}"'
 TABLE = "Table 2"
 CAPTION = f"**{TABLE}**"
 DEFAULT_TABLE = "tests/fixtures/ghamari_table2.tsv"
-
-BOLTZMANN = 1.380649e-23
 
 # The paper's figures, from section 3.3 (ADC Cell's Building Blocks) of
 # "A Versatile 1.4-mW 6-bits CMOS ADC for Pulse-Based UWB Communication Systems".

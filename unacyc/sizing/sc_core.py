@@ -1,9 +1,11 @@
 import math
 
+from scipy.constants import Boltzmann as BOLTZMANN
+
 from .. import kit
 from ..spec import SpecError
 
-BOLTZMANN = 1.380649e-23
+
 
 
 def unit_capacitance(side, corner_scale=1.0):
