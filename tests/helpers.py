@@ -3,7 +3,7 @@ from unacyc import kit, sim
 
 def gate_resistance(folder, corner, width, voltage, half=2e-3):
     """Resistance of a transmission gate of minimum length, from op runs at +half and -half around voltage."""
-    size = f"w={width * 1e6:.4g}u l=0.13u ng={kit.fingers(width)}"
+    size = f"w={width * 1e6:.4g}u l=0.13u ng={kit.fingers(width, finger=kit.SWITCH_FINGER)}"
     lines = sim.header("* transmission gate resistance", corner)
     lines += [f"vc c 0 dc {voltage:g}", f"vdn dn c dc {half:g}", f"vsn c sn dc {half:g}",
               "vg g 0 dc {vdd}", "vb b 0 dc {vdd}",

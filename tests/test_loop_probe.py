@@ -25,7 +25,7 @@ def bench_record():
     switch = {"w": 1e-6, "l": 0.13e-6}
     return {"levels": {"vcm": 0.6, "vrefp": 0.8, "vrefn": 0.4, "vthp": 0.7, "vthn": 0.5},
             "blocks": {
-                "sc_core": {"capacitors": {"unit_side": 10e-6, "units": 1},
+                "sc_core": {"ports": ["vg", "vres", "u1", "vcm", "vrefp", "vrefn", "rst", "rst_b", "vdd", "vss"],
                             "switches": {name: switch for name in
                                          ("reset", "transfer", "sample", "reference", "input", "track")}},
                 "ota": {"load": {"comparator": {"w": 1e-6, "l": 0.13e-6, "node_v": 0.6}, "wiring": 1e-15},
@@ -103,7 +103,9 @@ def test_deck_takes_levels_from_the_record():
     lines = loop.deck(record).splitlines()
     for name, value in record["levels"].items():
         assert f"v{name}src {name} 0 {value:g}" in lines
-    # each driven plate reaches vrefp through an NMOS and a PMOS, and each comparator sees its threshold
-    assert sum(line.startswith("X") and " vrefp " in line for line in lines) == 2 * 2 * len(loop.CONFIGURATIONS)
+    # each comparator sees its threshold, and sc_core's reset switch is closed in the reset copy only
     assert sum(line.startswith("xr1") and " vthp " in line for line in lines) == len(loop.CONFIGURATIONS)
+    cores = [line.split() for line in lines if line.startswith("xsc")]
+    assert [core[1:5] for core in cores] == [[f"vg{k}", f"b{k}", f"u1{k}", "vcm"] for k in range(4)]
+    assert [core[7:9] for core in cores] == [["0", "vdd"]] * 3 + [["vdd", "0"]]
     assert ".nodeset v(vg0)=0.55 v(a0)=0.55 v(b0)=0.55" in lines

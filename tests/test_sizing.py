@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
 RECORD = BUILD / "sizing" / "record.json"
 OTA_NETLIST = BUILD / "netlist" / "ota.spice"
+SC_NETLIST = BUILD / "netlist" / "sc_core.spice"
 LIMITS = ROOT / "signoff" / "rsd_cell.limits.toml"
 FAST = ROOT / "tests" / "cases" / "spec_fast.toml"
 CORNER_NAMES = ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
@@ -126,7 +127,7 @@ def test_configurations_by_hand():
 
 def test_transfer_and_reset_switches_against_op_runs(record, cell, tmp_path):
     sc = record["blocks"]["sc_core"]
-    caps, switches = sc["capacitors"], sc["switches"]
+    caps, switches = sc["values"], sc["switches"]
     vcm = record["levels"]["vcm"]
     transfer = gate_resistance(tmp_path / "transfer", corner("ss_cold"), switches["transfer"]["w"], vcm)
     reset = gate_resistance(tmp_path / "reset", corner("ss_cold"), switches["reset"]["w"], vcm)
@@ -223,10 +224,11 @@ def test_faster_clock_sizes_a_faster_ota(record, fast_record):
 
 @pytest.fixture(scope="module")
 def simulated(record, limits, tmp_path_factory):
-    if not OTA_NETLIST.is_file():
-        pytest.fail(f"{OTA_NETLIST} missing: run make build first")
+    for path in (OTA_NETLIST, SC_NETLIST):
+        if not path.is_file():
+            pytest.fail(f"{path} missing: run make build first")
     folder = tmp_path_factory.mktemp("loop")
-    return loop.run_corners(record, OTA_NETLIST, folder, limits.corners, workers=2)
+    return loop.run_corners(record, [OTA_NETLIST, SC_NETLIST], folder, limits.corners, workers=2)
 
 
 @pytest.fixture(scope="module")
@@ -289,7 +291,7 @@ def test_loop_gain_against_a0_beta_by_hand(tables, record, simulated):
     sink = point("M10", nm, x["i_out"], 0.6)
     r1 = 1 / (cascode["gds"] * pair["gds"] / cascode["gm"] + pcascode["gds"] * mirror["gds"] / pcascode["gm"])
     a0 = pair["gm"] * r1 * driver["gm"] / (driver["gds"] + sink["gds"])
-    caps = record["blocks"]["sc_core"]["capacitors"]
+    caps = record["blocks"]["sc_core"]["values"]
     cp = block["predicted"]["corners"]["tt"]["cp"]
     beta = caps["c3"] / (caps["c3"] + caps["c1"] + cp)
     by_hand = 20 * math.log10(a0 * beta)

@@ -42,8 +42,8 @@ def op_point(folder, device, corner_name, length, vgs, vds, vsb, ac=False):
 
 
 def switch_slope(folder, corner_name, voltage):
-    """R times W of a 1 um transmission gate around voltage."""
-    return gate_resistance(folder, corner(corner_name), 1e-6, voltage) * 1e-6
+    """R times W of a transmission gate of the switch tables' finger width around voltage."""
+    return gate_resistance(folder, corner(corner_name), tables.SWITCH_WIDTH, voltage) * tables.SWITCH_WIDTH
 
 
 # GM/ID POINTS

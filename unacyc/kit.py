@@ -36,10 +36,13 @@ WMIN = 0.15e-6
 # Widest finger drawn. The PSP model holds to 10 um a finger; a 60 um
 # single-finger PMOS simulated with a threshold 0.26 V too high at ss_cold.
 FINGER_MAX = 4e-6
+# Finger width of every switch, and of the devices of the switch tables, because the
+# resistance per width of a short finger near mid-rail differs from a 1 um one by up to 1.7 times.
+SWITCH_FINGER = 2e-6
 
 
-def fingers(width, even=False):
-    count = max(1, math.ceil(width / FINGER_MAX - 1e-9))
+def fingers(width, even=False, finger=FINGER_MAX):
+    count = max(1, math.ceil(width / finger - 1e-9))
     if even and count % 2:
         count += 1
     return count

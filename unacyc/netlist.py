@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 # blocks with a subcircuit of their own, in the order they are written
-SUBCIRCUITS = ("ota",)
+SUBCIRCUITS = ("ota", "sc_core")
 
 
 def um(value):
@@ -18,7 +18,7 @@ def device_line(device):
 
 def capacitor_line(capacitor):
     return (f"X{capacitor['name']} {capacitor['plus']} {capacitor['minus']} {capacitor['model']} "
-            f"w={um(capacitor['w'])} l={um(capacitor['l'])} m=1")
+            f"w={um(capacitor['w'])} l={um(capacitor['l'])} m={capacitor.get('m', 1)}")
 
 
 def subcircuit(name, block):

@@ -17,6 +17,7 @@ DEFAULT_FOLDER = Path("build/tables")
 # table devices are one finger of this width, values are stored per metre
 WIDTH = 1e-6
 SWITCH_LENGTH = kit.LMIN
+SWITCH_WIDTH = kit.SWITCH_FINGER
 SWITCH_STEP = 10e-3  # small Vds across a switch, centred on the channel voltage
 
 # OPERATING POINT
@@ -100,11 +101,11 @@ def switch_deck(corner, grid=GRID):
         f"vdn dn c dc {half:g}",
         f"vsn c sn dc {half:g}",
         "vgn gn 0 dc {vdd}",
-        f"xn dn gn sn 0 {nmos} w={_length(WIDTH)} l={_length(SWITCH_LENGTH)}",
+        f"xn dn gn sn 0 {nmos} w={_length(SWITCH_WIDTH)} l={_length(SWITCH_LENGTH)}",
         f"vdp dp c dc {half:g}",
         f"vsp c sp dc {half:g}",
         "vbp bp 0 dc {vdd}",
-        f"xp dp 0 sp bp {pmos} w={_length(WIDTH)} l={_length(SWITCH_LENGTH)}",
+        f"xp dp 0 sp bp {pmos} w={_length(SWITCH_WIDTH)} l={_length(SWITCH_LENGTH)}",
     ]
     vectors = [kit.op_vector(instance, name, quantity)
                for instance, name in (("xn", nmos), ("xp", pmos))
@@ -195,9 +196,9 @@ def _switch_arrays(columns, corner, deck):
 
     arrays = {"switch_v": voltage}
     for kind in SWITCHES:
-        arrays[f"switch_{kind}_r_w"] = SWITCH_STEP / np.maximum(current[kind], FLOOR) * WIDTH
-        arrays[f"switch_{kind}_cj_w"] = junction[kind] / WIDTH
-        arrays[f"switch_{kind}_c_w"] = terminal[kind] / WIDTH
+        arrays[f"switch_{kind}_r_w"] = SWITCH_STEP / np.maximum(current[kind], FLOOR) * SWITCH_WIDTH
+        arrays[f"switch_{kind}_cj_w"] = junction[kind] / SWITCH_WIDTH
+        arrays[f"switch_{kind}_c_w"] = terminal[kind] / SWITCH_WIDTH
     return arrays
 
 
@@ -236,6 +237,7 @@ def build(folder=DEFAULT_FOLDER, corners=(), workers=2, grid=GRID, progress=None
             "process": np.array(corner.process), "cap": np.array(corner.cap),
             "vdd": np.array(corner.vdd), "temp": np.array(corner.temp),
             "width": np.array(WIDTH), "switch_length": np.array(SWITCH_LENGTH),
+            "switch_width": np.array(SWITCH_WIDTH),
             "lengths": grid.axis("lengths"), "vgs": grid.axis("vgs"),
             "vds": grid.axis("vds"), "vsb": grid.axis("vsb"),
         }

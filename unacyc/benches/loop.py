@@ -18,33 +18,14 @@ class MeasureError(ValueError):
 
 
 # DECK
-
-def _switch(name, a, b, on, width, length, vss="0"):
-    """Transmission gate between a and b, held on or off by its gate levels."""
-    gate_n, gate_p = ("vdd", vss) if on else (vss, "vdd")
-    fingers = kit.fingers(width)
-    return [f"X{name}n {a} {gate_n} {b} {vss} {kit.NMOS} w={um(width)} l={um(length)} ng={fingers}",
-            f"X{name}p {a} {gate_p} {b} vdd {kit.PMOS} w={um(width)} l={um(length)} ng={fingers}"]
-
-
-def _unit_caps(name, plus, minus, cap):
-    side = cap["unit_side"]
-    return [f"X{name} {plus} {minus} {kit.MIM} w={um(side)} l={um(side)} m={cap['units']}"]
-
-
-def _reference_select(name, plate, on_vcm, sw):
-    """The three switches of a driven plate: vrefn, vcm and vrefp, with vcm chosen (D = 0) when on."""
-    width, length = sw["reference"]["w"], sw["reference"]["l"]
-    lines = _switch(f"{name}c", plate, "vcm", on_vcm, width, length)
-    lines += _switch(f"{name}p", plate, "vrefp", False, width, length)
-    lines += _switch(f"{name}n", plate, "vrefn", False, width, length)
-    return lines
+# switches of sc_core closed in each configuration; every other one is open
+CLOSED = {"input": ("s1t", "s1m"), "doubling": ("s2t", "s2m"), "hold": ("s2c", "s2a"), "reset": ("rst",)}
 
 
 def configuration(index, name, record):
     """One copy of the integrator loop held in one configuration.
 
-    The OTA output drives node a, the network sees node b, and the Tian
+    The OTA output drives node a, sc_core's vres sees node b, and the Tian
     probe sits between them. The inductor closes the loop at dc only, so
     that switch leakage into the virtual ground cannot push the operating
     point to a rail, and it is an open circuit at 1 kHz.
@@ -52,21 +33,22 @@ def configuration(index, name, record):
     k = index
     sc = record["blocks"]["sc_core"]
     ota = record["blocks"]["ota"]
-    caps, sw, load = sc["capacitors"], sc["switches"], ota["load"]
-    transfer_1 = name == "input"
-    transfer_2 = name == "doubling"
-    track_2 = name == "hold"
-    reset = name == "reset"
+    sw, load = sc["switches"], ota["load"]
+    nodes = {"vg": f"vg{k}", "vres": f"b{k}", "u1": f"u1{k}", "vss": "0"}
+    for control in (port for port in sc["ports"] if port + "_b" in sc["ports"]):
+        on = control in CLOSED[name]
+        nodes[control], nodes[control + "_b"] = ("vdd", "0") if on else ("0", "vdd")
     lines = [f"* {name.upper()}",
              f"xota{k} vcm vg{k} a{k} ibias{k} vdd 0 ota",
              f"ib{k} vdd ibias{k} {ota['bias']['ibias']:g}",
              f"vz{k} a{k} b{k} dc 0 ac 1",
              f"iz{k} 0 b{k} dc 0 ac 0",
-             f"lop{k} b{k} vg{k} 1e12"]
+             f"lop{k} b{k} vg{k} 1e12",
+             f"xsc{k} {' '.join(nodes.get(port, port) for port in sc['ports'])} sc_core"]
 
-    # C3 and its reset switch
-    lines += _unit_caps(f"c3{k}", f"vg{k}", f"b{k}", caps)
-    lines += _switch(f"srst{k}", f"b{k}", f"vg{k}", reset, sw["reset"]["w"], sw["reset"]["l"])
+    # T/H1's sampling switch on C1's driven plate, off
+    lines.append(f"xs1i{k} u1{k} 0 vcm 0 {kit.NMOS} w={um(sw['input']['w'])} "
+                 f"l={um(sw['input']['l'])} ng={kit.fingers(sw['input']['w'])}")
 
     # comparator input pairs, vres against each threshold, and wiring on vres
     comparator = load["comparator"]
@@ -77,29 +59,7 @@ def configuration(index, name, record):
     lines.append(f"vq{k} q{k} 0 {comparator['node_v']:g}")
     lines.append(f"cwire{k} b{k} 0 {load['wiring']:g}")
 
-    # C1, top plate t1 and driven plate u1
-    lines += _unit_caps(f"c1{k}", f"t1{k}", f"u1{k}", caps)
-    lines += _switch(f"s1t{k}", f"t1{k}", f"vg{k}", transfer_1, sw["transfer"]["w"], sw["transfer"]["l"])
-    lines += _switch(f"s1c{k}", f"t1{k}", "vcm", False, sw["sample"]["w"], sw["sample"]["l"])
-    lines += _reference_select(f"s1r{k}", f"u1{k}", transfer_1, sw)
-    lines.append(f"xs1i{k} u1{k} 0 vcm 0 {kit.NMOS} w={um(sw['input']['w'])} "
-                 f"l={um(sw['input']['l'])} ng={kit.fingers(sw['input']['w'])}")
-
-    # C2, plate t2 on the virtual-ground side and plate u2 tracking vres
-    lines += _unit_caps(f"c2{k}", f"t2{k}", f"u2{k}", caps)
-    lines += _switch(f"s2t{k}", f"t2{k}", f"vg{k}", transfer_2, sw["transfer"]["w"], sw["transfer"]["l"])
-    lines += _switch(f"s2c{k}", f"t2{k}", "vcm", track_2, sw["sample"]["w"], sw["sample"]["l"])
-    lines += _switch(f"s2a{k}", f"u2{k}", f"b{k}", track_2, sw["track"]["w"], sw["track"]["l"])
-    lines += _reference_select(f"s2r{k}", f"u2{k}", transfer_2, sw)
-
-    # A plate whose switches are all off sees only their leakage, about 1 pS at ss_cold, and
-    # there every stepping method of the operating point fails. An inductor to vcm holds such
-    # a plate at dc and is open at every frequency of the sweep.
     vcm = record["levels"]["vcm"]
-    if not transfer_1:
-        lines += [f"ldc1t{k} t1{k} vcm 1e12", f"ldc1u{k} u1{k} vcm 1e12"]
-    if not (transfer_2 or track_2):
-        lines += [f"ldc2t{k} t2{k} vcm 1e12", f"ldc2u{k} u2{k} vcm 1e12"]
     lines.append(f".nodeset v(vg{k})={vcm:g} v(a{k})={vcm:g} v(b{k})={vcm:g}")
     return lines
 
@@ -112,6 +72,11 @@ def deck(record, output=OUTPUT):
     """
     levels = record["levels"]
     lines = ["* loop gain of the integrator in four configurations, Tian probe at the OTA output",
+             # A plate of sc_core whose switches are all open sees only their leakage, about
+             # 1 pS at ss_cold, where every stepping method of the operating point then fails.
+             # A 100 GOhm shunt on every node gives such a plate a dc path; it moves the loop
+             # gain at 1 kHz by 0.02 dB at tt, where the operating point converges without it.
+             ".option rshunt=1e11",
              "vsup vdd 0 {vdd}"]
     lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn", "vthp", "vthn")]
     for index, name in enumerate(CONFIGURATIONS):
@@ -135,20 +100,20 @@ def deck(record, output=OUTPUT):
     return "\n".join(lines) + "\n"
 
 
-def corner_deck(record, corner, ota_file):
-    """The loop bench for one corner on a given OTA netlist (schematic or extracted)."""
+def corner_deck(record, corner, subcircuits):
+    """The loop bench for one corner on given netlists of ota and sc_core (schematic or extracted)."""
     body = deck(record).splitlines()
     lines = sim.header(body[0], corner)
-    lines.append(f".include {Path(ota_file).resolve()}")
+    lines += [f".include {Path(path).resolve()}" for path in subcircuits]
     lines += body[1:]
     return "\n".join(lines) + "\n"
 
 
-def run_corners(record, ota_file, folder, corners, workers=2):
+def run_corners(record, subcircuits, folder, corners, workers=2):
     """Loop figures at every corner, one run folder per corner."""
     jobs = []
     for corner in corners:
-        path = sim.prepare(Path(folder) / corner.name, corner_deck(record, corner, ota_file), "loop.sp")
+        path = sim.prepare(Path(folder) / corner.name, corner_deck(record, corner, subcircuits), "loop.sp")
         jobs.append(sim.Job(path, ("loop_bench_done",)))
     sim.run_many(jobs, workers)
     return {corner.name: file_figures(Path(job.deck).parent / OUTPUT)

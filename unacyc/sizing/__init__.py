@@ -27,8 +27,10 @@ def size(spec, limits, tables_folder, record_path, trials=ota.TRIALS, seed=ota.S
 
     caps = sc_core.capacitors(spec, cell)
     cell["offsets"] = budget.offset_budget(spec, caps["ratio_sigma"])
-    switches = sc_core.switches(spec, tables, caps, cell)
-    sc = {"capacitors": caps, "switches": switches}
+    switched = sc_core.switches(spec, tables, caps, cell, limits.bound("th_bandwidth", "min") * 1e6)
+    sc = {"ports": list(sc_core.PORTS), "devices": switched["devices"],
+          "capacitors": sc_core.capacitor_devices(caps), "values": caps, "switches": switched["summary"],
+          "switch_table": switched["table"], "charge_ratio": switched["charge_ratio"]}
     amplifier = ota.size(tables, spec, cell, sc, trials, seed, progress)
 
     record = {

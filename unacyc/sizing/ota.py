@@ -292,7 +292,7 @@ def evaluate(tables, spec, budget, sc, load, x, unmet=None):
         device_list, cap_list = devices(tables, spec, x)
     except (SizingError, TableError):
         return None, None, 1e3
-    parts = {"devices": device_list, "capacitors": cap_list, "caps": sc["capacitors"],
+    parts = {"devices": device_list, "capacitors": cap_list, "caps": sc["values"],
              "switches": sc["switches"], "load": load}
     predictions = {}
     shortfall = 0.0
