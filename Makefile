@@ -25,7 +25,7 @@ NETLIST_SOURCES = unacyc/kit.py unacyc/netlist.py $(wildcard unacyc/benches/*.py
 LAYOUT_SOURCES = unacyc/kit.py $(wildcard unacyc/layout/*.py)
 
 # BUILD
-build: $(OUT)/netlist/.done $(OUT)/gds/.done
+build: $(OUT)/netlist/.done $(OUT)/gds/check.txt
 
 # The hash of the specification and the limits is rewritten only when their
 # content or the specification's path changes, so that the build follows
@@ -46,6 +46,10 @@ $(OUT)/netlist/.done: $(OUT)/sizing/record.json $(NETLIST_SOURCES)
 
 $(OUT)/gds/.done: $(OUT)/sizing/record.json $(LAYOUT_SOURCES)
 	$(UNACYC) layout --spec $(SPEC) --out $(OUT)
+
+# the layout check of the matched groups fails the build
+$(OUT)/gds/check.txt: $(OUT)/gds/.done
+	$(UNACYC) check --spec $(SPEC) --out $(OUT)
 
 # TESTS AND SIGN-OFF
 # A part prints its wall time and appends "part seconds status" to $(TIMES).

@@ -241,3 +241,35 @@ def test_entry_point_runs_the_command(capsys, monkeypatch):
     main = getattr(importlib.import_module(module), function)
     assert main(["spec"]) == 0
     assert "lsb" in capsys.readouterr().out
+
+
+# LAYOUT CHECK
+def test_check_needs_the_layout(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    assert cli.main(["check", "--out", str(tmp_path)]) == 1
+    assert "gds/.done is missing" in capsys.readouterr().err
+
+
+def test_check_failure_fails_the_step(tmp_path, capsys, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / ".done").write_text("\n")
+
+    def failing(folder, cells):
+        raise cli.layout_check.CheckError("ota pair: device inp: centroid 12 nm off the centre")
+    monkeypatch.setattr(cli.layout_check, "check_folder", failing)
+    assert cli.main(["check", "--out", str(tmp_path)]) == 1
+    assert "centroid 12 nm off" in capsys.readouterr().err
+    assert not (tmp_path / "gds" / "check.txt").exists()
+
+
+def test_check_covers_every_drawn_cell_with_groups(tmp_path, monkeypatch):
+    monkeypatch.chdir(ROOT)
+    (tmp_path / "gds").mkdir()
+    (tmp_path / "gds" / ".done").write_text("\n")
+    asked = []
+    monkeypatch.setattr(cli.layout_check, "check_folder",
+                        lambda folder, cells: asked.append(cells) or [f"{name}.gds:{name}" for name in cells])
+    assert cli.main(["check", "--out", str(tmp_path)]) == 0
+    assert asked == [[name for name in cli.layout_check.GROUPS if name in cli.layout.WRITERS]]
+    assert "ota" in asked[0]

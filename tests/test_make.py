@@ -38,7 +38,7 @@ def age(path, seconds=3600):
 
 def test_first_build_runs_every_step(project):
     _, make = project
-    assert make() == ["tables", "size", "netlist", "layout"]
+    assert make() == ["tables", "size", "netlist", "layout", "check"]
     assert make() == []
 
 
@@ -54,4 +54,4 @@ def test_changed_spec_rebuilds_even_when_older(project):
     make()
     spec.write_text(spec.read_text().replace("clock_hz = 10e6", "clock_hz = 12e6"))
     age(spec)
-    assert make() == ["size", "netlist", "layout"]
+    assert make() == ["size", "netlist", "layout", "check"]

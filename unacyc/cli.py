@@ -8,6 +8,7 @@ from pathlib import Path
 from . import benches, layout, netlist, offsets, paper, sizing, tables
 from . import spec as specification
 from .benches import ota_op
+from .layout import check as layout_check
 from .sim import SimError
 
 DONE = ".done"
@@ -192,6 +193,23 @@ def run_offsets(args, spec):
     _wrote("offsets", [folder / "report.txt"])
 
 
+def run_check(args, spec):
+    folder = args.out / "gds"
+    report = folder / "check.txt"
+    report.unlink(missing_ok=True)
+    if not (folder / DONE).is_file():
+        raise StepError(f"{folder / DONE} is missing; run `unacyc layout` first")
+    cells = [name for name in layout_check.GROUPS if name in layout.WRITERS]
+    try:
+        checked = layout_check.check_folder(folder, cells)
+    except layout_check.CheckError as error:
+        raise StepError(f"layout check failed:\n{error}") from None
+    report.write_text("".join(f"{item}: matched groups pass\n" for item in checked))
+    for item in checked:
+        _say("check", f"{item}: matched groups pass")
+    _wrote("check", [report])
+
+
 STEPS = {
     "spec": run_spec,
     "tables": run_tables,
@@ -202,6 +220,7 @@ STEPS = {
     "op": run_op,
     "paper": run_paper,
     "offsets": run_offsets,
+    "check": run_check,
 }
 
 
@@ -241,6 +260,8 @@ def parser():
     verbs.add_parser("build", parents=[common], help="tables, size, netlist and layout in order")
     verbs.add_parser("op", parents=[common],
                      help="OTA current and saturation margins at every corner (schematic)")
+    verbs.add_parser("check", parents=[common],
+                     help="layout check of the matched groups in the GDS of the build")
     verbs.add_parser("offsets", parents=[common],
                      help="behavioural Monte Carlo of the threshold-shift split")
     verb = verbs.add_parser("paper", parents=[common],

@@ -8,7 +8,7 @@ args = sys.argv[1:]
 verb = args[2]
 out = Path(args[args.index("--out") + 1])
 made = {"tables": "tables/.done", "size": "sizing/record.json", "netlist": "netlist/.done",
-        "layout": "gds/.done"}[verb]
+        "layout": "gds/.done", "check": "gds/check.txt"}[verb]
 (out / made).parent.mkdir(parents=True, exist_ok=True)
 (out / made).write_text("stub\n")
 with open(out / "steps.txt", "a") as log:

@@ -1,10 +1,10 @@
 import json
 from pathlib import Path
 
-from . import loop
+from . import inject, loop
 
 # bench decks written by the netlist step, by the name the sign-off knows them under
-BENCHES = {loop.NAME: loop}
+BENCHES = {loop.NAME: loop, inject.NAME: inject}
 
 
 def write_decks(record_path, folder):

@@ -58,15 +58,18 @@ def check(gds_path, cell_name=None, groups=None):
         groups = GROUPS.get(name)
         if groups is None:
             return [f"{path}: cell {name} has no matched groups in the table"]
+    if not isinstance(groups, dict):
+        return [f"{path}: the groups of cell {name} are not a table"]
     if not groups:
         return [f"{path}: no groups to check in cell {name}"]
-
     for group, config in groups.items():
         kind = config.get("kind") if isinstance(config, dict) else None
         if kind not in NEEDED:
             return [f"{name} {group}: unknown kind {kind}"]
-        if kind == "mos" and len(config.get("gates", ())) < 2:
-            return [f"{name} {group}: a MOS group needs two or more gate nets"]
+        gates = config.get("gates")
+        if kind == "mos" and not (isinstance(gates, (list, tuple)) and len(set(gates)) == len(gates) >= 2
+                                  and all(isinstance(gate, str) for gate in gates)):
+            return [f"{name} {group}: a MOS group needs two or more distinct gate nets, not {gates}"]
 
     absent = _absent_layers(layout, cell)
     orientation = _mim_orientations(layout, cell)
@@ -309,26 +312,25 @@ def orientation_failures(prefix, counts):
 
 
 def ring_failures(prefix, extraction, group):
-    """The substrate tie ring around group: its Activ and its Metal1 must each close around it.
+    """The substrate tie ring of group: its Activ and its Metal1 must each close around the group.
 
-    Returns (failures, net of the ring or None).
+    The ring is the ptap polygon with the smallest bounding box that holds the group's, so that a
+    gap in it is found even when a larger ring encloses it. Returns (failures, net of the ring or None).
     """
     flat = extraction.flat
     ptap = ((flat["Activ"] & flat["pSD"]) - flat["NWell"]).merged()
-    rings = [polygon for polygon in ptap.each() if _encloses(polygon, group)]
+    extent = group.bbox()
+    around = [polygon for polygon in ptap.each() if extent.inside(polygon.bbox())]
+    if not around:
+        return [f"{prefix}: no guard ring of ptap Activ around the group"], None
+    ring = min(around, key=lambda polygon: polygon.bbox().area())
     failures = []
-    net = None
-    if rings:
-        ring = min(rings, key=lambda polygon: polygon.area())
-        net = extraction.net("diffusion", inner_point(ring))
-        candidates = db.Region(ring)
-    else:
+    if not _encloses(ring, group):
         failures.append(f"{prefix}: the guard ring's Activ is not closed around the group")
-        candidates = ptap
-    metal = flat["Metal1"].interacting(candidates)
+    metal = flat["Metal1"].interacting(db.Region(ring))
     if not any(_encloses(polygon, group) for polygon in metal.each()):
         failures.append(f"{prefix}: the guard ring's Metal1 is not closed around the group")
-    return failures, net
+    return failures, extraction.net("diffusion", inner_point(ring))
 
 
 def _encloses(polygon, group):
@@ -430,7 +432,7 @@ def _check_mos(extraction, prefix, gate_names):
                   for net in (finger.before, finger.after) if net is not None}
         counts[name] = Counter()
         for finger in (f for f in fingers if f.device == name):
-            side = _source_side(finger, others, ring_net, along_x[finger.row])
+            side = _source_side(finger, others, along_x[finger.row])
             if side is None:
                 center = finger.box.center()
                 unknown.append(f"{prefix} {name}: cannot tell the source of its finger at "
@@ -443,12 +445,10 @@ def _check_mos(extraction, prefix, gate_names):
                                                     for name, counter in counts.items()})
 
 
-def _source_side(finger, others, ring_net, along_x):
+def _source_side(finger, others, along_x):
+    """The side of the finger's source, the one of its diffusion nets that the other devices also reach."""
     sides = ("left", "right") if along_x else ("below", "above")
-    ends = [net for net in (finger.before, finger.after) if net is not None]
-    candidates = {net for net in ends if net in others}
-    if len(candidates) != 1 and ring_net in ends:
-        candidates = {ring_net}
+    candidates = {net for net in (finger.before, finger.after) if net is not None and net in others}
     if len(candidates) != 1:
         return None
     source = candidates.pop()
@@ -471,10 +471,20 @@ def _mim_orientations(layout, cell):
         if owner.cell_index() != cell.cell_index() and owner.shapes(index).size() == 1:
             trans = shapes.trans()
             box = (trans * shapes.shape().polygon).bbox()
-            angle = round(trans.angle) % 360
-            found[(box.left, box.bottom, box.right, box.top)] = f"{'M' if trans.is_mirror() else 'R'}{angle}"
+            found[(box.left, box.bottom, box.right, box.top)] = _code(trans)
         shapes.next()
     return found
+
+
+def _code(trans):
+    """KLayout's name of an instance's rotation and mirror (r0 to r270, m0 to m135), with any magnification."""
+    if trans.is_ortho():
+        code = str(trans.s_trans()).split()[0]
+    else:
+        code = f"{'m' if trans.is_mirror() else 'r'}{trans.angle:g}"
+    if abs(trans.mag - 1) > 1e-9:
+        code += f" x{trans.mag:g}"
+    return code
 
 
 def _check_mim(extraction, prefix, hierarchy):
@@ -511,7 +521,7 @@ def _check_mim(extraction, prefix, hierarchy):
     if not pairs:
         return [f"{prefix}: every MIM unit is a dummy"]
     names = _mim_names(extraction, pairs)
-    devices = {names[pair]: members for pair, members in pairs.items()}
+    devices = {names[pair]: pairs[pair] for pair in sorted(pairs, key=lambda pair: names[pair])}
     device_of = {id(unit): names[pair] for pair, members in pairs.items() for unit in members}
 
     group = db.Region([unit.box for unit in units])

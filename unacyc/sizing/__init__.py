@@ -40,6 +40,7 @@ def size(spec, limits, tables_folder, record_path, trials=ota.TRIALS, seed=ota.S
         "limits": str(limits.source),
         "hashes": input_hashes(spec.source, limits.source),
         "levels": spec.levels(),
+        "timing": {"period_s": spec.period, "duty": spec.duty, "gap_s": spec.timing.gap_s},
         "budget": cell,
         "blocks": {"sc_core": sc, "ota": amplifier},
     }
