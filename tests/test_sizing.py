@@ -8,7 +8,7 @@ import pytest
 from helpers import gate_resistance
 from unacyc import kit, sim, sizing
 from unacyc import spec as specification
-from unacyc.benches import loop, ota_op
+from unacyc.benches import loop, ota_op, vg_node
 from unacyc.sizing import budget, ota, sc_core
 from unacyc.spec import SpecError
 from unacyc.tables import Tables
@@ -127,12 +127,14 @@ def test_configurations_by_hand():
 
 def test_transfer_and_reset_switches_against_op_runs(record, cell, tmp_path):
     sc = record["blocks"]["sc_core"]
-    caps, switches = sc["values"], sc["switches"]
+    caps, table = sc["values"], sc["switch_table"]
     vcm = record["levels"]["vcm"]
-    transfer = gate_resistance(tmp_path / "transfer", corner("ss_cold"), switches["transfer"]["w"], vcm)
-    reset = gate_resistance(tmp_path / "reset", corner("ss_cold"), switches["reset"]["w"], vcm)
-    # the transfer switch takes a fifth of the settling time constant (5.79 ns at 40 ns and 0.1 %)
-    assert transfer * caps["c1"] <= 40e-9 / math.log(1000) / 5 * 1.1
+    cold = corner("ss_cold")
+    # equal NMOS and PMOS widths here, a little more resistance than the drawn gates with a wider PMOS
+    transfer = sum(gate_resistance(tmp_path / name, cold, table[name]["w"], vcm) for name in ("s1t", "s1m"))
+    reset = gate_resistance(tmp_path / "rst", cold, table["rst"]["w"], vcm)
+    # the series pair of the transfer path takes a fifth of the settling time constant (5.79 ns)
+    assert transfer * caps["c1"] <= 40e-9 / math.log(1000) / 5 * 1.05
     # the reset switch clears 200 mV on C3 to 0.1 mV within the 48 ns of a phase
     assert 48e-9 / (reset * caps["c3"]) >= math.log(0.2 / 1e-4)
 
@@ -315,3 +317,21 @@ def test_record_holds_the_offset_split_and_its_yield(record):
     assert split["p_38_of_40_lower"] >= 0.99
     assert split["p_40_of_40"] < split["p_38_of_40"] <= 1.0
     assert split["ratio_sigma"] == pytest.approx(0.00177, rel=0.01)
+
+
+# SC_CORE'S VIRTUAL GROUND AGAINST THE SIZING
+
+@pytest.fixture(scope="module")
+def virtual_ground(record, tmp_path_factory):
+    folder = tmp_path_factory.mktemp("vg_node")
+    return {name: vg_node.compare(record, vg_node.run(record, corner(name), [SC_NETLIST], folder), name)
+            for name in ("tt", "ss_cold")}
+
+
+def test_parasitic_on_the_virtual_ground_against_the_estimate(virtual_ground):
+    # a factor of 1.5 either way, which a doubled junction or plate estimate would break
+    assert 1 / 1.5 <= virtual_ground["tt"]["cp_ratio"] <= 1.5, virtual_ground["tt"]
+
+
+def test_transfer_path_resistance_against_the_switch_table(virtual_ground):
+    assert 1 / 1.5 <= virtual_ground["ss_cold"]["r_ratio"] <= 1.5, virtual_ground["ss_cold"]

@@ -7,7 +7,7 @@ from pathlib import Path
 
 from . import benches, layout, netlist, offsets, paper, sizing, tables
 from . import spec as specification
-from .benches import ota_op
+from .benches import ota_op, vg_node
 from .layout import check as layout_check
 from .sim import SimError
 
@@ -20,6 +20,7 @@ REWRITES = {
     "netlist": ("netlist",),
     "layout": ("gds",),
     "op": ("op",),
+    "parasitics": ("parasitics",),
     "offsets": ("offsets",),
 }
 
@@ -210,6 +211,32 @@ def run_check(args, spec):
     _wrote("check", [report])
 
 
+def run_parasitics(args, spec):
+    _clear(args, "parasitics")
+    _, record = _record(args, "parasitics")
+    if not args.netlist.is_file():
+        raise StepError(f"{args.netlist} is missing")
+    corners = {corner.name: corner for corner in specification.corners(args.limits)}
+    folder = args.out / "parasitics"
+    lines = [f"virtual ground of sc_core from {args.netlist}"]
+    results = {}
+    for name in ("tt", "ss_cold"):
+        try:
+            figures = vg_node.run(record, corners[name], [args.netlist], folder / "runs")
+            results[name] = vg_node.compare(record, figures, name)
+        except (SimError, vg_node.MeasureError) as error:
+            raise StepError(str(error)) from None
+    typical, cold = results["tt"], results["ss_cold"]
+    lines.append(f"Cp in hold at tt: {typical['cp'] * 1e15:.1f} fF against {typical['cp_estimate'] * 1e15:.1f} fF "
+                 f"in the sizing model (ratio {typical['cp_ratio']:.2f})")
+    lines.append(f"transfer path at ss_cold: {cold['r_transfer'] / 1e3:.2f} kOhm against "
+                 f"{cold['r_estimate'] / 1e3:.2f} kOhm from the switch table (ratio {cold['r_ratio']:.2f})")
+    text = "\n".join(lines) + "\n"
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    _wrote("parasitics", [folder / "report.txt"])
+
+
 STEPS = {
     "spec": run_spec,
     "tables": run_tables,
@@ -221,6 +248,7 @@ STEPS = {
     "paper": run_paper,
     "offsets": run_offsets,
     "check": run_check,
+    "parasitics": run_parasitics,
 }
 
 
@@ -260,6 +288,10 @@ def parser():
     verbs.add_parser("build", parents=[common], help="tables, size, netlist and layout in order")
     verbs.add_parser("op", parents=[common],
                      help="OTA current and saturation margins at every corner (schematic)")
+    verb = verbs.add_parser("parasitics", parents=[common],
+                            help="sc_core's virtual-ground capacitance and transfer-path resistance")
+    verb.add_argument("--netlist", type=Path, default=Path("build/netlist/sc_core.spice"),
+                      help="sc_core netlist, schematic or extracted (default: %(default)s)")
     verbs.add_parser("check", parents=[common],
                      help="layout check of the matched groups in the GDS of the build")
     verbs.add_parser("offsets", parents=[common],

@@ -241,6 +241,7 @@ def predict(tables, spec, parts, x, corner, swing):
     r_reset = tg.r_w(spec.vcm) / sw["reset"]["w"]
 
     result = {"a0_db": 20 * math.log10(a0), "gm1": gm1, "gm_out": out_stage["gm"], "cp": cp,
+              "cp_parts": {"pair": c_in, "switches": c_sw_vg, "plates": c_plates},
               "unity_hz": gm1 / (2 * math.pi * cc), "headroom": point["headroom"],
               "nodes": point["nodes"], "configs": {}}
     for name, config in configs.items():
