@@ -119,9 +119,12 @@ rest.
        of each device's units about the group centre and equal orientation
        counts, and names the device. The planted fault mirrors one device
        about an axis off the centre.
-     - Layout check tests on small generated GDS files, and the
-       centroid_mirror fault run.
-     - Layout check, not built. Stays on pending.
+     - tests/test_layout_check.py (the drawn patterns pass; a flipped unit,
+       units on another device's sites, the off-centre mirror, a missing
+       dummy, a ring with a 5 nm gap, a centroid just past 10 nm and missing or
+       garbled files fail), ``unacyc check`` on every build from ``make``, and
+       the centroid_mirror fault in the sign-off.
+     - Covered in this release.
    * - DR-08
      - serious
      - Clearing the decision latches at reset erases the last decision about
@@ -287,7 +290,10 @@ integrator with the larger comparator load of R3-15.
        move off the conductance minimum.
      - The step bench at ss_cold, and a hand check of the series resistance
        against the switch table.
-     - sc_core with its switch sizing and the step bench are not built. Stays
+     - The series sizing is built (``unacyc/sizing/sc_core.py``), and
+       tests/test_sizing.py::test_transfer_path_resistance_against_the_switch_table
+       checks the series resistance of sc_core's transfer path against the
+       switch table (``unacyc parasitics``). The step bench is not built. Stays
        on pending as ``unacyc:review:R3-03``.
    * - R3-04
      - serious
@@ -418,9 +424,11 @@ integrator with the larger comparator load of R3-15.
        drawn finger width.
      - The reset-memory figure and the step bench at ss_cold, and a table point
        at the drawn finger width against an op run.
-     - sc_core, the vcm search and switch tables at the drawn finger width are
-       not built. The tables are still made from a 1 µm device and vcm is
-       taken from the specification. Stays on pending as
+     - The switch tables are made from a 2 µm finger, the width every switch
+       is drawn with, and tests/test_tables.py::test_switch_resistance_against_op_slope
+       checks them at that width. vcm stays at the specification's 0.60 V,
+       outside 0.52 to 0.59 V, and is not searched; the reset-memory figure and
+       the step bench are not built. Stays on pending as
        ``unacyc:review:R3-13``.
    * - R3-14
      - serious
@@ -465,8 +473,13 @@ integrator with the larger comparator load of R3-15.
      - A transient of the extracted sc_core with the OTA at tt, 1.08 V and
        every corner that prints the mean shift, and the behavioural Monte Carlo
        with that mean.
-     - sc_core with its balanced switches and the behavioural model are not
-       built. Stays on pending as ``unacyc:review:R3-16``.
+     - The vcm-node switches have their PMOS widened by the ratio of the
+       channel charges at vcm. The bench ``inject`` runs on the extracted ota
+       and sc_core at every corner in the sign-off, and
+       tests/test_inject.py::test_mean_injection_shift_within_1_mv holds the
+       shift within 1 mV on the schematic at every corner and at tt with
+       1.08 V. The behavioural Monte Carlo carries a 1 mV mean
+       (doc/behaviour.rst). Covered in this release.
    * - R3-17
      - serious
      - A Monte Carlo of 100 copies of the redesigned NMOS-input OTA at tt gives

@@ -73,19 +73,27 @@ def test_sources_give_both_polarities():
 
 # MEASUREMENT
 
-def test_shift_by_hand():
-    # V' = 2 V + 0.4 mV from V(1) = 0.3 mV
-    residues = [0.3e-3]
+def test_shift_and_gain_by_hand():
+    # V' = 1.99 V + 0.4 mV from V(1) = 5 mV
+    residues = [5e-3]
     for _ in range(5):
-        residues.append(2 * residues[-1] + 0.4e-3)
-    mean, spread = inject.shift(residues)
-    assert mean == pytest.approx(0.4e-3) and spread == pytest.approx(0.0, abs=1e-12)
+        residues.append(1.99 * residues[-1] + 0.4e-3)
+    offset, gain, deviation = inject.shift(residues, 0.2)
+    assert offset == pytest.approx(0.4e-3, abs=1e-9) and gain == pytest.approx(1.99)
+    assert deviation == pytest.approx(0.0, abs=1e-9)
 
 
-@pytest.mark.parametrize("residues", [[1e-3, 2e-3], [1e-3, float("nan"), 3e-3], [[1e-3, 2e-3, 3e-3]]])
-def test_shift_needs_three_finite_residues(residues):
+def test_pairs_beyond_the_reference_are_left_out():
+    # the last pair leaves the linear range and would bend the fit
+    residues = [20e-3, 40.5e-3, 81.5e-3, 163.5e-3, 250e-3]
+    offset, gain, _ = inject.shift(residues, 0.2)
+    assert offset == pytest.approx(0.5e-3, abs=1e-6) and gain == pytest.approx(2.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("residues", [[1e-3, 0.3, 0.5], [1e-3, float("nan"), 3e-3], [[1e-3, 2e-3, 3e-3]]])
+def test_shift_needs_two_doublings_in_range(residues):
     with pytest.raises(inject.MeasureError):
-        inject.shift(residues)
+        inject.shift(residues, 0.2)
 
 
 def post(folder, text):
@@ -96,10 +104,10 @@ def post(folder, text):
 
 
 def test_post_script_prints_the_shift(tmp_path):
-    values = [0.3e-3 * 2 ** k + 0.4e-3 * (2 ** k - 1) for k in range(6)]
+    values = [5e-3 * 2 ** k + 0.4e-3 * (2 ** k - 1) for k in range(6)]
     completed = post(tmp_path, "".join(f"residue_{k + 1} = {value:.9e}\n" for k, value in enumerate(values)))
     assert completed.returncode == 0, completed.stderr
-    assert "injection_shift_mv = 0.4000" in completed.stdout
+    assert "injection_shift_mv = 0.4000" in completed.stdout and "doubling_gain = 2.00000" in completed.stdout
 
 
 @pytest.mark.parametrize("text", ["residue_1 = 1e-3\nresidue_2 = 2e-3\n", "residue_1 = x\n", ""])
@@ -133,13 +141,19 @@ def shifts(tmp_path_factory):
         lines = sim.header(body[0], corner) + [f".include {path}" for path in NETLISTS] + body[1:]
         jobs.append(sim.Job(sim.prepare(folder / corner.name, lines, "inject.sp"), inject.NAMES))
     results = sim.run_many(jobs, workers=2)
-    return {corner.name: inject.shift([values[name] for name in inject.NAMES])
+    return {corner.name: inject.shift([values[name] for name in inject.NAMES], 0.2)
             for corner, values in zip([*corners, low], results)}
 
 
 def test_mean_injection_shift_within_1_mv(shifts):
     assert len(shifts) == 6
-    for corner, (mean, spread) in shifts.items():
-        assert abs(mean) <= 1e-3, (corner, mean)
-        # the shift is the same at every doubling, or the residue is not linear in it
-        assert spread <= 0.25e-3, (corner, spread)
+    for corner, (offset, gain, deviation) in shifts.items():
+        assert abs(offset) <= 1e-3, (corner, offset)
+        # the residues lie on one line, or the shift is not a property of the doubling
+        assert deviation <= 0.25e-3, (corner, deviation)
+
+
+def test_doubling_gain_within_the_ratio_budget(shifts):
+    # the behavioural model tolerates a C2/C3 error of 0.35 %
+    for corner, (offset, gain, deviation) in shifts.items():
+        assert abs(gain / 2 - 1) <= 0.0035, (corner, gain)

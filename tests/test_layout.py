@@ -1,13 +1,20 @@
+import importlib.util
 import json
+import shutil
+import subprocess
+from collections import Counter
 from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from unacyc.layout import build_all, cell, devices, ota, placer, router, tech, write_ota
+from unacyc.layout import build_all, cell, devices, ota, placer, router, sc_core, tech, write_ota
 
+ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
 EXAMPLE = CASES / "ota_record_example.json"
+FULL_EXAMPLE = CASES / "sc_core_record_example.json"
+FAULT = Path(__file__).parent / "faults" / "centroid_mirror.patch"
 
 
 def new_layout():
@@ -156,6 +163,40 @@ def test_via_stack_reaches_top_metal():
     for metal in ("Metal2", "Metal3", "Metal4", "Metal5"):
         assert region(layout, block.cell, metal).area() >= tech.MN_AREA
     assert region(layout, block.cell, "TopMetal1").bbox().width() >= tech.TM1_W
+
+
+@pytest.mark.parametrize("side, fails", [(1135, True), (1140, False)])
+def test_mim_unit_side_limit(side, fails):
+    if fails:
+        with pytest.raises(ValueError, match="MIM side"):
+            devices.mim_unit(new_layout(), "u", side, 5000, "p", "m")
+    else:
+        devices.mim_unit(new_layout(), "u", side, 5000, "p", "m")
+
+
+def test_mim_unit_pins_on_grid_and_island_as_close_as_allowed():
+    layout = new_layout()
+    block = devices.mim_unit(layout, "u", 4000, 4000, "p", "m")
+    pins = {pin.net: pin.box.center() for pin in block.pins}
+    assert all(point.x % tech.PITCH == 0 and point.y % tech.PITCH == 0 for point in pins.values())
+    plate = db.Box(0, 0, 4000, 4000).enlarged(tech.MIM_M5_ENC, tech.MIM_M5_ENC)
+    island = db.Region([shape.box for shape in block.shapes if shape.layer == "Metal5" and shape.net == "p"]).bbox()
+    assert devices.MIM_PLATE_S <= island.left - plate.right < devices.MIM_PLATE_S + tech.PITCH
+    assert pins["m"].x == plate.left
+    metal5 = db.Region([shape.box for shape in block.shapes if shape.layer == "Metal5" and shape.net == "m"]).merged()
+    assert metal5.count() == 1 and metal5.bbox().contains(pins["m"])
+
+
+def test_place_renamed_gives_the_instance_its_own_nets():
+    layout = new_layout()
+    unit = devices.mim_unit(layout, "u", 4000, 4000, "plus", "minus")
+    parent = devices.Block(layout, "p")
+    pins = devices.place_renamed(parent, unit, db.Trans(6000, 1200), {"plus": "t1", "minus": "u1"})
+    assert sorted(pin.net for pin in pins) == ["t1", "u1"]
+    assert {shape.net for shape in parent.shapes} == {"t1", "u1"}
+    moved = sorted((pin.box.left, pin.box.bottom) for pin in unit.pins)
+    assert sorted((pin.box.left - 6000, pin.box.bottom - 1200) for pin in pins) == moved
+    assert parent.pins == [] and parent.cell.child_instances() == 1
 
 
 # PLACER
@@ -397,6 +438,67 @@ def test_cell_routing_order_names_every_net_once(order, message):
         top.route(order)
 
 
+@pytest.mark.parametrize("gap, fails", [(cell.BLOCK_GAP, False), (cell.BLOCK_GAP - tech.PITCH, True)])
+def test_cell_place_keeps_the_block_gap(gap, fails):
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    box = top.stack(strap_block(layout, "b0", 6000, 3000, ["a"])).bbox()
+    block = strap_block(layout, "b1", 3000, 3000, ["a"])
+    if fails:
+        with pytest.raises(ValueError, match="closer than"):
+            top.place(block, box.right + gap, box.bottom)
+    else:
+        assert top.place(block, box.right + gap, box.bottom).bbox().left - box.right == gap
+        with pytest.raises(ValueError, match="stacked after"):
+            top.stack(strap_block(layout, "b2", 3000, 3000, ["a"]))
+
+
+@pytest.mark.parametrize("allowed, fails", [({"b"}, True), ({"a", "b"}, False)])
+def test_cell_keep_out(allowed, fails):
+    _, top = routed_pair_of_blocks()
+    top.keep_out(top.extent().enlarged(tech.PITCH, tech.PITCH), allowed)
+    if fails:
+        with pytest.raises(router.RoutingError, match="net a"):
+            top.route(["b", "a"])
+    else:
+        _, grid = top.route(["b", "a"])
+        assert sorted(grid.routes) == ["a", "b"]
+
+
+def test_cell_joined_pins_count_as_one_terminal():
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    block = strap_block(layout, "b0", 6000, 3000, ["a", "a"])
+    block.joined = {"a"}
+    top.stack(block)
+    with pytest.raises(ValueError, match="single terminal: a$"):
+        top.collect()
+
+
+def test_cell_joined_pins_are_routed_as_one():
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    block = strap_block(layout, "b0", 6000, 3000, ["a", "a"])
+    block.joined = {"a"}
+    top.stack(block)
+    top.add_ports(["a"])
+    nets = top.collect()
+    assert len(nets["a"]) == 2 and len(nets["a"][0]) == 2
+    _, grid = top.route(["a"])
+    assert len(grid.routes["a"]) == 1
+
+
+@pytest.mark.parametrize("spread", [False, True])
+def test_cell_ports_spread_over_the_blocks(spread):
+    layout = new_layout()
+    top = cell.Cell(layout, "c")
+    top.stack(strap_block(layout, "b0", 30000, 3000, ["a", "b", "c"]))
+    ports = top.add_ports(["a", "b", "c"], spread=spread)
+    xs = [ports[name].box.center().x for name in ("a", "b", "c")]
+    steps = {xs[1] - xs[0], xs[2] - xs[1]}
+    assert steps == ({15000} if spread else {2 * tech.PITCH})
+
+
 # OTA
 
 @pytest.fixture(scope="module")
@@ -463,9 +565,12 @@ def test_write_ota(tmp_path):
     assert box.width() > 10 and box.height() > 10
 
 
-def test_build_all_writes_ota(tmp_path):
-    build_all(EXAMPLE, tmp_path)
-    assert (tmp_path / "ota.gds").is_file()
+def test_build_all_writes_every_block(tmp_path):
+    build_all(FULL_EXAMPLE, tmp_path)
+    for name in ("ota", "sc_core"):
+        layout = db.Layout()
+        layout.read(str(tmp_path / f"{name}.gds"))
+        assert layout.top_cell().name == name
 
 
 @pytest.mark.parametrize("key", ["ports", "devices", "capacitors"])
@@ -500,6 +605,7 @@ def test_ota_nmos_bulk_is_substrate():
 @pytest.mark.parametrize("record, message", [
     ({"ota": {}}, "no blocks"),
     ({"blocks": {"sc_core": {}}}, "no block ota"),
+    ({"blocks": {"ota": {}}}, "no block sc_core"),
     ([], "no blocks"),
 ])
 def test_build_all_needs_the_ota_block(tmp_path, record, message):
@@ -520,3 +626,261 @@ def test_build_all_rejects_garbled_record(tmp_path):
 def test_build_all_rejects_missing_record(tmp_path):
     with pytest.raises(FileNotFoundError):
         build_all(tmp_path / "none.json", tmp_path / "gds")
+
+
+# SC_CORE
+
+def sc_example():
+    return json.loads(FULL_EXAMPLE.read_text())["blocks"]["sc_core"]
+
+
+def letter_sites(rows):
+    found = {}
+    for r, row in enumerate(rows):
+        for c, letter in enumerate(row):
+            found.setdefault(letter, set()).add((r, c))
+    return found
+
+
+def symmetric_sites(sites, rows):
+    """Whether sites map onto themselves by the point reflection or a centre-line mirror of the array."""
+    last_row, last_column = len(rows) - 1, len(rows[0]) - 1
+    images = (
+        lambda r, c: (last_row - r, last_column - c),
+        lambda r, c: (r, last_column - c),
+        lambda r, c: (last_row - r, c),
+    )
+    return any({image(*site) for site in sites} == sites for image in images)
+
+
+def test_pattern_is_common_centroid_with_a_dummy_ring():
+    rows = sc_core.pattern()
+    sites = letter_sites(rows)
+    edge = {(r, c) for r in range(len(rows)) for c in range(len(rows[0]))
+            if r in (0, len(rows) - 1) or c in (0, len(rows[0]) - 1)}
+    assert edge <= sites["D"]
+    orientations = {}
+    for letter, capacitor in zip(sc_core.LETTERS, sc_example()["capacitors"]):
+        assert len(sites[letter]) == capacitor["m"]
+        assert symmetric_sites(sites[letter], rows), letter
+        orientations[letter] = Counter(sc_core.mirrored(c) for _, c in sites[letter])
+    assert len({frozenset(counter.items()) for counter in orientations.values()}) == 1
+
+
+def load_patched(tmp_path):
+    target = tmp_path / "unacyc" / "layout" / "sc_core.py"
+    target.parent.mkdir(parents=True)
+    shutil.copy(ROOT / "unacyc" / "layout" / "sc_core.py", target)
+    result = subprocess.run(["patch", "-p1", "-i", str(FAULT)], cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    spec = importlib.util.spec_from_file_location("sc_core_with_fault", target)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def test_fault_patch_moves_c1_off_the_centre(tmp_path):
+    assert FAULT.read_text().startswith("# Deliberate test bug")
+    rows = load_patched(tmp_path).pattern()
+    sites, good = letter_sites(rows), letter_sites(sc_core.pattern())
+    assert Counter("".join(rows)) == Counter("".join(sc_core.pattern()))
+    assert sites["D"] == good["D"]
+    sc_core.check_capacitors(sc_example()["capacitors"], rows)
+    assert not symmetric_sites(sites["A"], rows)
+    assert sum(r for r, _ in sites["A"]) / len(sites["A"]) == pytest.approx((len(rows) - 1) / 2 + 0.25)
+
+
+@pytest.fixture(scope="module")
+def sc_drawn():
+    return sc_core.build(sc_example())
+
+
+def array_units(info):
+    """The drawn units of the array by device, each as its MIM box in the top cell and its placement."""
+    array, placed = info["array"], info["array_placed"]
+    unit = array.unit
+    mim = db.Box(0, 0, unit.w, unit.l)
+    plate = mim.enlarged(tech.MIM_M5_ENC, tech.MIM_M5_ENC)
+    nets = {(s.box.left, s.box.bottom, s.box.right, s.box.top): s.net for s in array.shapes if s.layer == "Metal5"}
+    owner = {capacitor["minus"]: capacitor["name"] for capacitor in sc_example()["capacitors"]}
+    found = {}
+    for instance in array.cell.each_inst():
+        if instance.cell.name != unit.cell.name:
+            continue
+        trans = instance.trans
+        box = trans * plate
+        net = nets[(box.left, box.bottom, box.right, box.top)]
+        found.setdefault(owner.get(net, "dummy"), []).append((placed.trans * (trans * mim), trans))
+    return found
+
+
+def test_sc_core_draws_every_device_and_unit(sc_drawn):
+    layout, top, info = sc_drawn
+    part = sc_example()
+    assert len(list(gates(layout, top.cell).each())) == sum(device["nf"] for device in part["devices"])
+    pmos = gates(layout, top.cell) & region(layout, top.cell, "NWell")
+    assert len(list(pmos.each())) == sum(device["nf"] for device in part["devices"] if device["model"] == tech.PMOS)
+    assert region(layout, top.cell, "MIM").count() == sum(len(row) for row in sc_core.pattern())
+    counts = {name: len(members) for name, members in array_units(info).items()}
+    expected = {capacitor["name"]: capacitor["m"] for capacitor in part["capacitors"]}
+    expected["dummy"] = "".join(sc_core.pattern()).count(sc_core.DUMMY)
+    assert counts == expected
+
+
+def test_sc_core_units_are_common_centroid(sc_drawn):
+    _, _, info = sc_drawn
+    units = array_units(info)
+    total = db.Box()
+    for members in units.values():
+        for box, _ in members:
+            total += box
+    cx, cy = total.left + total.right, total.bottom + total.top  # doubled, as are the unit centres below
+    images = (lambda x, y: (2 * cx - x, 2 * cy - y), lambda x, y: (2 * cx - x, y), lambda x, y: (x, 2 * cy - y))
+    orientations = set()
+    for name, members in units.items():
+        if name == "dummy":
+            continue
+        centres = {(box.left + box.right, box.bottom + box.top) for box, _ in members}
+        assert (sum(x for x, _ in centres), sum(y for _, y in centres)) == (len(centres) * cx, len(centres) * cy), name
+        assert any({image(x, y) for x, y in centres} == centres for image in images), name
+        orientations.add(frozenset(Counter(trans.rot for _, trans in members).items()))
+    assert len(orientations) == 1
+
+    def on_edge(box):
+        return box.left == total.left or box.right == total.right or box.bottom == total.bottom or box.top == total.top
+    edges = {(box.left, box.bottom) for members in units.values() for box, _ in members if on_edge(box)}
+    assert edges and edges <= {(box.left, box.bottom) for box, _ in units["dummy"]}
+
+
+def test_sc_core_array_keeps_top_and_bottom_plate_wiring_apart(sc_drawn):
+    _, _, info = sc_drawn
+    part = sc_example()
+
+    def metal(key):
+        nets = {capacitor[key] for capacitor in part["capacitors"]}
+        return db.Region([shape.box for shape in info["array"].shapes
+                          if shape.net in nets and shape.layer in ("Metal2", "Metal3", "Metal4")])
+    assert metal("plus").separation_check(metal("minus"), 2000).is_empty()
+
+
+def test_sc_core_ports_labelled_on_metal(sc_drawn):
+    layout, top, _ = sc_drawn
+    texts = {}
+    for purpose in (tech.PIN_PURPOSE, tech.TEXT_PURPOSE):
+        index = layout.layer(tech.LAYERS["Metal4"][0], purpose)
+        for shape in top.cell.shapes(index).each():
+            if shape.is_text():
+                texts.setdefault(shape.text.string, []).append(shape.text)
+    assert sorted(texts) == sorted(sc_example()["ports"])
+    metal = region(layout, top.cell, "Metal4")
+    for items in texts.values():
+        assert len(items) == 2
+        for text in items:
+            assert metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() == 1
+
+
+def test_sc_core_single_terminal_net_raises():
+    part = sc_example()
+    part["devices"][0]["g"] = "s1x"
+    with pytest.raises(ValueError, match="single terminal: s1c, s1x$"):
+        sc_core.build(part)
+
+
+@pytest.mark.parametrize("key", ["ports", "devices", "capacitors"])
+def test_sc_core_record_missing_key(key):
+    part = sc_example()
+    del part[key]
+    with pytest.raises(ValueError, match=f"blocks.sc_core.{key} is missing"):
+        sc_core.build(part)
+
+
+@pytest.mark.parametrize("key, value", [("devices", "MS1CN"), ("ports", ["vg", 2]), ("capacitors", {"C1": {}})])
+def test_sc_core_garbled_record(key, value):
+    part = sc_example()
+    part[key] = value
+    with pytest.raises(ValueError, match=f"blocks.sc_core.{key} is not a list"):
+        sc_core.build(part)
+
+
+@pytest.mark.parametrize("kind, name, key", [("devices", "MS1TP", "nf"), ("capacitors", "C2", "minus")])
+def test_sc_core_item_missing_key(kind, name, key):
+    part = sc_example()
+    del next(item for item in part[kind] if item["name"] == name)[key]
+    with pytest.raises(ValueError, match=f"{name} has no {key}"):
+        sc_core.build(part)
+
+
+def test_sc_core_nmos_bulk_is_substrate():
+    part = sc_example()
+    part["devices"][0]["b"] = "vdd"
+    with pytest.raises(ValueError, match="only vss is drawn"):
+        sc_core.build(part)
+
+
+@pytest.mark.parametrize("m, fails", [(3, True), (4, False), (5, True)])
+def test_capacitor_units_fill_their_sites(m, fails):
+    capacitors = sc_example()["capacitors"]
+    capacitors[1]["m"] = m
+    if fails:
+        with pytest.raises(ValueError, match=f"C2 has m = {m}, the array holds 4"):
+            sc_core.check_capacitors(capacitors, sc_core.pattern())
+    else:
+        sc_core.check_capacitors(capacitors, sc_core.pattern())
+
+
+@pytest.mark.parametrize("changed", [0, 2])
+@pytest.mark.parametrize("width, fails", [(4.005e-6, True), (4.0000001e-6, False)])
+def test_capacitor_units_share_one_size(changed, width, fails):
+    capacitors = sc_example()["capacitors"]
+    capacitors[changed]["w"] = width
+    if fails:
+        with pytest.raises(ValueError, match="C1 and C[23] differ in w"):
+            sc_core.check_capacitors(capacitors, sc_core.pattern())
+    else:
+        sc_core.check_capacitors(capacitors, sc_core.pattern())
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["DDDD", "DAAD", "DDD"], "differ in length"),
+    ([], "missing"),
+    (["DDDD", "DAXD", "DDDD"], "unknown site letters X"),
+    (["DADD", "DABD", "DCDD"], "site A at row 0, column 1 is on the dummy ring"),
+])
+def test_capacitor_array_rejects_bad_patterns(rows, message):
+    with pytest.raises(ValueError, match=message):
+        sc_core.check_capacitors(sc_example()["capacitors"], rows)
+
+
+def test_capacitor_array_buses():
+    capacitors = sc_example()["capacitors"]
+    array = sc_core.capacitor_array(new_layout(), "caps", capacitors, sc_core.pattern(), first={"vg", "vres"},
+                                    exits={"left": {"vg", "t1", "t2"}, "right": {"vg", "u1", "u2", "vres"}})
+    assert {net: layer for net, (_, layer) in array.buses.items()} == {
+        "vg": "Metal4", "t1": "Metal2", "t2": "Metal2", "vres": "Metal4", "u1": "Metal2", "u2": "Metal2"}
+    sides = Counter(pin.net for pin in array.pins if pin.layer != "Metal1")
+    assert sides == {"vg": 2, "t1": 1, "t2": 1, "vres": 1, "u1": 1, "u2": 1}
+    with pytest.raises(ValueError, match="no exit for u2"):
+        sc_core.capacitor_array(new_layout(), "caps", capacitors, sc_core.pattern(),
+                                exits={"left": {"vg", "t1", "t2"}, "right": {"u1", "vres"}})
+
+
+def test_split_rows_balances_fingers():
+    records = [{"name": f"M{index}", "nf": nf, "l": 1.3e-7} for index, nf in enumerate([1, 1, 11, 1, 3, 1, 11, 1])]
+    rows = sc_core.split_rows(records, 2)
+    assert [device["name"] for row in rows for device in row] == [device["name"] for device in records]
+    fingers = [sum(device["nf"] for device in row) for row in rows]
+    assert len(rows) == 2 and abs(fingers[0] - fingers[1]) <= max(fingers) / 4
+    assert len(sc_core.split_rows(records, 1)) == 1
+
+
+def test_port_order_puts_ports_over_their_switches():
+    part = sc_example()
+    order = sc_core.port_order(part)
+    assert sorted(order) == sorted(part["ports"])
+    where = {port: index for index, port in enumerate(order)}
+    left = ["vg", "s1c", "s1c_b", "s1t", "s1t_b", "s2c", "s2c_b", "s2t", "s2t_b"]
+    right = ["vres", "u1", "vrefp", "vrefn", "rst", "rst_b", "s2a", "vdd", "vss"]
+    assert max(where[port] for port in left) < where["vcm"] < min(where[port] for port in right)
+    assert where["vg"] == 0
+    sides = sc_core.sides(part)
+    assert (sides["MRSTN"], sides["MS2AP"], sides["MS1TN"], sides["MS2CP"]) == ("right", "right", "left", "left")

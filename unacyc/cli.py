@@ -1,4 +1,5 @@
 import argparse
+import dataclasses
 import json
 import shutil
 import sys
@@ -7,9 +8,10 @@ from pathlib import Path
 
 from . import benches, layout, netlist, offsets, paper, sizing, tables
 from . import spec as specification
-from .benches import ota_op, vg_node
+from .benches import inject, ota_op, vg_node
 from .layout import check as layout_check
-from .sim import SimError
+from .sim import Job, SimError, prepare, run_many
+from .sim import header as sim_header
 
 DONE = ".done"
 
@@ -21,6 +23,7 @@ REWRITES = {
     "layout": ("gds",),
     "op": ("op",),
     "parasitics": ("parasitics",),
+    "inject": ("inject",),
     "offsets": ("offsets",),
 }
 
@@ -237,6 +240,37 @@ def run_parasitics(args, spec):
     _wrote("parasitics", [folder / "report.txt"])
 
 
+def run_inject(args, spec):
+    _clear(args, "inject")
+    _, record = _record(args, "inject")
+    netlists = [args.netlists / f"{name}.spice" for name in ("ota", "sc_core")]
+    for path in netlists:
+        if not path.is_file():
+            raise StepError(f"{path} is missing")
+    corners = specification.corners(args.limits)
+    low = dataclasses.replace(corners[0], name=f"{corners[0].name}_vdd_min", vdd=spec.vdd_min)
+    folder = args.out / "inject"
+    jobs = []
+    for corner in [*corners, low]:
+        body = inject.deck(record).splitlines()
+        lines = sim_header(body[0], corner) + [f".include {path.resolve()}" for path in netlists] + body[1:]
+        jobs.append(Job(prepare(folder / "runs" / corner.name, lines, "inject.sp"), inject.NAMES))
+    try:
+        results = run_many(jobs, args.workers)
+        lines = [f"doubling of vcm + {inject.INPUT * 1e3:g} mV with D = 0 on {args.netlists}"]
+        for corner, values in zip([*corners, low], results):
+            residues = [values[name] for name in inject.NAMES]
+            offset, gain, deviation = inject.shift(residues, spec.vr)
+            lines.append(f"{corner.name:16s} shift {offset * 1e3:7.3f} mV  doubling gain {gain:.4f}  "
+                         f"V(1) {residues[0] * 1e3:7.2f} mV  fit within {deviation * 1e3:.3f} mV")
+    except (SimError, inject.MeasureError) as error:
+        raise StepError(str(error)) from None
+    text = "\n".join(lines) + "\n"
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    _wrote("inject", [folder / "report.txt"])
+
+
 STEPS = {
     "spec": run_spec,
     "tables": run_tables,
@@ -249,6 +283,7 @@ STEPS = {
     "offsets": run_offsets,
     "check": run_check,
     "parasitics": run_parasitics,
+    "inject": run_inject,
 }
 
 
@@ -292,6 +327,10 @@ def parser():
                             help="sc_core's virtual-ground capacitance and transfer-path resistance")
     verb.add_argument("--netlist", type=Path, default=Path("build/netlist/sc_core.spice"),
                       help="sc_core netlist, schematic or extracted (default: %(default)s)")
+    verb = verbs.add_parser("inject", parents=[common],
+                            help="doubling gain and threshold shift from injection at every corner")
+    verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
+                      help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
     verbs.add_parser("check", parents=[common],
                      help="layout check of the matched groups in the GDS of the build")
     verbs.add_parser("offsets", parents=[common],

@@ -11,6 +11,7 @@ from . import phases
 NAME = "inject"
 DECISIONS = 6
 NAMES = tuple(f"residue_{k + 1}" for k in range(DECISIONS))
+INPUT = 5e-3               # above vcm, so that the residues grow and the doubling gain shows
 
 
 class MeasureError(ValueError):
@@ -18,7 +19,7 @@ class MeasureError(ValueError):
 
 
 def cycles():
-    """A doubler conversion of vcm with D = 0 throughout, after one idle cycle."""
+    """A doubler conversion with D = 0 throughout, after one idle cycle."""
     return [phases.Cycle()] + [phases.Cycle(sample=True, reset=True)] + [phases.Cycle(double=True)] * (DECISIONS - 1)
 
 
@@ -28,7 +29,7 @@ def sample_times(spec_period, count=DECISIONS, first=1):
 
 
 def deck(record):
-    """The integrator converting vcm: the residue after each transfer shows what injection and offset add."""
+    """The integrator converting vcm + INPUT with D = 0: each residue shows the doubling's gain and shift."""
     timing = record["timing"]
     period, duty, gap = timing["period_s"], timing["duty"], timing["gap_s"]
     sc = record["blocks"]["sc_core"]
@@ -38,16 +39,17 @@ def deck(record):
     points = phases.waveforms(cycles(), period, duty, gap, controls)
     stop = len(cycles()) * period
     nodes = {"vg": "vg", "vres": "vres", "u1": "u1", "vss": "0"}
-    lines = ["* residue of a conversion of vcm, from charge injection and offset",
+    lines = ["* residues of a conversion with D = 0: the doubling's gain and its shift from injection and offset",
              "vsup vdd 0 {vdd}"]
     lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn")]
     lines += ["xota vcm vg vres ibias vdd 0 ota",
               f"ib vdd ibias {ota['bias']['ibias']:g}",
               f"xsc {' '.join(nodes.get(port, port) for port in sc['ports'])} sc_core"]
-    # T/H1 stands in as a transmission gate from vcm to C1's driven plate, closed with s1c
+    # T/H1 stands in as a transmission gate from vin to C1's driven plate, closed with s1c
     width = sc["switches"]["input"]["w"]
     size = f"w={um(width)} l={um(kit.LMIN)} ng={kit.fingers(width, finger=kit.SWITCH_FINGER)}"
-    lines += [f"xthn u1 s1c vcm 0 {kit.NMOS} {size}", f"xthp u1 s1c_b vcm vdd {kit.PMOS} {size}"]
+    lines += [f"vvin vin 0 {levels['vcm'] + INPUT:g}",
+              f"xthn u1 s1c vin 0 {kit.NMOS} {size}", f"xthp u1 s1c_b vin vdd {kit.PMOS} {size}"]
     load = ota["load"]
     comparator = load["comparator"]
     csize = f"w={um(comparator['w'])} l={um(comparator['l'])} ng=1"
@@ -64,18 +66,25 @@ def deck(record):
     return "\n".join(lines) + "\n"
 
 
-def shift(residues):
-    """Mean threshold shift from the residues of a conversion of vcm with D = 0.
+def shift(residues, limit):
+    """Shift and gain of the doubling from the residues of a conversion with D = 0.
 
-    Each doubling gives V' = 2 V + shift, where shift holds the OTA's offset and the
-    charge injected onto the virtual ground; the first transfer is left out because it
-    also carries T/H1's own injection.
+    Each doubling gives V' = g V + s, where s holds the OTA's offset and the charge injected
+    onto the virtual ground, and g is 2 less the gain error. Pairs whose new residue lies
+    beyond limit (the residue reference) are left out, because there the OTA leaves its
+    linear range; the first transfer is not a doubling and only gives V(1).
+    Returns s, g and the largest deviation of a pair from the fitted line.
     """
     residues = np.asarray(residues, dtype=float)
-    if residues.ndim != 1 or residues.size < 3 or not np.all(np.isfinite(residues)):
-        raise MeasureError("three or more finite residues are needed")
-    steps = residues[1:] - 2 * residues[:-1]
-    return float(np.mean(steps)), float(np.max(steps) - np.min(steps))
+    if residues.ndim != 1 or not np.all(np.isfinite(residues)):
+        raise MeasureError("the residues must be a row of finite numbers")
+    before, after = residues[:-1], residues[1:]
+    keep = np.abs(after) <= limit
+    if np.count_nonzero(keep) < 2:
+        raise MeasureError(f"fewer than two doublings stay within {limit * 1e3:g} mV, so no shift can be fitted")
+    gain, offset = np.polyfit(before[keep], after[keep], 1)
+    deviation = float(np.max(np.abs(after[keep] - (gain * before[keep] + offset))))
+    return float(offset), float(gain), deviation
 
 
 def read(path):
@@ -92,14 +101,16 @@ def read(path):
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    limit = float(os.environ.get("SIGNOFF_VR", "0.2"))
     try:
         residues = read(folder / "run.log")
-        mean, spread = shift(residues)
+        offset, gain, deviation = shift(residues, limit)
     except MeasureError as error:
         print(f"inject: {error}", file=sys.stderr)
         return 1
-    print(f"injection_shift_mv = {mean * 1e3:.4f}")
-    print(f"injection_spread_mv = {spread * 1e3:.4f}")
+    print(f"injection_shift_mv = {offset * 1e3:.4f}")
+    print(f"doubling_gain = {gain:.5f}")
+    print(f"fit_deviation_mv = {deviation * 1e3:.4f}")
     print(f"first_residue_mv = {residues[0] * 1e3:.4f}")
     return 0
 

@@ -2,10 +2,12 @@ import json
 from pathlib import Path
 
 from unacyc.layout.ota import write_ota
+from unacyc.layout.sc_core import write_sc_core
 
 # block name in the sizing record -> writer of its GDS
 WRITERS = {
     "ota": write_ota,
+    "sc_core": write_sc_core,
 }
 
 

@@ -26,9 +26,11 @@ class Cell:
         self.top = devices.Block(layout, name)
         self.stacked = []
         self.beside = []
+        self.positioned = []
         self.ports = {}
         self.matched = None
         self.crossing = set()
+        self.keepouts = []
         self.nets = None
         self.local = {}
         self._next_top = 0
@@ -39,7 +41,7 @@ class Cell:
     def stack(self, block):
         """Places block below the previous stacked one."""
         self._still_open()
-        if self.beside or self.ports:
+        if self.beside or self.positioned or self.ports:
             raise ValueError(f"cell {self.name}: block {block.cell.name} stacked after the blocks beside or the ports")
         box = block.bbox()
         trans = db.Trans(snap_down(-box.left, self.pitch), snap_down(self._next_top - box.top, self.pitch))
@@ -55,6 +57,8 @@ class Cell:
             raise ValueError(f"cell {self.name}: no stacked block to place {block.cell.name} beside")
         if self.ports:
             raise ValueError(f"cell {self.name}: block {block.cell.name} placed after the ports")
+        if self.positioned:
+            raise ValueError(f"cell {self.name}: block {block.cell.name} placed beside after one placed by position")
         stack = self._extent(self.stacked)
         if self._next_bottom is None:
             self._next_bottom = stack.bottom
@@ -69,8 +73,30 @@ class Cell:
         self._next_bottom = placed.bbox().top + BLOCK_GAP
         return placed
 
+    def place(self, block, x, y):
+        """Places block with the lower left corner of its bounding box at (x, y), rounded up to the grid.
+
+        Raises if it comes closer than the block gap to a block placed before.
+        """
+        self._still_open()
+        if self.ports:
+            raise ValueError(f"cell {self.name}: block {block.cell.name} placed after the ports")
+        box = block.bbox()
+        trans = db.Trans(snap_up(x - box.left, self.pitch), snap_up(y - box.bottom, self.pitch))
+        area = (trans * box).enlarged(BLOCK_GAP - 1, BLOCK_GAP - 1)
+        for item in self._blocks():
+            if item.bbox().overlaps(area):
+                raise ValueError(f"cell {self.name}: block {block.cell.name} comes closer than {BLOCK_GAP} nm "
+                                 f"to {item.block.cell.name}")
+        placed = devices.place(self.top, block, trans)
+        self.positioned.append(placed)
+        return placed
+
+    def _blocks(self):
+        return self.stacked + self.beside + self.positioned
+
     def extent(self):
-        return self._extent(self.stacked + self.beside)
+        return self._extent(self._blocks())
 
     @staticmethod
     def _extent(items):
@@ -81,8 +107,11 @@ class Cell:
 
     # PORTS
 
-    def add_ports(self, names):
-        """A row of Metal4 pads above the blocks, two grid steps apart, in the order of names."""
+    def add_ports(self, names, spread=False):
+        """A row of Metal4 pads above the blocks, two grid steps apart, in the order of names.
+
+        With spread, the pads are spread evenly over the width of the blocks, at least two grid steps apart.
+        """
         self._still_open()
         if self.ports:
             raise ValueError(f"cell {self.name}: ports are already placed")
@@ -93,8 +122,11 @@ class Cell:
             raise ValueError(f"cell {self.name}: ports placed before any block")
         y = snap_up(extent.top + PORT_GAP, self.pitch)
         x = snap_up(extent.left, self.pitch)
+        step = 2 * self.pitch
+        if spread and len(names) > 1:
+            step = max(step, snap_down((extent.right - x) // (len(names) - 1), self.pitch))
         for index, name in enumerate(names):
-            box = devices.centered(x + index * 2 * self.pitch, y, tech.PAD, tech.PAD)
+            box = devices.centered(x + index * step, y, tech.PAD, tech.PAD)
             self.ports[name] = devices.NetShape("Metal4", box, name)
             self.top.box("Metal4", box, name)
         return self.ports
@@ -111,23 +143,37 @@ class Cell:
         self._still_open()
         if self.matched is not None:
             raise ValueError(f"cell {self.name}: only one matched group can be routed")
-        if placed not in self.stacked + self.beside:
+        if placed not in self._blocks():
             raise ValueError(f"cell {self.name}: matched block {placed.block.cell.name} is not placed in it")
         self.matched = placed
         self.crossing = set(crossing)
 
+    def keep_out(self, box, nets):
+        """Keeps every net but nets off the grid nodes inside box, given in the cell's coordinates."""
+        self._still_open()
+        self.keepouts.append((box, set(nets)))
+
     def collect(self):
         """The pins of every net, in the order the blocks were placed, ports last.
 
-        Raises if a net has a single terminal, because the router would leave it open.
+        The pins of a net that a block has already wired together (its joined nets) count as one
+        terminal, a list of them. Raises if a net has a single terminal, because the router would
+        leave it open.
         """
         if self.nets is not None:
             return self.nets
         nets = {}
         local = {}
         own = self._matched_nets()
-        for item in self.stacked + self.beside:
+        for item in self._blocks():
+            groups = {}
             for pin in item.pins():
+                if pin.net in item.block.joined:
+                    if pin.net not in groups:
+                        groups[pin.net] = []
+                        nets.setdefault(pin.net, []).append(groups[pin.net])
+                    groups[pin.net].append(pin)
+                    continue
                 nets.setdefault(pin.net, []).append(pin)
                 if item is self.matched and pin.net in own:
                     local.setdefault(pin.net, []).append(pin)
@@ -174,7 +220,8 @@ class Cell:
         def span(net):
             box = db.Box()
             for pin in pins[net]:
-                box += pin.box
+                for shape in pin if isinstance(pin, list) else [pin]:
+                    box += shape.box
             return box.width() + box.height()
         return sorted(nets, key=lambda net: (span(net), net))
 
@@ -200,6 +247,7 @@ class Cell:
         if self.matched is not None:
             center = self.matched.trans * self.matched.block.center
             keepout = [(self.matched.bbox(), self._matched_nets() | self.crossing)]
+        keepout += self.keepouts
         wires, grid = router.route_all(area, list(self.top.shapes), nets, order, local=self.local,
                                        mirrors=self._mirrors(), center=center, reserved=keepout, pitch=self.pitch)
         for shape in wires:

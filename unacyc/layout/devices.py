@@ -24,6 +24,7 @@ class Block:
         self.cell = layout.create_cell(name)
         self.shapes = []
         self.pins = []
+        self.joined = set()  # nets whose pins are already wired together inside the block
 
     def layer(self, name, purpose=None):
         number, datatype = tech.LAYERS[name]
@@ -68,6 +69,19 @@ def place(parent, block, trans):
     placed = Placed(block, trans)
     parent.shapes.extend(placed.shapes())
     return placed
+
+
+def place_renamed(parent, block, trans, nets):
+    """Places block with each net name found in nets replaced. Returns its pins under the new names.
+
+    One drawn cell can so stand for several devices, such as the units of a capacitor array.
+    """
+    parent.cell.insert(db.CellInstArray(block.cell.cell_index(), trans))
+
+    def renamed(shape):
+        return NetShape(shape.layer, trans * shape.box, nets.get(shape.net, shape.net))
+    parent.shapes.extend(renamed(shape) for shape in block.shapes)
+    return [renamed(pin) for pin in block.pins]
 
 
 def centered(cx, cy, width, height):
@@ -323,6 +337,9 @@ def _ring_contacts(width, height):
 
 # MIM CAPACITOR
 
+MIM_PLATE_S = 240        # Mn.e, Metal5 space beside a bottom plate wider than 0.39 um
+
+
 def mim(layout, name, w, l, plus, minus, pitch=tech.PITCH):
     """A cap_cmim of w x l with its terminals brought down to Metal4 pads on the routing grid.
 
@@ -334,23 +351,7 @@ def mim(layout, name, w, l, plus, minus, pitch=tech.PITCH):
     if min(w, l) < tech.MIM_W:
         raise ValueError(f"{name}: MIM side below {tech.MIM_W} nm")
     block = Block(layout, name)
-    block.box("MIM", db.Box(0, 0, w, l))
-    plate = db.Box(0, 0, w, l).enlarged(tech.MIM_M5_ENC, tech.MIM_M5_ENC)
-    block.box("Metal5", plate, minus)
-
-    # Vmim array and the top plate
-    columns = max(1, (w - 2 * tech.MIM_VIA_ENC + tech.VMIM_S) // (tech.VMIM + tech.VMIM_S))
-    rows = max(1, (l - 2 * tech.MIM_VIA_ENC + tech.VMIM_S) // (tech.VMIM + tech.VMIM_S))
-    span_x = columns * tech.VMIM + (columns - 1) * tech.VMIM_S
-    span_y = rows * tech.VMIM + (rows - 1) * tech.VMIM_S
-    x0, y0 = snap((w - span_x) / 2), snap((l - span_y) / 2)
-    for i in range(columns):
-        for j in range(rows):
-            x, y = x0 + i * (tech.VMIM + tech.VMIM_S), y0 + j * (tech.VMIM + tech.VMIM_S)
-            block.box("Vmim", db.Box(x, y, x + tech.VMIM, y + tech.VMIM), plus)
-    top = db.Box(x0, y0, x0 + span_x, y0 + span_y).enlarged(tech.TV1_TM1_ENC - 60, tech.TV1_TM1_ENC - 60)
-    top = top & db.Box(0, 0, w, l)
-    block.box("TopMetal1", top, plus)
+    plate, top = _mim_plates(block, w, l, plus, minus)
 
     # PLUS leaves to the right on TopMetal1
     cy = snap_up(l // 2, pitch)
@@ -368,3 +369,58 @@ def mim(layout, name, w, l, plus, minus, pitch=tech.PITCH):
     block.pins.append(NetShape("Metal4", centered(xm, cy, tech.PAD, tech.PAD), minus))
     block.w, block.l = w, l
     return block
+
+
+def mim_unit(layout, name, w, l, plus, minus, pitch=tech.PITCH):
+    """A cap_cmim unit for an array, with both terminals on Metal4 pads on the routing grid as close as the rules let.
+
+    The MIM sits with its lower left corner at (0, 0). PLUS leaves to the right on TopMetal1 to the
+    first grid line where a TopVia1 island clears the bottom plate, and MINUS drops through a Via4
+    on the bottom plate's left edge.
+    """
+    w, l = snap(w), snap(l)
+    if min(w, l) < tech.MIM_W:
+        raise ValueError(f"{name}: MIM side below {tech.MIM_W} nm")
+    block = Block(layout, name)
+    plate, top = _mim_plates(block, w, l, plus, minus)
+    cy = snap_up(l // 2, pitch)
+
+    # PLUS
+    island = tech.TV1 + 2 * tech.TV1_M5_ENC
+    xs = snap_up(plate.right + MIM_PLATE_S + island // 2, pitch)
+    lead = db.Box(top.right - tech.TM1_W, cy - tech.TM1_W // 2, xs + tech.TM1_W // 2, cy + tech.TM1_W // 2)
+    block.box("TopMetal1", lead, plus)
+    via_stack(block, xs, cy, "Metal4", "TopMetal1", plus)
+    block.pins.append(NetShape("Metal4", centered(xs, cy, tech.PAD, tech.PAD), plus))
+
+    # MINUS
+    xm = snap_up(plate.left, pitch)
+    via_stack(block, xm, cy, "Metal4", "Metal5", minus)
+    block.pins.append(NetShape("Metal4", centered(xm, cy, tech.PAD, tech.PAD), minus))
+    block.w, block.l = w, l
+    return block
+
+
+def _mim_plates(block, w, l, plus, minus):
+    """The MIM of w x l at (0, 0), its Metal5 bottom plate and its Vmim array under the TopMetal1 top plate.
+
+    Returns the boxes of the bottom and the top plate.
+    """
+    block.box("MIM", db.Box(0, 0, w, l))
+    plate = db.Box(0, 0, w, l).enlarged(tech.MIM_M5_ENC, tech.MIM_M5_ENC)
+    block.box("Metal5", plate, minus)
+
+    # Vmim array and the top plate
+    columns = max(1, (w - 2 * tech.MIM_VIA_ENC + tech.VMIM_S) // (tech.VMIM + tech.VMIM_S))
+    rows = max(1, (l - 2 * tech.MIM_VIA_ENC + tech.VMIM_S) // (tech.VMIM + tech.VMIM_S))
+    span_x = columns * tech.VMIM + (columns - 1) * tech.VMIM_S
+    span_y = rows * tech.VMIM + (rows - 1) * tech.VMIM_S
+    x0, y0 = snap((w - span_x) / 2), snap((l - span_y) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * (tech.VMIM + tech.VMIM_S), y0 + j * (tech.VMIM + tech.VMIM_S)
+            block.box("Vmim", db.Box(x, y, x + tech.VMIM, y + tech.VMIM), plus)
+    top = db.Box(x0, y0, x0 + span_x, y0 + span_y).enlarged(tech.TV1_TM1_ENC - 60, tech.TV1_TM1_ENC - 60)
+    top = top & db.Box(0, 0, w, l)
+    block.box("TopMetal1", top, plus)
+    return plate, top
