@@ -474,12 +474,14 @@ integrator with the larger comparator load of R3-15.
        every corner that prints the mean shift, and the behavioural Monte Carlo
        with that mean.
      - The vcm-node switches have their PMOS widened by the ratio of the
-       channel charges at vcm. The bench ``inject`` runs on the extracted ota
-       and sc_core at every corner in the sign-off, and
+       channel charges at vcm, and
        tests/test_inject.py::test_mean_injection_shift_within_1_mv holds the
        shift within 1 mV on the schematic at every corner and at tt with
-       1.08 V. The behavioural Monte Carlo carries a 1 mV mean
-       (doc/behaviour.rst). Covered in this release.
+       1.08 V. ``unacyc inject`` on the extracted ota and sc_core gives 1.07
+       to 1.83 mV, past the budget, because control wiring couples unequally
+       onto C1's top plate (doc/sc_core.rst). The behavioural Monte Carlo
+       carries a 1 mV mean (doc/behaviour.rst). Stays on pending as
+       ``unacyc:review:R3-16`` and ``unacyc:miss:injection-extracted``.
    * - R3-17
      - serious
      - A Monte Carlo of 100 copies of the redesigned NMOS-input OTA at tt gives

@@ -6,9 +6,8 @@ stage followed by a PMOS common-source second stage. It is sized by
 ``unacyc size`` from the gm/ID tables, written by ``unacyc netlist`` as the
 subcircuit ``ota`` (``build/netlist/ota.spice``) and drawn by ``unacyc layout``
 (``build/gds/ota.gds``). The figures below come from ``bash .ci/run`` on a clean
-clone of commit edcac81 and from ``unacyc op`` on the same build, unless
-another run is named. Later commits of the same release changed no sized
-value.
+clone of commit 44612a7 and from ``unacyc op`` on the build of commit edcac81,
+which has the same OTA, unless another run is named.
 
 Circuit
 -------
@@ -86,7 +85,8 @@ has its own floor of 45° in the model and CC has a floor taken from the
 extracted loop bench at ff_hot. With C-only extraction in the earlier release,
 320, 400 and 460 fF gave 39.5°, 53.6° and 59.9° there. With R-C extraction, the
 search's choice of 462 fF gave 38.3° in the sign-off run of the commit before
-the floor was raised, and the floor of 520 fF gives 56.7° (table below). The
+the floor was raised, and the floor of 520 fF gave 56.7° with the bench's own
+switch network and gives 58.0° with the extracted sc_core (table below). The
 reset loop's gain stays near 0 dB over a wide band (see the design review,
 case R3-01), so the small change of gain that the wire resistance brings
 moves its crossing far up in frequency. The floor stays until the
@@ -96,74 +96,86 @@ Loop bench
 ----------
 
 The bench (``unacyc/benches/loop.py``) holds four copies of the integrator
-loop, one for each configuration, with the switches of sc_core drawn as kit
-transistors at their sized widths, C1 to C3 as four cap_cmim units each, the
-reference select of each driven plate as three switches to ``vrefn``, ``vcm``
-and ``vrefp`` with ``vcm`` chosen, and the comparator inputs as two NMOS pairs
-of the estimated size, each with one gate on ``vres`` and one on its threshold
-(``vthp`` or ``vthn``). The levels come from the sizing record. A voltage and a current are injected at
-the OTA output in two ac runs, and the same module forms the loop gain with
-Tian's formula and prints the gain at 1 kHz and the phase margin of each
-configuration, and the lowest of each, as the post script of the sign-off
-(``python3 -m unacyc.benches.loop``).
+loop, one for each configuration, each an instance of ``ota`` and of
+``sc_core`` with sc_core's controls held at dc (``doc/sc_core.rst``). In the
+sign-off both are the R-C extracted layouts. T/H1's sampling switch sits on
+C1's driven plate, open, and the comparator inputs are two NMOS pairs of the
+estimated size, each with one gate on ``vres`` and one on its threshold
+(``vthp`` or ``vthn``). The levels come from the sizing record. A voltage and
+a current are injected at the OTA output in two ac runs, and the same module
+forms the loop gain with Tian's formula and prints the gain at 1 kHz and the
+phase margin of each configuration, and the lowest of each, as the post
+script of the sign-off (``python3 -m unacyc.benches.loop``).
 
 A 1e12 H inductor closes the loop for the operating point instead of the
 planned 1 TΩ resistor. With the resistor, the leakage of the off switches into
 the virtual ground pushed the output to a rail at tt and ss_hot. The
 inductor's resonance with C3 lies at 0.5 Hz.
 
-A capacitor plate whose switches are all off (C1 in the doubling, hold and
+A capacitor plate whose switches are all open (C1 in the doubling, hold and
 reset copies, C2 in the input and reset copies) sees only their leakage, about
 1 pS at ss_cold against 6 to 60 pS at the other corners. There every stepping
 method of ngspice failed, and ngspice took its transient fallback, in which
-the open-loop OTA drove the outputs to 0.83 to 0.91 V instead of vcm. Each
-such plate now has a 1e12 H inductor to ``vcm``, which holds it at dc and is
-open at every swept frequency, and each copy has a ``.nodeset`` of its virtual
-ground, output and probe node at vcm. Every operating point at every corner
-now converges by gmin stepping at most. ``unacyc.sim`` raises an error on a
-deck that needs the fallback, and the post script fails the loop bench when
-the simulator's log shows one, so the sign-off cannot take a figure from such
-a point. The loop figures of the earlier release at ss_cold came from the
-fallback and are void.
+the open-loop OTA drove the outputs to 0.83 to 0.91 V instead of vcm. The
+loop figures of the earlier release at ss_cold came from that fallback and are
+void. The plates now lie inside sc_core, out of the bench's reach, so the
+deck sets ngspice's ``rshunt`` to 100 GΩ, a shunt on every node. It moves the
+loop gain at 1 kHz by 0.02 dB at tt, where the operating point converges
+without it, and every operating point at every corner now converges by gmin
+stepping at most. Each copy also has a ``.nodeset`` of its virtual ground,
+output and probe node at vcm. ``unacyc.sim`` raises an error on a deck that
+needs the fallback, and the post script fails the loop bench when the
+simulator's log shows one, so the sign-off cannot take a figure from such a
+point.
 
-Results on the extracted OTA
-----------------------------
+Results on the extracted OTA and sc_core
+----------------------------------------
 
 ``signoff run signoff/rsd_cell.toml`` in the CI run named above: DRC, LVS and
-R-C extraction pass for ``ota`` (2799 µm²), and both loop rows are met at all
-five corners. The table gives the loop gain at 1 kHz, the phase margin and the
-crossing of each configuration.
+R-C extraction pass for ``ota`` (2799 µm²) and ``sc_core`` (3914 µm²), and
+both loop rows are met at all five corners. The table gives the loop gain at
+1 kHz, the phase margin and the crossing of each configuration.
 
 .. list-table::
    :header-rows: 1
 
    * - Corner
-     - Input and doubling transfer
+     - Input transfer
+     - Doubling transfer
      - Hold
      - Reset
    * - tt
-     - 67.2 dB, 84.1°, 22.0 MHz
-     - 69.5 dB, 82.0°, 33.3 MHz
-     - 81.8 dB, 76.4°, 77.5 MHz
+     - 66.5 dB, 84.3°, 19.9 MHz
+     - 66.7 dB, 84.1°, 20.5 MHz
+     - 69.1 dB, 81.7°, 30.3 MHz
+     - 81.8 dB, 72.3°, 73.0 MHz
    * - ss_hot
-     - 62.9 dB, 85.6°, 17.5 MHz
-     - 66.4 dB, 82.6°, 26.5 MHz
-     - 74.1 dB, 69.6°, 44.0 MHz
+     - 61.6 dB, 85.3°, 15.7 MHz
+     - 61.9 dB, 85.1°, 16.2 MHz
+     - 65.3 dB, 82.5°, 24.1 MHz
+     - 74.1 dB, 65.9°, 42.2 MHz
    * - ss_cold
-     - 68.2 dB, 90.8°, 25.4 MHz
-     - 70.4 dB, 83.4°, 36.4 MHz
-     - 82.8 dB, 69.1°, 41.7 MHz
+     - 67.5 dB, 88.8°, 22.4 MHz
+     - 67.7 dB, 88.5°, 23.0 MHz
+     - 69.9 dB, 83.8°, 33.7 MHz
+     - 82.8 dB, 65.8°, 39.2 MHz
    * - ff_hot
-     - 63.8 dB, 83.0°, 20.5 MHz
-     - 66.8 dB, 80.6°, 30.8 MHz
-     - 77.8 dB, 56.7°, 125.4 MHz
+     - 62.4 dB, 83.3°, 18.4 MHz
+     - 62.8 dB, 83.1°, 19.0 MHz
+     - 65.9 dB, 80.3°, 28.0 MHz
+     - 77.8 dB, 58.0°, 111.1 MHz
    * - ff_cold
-     - 67.7 dB, 82.9°, 28.7 MHz
-     - 69.4 dB, 80.3°, 42.9 MHz
-     - 84.7 dB, 62.1°, 134.0 MHz
+     - 67.1 dB, 83.2°, 25.9 MHz
+     - 67.2 dB, 83.0°, 26.7 MHz
+     - 69.2 dB, 80.1°, 39.0 MHz
+     - 84.7 dB, 61.3°, 118.5 MHz
 
-The lowest loop gain is 62.9 dB (ss_hot, transfer) and the lowest phase
-margin 56.7° (ff_hot, reset), inside the rows but below the plan's 60° budget.
+The lowest loop gain is 61.6 dB (ss_hot, input transfer) and the lowest phase
+margin 58.0° (ff_hot, reset), inside the rows but below the plan's 60° budget.
+The extracted sc_core puts twice the estimated capacitance on the virtual
+ground (``doc/sc_core.rst``). Against the bench's own switch network of commit
+edcac81 this lowers β, the loop gain by 0.6 to 1.4 dB and the transfer
+crossing by 10 to 12 %.
 
 The first extracted run of the earlier release lost 21 dB of loop gain in the
 transfer and hold configurations. The ports ``inn`` and ``out`` were adjacent
@@ -197,7 +209,7 @@ Open points
   budgets predict. The level of the first-stage output follows vdd - Vsg of
   M9, while the cascode nodes below and above it follow the tail and vdd, so
   the window closes from below at ss_hot and from above at ff_hot.
-- The transfer loop crosses at 17.5 MHz at ss_hot after extraction, below the
+- The transfer loop crosses at 15.7 MHz at ss_hot after extraction, below the
   36.6 MHz that the settling budget asks. The settling row will need more gm1
   per CC or another compensation of the reset loop.
 - The reset loop's gain margin is not measured yet. Its phase margin at ff_hot

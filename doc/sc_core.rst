@@ -106,3 +106,69 @@ V' = 2 V + s, where s is the mean threshold shift from the charge injected onto
 the virtual ground and the OTA's offset. The bench prints s
 (``injection_shift_mv``), and ``tests/test_inject.py`` holds it within 1 mV on
 the schematic at every corner and at tt with 1.08 V.
+
+Layout
+------
+
+``unacyc/layout/sc_core.py`` draws the block from our own generators. C1, C2
+and C3 share one array of 4 µm cap_cmim units, 6 by 5 with a full ring of
+dummy units around an inner 4 by 3 in the rows B C A C, A B B A and C A C B
+(A is C1, B is C2, C is C3), which is point-symmetric for each capacitor. Odd
+columns hold mirrored units, so each capacitor has two units of each
+orientation. A dummy has both plates on vss, so LVS drops it. Top plates
+(TopMetal1 over Vmim) face the virtual-ground side (t1, t2, vg), bottom
+plates (Metal5) the driven side (u1, u2, vres). The array sits in a substrate
+guard ring tied to vss, with vss shield lines beside its buses. The top-plate
+switches stand left of the array and the driven-plate and reset switches
+right of it, each PMOS row above the NMOS row of the same switches, each row in
+its own tie ring. The ports are spread along the top, with vg at the far left.
+The block measures 3914 µm² (the array with its ring 55.7 by 37.1 µm), and
+DRC, LVS and R-C extraction pass in the sign-off.
+
+``unacyc check`` holds the array, like the OTA's input pair, to common
+centroid within 10 nm, to point or mirror symmetry per device, to equal
+orientation counts, to a complete dummy ring and to a closed guard ring,
+reading the GDS alone. ``make`` runs it after every layout and stops on a
+failure. The planted fault ``tests/faults/centroid_mirror.patch`` exchanges
+C1's units with others by a mirror off the array centre; LVS stays clean and
+the check fails with "centroid is 1500.0 nm from the group centre".
+
+Results after extraction
+------------------------
+
+The figures come from ``signoff extract signoff/rsd_cell.toml ota sc_core`` on
+the build of commit 0003318, followed by the two verbs named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Estimate
+   * - Cp on vg in hold, tt (``unacyc parasitics``)
+     - 22.8 fF
+     - 57.8 fF
+     - 28.9 fF
+   * - transfer path, ss_cold (``unacyc parasitics``)
+     - 9.87 kΩ
+     - 9.99 kΩ
+     - 11.65 kΩ
+   * - threshold shift per doubling (``unacyc inject``)
+     - -0.81 to 0.46 mV
+     - 1.07 to 1.83 mV
+     - 1 mV budget
+   * - doubling gain (``unacyc inject``)
+     - 1.998 to 1.9995
+     - 1.946 to 1.953
+     - 2 within 0.35 %
+
+The extracted block misses three of these. The wiring on the virtual ground
+doubles Cp against the sizing model, which allows only 2 % of the capacitors
+for plate parasitics. Wiring between vg and vres lies in parallel with C3
+without a match on C2, so the doubling gain falls 2.4 to 2.7 % short, which
+costs about 0.3 LSB of DNL in the behavioural model. Control wiring couples
+unequally onto C1's top plate, so V(1) of a 5 mV input reads -16 to -25 mV and
+the threshold shift grows past 1 mV. All three are listed in
+``signoff/pending``. The loop rows still hold with the extracted block
+(``doc/ota.rst``).

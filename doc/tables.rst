@@ -77,7 +77,9 @@ Switch tables
 The switch deck of a corner sweeps the channel voltage from 0 to vdd in 10 mV
 steps with 10 mV across the switch, centred on the channel voltage. The NMOS
 gate is at vdd with its bulk at 0, and the PMOS gate is at 0 with its bulk at
-vdd. Both are 1 µm wide at L = 0.13 µm. R·W is 10 mV over the channel
+vdd. Both are one finger of 2 µm at L = 0.13 µm, the finger width that every
+switch is drawn with, because a 1 µm finger overstates the resistance of
+wider fingers near mid-rail. R·W is 10 mV over the channel
 current, times the width. A transmission gate is the NMOS and the PMOS in
 parallel with equal widths, so its conductance is the sum of theirs and W is
 the width of each device. ``cj_w`` is the junction capacitance of one switch

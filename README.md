@@ -61,4 +61,4 @@ Python 3.11 with numpy, scipy, optuna, klayout and pytest, all from PyPI. `.ci/r
 
 ## Status
 
-The cell is not signed off. Only the integrator OTA is sized, drawn and extracted; its DRC, LVS and R-C extraction pass in the sign-off, and the loop gain and phase margin rows hold at all five corners on the extracted OTA with the switches and capacitors of the integrator as a bench network (see `doc/ota.rst` for the figures and the run that made them). Every other block, row and view is listed in `signoff/pending` with its reason.
+The cell is not signed off. Two blocks are sized, drawn and extracted: the integrator OTA and sc_core, the integrator's capacitor array and switches. Their DRC, LVS and R-C extraction pass in the sign-off, the layout check passes on both, and the loop gain and phase margin rows hold at all five corners on the extracted OTA and sc_core (see `doc/ota.rst` and `doc/sc_core.rst` for the figures and the runs that made them). The behavioural model, the threshold-shift split and the paper's arithmetic are in `doc/behaviour.rst` and `doc/paper.rst`. Every other block, row and view, and every failing case of our own, is listed in `signoff/pending` with its reason.
