@@ -85,7 +85,7 @@ parallel with equal widths, so its conductance is the sum of theirs and W is
 the width of each device. ``cj_w`` is the junction capacitance of one switch
 terminal per metre, and ``c_w`` adds the overlap and the channel share.
 
-.. list-table:: Transmission gate R·W (kΩ·µm) and NMOS alone at 0.6 V
+.. list-table:: Transmission gate R·W (kΩ·µm) and NMOS alone at 0.6 V, printed by ``python3 -m unacyc.tables switches``
    :header-rows: 1
 
    * - corner
@@ -97,39 +97,39 @@ terminal per metre, and ``c_w`` adds the overlap and the channel share.
      - NMOS, 0.6 V
    * - tt
      - 1.0
-     - 2.2
-     - 7.0
+     - 1.9
+     - 6.3
      - 4.8
-     - 2.6
-     - 11
+     - 2.7
+     - 9
    * - ss_hot
-     - 1.8
-     - 5.6
-     - 21.4
-     - 5.8
+     - 1.6
+     - 4.8
+     - 20.1
+     - 5.9
      - 3.2
-     - 162
+     - 120
    * - ss_cold
-     - 1.8
-     - 8.5
-     - 74.7
+     - 1.6
+     - 7.0
+     - 68.3
      - 6.2
      - 2.9
-     - 2822
+     - 1819
    * - ff_hot
      - 1.0
-     - 1.7
-     - 3.3
+     - 1.6
+     - 3.0
      - 3.4
-     - 2.1
+     - 2.2
      - 5
    * - ff_cold
-     - 0.9
-     - 1.8
-     - 5.0
+     - 0.8
+     - 1.6
+     - 4.5
      - 3.6
      - 2.0
-     - 8
+     - 7
 
 Storage
 -------

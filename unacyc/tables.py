@@ -557,8 +557,17 @@ def main(argv=None):
             for (device, quantity), (every, saturated) in result.items():
                 print(f"{corner.name:8s} {device} {quantity:6s} median {every[0]:6.1%} largest {every[1]:6.1%}"
                       f"   in saturation median {saturated[0]:6.1%} largest {saturated[1]:6.1%}")
+    elif command == "switches":
+        folder = Path(argv[1]) if len(argv) > 1 else DEFAULT_FOLDER
+        reader = Tables(folder)
+        voltages = (0.2, 0.4, 0.6, 0.8, 1.0)
+        print("corner   " + "".join(f"{v:>8g} V" for v in voltages) + "  NMOS 0.6 V   (R*W of a transmission gate, kOhm um)")
+        for corner in corner_list:
+            gate, nmos = reader.switch("tg", corner.name), reader.switch("nmos", corner.name)
+            print(f"{corner.name:8s} " + "".join(f"{gate.r_w(v) * 1e3:10.1f}" for v in voltages)
+                  + f"{nmos.r_w(0.6) * 1e3:12.0f}")
     else:
-        raise SystemExit(f"unknown command {command!r}, use build, speed or accuracy")
+        raise SystemExit(f"unknown command {command!r}, use build, speed, accuracy or switches")
 
 
 if __name__ == "__main__":
