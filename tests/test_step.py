@@ -1,0 +1,116 @@
+import math
+
+import numpy as np
+import pytest
+
+from unacyc.benches import step
+
+START = 10e-9
+HELD = 200e-9
+LIMIT = 40e-9
+
+
+def waveform(shape, points=4001):
+    time = np.linspace(0.0, START + HELD, points)
+    t = np.clip(time - START, 0.0, None)
+    return time, np.where(time < START, 0.0, shape(t))
+
+
+def flat(points=4001):
+    return waveform(lambda t: 0.0 * t, points)
+
+
+def single_pole(tau, amplitude=0.2):
+    return lambda t: amplitude * (1 - np.exp(-t / tau))
+
+
+@pytest.mark.parametrize("settle, fails", [(39.9e-9, False), (40.1e-9, True)])
+def test_just_past_40_ns(settle, fails):
+    # a single pole settles to 0.1 % after tau ln(1000)
+    tau = settle / math.log(1000)
+    time, value = waveform(single_pole(tau))
+    measured, size = step.settling_time(time, value, *flat(), START)
+    assert measured == pytest.approx(settle, rel=2e-3)
+    assert (measured > LIMIT) == fails
+    assert size == pytest.approx(0.2, rel=1e-4)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_slowest_of_both_signs_in_either_order(order):
+    fast = step.settling_time(*waveform(single_pole(3e-9, 0.2)), *flat(), START)[0]
+    slow = step.settling_time(*waveform(single_pole(4e-9, -0.2)), *flat(), START)[0]
+    results = dict(list({"positive": fast, "negative": slow}.items())[::order])
+    assert step.slowest(results) == ("negative", slow)
+    assert slow == pytest.approx(4e-9 * math.log(1000), rel=2e-3)
+
+
+def test_drift_of_the_held_run_is_taken_out():
+    # 0.3 mV of leakage drift over 200 ns in both runs, as large as the 0.2 mV band
+    drift = lambda t: 1.5e3 * t * 1e-3   # 0.3 mV at 200 ns
+    time, value = waveform(lambda t: single_pole(3e-9)(t) + drift(t))
+    reference = waveform(drift)
+    measured, _ = step.settling_time(time, value, *reference, START)
+    assert measured == pytest.approx(3e-9 * math.log(1000), rel=5e-3)
+
+
+def test_slow_tail_of_the_review_fails():
+    # 200 mV (1 - exp(-t/3 ns)) - 0.5 mV exp(-t/60 ns) settles to 0.1 % only after 55 ns; its tail
+    # still moves 0.07 mV over the 200 ns held, unlike the held run, so the run fails
+    time, value = waveform(lambda t: 0.2 * (1 - np.exp(-t / 3e-9)) - 0.5e-3 * np.exp(-t / 60e-9))
+    with pytest.raises(step.MeasureError, match="still settling"):
+        step.settling_time(time, value, *flat(), START)
+
+
+def test_slow_tail_over_a_longer_hold_reads_55_ns():
+    # held four times as long, the same tail has died out and the settling time shows it
+    time = np.linspace(0.0, START + 4 * HELD, 16001)
+    t = np.clip(time - START, 0.0, None)
+    value = np.where(time < START, 0.0, 0.2 * (1 - np.exp(-t / 3e-9)) - 0.5e-3 * np.exp(-t / 60e-9))
+    measured, _ = step.settling_time(time, value, time, np.zeros_like(time), START)
+    assert measured == pytest.approx(55e-9, rel=0.05) and measured > LIMIT
+
+
+def test_tail_that_still_moves_unlike_the_held_run_fails():
+    time, value = waveform(lambda t: single_pole(3e-9)(t) + 0.5e-3 * t / HELD)
+    with pytest.raises(step.MeasureError, match="still settling"):
+        step.settling_time(time, value, *flat(), START)
+
+
+def test_waveform_that_never_settles_fails():
+    time, value = waveform(lambda t: 0.2 * t / HELD + 0.01 * np.sin(2 * np.pi * t / 7e-9))
+    with pytest.raises(step.MeasureError):
+        step.settling_time(time, value, *flat(), START)
+
+
+@pytest.mark.parametrize("garble", ["short", "nan", "unequal", "falling", "no_step", "start"])
+def test_missing_or_garbled_data_fails(garble):
+    time, value = waveform(single_pole(3e-9))
+    reference = flat()
+    start = START
+    if garble == "short":
+        time, value = time[:5], value[:5]
+    if garble == "nan":
+        value = value.copy()
+        value[100] = np.nan
+    if garble == "unequal":
+        value = value[:-1]
+    if garble == "falling":
+        time = time[::-1]
+    if garble == "no_step":
+        value = np.zeros_like(value)
+    if garble == "start":
+        start = time[-1] + 1e-9
+    with pytest.raises(step.MeasureError):
+        step.settling_time(time, value, *reference, start)
+
+
+def test_held_run_must_span_the_step():
+    time, value = waveform(single_pole(3e-9))
+    reference_time, reference = flat()
+    with pytest.raises(step.MeasureError, match="does not span"):
+        step.settling_time(time, value, reference_time[:-100], reference[:-100], START)
+
+
+def test_no_case_fails():
+    with pytest.raises(step.MeasureError):
+        step.slowest({})
