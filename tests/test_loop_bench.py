@@ -600,3 +600,63 @@ def test_post_script_refuses_a_fallback_or_a_missing_log(tmp_path, log, message)
     assert completed.returncode != 0
     assert "loop_gain_db" not in completed.stdout
     assert message in completed.stderr
+
+
+# GAIN MARGIN AND SEVERAL UNITY CROSSINGS
+
+def three_pole(frequency, a0, p1, p2):
+    return a0 / ((1 + 1j * frequency / p1) * (1 + 1j * frequency / p2) ** 2)
+
+
+@pytest.mark.parametrize("margin_db", [5.9, 6.1])
+def test_gain_margin_just_past_6_db(margin_db):
+    # with p1 far below p2 the phase reaches -180 deg where f = p2 (90 + 2 x 45), and there
+    # |T| = a0 p1 / (2 p2), so a0 = 2 p2 / p1 / 10^(GM/20)
+    p1, p2 = 1e3, 1e8
+    a0 = 2 * p2 / p1 / 10 ** (margin_db / 20)
+    frequency = sweep(200)
+    margin, where = bench.gain_margin(frequency, three_pole(frequency, a0, p1, p2), reference=1e2)
+    assert margin == pytest.approx(margin_db, abs=0.02)
+    assert where == pytest.approx(p2, rel=0.01)
+    assert (margin >= 6.0) == (margin_db > 6.0)
+
+
+def peaked(frequency, a0, p1, resonance, q):
+    """A one-pole loop with a resonant pole pair, so that |T| crosses unity three times."""
+    s = 1j * frequency / resonance
+    return a0 / (1 + 1j * frequency / p1) / (1 + s / q + s * s)
+
+
+@pytest.mark.parametrize("q, crossings_expected", [(20.0, 3), (1.2, 1)])
+def test_smallest_phase_margin_over_every_crossing(q, crossings_expected):
+    # the loop crosses unity near 10 MHz; with Q = 20 the pole pair at 50 MHz lifts it above unity
+    # again (0.2 Q there), and its last crossing, past the pair, has the smaller margin
+    frequency = sweep(400)
+    loop = peaked(frequency, 1e3, 1e4, 5e7, q)
+    magnitude = 20 * np.log10(np.abs(loop))
+    crossings = np.nonzero(np.diff(np.sign(magnitude)))[0]
+    assert len(crossings) == crossings_expected
+    margin, where = bench.phase_margin(frequency, loop, reference=1e3)
+    if crossings_expected == 3:
+        assert where > 5e7 and margin < 20
+    else:
+        assert where == pytest.approx(frequency[crossings[0]], rel=0.02) and margin > 45
+
+
+def test_gain_margin_without_a_phase_crossover_is_a_lower_bound():
+    frequency = sweep()
+    loop = two_pole(frequency, 1e4, 1e5, 1e9)
+    margin, where = bench.gain_margin(frequency, loop)
+    assert where is None
+    assert margin == pytest.approx(-20 * np.log10(np.abs(loop[np.argmax(20 * np.log10(np.abs(loop)) < 0)])), abs=0.5)
+
+
+@pytest.mark.parametrize("worse_first", [True, False])
+def test_lowest_gain_margin_is_picked(worse_first):
+    frequency = sweep(200)
+    weak = three_pole(frequency, 2 * 1e8 / 1e3 / 10 ** (2.0 / 20), 1e3, 1e8)
+    strong = three_pole(frequency, 2 * 1e8 / 1e3 / 10 ** (9.0 / 20), 1e3, 1e8)
+    gains = {"reset": weak, "hold": strong} if worse_first else {"hold": strong, "reset": weak}
+    result = bench.figures(frequency, gains, at=1e2)
+    assert result["gain_margin_config"] == "reset"
+    assert result["gain_margin_db"] == pytest.approx(2.0, abs=0.05)

@@ -58,7 +58,7 @@ def deck(record):
     lines += phases.sources(points)
     times = sample_times(period)
     lines += [".control", "set num_threads=1",
-              f"tran 20p {stop:.6g}",
+              f"tran 0.1n {stop:.6g}",
               *[f"meas tran v{k + 1} find v(vres) at={time:.6g}" for k, time in enumerate(times)],
               *[f"let r{k + 1} = v{k + 1} - {levels['vcm']:g}" for k in range(len(times))],
               *[f"echo residue_{k + 1} = $&r{k + 1}" for k in range(len(times))],

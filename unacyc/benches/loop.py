@@ -165,13 +165,8 @@ def gain_db_at(frequency, gain, at=1e3):
     return float(np.interp(math.log10(at), np.log10(frequency), magnitude))
 
 
-def phase_margin(frequency, gain, reference=1e3):
-    """Phase margin at the first unity crossing above the reference frequency.
-
-    The loop must have the sense of negative feedback at the reference
-    (within 45 deg of zero phase); below it, leakage of the off switches
-    may turn the phase, so the search starts there.
-    """
+def _above(frequency, gain, reference):
+    """Magnitude in dB and phase unwrapped from the reference on, after checking the loop's sense."""
     frequency, gain = _check(frequency, gain)
     magnitude = 20 * np.log10(np.abs(gain))
     start = int(np.searchsorted(frequency, reference))
@@ -182,17 +177,67 @@ def phase_margin(frequency, gain, reference=1e3):
     if abs(np.angle(gain[start], deg=True)) > 45:
         raise MeasureError(f"loop gain has {np.angle(gain[start], deg=True):.1f} deg at {frequency[start]:g} Hz, "
                            "not the sense of negative feedback")
-    below = start + np.nonzero(magnitude[start:] <= 0)[0]
-    if below.size == 0:
-        raise MeasureError(f"loop gain does not fall to unity by {frequency[-1]:g} Hz")
-    upper = int(below[0])
-    lower = upper - 1
     phase = np.full(frequency.size, np.nan)
-    phase[start:upper + 1] = np.degrees(np.unwrap(np.angle(gain[start:upper + 1])))
-    fraction = magnitude[lower] / (magnitude[lower] - magnitude[upper])
-    log_f = math.log10(frequency[lower]) + fraction * (math.log10(frequency[upper]) - math.log10(frequency[lower]))
-    crossing_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
-    return float(180 + crossing_phase), float(10 ** log_f)
+    phase[start:] = np.degrees(np.unwrap(np.angle(gain[start:])))
+    return frequency, magnitude, phase, start
+
+
+def _crossings(frequency, values, level, start):
+    """Log frequencies and fractions where values cross level between neighbouring points from start on."""
+    result = []
+    for index in range(start, frequency.size - 1):
+        low, high = values[index] - level, values[index + 1] - level
+        if low == 0 or low * high < 0:
+            fraction = low / (low - high)
+            result.append((index, fraction))
+    return result
+
+
+def _at(frequency, values, index, fraction):
+    log_f = math.log10(frequency[index]) + fraction * (math.log10(frequency[index + 1]) - math.log10(frequency[index]))
+    return 10 ** log_f, values[index] + fraction * (values[index + 1] - values[index])
+
+
+def phase_margin(frequency, gain, reference=1e3):
+    """Smallest phase margin over every unity crossing above the reference frequency.
+
+    The loop must have the sense of negative feedback at the reference
+    (within 45 deg of zero phase); below it, leakage of the off switches
+    may turn the phase, so the search starts there. Returns the margin and
+    the frequency of its crossing.
+    """
+    frequency, magnitude, phase, start = _above(frequency, gain, reference)
+    crossings = _crossings(frequency, magnitude, 0.0, start)
+    if not crossings:
+        raise MeasureError(f"loop gain does not fall to unity by {frequency[-1]:g} Hz")
+    margins = []
+    for index, fraction in crossings:
+        where, angle = _at(frequency, phase, index, fraction)
+        margins.append((180 + angle, where))
+    margin, where = min(margins)
+    return float(margin), float(where)
+
+
+def gain_margin(frequency, gain, reference=1e3):
+    """Smallest gain margin in dB over every crossing of the phase through -180 deg (and -540, ...).
+
+    Where the phase reaches no such crossing within the sweep, the smallest attenuation
+    above the first unity crossing is returned instead, a lower bound, with no frequency.
+    """
+    frequency, magnitude, phase, start = _above(frequency, gain, reference)
+    margins = []
+    for turn in range(-1, -8, -2):
+        for index, fraction in _crossings(frequency, phase, 180.0 * turn, start):
+            where, level = _at(frequency, magnitude, index, fraction)
+            margins.append((-level, where))
+    if margins:
+        margin, where = min(margins)
+        return float(margin), float(where)
+    crossings = _crossings(frequency, magnitude, 0.0, start)
+    if not crossings:
+        raise MeasureError(f"loop gain does not fall to unity by {frequency[-1]:g} Hz")
+    first = crossings[0][0] + 1
+    return float(-np.max(magnitude[first:])), None
 
 
 def figures(frequency, gains, at=1e3):
@@ -205,15 +250,20 @@ def figures(frequency, gains, at=1e3):
     each = {}
     for name, gain in gains.items():
         margin, crossing = phase_margin(frequency, gain, at)
+        attenuation, _ = gain_margin(frequency, gain, at)
         each[name] = {"loop_gain_db": gain_db_at(frequency, gain, at),
                       "phase_margin_deg": margin,
+                      "gain_margin_db": attenuation,
                       "crossing_hz": crossing}
     worst_gain = min(each, key=lambda name: each[name]["loop_gain_db"])
     worst_margin = min(each, key=lambda name: each[name]["phase_margin_deg"])
+    worst_attenuation = min(each, key=lambda name: each[name]["gain_margin_db"])
     return {"loop_gain_db": each[worst_gain]["loop_gain_db"],
             "loop_gain_config": worst_gain,
             "phase_margin_deg": each[worst_margin]["phase_margin_deg"],
             "phase_margin_config": worst_margin,
+            "gain_margin_db": each[worst_attenuation]["gain_margin_db"],
+            "gain_margin_config": worst_attenuation,
             "each": each}
 
 
@@ -291,9 +341,11 @@ def main():
     for name, values in result["each"].items():
         print(f"loop_gain_{name}_db = {values['loop_gain_db']:.4f}")
         print(f"phase_margin_{name}_deg = {values['phase_margin_deg']:.4f}")
+        print(f"gain_margin_{name}_db = {values['gain_margin_db']:.4f}")
         print(f"crossing_{name}_mhz = {values['crossing_hz'] / 1e6:.4f}")
     print(f"loop_gain_db = {result['loop_gain_db']:.4f}")
     print(f"phase_margin_deg = {result['phase_margin_deg']:.4f}")
+    print(f"gain_margin_db = {result['gain_margin_db']:.4f}")
     return 0
 
 
