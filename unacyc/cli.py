@@ -234,6 +234,14 @@ def run_parasitics(args, spec):
                  f"in the sizing model (ratio {typical['cp_ratio']:.2f})")
     lines.append(f"transfer path at ss_cold: {cold['r_transfer'] / 1e3:.2f} kOhm against "
                  f"{cold['r_estimate'] / 1e3:.2f} kOhm from the switch table (ratio {cold['r_ratio']:.2f})")
+    try:
+        betas = vg_node.feedback_factors(record, corners["tt"], [args.netlist], folder / "runs")
+    except SimError as error:
+        raise StepError(str(error)) from None
+    predicted = record["blocks"]["ota"]["predicted"]["corners"]["tt"]["configs"]
+    lines.append("feedback factor at tt of sc_core alone, C3 (typical) over the capacitance on vg without the "
+                 "OTA's input, and in brackets the sizing model's with it: "
+                 + ", ".join(f"{name} {beta:.3f} ({predicted[name]['beta']:.3f})" for name, beta in betas.items()))
     text = "\n".join(lines) + "\n"
     (folder / "report.txt").write_text(text)
     print(text, end="")

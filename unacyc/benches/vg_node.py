@@ -30,15 +30,16 @@ def _header(record, corner, subcircuits, title):
     return lines
 
 
-def capacitance_deck(record, corner, subcircuits):
-    """sc_core in hold with an ac source on vg and every other port an ac ground.
+def capacitance_deck(record, corner, subcircuits, configuration="hold"):
+    """sc_core in one configuration with an ac source on vg and every other port an ac ground.
 
-    The susceptance at 10 MHz is then C3 and the parasitics on the virtual ground.
+    The susceptance at 10 MHz is then C3, the parasitics on the virtual ground and, in a
+    transfer, the capacitor that transfers.
     """
     vcm = record["levels"]["vcm"]
-    lines = _header(record, corner, subcircuits, "* capacitance of sc_core's virtual ground in hold")
+    lines = _header(record, corner, subcircuits, f"* capacitance of sc_core's virtual ground, {configuration}")
     lines += [f"vprobe vg 0 dc {vcm:g} ac 1", f"vu1 u1 0 {vcm:g}",
-              f"xsc {_nodes(record, CLOSED['hold'])} sc_core"]
+              f"xsc {_nodes(record, CLOSED[configuration])} sc_core"]
     body = ["op", "ac lin 1 1e7 1e7", "let cvg = -imag(i(vprobe))/(2*pi*1e7)", "print cvg"]
     return "\n".join(lines + sim.control(body)) + "\n", ["cvg"]
 
@@ -90,3 +91,14 @@ def compare(record, figures, corner_name):
         raise MeasureError(f"the capacitance at vg in hold is not above C3 at {corner_name}")
     return {"cp": cp, "cp_estimate": estimate_cp, "cp_ratio": cp / estimate_cp,
             "r_transfer": r, "r_estimate": estimate_r, "r_ratio": r / estimate_r}
+
+
+def feedback_factors(record, corner, subcircuits, folder):
+    """C3 over the capacitance on vg in each configuration (reset has beta = 1 by its switch)."""
+    jobs = []
+    for configuration in ("input", "doubling", "hold"):
+        text, names = capacitance_deck(record, corner, subcircuits, configuration)
+        jobs.append(sim.Job(sim.prepare(Path(folder) / f"{corner.name}_{configuration}", text), tuple(names)))
+    c3 = record["blocks"]["sc_core"]["values"]["c3"]
+    results = sim.run_many(jobs, workers=2)
+    return {configuration: c3 / values["cvg"] for configuration, values in zip(("input", "doubling", "hold"), results)}
