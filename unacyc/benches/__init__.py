@@ -1,10 +1,10 @@
 import json
 from pathlib import Path
 
-from . import inject, loop
+from . import inject, loop, step
 
 # bench decks written by the netlist step, by the name the sign-off knows them under
-BENCHES = {loop.NAME: loop, inject.NAME: inject}
+BENCHES = {loop.NAME: loop, inject.NAME: inject, step.NAME: step}
 
 
 def write_decks(record_path, folder):

@@ -37,11 +37,12 @@ def closed(cycle):
     return first, second
 
 
-def waveforms(cycles, period, duty, gap, controls):
+def waveforms(cycles, period, duty, gap, controls, held=None):
     """PWL points of every control and its complement over the cycles.
 
     Phase 1 (clock high) opens at the start of each cycle plus the gap and closes the gap
     before the clock falls; phase 2 follows the same way. Early switches open EARLY sooner.
+    With held, the last cycle's phase 2 stays closed for that long, for a settling bench.
     """
     high = duty * period
     points = {name: [(0.0, 0)] for name in controls}
@@ -53,8 +54,11 @@ def waveforms(cycles, period, duty, gap, controls):
         if index == 0 and any(closed(cycle)):
             raise ValueError("the first cycle must be idle, because the idle switches open in it")
         first, second = closed(cycle)
+        end_second = start + period - gap
+        if held is not None and index == len(cycles) - 1:
+            end_second = start + high + gap + held
         for phase, (begin, end) in ((first, (start + gap, start + high - gap)),
-                                    (second, (start + high + gap, start + period - gap))):
+                                    (second, (start + high + gap, end_second))):
             for name, timing in phase.items():
                 if name not in points:
                     raise ValueError(f"control {name} is not a port of the block")
@@ -70,6 +74,10 @@ def sources(points):
 
     lines = []
     for name, pairs in points.items():
+        if len(pairs) == 1:
+            value = pairs[0][1]
+            lines += [f"v{name} {name} 0 {level(value)}", f"v{name}_b {name}_b 0 {level(1 - value)}"]
+            continue
         true = " ".join(f"{time:.6g} {level(value)}" for time, value in pairs)
         inverse = " ".join(f"{time:.6g} {level(1 - value)}" for time, value in pairs)
         lines.append(f"v{name} {name} 0 pwl({true})")

@@ -1,6 +1,15 @@
+import os
+import sys
+from pathlib import Path
+
 import numpy as np
 
+from .. import kit, sim
+from ..netlist import um
+from . import phases
+
 NAME = "step"
+OUTPUT = "step_v.txt"
 FRACTION = 1e-3            # settled within 0.1 % of the step
 TAIL = 20e-9               # the final value is the mean of the last 20 ns
 SLOPE_LIMIT = 0.05e-3      # the two tails' slopes may differ by 0.05 mV in the held time
@@ -76,3 +85,158 @@ def slowest(results):
         raise MeasureError("no case to judge")
     case = max(results, key=lambda name: results[name])
     return case, results[case]
+
+
+# DECK
+
+HELD = 200e-9
+STEP_CASES = {"positive": 1.0, "negative": -1.0}    # input transfers at vcm plus or minus vr
+DOUBLED_INPUT = 0.5                                  # of vr: V(1) before the doubling with D = 0
+
+
+def _copy(name, record, vin, points, nodes_extra=()):
+    sc = record["blocks"]["sc_core"]
+    ota = record["blocks"]["ota"]
+    load = ota["load"]
+    comparator = load["comparator"]
+    size = f"w={um(comparator['w'])} l={um(comparator['l'])} ng=1"
+    width = sc["switches"]["input"]["w"]
+    switch = f"w={um(width)} l={um(kit.LMIN)} ng={kit.fingers(width, finger=kit.SWITCH_FINGER)}"
+    nodes = {"vg": f"vg_{name}", "vres": f"vres_{name}", "u1": f"u1_{name}", "vss": "0"}
+    controls = [port for port in sc["ports"] if port + "_b" in sc["ports"]]
+    for control in controls:
+        nodes[control], nodes[control + "_b"] = f"{control}_{points}", f"{control}_b_{points}"
+    return [f"* {name.upper()}",
+            f"vin_{name} vin_{name} 0 {vin:g}",
+            f"xota_{name} vcm vg_{name} vres_{name} ibias_{name} vdd 0 ota",
+            f"ib_{name} vdd ibias_{name} {ota['bias']['ibias']:g}",
+            f"xsc_{name} {' '.join(nodes.get(port, port) for port in sc['ports'])} sc_core",
+            f"xthn_{name} u1_{name} s1c_{points} vin_{name} 0 {kit.NMOS} {switch}",
+            f"xthp_{name} u1_{name} s1c_b_{points} vin_{name} vdd {kit.PMOS} {switch}",
+            f"xq1_{name} q vres_{name} q 0 {kit.NMOS} {size}",
+            f"xq2_{name} q vres_{name} q 0 {kit.NMOS} {size}",
+            f"cwire_{name} vres_{name} 0 {load['wiring']:g}"]
+
+
+def _renamed(lines, suffix):
+    result = []
+    for line in lines:
+        name, node, rest = line.split(" ", 2)
+        result.append(f"{name}_{suffix} {node}_{suffix} {rest}")
+    return result
+
+
+def deck(record):
+    """Full-scale input transfers of both signs, a doubling with D = 0 and their held references.
+
+    The transfers are judged against a run at vcm with no step; the doubling, which ends at
+    vr, against a run that stays at vr, so that the leakage of both tails is the same.
+
+    Every transfer under test is held for HELD in phase 2. Each case has its own copy of
+    ota and sc_core, so that one transient gives every case at a corner.
+    """
+    timing = record["timing"]
+    period, duty, gap = timing["period_s"], timing["duty"], timing["gap_s"]
+    levels = record["levels"]
+    vr = levels["vrefp"] - levels["vcm"]
+    sc = record["blocks"]["sc_core"]
+    controls = [port for port in sc["ports"] if port + "_b" in sc["ports"]]
+    comparator = record["blocks"]["ota"]["load"]["comparator"]
+
+    transfer = [phases.Cycle(), phases.Cycle(sample=True, reset=True)]
+    doubling = transfer + [phases.Cycle(double=True)]
+    # the doubling's reference stays at the doubling's final level: V(1) = vr and D = +1 give V' = V
+    level = transfer + [phases.Cycle(double=True, decision=1)]
+    lines = ["* settling of the integrator: input transfers of both signs and a doubling with D = 0",
+             ".option rshunt=1e11",
+             "vsup vdd 0 {vdd}"]
+    lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn")]
+    lines.append(f"vq q 0 {comparator['node_v']:g}")
+    for label, cycles in (("t", transfer), ("d", doubling), ("h", level)):
+        lines += _renamed(phases.sources(phases.waveforms(cycles, period, duty, gap, controls, HELD)), label)
+    for name, sign in STEP_CASES.items():
+        lines += _copy(name, record, levels["vcm"] + sign * vr, "t")
+    lines += _copy("held", record, levels["vcm"], "t")
+    lines += _copy("doubling", record, levels["vcm"] + DOUBLED_INPUT * vr, "d")
+    lines += _copy("doubling_held", record, levels["vcm"] + vr, "h")
+    stop = 2 * period + duty * period + gap + HELD + gap
+    vectors = " ".join(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubling", "doubling_held"))
+    lines += [".control", "set num_threads=1",
+              f"tran 0.1n {stop:.6g}",
+              "set wr_singlescale", "set wr_vecnames",
+              f"wrdata {OUTPUT} {vectors} v(xsc_doubling.u2)",
+              f"echo step_start_transfer = {period + duty * period:.6g}",
+              f"echo step_start_doubling = {2 * period + duty * period:.6g}",
+              f"echo step_sample = {2 * period + duty * period - gap - 0.1e-9:.6g}",
+              f"echo step_vcm = {levels['vcm']:g}",
+              "echo step_bench_done = 1", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+# POST SCRIPT OF THE SIGN-OFF
+
+MARKS = ("step_start_transfer", "step_start_doubling", "step_sample", "step_vcm")
+
+
+def figures(columns, marks):
+    """Settling time of every case, the slowest, the hold error and the droop of the held run.
+
+    marks holds the times and vcm that the deck printed: the starts of the two held phase 2
+    and the instant where C2 samples vres at the end of the doubling cycle's phase 1.
+    """
+    time = columns["time"]
+    starts = {"t": marks["step_start_transfer"], "d": marks["step_start_doubling"]}
+    results = {}
+    for name in STEP_CASES:
+        results[name], _ = settling_time(time, columns[f"v(vres_{name})"], time, columns["v(vres_held)"],
+                                         starts["t"], name)
+    results["doubling"], _ = settling_time(time, columns["v(vres_doubling)"], time,
+                                           columns["v(vres_doubling_held)"], starts["d"], "doubling")
+    case, slowest_time = slowest(results)
+
+    vres = float(np.interp(marks["step_sample"], time, columns["v(vres_doubling)"]))
+    plate = float(np.interp(marks["step_sample"], time, columns["v(xsc_doubling.u2)"]))
+    if abs(vres - marks["step_vcm"]) < 1e-3:
+        raise MeasureError("the doubling case has no residue to sample")
+    held = columns["v(vres_held)"]
+    keep = time >= starts["t"]
+    return {"settle_ns": slowest_time * 1e9, "slowest_case": case,
+            **{f"settle_{name}_ns": value * 1e9 for name, value in results.items()},
+            "hold_error_pct": 100 * (vres - plate) / (vres - marks["step_vcm"]),
+            "droop_mv": float(held[keep][-1] - held[keep][0]) * 1e3}
+
+
+VECTORS = ("time", *(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubling", "doubling_held")),
+           "v(xsc_doubling.u2)")
+
+
+def read(folder):
+    """The waveforms that the deck wrote and the marks that it printed into the simulator's log."""
+    folder = Path(folder)
+    log = folder / "run.log"
+    if not log.is_file():
+        raise MeasureError(f"{log}: simulator log not found")
+    try:
+        columns = sim.read_vectors(folder / OUTPUT, VECTORS, NAME)
+        marks = sim.parse_values(log.read_text(errors="replace").splitlines(), MARKS, NAME, log)
+    except sim.SimError as error:
+        raise MeasureError(str(error)) from None
+    return columns, marks
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        columns, marks = read(folder)
+        result = figures(columns, marks)
+    except MeasureError as error:
+        print(f"step: {error}", file=sys.stderr)
+        return 1
+    for name, value in result.items():
+        if name != "slowest_case":
+            print(f"{name} = {value:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
