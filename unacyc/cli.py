@@ -8,7 +8,7 @@ from pathlib import Path
 
 from . import benches, layout, netlist, offsets, paper, sizing, tables
 from . import spec as specification
-from .benches import inject, ota_op, vg_node
+from .benches import inject, ota_op, step, vg_node
 from .layout import check as layout_check
 from .sim import Job, SimError, prepare, run_many
 from .sim import header as sim_header
@@ -24,6 +24,7 @@ REWRITES = {
     "op": ("op",),
     "parasitics": ("parasitics",),
     "inject": ("inject",),
+    "step": ("step",),
     "offsets": ("offsets",),
 }
 
@@ -214,6 +215,30 @@ def run_check(args, spec):
     _wrote("check", [report])
 
 
+def run_step(args, spec):
+    _, corners, jobs, folder = _bench_runs(args, spec, "step", step, ("step_bench_done",), False)
+    try:
+        run_many(jobs, args.workers)
+    except SimError as error:
+        raise StepError(str(error)) from None
+    lines = [f"settling of the integrator on {args.netlists}, ns to 0.1 % from the start of phase 2"]
+    for corner, job in zip(corners, jobs):
+        run = Path(job.deck).parent
+        try:
+            figures = step.figures(*step.read(run, log="run.log"))
+        except step.MeasureError as error:
+            lines.append(f"{corner.name:8s} not measured: {error}")
+            continue
+        lines.append(f"{corner.name:8s} slowest {figures['settle_ns']:6.2f} ({figures['slowest_case']})  "
+                     + "  ".join(f"{name} {figures[f'settle_{name}_ns']:6.2f}"
+                                 for name in ("positive", "negative", "doubling"))
+                     + f"  hold error {figures['hold_error_pct']:.3f} %  droop {figures['droop_mv']:.3f} mV")
+    text = "\n".join(lines) + "\n"
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    _wrote("step", [folder / "report.txt"])
+
+
 def run_parasitics(args, spec):
     _clear(args, "parasitics")
     _, record = _record(args, "parasitics")
@@ -248,21 +273,30 @@ def run_parasitics(args, spec):
     _wrote("parasitics", [folder / "report.txt"])
 
 
-def run_inject(args, spec):
-    _clear(args, "inject")
-    _, record = _record(args, "inject")
+def _bench_runs(args, spec, verb, bench, names, low_supply):
+    """The deck of a bench on the netlists of ota and sc_core in a folder, at every corner."""
+    _clear(args, verb)
+    _, record = _record(args, verb)
     netlists = [args.netlists / f"{name}.spice" for name in ("ota", "sc_core")]
     for path in netlists:
         if not path.is_file():
             raise StepError(f"{path} is missing")
     corners = specification.corners(args.limits)
-    low = dataclasses.replace(corners[0], name=f"{corners[0].name}_vdd_min", vdd=spec.vdd_min)
-    folder = args.out / "inject"
+    if low_supply:
+        corners.append(dataclasses.replace(corners[0], name=f"{corners[0].name}_vdd_min", vdd=spec.vdd_min))
+    folder = args.out / verb
     jobs = []
-    for corner in [*corners, low]:
-        body = inject.deck(record).splitlines()
+    for corner in corners:
+        body = bench.deck(record).splitlines()
         lines = sim_header(body[0], corner) + [f".include {path.resolve()}" for path in netlists] + body[1:]
-        jobs.append(Job(prepare(folder / "runs" / corner.name, lines, "inject.sp"), inject.NAMES))
+        jobs.append(Job(prepare(folder / "runs" / corner.name, lines, "run.sp"), names))
+    return record, corners, jobs, folder
+
+
+def run_inject(args, spec):
+    _, corners, jobs, folder = _bench_runs(args, spec, "inject", inject, inject.NAMES, True)
+    low = corners[-1]
+    corners = corners[:-1]
     try:
         results = run_many(jobs, args.workers)
         lines = [f"doubling of vcm + {inject.INPUT * 1e3:g} mV with D = 0 on {args.netlists}"]
@@ -292,6 +326,7 @@ STEPS = {
     "check": run_check,
     "parasitics": run_parasitics,
     "inject": run_inject,
+    "step": run_step,
 }
 
 
@@ -337,6 +372,10 @@ def parser():
                       help="sc_core netlist, schematic or extracted (default: %(default)s)")
     verb = verbs.add_parser("inject", parents=[common],
                             help="doubling gain and threshold shift from injection at every corner")
+    verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
+                      help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
+    verb = verbs.add_parser("step", parents=[common],
+                            help="settling of the integrator at every corner (the step bench)")
     verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
                       help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
     verbs.add_parser("check", parents=[common],

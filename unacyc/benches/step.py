@@ -210,10 +210,10 @@ VECTORS = ("time", *(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubli
            "v(xsc_doubling.u2)")
 
 
-def read(folder):
+def read(folder, log="run.log"):
     """The waveforms that the deck wrote and the marks that it printed into the simulator's log."""
     folder = Path(folder)
-    log = folder / "run.log"
+    log = folder / log
     if not log.is_file():
         raise MeasureError(f"{log}: simulator log not found")
     try:

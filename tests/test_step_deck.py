@@ -1,0 +1,87 @@
+import json
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from unacyc.benches import phases, step
+
+ROOT = Path(__file__).resolve().parent.parent
+EXAMPLE = ROOT / "tests" / "cases" / "sc_core_record_example.json"
+
+
+@pytest.fixture(scope="module")
+def record():
+    data = json.loads(EXAMPLE.read_text())
+    data.setdefault("timing", {"period_s": 100e-9, "duty": 0.5, "gap_s": 1e-9})
+    return data
+
+
+def test_deck_holds_every_case_and_prints_its_marks(record):
+    text = step.deck(record)
+    for name in ("positive", "negative", "held", "doubling", "doubling_held"):
+        assert f"xota_{name} " in text and f"xsc_{name} " in text
+    # the held transfer starts at 150 ns and the held doubling at 250 ns
+    assert "echo step_start_transfer = 1.5e-07" in text and "echo step_start_doubling = 2.5e-07" in text
+    assert "vin_positive vin_positive 0 0.8" in text and "vin_negative vin_negative 0 0.4" in text
+
+
+def test_held_phase_lasts_200_ns(record):
+    cycles = [phases.Cycle(), phases.Cycle(sample=True, reset=True)]
+    controls = ["s1c", "s1t", "s1n", "s1m", "s1p", "s2c", "s2m", "rst"]
+    points = phases.waveforms(cycles, 100e-9, 0.5, 1e-9, controls, held=step.HELD)
+    closing = [time for time, level in points["s1t"]][-1]
+    assert closing == pytest.approx(151e-9 + 200e-9 + phases.EDGE)
+
+
+def synthetic(tau=3e-9):
+    time = np.linspace(0.0, 460e-9, 9201)
+    vcm = 0.6
+
+    def rise(start, before, after):
+        t = np.clip(time - start, 0.0, None)
+        return np.where(time < start, before, after + (before - after) * np.exp(-t / tau))
+    columns = {"time": time,
+               "v(vres_positive)": rise(150e-9, vcm, vcm + 0.2),
+               "v(vres_negative)": rise(150e-9, vcm, vcm - 0.2),
+               "v(vres_held)": np.full_like(time, vcm),
+               "v(vres_doubling)": rise(250e-9, vcm + 0.1, vcm + 0.2),
+               "v(vres_doubling_held)": np.full_like(time, vcm + 0.2),
+               "v(xsc_doubling.u2)": rise(250e-9, vcm + 0.1, vcm + 0.2) - 1e-6}
+    marks = {"step_start_transfer": 150e-9, "step_start_doubling": 250e-9, "step_sample": 248.9e-9,
+             "step_vcm": vcm}
+    return columns, marks
+
+
+def test_figures_of_synthetic_waveforms():
+    columns, marks = synthetic()
+    result = step.figures(columns, marks)
+    # 3 ns of time constant: 0.1 % of the step after 3 ns ln(1000) = 20.7 ns
+    assert result["settle_positive_ns"] == pytest.approx(20.72, rel=5e-3)
+    assert result["settle_doubling_ns"] == pytest.approx(20.72, rel=5e-3)
+    assert result["hold_error_pct"] == pytest.approx(1e-6 / 0.1 * 100, rel=1e-3)
+    assert result["droop_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("slow", ["positive", "negative", "doubling"])
+def test_slowest_case_named(slow):
+    columns, marks = synthetic()
+    start = 250e-9 if slow == "doubling" else 150e-9
+    time = columns["time"]
+    before = 0.7 if slow == "doubling" else 0.6
+    after = {"positive": 0.8, "negative": 0.4, "doubling": 0.8}[slow]
+    t = np.clip(time - start, 0.0, None)
+    columns[f"v(vres_{slow})"] = np.where(time < start, before, after + (before - after) * np.exp(-t / 5e-9))
+    result = step.figures(columns, marks)
+    assert result["slowest_case"] == slow and result["settle_ns"] == pytest.approx(5 * np.log(1000), rel=5e-3)
+
+
+def test_missing_waveform_file_fails(tmp_path):
+    (tmp_path / "run.log").write_text("step_start_transfer = 1.5e-07\n")
+    with pytest.raises(step.MeasureError):
+        step.read(tmp_path)
+
+
+def test_missing_log_fails(tmp_path):
+    with pytest.raises(step.MeasureError, match="simulator log not found"):
+        step.read(tmp_path)
