@@ -3,6 +3,7 @@ import json
 import math
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from helpers import gate_resistance
@@ -335,3 +336,25 @@ def test_parasitic_on_the_virtual_ground_against_the_estimate(virtual_ground):
 
 def test_transfer_path_resistance_against_the_switch_table(virtual_ground):
     assert 1 / 1.5 <= virtual_ground["ss_cold"]["r_ratio"] <= 1.5, virtual_ground["ss_cold"]
+
+
+# OFFSET OF THE OTA
+
+def test_offset_table_by_hand(record):
+    block = record["blocks"]["ota"]
+    devices = {device["name"]: device for device in block["devices"]}
+    table = block["offset"]
+    # sqrt(2) x 3.9 mV um over the root of the pair's area, and 2.2 mV um for the PMOS mirror
+    area_pair = devices["M1"]["w"] * devices["M1"]["l"] * 1e12
+    area_mirror = devices["M7"]["w"] * devices["M7"]["l"] * 1e12
+    assert table["pair_v"] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(area_pair), rel=1e-3)
+    assert table["mirror_v"] == pytest.approx(math.sqrt(2) * 2.2e-3 / math.sqrt(area_mirror), rel=1e-3)
+    assert 0.3 < table["mirror_gm_ratio"] < 1.5
+    assert table["total_v"] == pytest.approx(math.hypot(table["pair_v"], table["mirror_at_input_v"]), rel=1e-9)
+
+
+def test_offset_table_against_a_monte_carlo(record, tmp_path):
+    # 40 fixed-seed mismatch samples of the schematic OTA at tt, a second simulation of the table
+    offsets_v = ota_op.offset_monte_carlo(record, OTA_NETLIST, tmp_path, corner("tt"), samples=40, workers=2)
+    sigma = float(np.std(offsets_v, ddof=1))
+    assert ratio(sigma, record["blocks"]["ota"]["offset"]["total_v"]) <= 1.5, sigma

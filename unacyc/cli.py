@@ -6,6 +6,8 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from . import benches, layout, netlist, offsets, paper, sizing, tables
 from . import spec as specification
 from .benches import inject, ota_op, step, vg_node
@@ -138,6 +140,17 @@ def run_op(args, spec):
     except SimError as error:
         raise StepError(str(error)) from None
     text = ota_op.report(figures, record)
+    typical = next(corner for corner in specification.corners(args.limits) if corner.name == "tt")
+    try:
+        offsets_v = np.array(ota_op.offset_monte_carlo(record, ota_file, folder / "offset", typical,
+                                                       workers=args.workers))
+    except SimError as error:
+        raise StepError(str(error)) from None
+    table = record["blocks"]["ota"]["offset"]
+    text += (f"input offset at tt over {offsets_v.size} mismatch samples (seeds 1 to {offsets_v.size}): "
+             f"sigma {np.std(offsets_v, ddof=1) * 1e3:.3f} mV, mean {np.mean(offsets_v) * 1e3:.3f} mV; "
+             f"the sizing record's table gives {table['total_v'] * 1e3:.3f} mV (pair {table['pair_v'] * 1e3:.3f}, "
+             f"mirror at the input {table['mirror_at_input_v'] * 1e3:.3f})\n")
     (folder / "ota.txt").write_text(text)
     print(text, end="")
     _wrote("op", [folder / "ota.txt"])

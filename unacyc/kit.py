@@ -22,9 +22,10 @@ MIM_PERIM_CAP = 40e-12
 
 # MISMATCH
 # sigma of cap_cmim's relative value times the side of a square plate (1 % at 1 um^2),
-# and of an lv NMOS threshold times the square root of its gate area
+# and of an lv NMOS or PMOS threshold times the square root of its gate area
 MIM_MATCHING = 0.01 * 1e-6
 AVT_NMOS = 3.9e-3 * 1e-6
+AVT_PMOS = 2.2e-3 * 1e-6
 
 # thin-oxide rating used by the stress rule
 VMAX_DEVICE = 1.32

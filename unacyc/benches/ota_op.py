@@ -56,3 +56,29 @@ def report(figures, record):
                      f"{worst} {values['margins_v'][worst] * 1e3:5.0f} mV   below vdsat: {below or 'none'}")
     return "\n".join(lines) + "\n"
 
+
+
+# OFFSET MONTE CARLO
+
+SAMPLES = 40
+
+
+def offset_deck(record, corner, ota_file, seed):
+    """One mismatch sample of the OTA in unity feedback at vcm, printing its input offset."""
+    ota = record["blocks"]["ota"]
+    vcm = record["levels"]["vcm"]
+    lines = sim.header("* input offset of one mismatch sample of the OTA", corner, mismatch_seed=seed)
+    lines += [f".include {Path(ota_file).resolve()}",
+              "vsup vdd 0 {vdd}",
+              f"vcmsrc vcm 0 {vcm:g}",
+              f"ib vdd ibias {ota['bias']['ibias']:g}",
+              "xdut vcm out out ibias vdd 0 ota"]
+    body = ["op", f"let offset = v(out) - {vcm:g}", "print offset"]
+    return "\n".join(lines + sim.control(body)) + "\n"
+
+
+def offset_monte_carlo(record, ota_file, folder, corner, samples=SAMPLES, workers=2):
+    """Input offsets of fixed-seed mismatch samples, seeds 1 to samples."""
+    jobs = [sim.Job(sim.prepare(Path(folder) / f"sample{seed}", offset_deck(record, corner, ota_file, seed),
+                                "offset.sp"), ("offset",)) for seed in range(1, samples + 1)]
+    return [values["offset"] for values in sim.run_many(jobs, workers)]

@@ -58,4 +58,8 @@ def unmet(record):
     if split[name] < split["target"]:
         misses.append({"corner": "mismatch", "budget": f"offset split, {name}",
                        "predicted": split[name], "wanted": split["target"]})
+    offset = record["blocks"]["ota"]["offset"]
+    if offset["total_v"] > offset["budget_v"]:
+        misses.append({"corner": "mismatch", "budget": "OTA offset sigma, V",
+                       "predicted": offset["total_v"], "wanted": offset["budget_v"]})
     return misses + record["blocks"]["ota"]["search"]["unmet"]

@@ -269,6 +269,26 @@ def predict(tables, spec, parts, x, corner, swing):
     return result
 
 
+def offset_table(tables, spec, device_list, x, corner="tt"):
+    """Input-referred offset of the OTA: the pair, and the PMOS mirror through gm7/gm1.
+
+    Each device pair's threshold mismatch is sqrt(2) Avt / sqrt(W L); the mirror's is
+    referred to the input by the ratio of its transconductance to the pair's.
+    """
+    x = {**FIXED, **x}
+    d = _by_name(device_list)
+    i_side = (x["i_tail"] - x["i_branch"]) / 2
+    pair = bias_point(tables.mos("nmos", corner), d["M1"]["l"], d["M1"]["w"], i_side, 0.25, 0.2)
+    mirror = bias_point(tables.mos("pmos", corner), d["M7"]["l"], d["M7"]["w"], i_side, 0.2)
+    sigma_pair = math.sqrt(2) * kit.AVT_NMOS / math.sqrt(d["M1"]["w"] * d["M1"]["l"])
+    sigma_mirror = math.sqrt(2) * kit.AVT_PMOS / math.sqrt(d["M7"]["w"] * d["M7"]["l"])
+    ratio = mirror["gm"] / pair["gm"]
+    total = math.hypot(sigma_pair, sigma_mirror * ratio)
+    return {"pair_v": sigma_pair, "mirror_v": sigma_mirror, "mirror_gm_ratio": ratio,
+            "mirror_at_input_v": sigma_mirror * ratio, "total_v": total,
+            "budget_v": spec.budget.ota_offset_sigma}
+
+
 def supply_current(spec, x):
     x = {**FIXED, **x}
     return spec.ibias_a + x["i_tail"] + x["i_out"] + 2 * x["i_branch"]
@@ -364,5 +384,6 @@ def size(tables, spec, budget, sc, trials=TRIALS, seed=SEED, progress=None):
                    "unmet": [{"corner": corner, "budget": name, "predicted": value, "wanted": wanted}
                              for corner, name, value, wanted in unmet],
                    "variables": x, "fixed": FIXED},
+        "offset": offset_table(tables, spec, parts["devices"], x),
         "predicted": {"supply_current_a": supply_current(spec, x), "corners": predictions},
     }
