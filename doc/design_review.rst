@@ -258,8 +258,14 @@ integrator with the larger comparator load of R3-15.
        the phase, or reset is kept away from β = 1.
      - Measurement tests with two unity crossings and with a gain margin just
        past 6 dB, and the gain_margin row at five corners.
-     - Gain-margin measurement, its row and the OTA redesign are not built.
-       Stays on pending as ``unacyc:review:R3-01``.
+     - The loop measurement gives the gain margin at every crossing of -180°
+       and the phase margin at every unity crossing, worst of each
+       (tests/test_loop_bench.py::test_gain_margin_just_past_6_db,
+       test_smallest_phase_margin_over_every_crossing and
+       test_lowest_gain_margin_is_picked), and the project's ``gain_margin``
+       row runs in the sign-off. It reads 1.4 dB at ff_hot in reset, so the
+       row fails until the compensation is redesigned. Stays on pending as
+       ``unacyc:review:R3-01`` and ``rsd_cell:spec:gain_margin``.
    * - R3-02
      - serious
      - The OTA draws 74 to 78 µA (op in unity feedback, five corners) and its
@@ -323,9 +329,13 @@ integrator with the larger comparator load of R3-15.
        share.
      - The offset table of the sizing record against a hand calculation, the
        behavioural Monte Carlo, and later the linearity Monte Carlo.
-     - Behavioural model and offset table are not built, and the sizing still
-       gives the 1.3 mV share to the pair alone. Stays on pending as
-       ``unacyc:review:R3-05``.
+     - The sizing record's offset table counts the mirror (1.58 mV, pair
+       1.30 mV, mirror 0.90 mV at the input), tests/test_sizing.py::test_offset_table_by_hand
+       checks it against the kit's mismatch figures and
+       test_offset_table_against_a_monte_carlo against 40 mismatch samples
+       (1.605 mV in ``unacyc op``). The OTA is not resized to its 1.5 mV share
+       yet. Stays on pending as ``unacyc:review:R3-05`` and
+       ``unacyc:miss:ota-offset``.
    * - R3-06
      - serious
      - A size step that failed deleted the sizing record but left the older
