@@ -8,7 +8,7 @@ from pathlib import Path
 from scipy.constants import Boltzmann as BOLTZMANN
 
 from . import behaviour
-from .sim import number
+from .sim import finite_number
 
 TITLE = "A Versatile 1.4-mW 6-bits CMOS ADC for Pulse-Based UWB Communication Systems"
 CITATION = f'S. Ghamari et al., "{TITLE}"'
@@ -159,7 +159,7 @@ def _row(name, number, fields, width, columns):
         if key == "config":
             continue
         text = fields[columns[key]]
-        value = number(text)
+        value = finite_number(text)
         if value is None:
             raise PaperError(f"{where}: {key} '{text}' is not a number")
         if key in CYCLE_FIELDS:
@@ -184,7 +184,7 @@ def _parse(name, numbered):
     split = [(number, text.split("\t")) for number, text in numbered]
     count = 1
     while (count < len(split) and not split[count][1][0].strip()
-           and all(number(text) is None for text in split[count][1])):
+           and all(finite_number(text) is None for text in split[count][1])):
         count += 1
     width, columns = _columns(name, split[:count])
     rows = [_row(name, number, fields, width, columns) for number, fields in split[count:]]

@@ -107,7 +107,7 @@ def prepare(folder, text, name="deck.sp"):
 
 # LOG READING
 
-def number(text):
+def finite_number(text):
     """The finite float of a text, or None."""
     try:
         value = float(text)
@@ -129,7 +129,7 @@ def check_log(lines, deck, log):
         match = VALUE_LINE.match(line)
         window = WINDOW.search(line)
         if match and window:
-            start, stop = number(window.group(1)), number(window.group(2))
+            start, stop = finite_number(window.group(1)), finite_number(window.group(2))
             if start is not None and stop is not None and stop < start:
                 raise SimError(
                     f"{deck}: measure window outside the simulated range at {log} line {number}: {line.strip()}"
@@ -147,7 +147,7 @@ def parse_values(lines, names, deck, log):
         if not match or match.group(1).lower() not in wanted:
             continue
         name = wanted[match.group(1).lower()]
-        value = number(match.group(2))
+        value = finite_number(match.group(2))
         if value is None:
             raise SimError(f"{deck}: value of {name} is not a number at {log} line {number}: {line.strip()}")
         if name in found and value != found[name]:
@@ -176,7 +176,7 @@ def read_vectors(path, vectors, deck="?"):
         fields = line.split()
         if not fields:
             continue
-        values = [number(field) for field in fields]
+        values = [finite_number(field) for field in fields]
         if all(value is None for value in values):
             heading = [field.lower() for field in fields]
             if names is not None and heading != names:
