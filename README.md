@@ -30,10 +30,11 @@ After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `sourc
 | `unacyc netlist` | `build/netlist/`, the block subcircuits and the testbenches |
 | `unacyc layout` | `build/gds/` |
 | `unacyc build` | all of the above in order |
-| `unacyc op` | `build/op/ota.txt`, the OTA's supply current and the saturation margin of each device at every corner (schematic) |
+| `unacyc op` | `build/op/ota.txt`, the OTA's supply current and the saturation margin of each device at every corner, and its input offset over 40 mismatch samples at tt (schematic) |
 | `unacyc check` | `build/gds/check.txt`; the layout check of the matched groups (centroids, symmetry, orientations, dummies, guard rings) in the GDS alone; `make` runs it after the layout and stops on a failure |
 | `unacyc parasitics` | `build/parasitics/report.txt`, the capacitance on sc_core's virtual ground and the resistance of its transfer path against the sizing (`--netlist` takes an extracted netlist) |
 | `unacyc inject` | `build/inject/report.txt`, the doubling gain and the threshold shift from charge injection at every corner and at tt with the lowest supply (`--netlists` takes a folder of extracted netlists) |
+| `unacyc step` | `build/step/report.txt`, the settling time of full-scale input transfers of both signs and a doubling with D = 0 at every corner, the hold error and the droop (`--netlists` takes a folder of extracted netlists) |
 | `unacyc offsets` | `build/offsets/report.txt`, the behavioural Monte Carlo of the threshold-shift split (see `doc/behaviour.rst`) |
 | `unacyc paper` | nothing; recomputes the reference paper's kT/C, LSB and Table 2 and flags the entry that does not follow (see `doc/paper.rst`) |
 
