@@ -212,6 +212,14 @@ Open points
 - The transfer loop crosses at 15.7 MHz at ss_hot after extraction, below the
   36.6 MHz that the settling budget asks. The settling row will need more gm1
   per CC or another compensation of the reset loop.
-- The reset loop's gain margin is not measured yet. Its phase margin at ff_hot
-  fell by 21° when R-C extraction added wire resistance, which shows how close
-  the loop runs to instability.
+- The reset loop's gain margin is 1.4 dB at ff_hot (the ``gain_margin`` row of
+  the sign-off), against 6 dB. Its phase margin at ff_hot fell by 21° when R-C
+  extraction added wire resistance, which shows how close the loop runs to
+  instability. The compensation is to be redesigned.
+- CC's top plate (TopMetal1 over Vmim) sits on ``x2`` and its bottom plate
+  (Metal5, the plate with the larger capacitance to the substrate) on ``out``.
+  The output is driven by the second stage and already carries a few hundred
+  femtofarads, while x2, the cascode's source, is the node through which the
+  compensation acts, and a parasitic there adds a pole at gm4 over it. The
+  orientation is therefore a design choice that no row judges, and the review's
+  mutation that swaps the plates stays listed as ``unacyc:miss:cc-swapped``.
