@@ -184,6 +184,53 @@ pads, and their 0.28 fF of coupling closed a local loop inside the amplifier
 the probe at the output sees as lost gain. The layout places ``inn`` at one
 end of the pad row and ``out`` at the other.
 
+Settling
+--------
+
+The step bench (``unacyc/benches/step.py``, run by ``unacyc step``) holds five
+copies of ota and sc_core in one transient, driven through the phases of
+``unacyc/benches/phases.py``: full-scale input transfers of both signs and a
+held run at vcm, and a doubling with D = 0 from 100 to 200 mV with a held run
+that stays at 200 mV. Each transfer under test is held for 200 ns. The
+settling time runs from the start of phase 2 until vres stays within 0.1 % of
+the step around its final value, the mean of the last 20 ns, after the held
+run's drift is taken out; a run whose tail slope differs from its held run's
+by more than 0.05 mV over the hold fails. The bench also gives the hold error
+of C2's sample at the end of phase 1 and the droop of the held run.
+
+``unacyc step`` on the schematic netlists of this release:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slowest (ns)
+     - Positive, negative, doubling (ns)
+     - Hold error
+     - Droop
+   * - tt
+     - 36.5
+     - 36.5, 35.4, 33.7
+     - 0.014 %
+     - -0.14 mV
+   * - ss_cold
+     - 41.4
+     - 41.4, 38.5, 38.9
+     - 0.013 %
+     - -0.53 mV
+   * - ff_cold
+     - 25.8
+     - 25.8, 24.5, 23.5
+     - 0.013 %
+     - -0.27 mV
+
+At ss_hot and ff_hot the doubling's tail moves 0.08 and 0.10 mV more than its
+held run's over the 200 ns, so those corners are not measured. On the
+extracted ota and sc_core (``unacyc step --netlists build/extracted`` after
+``signoff extract``) the doubling's tail moves 1.2 to 2.0 mV more than its
+reference at every corner. The bench is therefore not yet part of the
+sign-off, and the settling row stays open.
+
 Checks of the figures
 ---------------------
 
