@@ -266,3 +266,15 @@ class Cell:
         path.parent.mkdir(parents=True, exist_ok=True)
         self.layout.write(str(path))
         return self.top.cell.dbbox()
+
+
+def check_devices(block, devices, substrate):
+    """Every MOS device of a block's part of the sizing record has its keys, a known model and NMOS on the substrate."""
+    for device in devices:
+        for key in ("name", "model", "w", "l", "nf", "d", "g", "s", "b"):
+            if key not in device:
+                raise ValueError(f"sizing record: {block} device {device.get('name', '?')} has no {key}")
+        if device["model"] not in (tech.NMOS, tech.PMOS):
+            raise ValueError(f"sizing record: {block} device {device['name']} has unknown model {device['model']}")
+        if device["model"] == tech.NMOS and device["b"] != substrate:
+            raise ValueError(f"sizing record: NMOS {device['name']} has bulk {device['b']}, only {substrate} is drawn")

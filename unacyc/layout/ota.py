@@ -1,6 +1,6 @@
 import klayout.db as db
 
-from unacyc.layout import devices, placer, tech
+from unacyc.layout import cell, devices, placer, tech
 from unacyc.layout.cell import Cell
 from unacyc.layout.tech import nm
 
@@ -16,14 +16,7 @@ def check_part(part):
     names = [item["name"] for item in part["devices"] + part["capacitors"]]
     if len(set(names)) != len(names):
         raise ValueError("sizing record: ota has duplicate device names")
-    for device in part["devices"]:
-        for key in ("name", "model", "w", "l", "nf", "d", "g", "s", "b"):
-            if key not in device:
-                raise ValueError(f"sizing record: ota device {device.get('name', '?')} has no {key}")
-        if device["model"] not in (tech.NMOS, tech.PMOS):
-            raise ValueError(f"sizing record: ota device {device['name']} has unknown model {device['model']}")
-        if device["model"] == tech.NMOS and device["b"] != SUBSTRATE:
-            raise ValueError(f"sizing record: NMOS {device['name']} has bulk {device['b']}, only {SUBSTRATE} is drawn")
+    cell.check_devices("ota", part["devices"], SUBSTRATE)
     for capacitor in part["capacitors"]:
         if capacitor.get("model") != tech.MIM_MODEL:
             raise ValueError(f"sizing record: ota capacitor {capacitor.get('name', '?')} is not a {tech.MIM_MODEL}")

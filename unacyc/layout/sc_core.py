@@ -2,7 +2,7 @@ from collections import Counter
 
 import klayout.db as db
 
-from unacyc.layout import devices, placer, tech
+from unacyc.layout import cell, devices, placer, tech
 from unacyc.layout.cell import BLOCK_GAP, Cell
 from unacyc.layout.tech import nm, snap_down, snap_up
 
@@ -35,14 +35,7 @@ def check_part(part):
                                                        for item in part[key]):
             raise ValueError(f"sizing record: blocks.sc_core.{key} is not a list of "
                              f"{'names' if key == 'ports' else 'records'}")
-    for device in part["devices"]:
-        for key in ("name", "model", "w", "l", "nf", "d", "g", "s", "b"):
-            if key not in device:
-                raise ValueError(f"sizing record: sc_core device {device.get('name', '?')} has no {key}")
-        if device["model"] not in (tech.NMOS, tech.PMOS):
-            raise ValueError(f"sizing record: sc_core device {device['name']} has unknown model {device['model']}")
-        if device["model"] == tech.NMOS and device["b"] != SUBSTRATE:
-            raise ValueError(f"sizing record: NMOS {device['name']} has bulk {device['b']}, only {SUBSTRATE} is drawn")
+    cell.check_devices("sc_core", part["devices"], SUBSTRATE)
     for capacitor in part["capacitors"]:
         for key in ("name", "model", "w", "l", "m", "plus", "minus"):
             if key not in capacitor:
