@@ -114,3 +114,26 @@ def test_held_run_must_span_the_step():
 def test_no_case_fails():
     with pytest.raises(step.MeasureError):
         step.slowest({})
+
+
+def test_residue_read_between_points():
+    time = np.linspace(0.0, 10e-9, 11)
+    value = 0.6 + 0.01 * time / 1e-9
+    assert step.residue_at(time, value, 4.5e-9, 0.6, "memory") == pytest.approx(0.645)
+
+
+@pytest.mark.parametrize("garble", ["short", "falling", "outside", "at_vcm"])
+def test_garbled_residue_read_fails(garble):
+    time = np.linspace(0.0, 10e-9, 11)
+    value = np.full_like(time, 0.7)
+    instant = 4.5e-9
+    if garble == "short":
+        time, value = time[:5], value[:5]
+    if garble == "falling":
+        time = time[::-1]
+    if garble == "outside":
+        instant = 10.1e-9
+    if garble == "at_vcm":
+        value = np.full_like(time, 0.6005)
+    with pytest.raises(step.MeasureError):
+        step.residue_at(time, value, instant, 0.6, "memory")

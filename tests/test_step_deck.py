@@ -26,6 +26,19 @@ def test_deck_holds_every_case_and_prints_its_marks(record):
     assert "vin_positive vin_positive 0 0.8" in text and "vin_negative vin_negative 0 0.4" in text
 
 
+def test_deck_holds_both_reset_memory_copies(record):
+    text = step.deck(record)
+    for name in ("memory_positive", "memory_negative"):
+        assert f"xota_{name} " in text and f"xsc_{name} " in text
+    # full scale until the doubling cycle starts at 200 ns, then vcm + vr/2
+    assert "vin_memory_positive vin_memory_positive 0 pwl(0 0.8 2e-07 0.8 2.001e-07 0.7)" in text
+    assert "vin_memory_negative vin_memory_negative 0 pwl(0 0.4 2e-07 0.4 2.001e-07 0.7)" in text
+    # V(1) of the second conversion is read 0.1 ns before its phase 2 opens at 399 ns
+    assert "echo step_memory_read = 3.989e-07" in text
+    assert "v(vres_memory_positive) v(vres_memory_negative)" in text
+    assert "tran 0.1n 4.52e-07" in text
+
+
 def test_held_phase_lasts_200_ns(record):
     cycles = [phases.Cycle(), phases.Cycle(sample=True, reset=True)]
     controls = ["s1c", "s1t", "s1n", "s1m", "s1p", "s2c", "s2m", "rst"]
@@ -34,7 +47,7 @@ def test_held_phase_lasts_200_ns(record):
     assert closing == pytest.approx(151e-9 + 200e-9 + phases.EDGE)
 
 
-def synthetic(tau=3e-9):
+def synthetic(tau=3e-9, memory=(0.7, 0.7)):
     time = np.linspace(0.0, 460e-9, 9201)
     vcm = 0.6
 
@@ -47,9 +60,11 @@ def synthetic(tau=3e-9):
                "v(vres_held)": np.full_like(time, vcm),
                "v(vres_doubling)": rise(250e-9, vcm + 0.1, vcm + 0.2),
                "v(vres_doubling_held)": np.full_like(time, vcm + 0.2),
-               "v(xsc_doubling.u2)": rise(250e-9, vcm + 0.1, vcm + 0.2) - 1e-6}
+               "v(xsc_doubling.u2)": rise(250e-9, vcm + 0.1, vcm + 0.2) - 1e-6,
+               "v(vres_memory_positive)": rise(350e-9, vcm, memory[0]),
+               "v(vres_memory_negative)": rise(350e-9, vcm, memory[1])}
     marks = {"step_start_transfer": 150e-9, "step_start_doubling": 250e-9, "step_sample": 248.9e-9,
-             "step_vcm": vcm}
+             "step_memory_read": 398.9e-9, "step_vcm": vcm}
     return columns, marks
 
 
@@ -61,6 +76,14 @@ def test_figures_of_synthetic_waveforms():
     assert result["settle_doubling_ns"] == pytest.approx(20.72, rel=5e-3)
     assert result["hold_error_pct"] == pytest.approx(1e-6 / 0.1 * 100, rel=1e-3)
     assert result["droop_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["reset_memory_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reset_memory_is_signed(order):
+    # V(1) of the plus full-scale copy 0.03 mV above or below the common level, the other 0.02 mV the other way
+    columns, marks = synthetic(memory=(0.7 + order * 0.03e-3, 0.7 - order * 0.02e-3))
+    assert step.figures(columns, marks)["reset_memory_mv"] == pytest.approx(order * 0.05, rel=1e-3)
 
 
 @pytest.mark.parametrize("slow", ["positive", "negative", "doubling"])

@@ -92,9 +92,12 @@ def slowest(results):
 HELD = 200e-9
 STEP_CASES = {"positive": 1.0, "negative": -1.0}    # input transfers at vcm plus or minus vr
 DOUBLED_INPUT = 0.5                                  # of vr: V(1) before the doubling with D = 0
+MEMORY_CASES = {"memory_positive": 1.0, "memory_negative": -1.0}   # first conversion at vcm plus or minus vr
+COMMON_INPUT = 0.5                                   # of vr: the second conversion's input in both copies
 
 
 def _copy(name, record, vin, points, nodes_extra=()):
+    """One copy of ota and sc_core, with vin as the value of its input source (a level or a pwl)."""
     sc = record["blocks"]["sc_core"]
     ota = record["blocks"]["ota"]
     load = ota["load"]
@@ -107,7 +110,7 @@ def _copy(name, record, vin, points, nodes_extra=()):
     for control in controls:
         nodes[control], nodes[control + "_b"] = f"{control}_{points}", f"{control}_b_{points}"
     return [f"* {name.upper()}",
-            f"vin_{name} vin_{name} 0 {vin:g}",
+            f"vin_{name} vin_{name} 0 {vin}",
             f"xota_{name} vcm vg_{name} vres_{name} ibias_{name} vdd 0 ota",
             f"ib_{name} vdd ibias_{name} {ota['bias']['ibias']:g}",
             f"xsc_{name} {' '.join(nodes.get(port, port) for port in sc['ports'])} sc_core",
@@ -127,13 +130,17 @@ def _renamed(lines, suffix):
 
 
 def deck(record):
-    """Full-scale input transfers of both signs, a doubling with D = 0 and their held references.
+    """Full-scale input transfers of both signs, a doubling with D = 0, their held references
+    and two conversions in a row for the reset memory.
 
     The transfers are judged against a run at vcm with no step; the doubling, which ends at
     vr, against a run that stays at vr, so that the leakage of both tails is the same.
+    Every transfer under test is held for HELD in phase 2.
 
-    Every transfer under test is held for HELD in phase 2. Each case has its own copy of
-    ota and sc_core, so that one transient gives every case at a corner.
+    The reset-memory copies run a first conversion at plus or minus full scale, one sample
+    and one doubling, and then a second conversion at vcm + vr/2 in the next cycle. Their
+    V(1) is read at the end of that cycle's phase 2, which is not held. Each case has its
+    own copy of ota and sc_core, so that one transient gives every case at a corner.
     """
     timing = record["timing"]
     period, duty, gap = timing["period_s"], timing["duty"], timing["gap_s"]
@@ -147,20 +154,40 @@ def deck(record):
     doubling = transfer + [phases.Cycle(double=True)]
     # the doubling's reference stays at the doubling's final level: V(1) = vr and D = +1 give V' = V
     level = transfer + [phases.Cycle(double=True, decision=1)]
-    lines = ["* settling of the integrator: input transfers of both signs and a doubling with D = 0",
+    # The first conversion doubles with the decision that a full-scale input gets, as the
+    # converter would, so that the last residue before the reset is vcm plus or minus vr.
+    second = phases.Cycle(sample=True, reset=True)
+    memory = {name: transfer + [phases.Cycle(double=True, decision=int(sign)), second]
+              for name, sign in MEMORY_CASES.items()}
+    lines = ["* settling of the integrator and reset memory: transfers of both signs, a doubling with D = 0 "
+             "and two conversions in a row",
              ".option rshunt=1e11",
              "vsup vdd 0 {vdd}"]
     lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn")]
     lines.append(f"vq q 0 {comparator['node_v']:g}")
     for label, cycles in (("t", transfer), ("d", doubling), ("h", level)):
         lines += _renamed(phases.sources(phases.waveforms(cycles, period, duty, gap, controls, HELD)), label)
+    for name, cycles in memory.items():
+        lines += _renamed(phases.sources(phases.waveforms(cycles, period, duty, gap, controls)), name)
     for name, sign in STEP_CASES.items():
-        lines += _copy(name, record, levels["vcm"] + sign * vr, "t")
-    lines += _copy("held", record, levels["vcm"], "t")
-    lines += _copy("doubling", record, levels["vcm"] + DOUBLED_INPUT * vr, "d")
-    lines += _copy("doubling_held", record, levels["vcm"] + vr, "h")
-    stop = 2 * period + duty * period + gap + HELD + gap
-    vectors = " ".join(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubling", "doubling_held"))
+        lines += _copy(name, record, f"{levels['vcm'] + sign * vr:g}", "t")
+    lines += _copy("held", record, f"{levels['vcm']:g}", "t")
+    lines += _copy("doubling", record, f"{levels['vcm'] + DOUBLED_INPUT * vr:g}", "d")
+    lines += _copy("doubling_held", record, f"{levels['vcm'] + vr:g}", "h")
+
+    # the input moves to the common level at the start of the doubling cycle, while T/H1
+    # holds and a whole period before the second conversion samples
+    change = 2 * period
+    common = levels["vcm"] + COMMON_INPUT * vr
+    for name, sign in MEMORY_CASES.items():
+        first = levels["vcm"] + sign * vr
+        source = f"pwl(0 {first:g} {change:.6g} {first:g} {change + phases.EDGE:.6g} {common:g})"
+        lines += _copy(name, record, source, name)
+
+    read_memory = 4 * period - gap - 0.1e-9
+    stop = max(2 * period + duty * period + gap + HELD + gap, 4 * period)
+    vectors = " ".join(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubling", "doubling_held",
+                                                     *MEMORY_CASES))
     lines += [".control", "set num_threads=1",
               f"tran 0.1n {stop:.6g}",
               "set wr_singlescale", "set wr_vecnames",
@@ -168,6 +195,7 @@ def deck(record):
               f"echo step_start_transfer = {period + duty * period:.6g}",
               f"echo step_start_doubling = {2 * period + duty * period:.6g}",
               f"echo step_sample = {2 * period + duty * period - gap - 0.1e-9:.6g}",
+              f"echo step_memory_read = {read_memory:.6g}",
               f"echo step_vcm = {levels['vcm']:g}",
               "echo step_bench_done = 1", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -175,14 +203,28 @@ def deck(record):
 
 # POST SCRIPT OF THE SIGN-OFF
 
-MARKS = ("step_start_transfer", "step_start_doubling", "step_sample", "step_vcm")
+MARKS = ("step_start_transfer", "step_start_doubling", "step_sample", "step_memory_read", "step_vcm")
+
+
+def residue_at(time, value, instant, vcm, name):
+    """vres at an instant inside the waveform, refused when it sits at vcm."""
+    time, value = _checked(time, value, name)
+    if not time[0] <= instant <= time[-1]:
+        raise MeasureError(f"{name}: the read at {instant * 1e9:.1f} ns lies outside the waveform")
+    result = float(np.interp(instant, time, value))
+    if abs(result - vcm) < 1e-3:
+        raise MeasureError(f"{name}: no residue to read at {instant * 1e9:.1f} ns")
+    return result
 
 
 def figures(columns, marks):
-    """Settling time of every case, the slowest, the hold error and the droop of the held run.
+    """Settling time of every case, the slowest, the hold error, the droop of the held run
+    and the reset memory.
 
-    marks holds the times and vcm that the deck printed: the starts of the two held phase 2
-    and the instant where C2 samples vres at the end of the doubling cycle's phase 1.
+    marks holds the times and vcm that the deck printed: the starts of the two held phase 2,
+    the instant where C2 samples vres at the end of the doubling cycle's phase 1 and the
+    instant where V(1) of the second conversion is read. The reset memory is V(1) after a
+    conversion at plus full scale minus V(1) after one at minus full scale.
     """
     time = columns["time"]
     starts = {"t": marks["step_start_transfer"], "d": marks["step_start_doubling"]}
@@ -200,13 +242,17 @@ def figures(columns, marks):
         raise MeasureError("the doubling case has no residue to sample")
     held = columns["v(vres_held)"]
     keep = time >= starts["t"]
+    memory = {name: residue_at(time, columns[f"v(vres_{name})"], marks["step_memory_read"], marks["step_vcm"], name)
+              for name in MEMORY_CASES}
     return {"settle_ns": slowest_time * 1e9, "slowest_case": case,
             **{f"settle_{name}_ns": value * 1e9 for name, value in results.items()},
             "hold_error_pct": 100 * (vres - plate) / (vres - marks["step_vcm"]),
-            "droop_mv": float(held[keep][-1] - held[keep][0]) * 1e3}
+            "droop_mv": float(held[keep][-1] - held[keep][0]) * 1e3,
+            "reset_memory_mv": (memory["memory_positive"] - memory["memory_negative"]) * 1e3}
 
 
-VECTORS = ("time", *(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubling", "doubling_held")),
+VECTORS = ("time", *(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubling", "doubling_held",
+                                                   *MEMORY_CASES)),
            "v(xsc_doubling.u2)")
 
 
