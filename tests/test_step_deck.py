@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +8,8 @@ import pytest
 from unacyc.benches import phases, step
 
 ROOT = Path(__file__).resolve().parent.parent
-EXAMPLE = ROOT / "tests" / "cases" / "sc_core_record_example.json"
+CASES = ROOT / "tests" / "cases"
+EXAMPLE = CASES / "sc_core_record_example.json"
 
 
 @pytest.fixture(scope="module")
@@ -84,6 +86,54 @@ def test_reset_memory_is_signed(order):
     # V(1) of the plus full-scale copy 0.03 mV above or below the common level, the other 0.02 mV the other way
     columns, marks = synthetic(memory=(0.7 + order * 0.03e-3, 0.7 - order * 0.02e-3))
     assert step.figures(columns, marks)["reset_memory_mv"] == pytest.approx(order * 0.05, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "at_vcm"])
+def test_garbled_reset_memory_fails(garble):
+    columns, marks = synthetic()
+    if garble == "nan":
+        columns["v(vres_memory_negative)"][-1] = np.nan
+    if garble == "at_vcm":
+        columns["v(vres_memory_positive)"] = np.full_like(columns["time"], marks["step_vcm"])
+    with pytest.raises(step.MeasureError, match="memory_"):
+        step.figures(columns, marks)
+
+
+def case_folder(tmp_path, vectors=None, log=None):
+    shutil.copyfile(CASES / "step_v.txt", tmp_path / step.OUTPUT)
+    shutil.copyfile(CASES / "step_log.txt", tmp_path / "run.log")
+    for path, change in ((tmp_path / step.OUTPUT, vectors), (tmp_path / "run.log", log)):
+        if change:
+            path.write_text(change(path.read_text()))
+    return tmp_path
+
+
+def test_case_files_are_read(tmp_path):
+    columns, marks = step.read(case_folder(tmp_path))
+    assert columns["v(vres_memory_negative)"].size == 12 and marks["step_memory_read"] == pytest.approx(398.9e-9)
+
+
+def test_missing_memory_vector_fails(tmp_path):
+    folder = case_folder(tmp_path, vectors=lambda text: text.replace("v(vres_memory_negative)", "v(vres_other)"))
+    with pytest.raises(step.MeasureError, match="v\\(vres_memory_negative\\) is not in"):
+        step.read(folder)
+
+
+def test_non_finite_memory_value_fails(tmp_path):
+    def garble(text):
+        lines = text.splitlines()
+        fields = lines[5].split()
+        fields[step.VECTORS.index("v(vres_memory_positive)")] = "nan"
+        lines[5] = " " + " ".join(fields)
+        return "\n".join(lines) + "\n"
+    with pytest.raises(step.MeasureError, match="garbled"):
+        step.read(case_folder(tmp_path, vectors=garble))
+
+
+def test_missing_memory_mark_fails(tmp_path):
+    folder = case_folder(tmp_path, log=lambda text: text.replace("step_memory_read = 3.989e-07\n", ""))
+    with pytest.raises(step.MeasureError, match="step_memory_read"):
+        step.read(folder)
 
 
 @pytest.mark.parametrize("slow", ["positive", "negative", "doubling"])
