@@ -1,4 +1,5 @@
 import json
+import shutil
 from pathlib import Path
 
 import numpy as np
@@ -7,7 +8,8 @@ import pytest
 from unacyc.benches import phases, step
 
 ROOT = Path(__file__).resolve().parent.parent
-EXAMPLE = ROOT / "tests" / "cases" / "sc_core_record_example.json"
+CASES = ROOT / "tests" / "cases"
+EXAMPLE = CASES / "sc_core_record_example.json"
 
 
 @pytest.fixture(scope="module")
@@ -26,6 +28,19 @@ def test_deck_holds_every_case_and_prints_its_marks(record):
     assert "vin_positive vin_positive 0 0.8" in text and "vin_negative vin_negative 0 0.4" in text
 
 
+def test_deck_holds_both_reset_memory_copies(record):
+    text = step.deck(record)
+    for name in ("memory_positive", "memory_negative"):
+        assert f"xota_{name} " in text and f"xsc_{name} " in text
+    # full scale until the doubling cycle starts at 200 ns, then vcm + vr/2
+    assert "vin_memory_positive vin_memory_positive 0 pwl(0 0.8 2e-07 0.8 2.001e-07 0.7)" in text
+    assert "vin_memory_negative vin_memory_negative 0 pwl(0 0.4 2e-07 0.4 2.001e-07 0.7)" in text
+    # V(1) of the second conversion is read 0.1 ns before its phase 2 opens at 399 ns
+    assert "echo step_memory_read = 3.989e-07" in text
+    assert "v(vres_memory_positive) v(vres_memory_negative)" in text
+    assert "tran 0.1n 4.52e-07" in text
+
+
 def test_held_phase_lasts_200_ns(record):
     cycles = [phases.Cycle(), phases.Cycle(sample=True, reset=True)]
     controls = ["s1c", "s1t", "s1n", "s1m", "s1p", "s2c", "s2m", "rst"]
@@ -34,7 +49,7 @@ def test_held_phase_lasts_200_ns(record):
     assert closing == pytest.approx(151e-9 + 200e-9 + phases.EDGE)
 
 
-def synthetic(tau=3e-9):
+def synthetic(tau=3e-9, memory=(0.7, 0.7)):
     time = np.linspace(0.0, 460e-9, 9201)
     vcm = 0.6
 
@@ -47,9 +62,11 @@ def synthetic(tau=3e-9):
                "v(vres_held)": np.full_like(time, vcm),
                "v(vres_doubling)": rise(250e-9, vcm + 0.1, vcm + 0.2),
                "v(vres_doubling_held)": np.full_like(time, vcm + 0.2),
-               "v(xsc_doubling.u2)": rise(250e-9, vcm + 0.1, vcm + 0.2) - 1e-6}
+               "v(xsc_doubling.u2)": rise(250e-9, vcm + 0.1, vcm + 0.2) - 1e-6,
+               "v(vres_memory_positive)": rise(350e-9, vcm, memory[0]),
+               "v(vres_memory_negative)": rise(350e-9, vcm, memory[1])}
     marks = {"step_start_transfer": 150e-9, "step_start_doubling": 250e-9, "step_sample": 248.9e-9,
-             "step_vcm": vcm}
+             "step_memory_read": 398.9e-9, "step_vcm": vcm}
     return columns, marks
 
 
@@ -61,6 +78,62 @@ def test_figures_of_synthetic_waveforms():
     assert result["settle_doubling_ns"] == pytest.approx(20.72, rel=5e-3)
     assert result["hold_error_pct"] == pytest.approx(1e-6 / 0.1 * 100, rel=1e-3)
     assert result["droop_mv"] == pytest.approx(0.0, abs=1e-9)
+    assert result["reset_memory_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_reset_memory_is_signed(order):
+    # V(1) of the plus full-scale copy 0.03 mV above or below the common level, the other 0.02 mV the other way
+    columns, marks = synthetic(memory=(0.7 + order * 0.03e-3, 0.7 - order * 0.02e-3))
+    assert step.figures(columns, marks)["reset_memory_mv"] == pytest.approx(order * 0.05, rel=1e-3)
+
+
+@pytest.mark.parametrize("garble", ["nan", "at_vcm"])
+def test_garbled_reset_memory_fails(garble):
+    columns, marks = synthetic()
+    if garble == "nan":
+        columns["v(vres_memory_negative)"][-1] = np.nan
+    if garble == "at_vcm":
+        columns["v(vres_memory_positive)"] = np.full_like(columns["time"], marks["step_vcm"])
+    with pytest.raises(step.MeasureError, match="memory_"):
+        step.figures(columns, marks)
+
+
+def case_folder(tmp_path, vectors=None, log=None):
+    shutil.copyfile(CASES / "step_v.txt", tmp_path / step.OUTPUT)
+    shutil.copyfile(CASES / "step_log.txt", tmp_path / "run.log")
+    for path, change in ((tmp_path / step.OUTPUT, vectors), (tmp_path / "run.log", log)):
+        if change:
+            path.write_text(change(path.read_text()))
+    return tmp_path
+
+
+def test_case_files_are_read(tmp_path):
+    columns, marks = step.read(case_folder(tmp_path))
+    assert columns["v(vres_memory_negative)"].size == 12 and marks["step_memory_read"] == pytest.approx(398.9e-9)
+
+
+def test_missing_memory_vector_fails(tmp_path):
+    folder = case_folder(tmp_path, vectors=lambda text: text.replace("v(vres_memory_negative)", "v(vres_other)"))
+    with pytest.raises(step.MeasureError, match="v\\(vres_memory_negative\\) is not in"):
+        step.read(folder)
+
+
+def test_non_finite_memory_value_fails(tmp_path):
+    def garble(text):
+        lines = text.splitlines()
+        fields = lines[5].split()
+        fields[step.VECTORS.index("v(vres_memory_positive)")] = "nan"
+        lines[5] = " " + " ".join(fields)
+        return "\n".join(lines) + "\n"
+    with pytest.raises(step.MeasureError, match="garbled"):
+        step.read(case_folder(tmp_path, vectors=garble))
+
+
+def test_missing_memory_mark_fails(tmp_path):
+    folder = case_folder(tmp_path, log=lambda text: text.replace("step_memory_read = 3.989e-07\n", ""))
+    with pytest.raises(step.MeasureError, match="step_memory_read"):
+        step.read(folder)
 
 
 @pytest.mark.parametrize("slow", ["positive", "negative", "doubling"])
