@@ -1,4 +1,5 @@
 import json
+import math
 import shutil
 from pathlib import Path
 
@@ -38,7 +39,8 @@ def test_deck_holds_both_reset_memory_copies(record):
     # V(1) of the second conversion is read 0.1 ns before its phase 2 opens at 399 ns
     assert "echo step_memory_read = 3.989e-07" in text
     assert "v(vres_memory_positive) v(vres_memory_negative)" in text
-    assert "tran 0.1n 4.52e-07" in text
+    assert "echo step_end_transfer = 3.51e-07" in text and "echo step_end_doubling = 4.51e-07" in text
+    assert "tran 0.1n 4.51e-07" in text
 
 
 def test_held_phase_lasts_200_ns(record):
@@ -65,9 +67,27 @@ def synthetic(tau=3e-9, memory=(0.7, 0.7)):
                "v(xsc_doubling.u2)": rise(250e-9, vcm + 0.1, vcm + 0.2) - 1e-6,
                "v(vres_memory_positive)": rise(350e-9, vcm, memory[0]),
                "v(vres_memory_negative)": rise(350e-9, vcm, memory[1])}
-    marks = {"step_start_transfer": 150e-9, "step_start_doubling": 250e-9, "step_sample": 248.9e-9,
-             "step_memory_read": 398.9e-9, "step_vcm": vcm}
+    marks = {"step_start_transfer": 150e-9, "step_start_doubling": 250e-9, "step_end_transfer": 351e-9,
+             "step_end_doubling": 451e-9, "step_sample": 248.9e-9, "step_memory_read": 398.9e-9, "step_vcm": vcm}
     return columns, marks
+
+
+def test_switches_opening_after_the_held_phase_are_left_out():
+    columns, marks = synthetic()
+    time = columns["time"]
+    for name, end in (("positive", 351e-9), ("held", 351e-9), ("doubling", 451e-9)):
+        columns[f"v(vres_{name})"] = np.where(time > end, columns[f"v(vres_{name})"] + 5e-3, columns[f"v(vres_{name})"])
+    result = step.figures(columns, marks)
+    assert result["settle_positive_ns"] == pytest.approx(3e-9 * math.log(1000) * 1e9, rel=0.02)
+    assert result["settle_doubling_ns"] == pytest.approx(3e-9 * math.log(1000) * 1e9, rel=0.02)
+
+
+@pytest.mark.parametrize("mark, value", [("step_end_doubling", 470e-9), ("step_end_transfer", 140e-9)])
+def test_held_phase_outside_the_waveform_fails(mark, value):
+    columns, marks = synthetic()
+    marks[mark] = value
+    with pytest.raises(step.MeasureError, match="held phase"):
+        step.figures(columns, marks)
 
 
 def test_figures_of_synthetic_waveforms():

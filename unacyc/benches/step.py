@@ -185,7 +185,9 @@ def deck(record):
         lines += _copy(name, record, source, name)
 
     read_memory = 4 * period - gap - 0.1e-9
-    stop = max(2 * period + duty * period + gap + HELD + gap, 4 * period)
+    # each held phase 2 is measured up to the instant where its switches start to open
+    ends = {"transfer": period + duty * period + gap + HELD, "doubling": 2 * period + duty * period + gap + HELD}
+    stop = max(ends["doubling"], 4 * period)
     vectors = " ".join(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubling", "doubling_held",
                                                      *MEMORY_CASES))
     lines += [".control", "set num_threads=1",
@@ -194,6 +196,8 @@ def deck(record):
               f"wrdata {OUTPUT} {vectors} v(xsc_doubling.u2)",
               f"echo step_start_transfer = {period + duty * period:.6g}",
               f"echo step_start_doubling = {2 * period + duty * period:.6g}",
+              f"echo step_end_transfer = {ends['transfer']:.6g}",
+              f"echo step_end_doubling = {ends['doubling']:.6g}",
               f"echo step_sample = {2 * period + duty * period - gap - 0.1e-9:.6g}",
               f"echo step_memory_read = {read_memory:.6g}",
               f"echo step_vcm = {levels['vcm']:g}",
@@ -203,7 +207,8 @@ def deck(record):
 
 # POST SCRIPT OF THE SIGN-OFF
 
-MARKS = ("step_start_transfer", "step_start_doubling", "step_sample", "step_memory_read", "step_vcm")
+MARKS = ("step_start_transfer", "step_start_doubling", "step_end_transfer", "step_end_doubling", "step_sample",
+         "step_memory_read", "step_vcm")
 
 
 def residue_at(time, value, instant, vcm, name):
@@ -228,12 +233,16 @@ def figures(columns, marks):
     """
     time = columns["time"]
     starts = {"t": marks["step_start_transfer"], "d": marks["step_start_doubling"]}
+    ends = {"t": marks["step_end_transfer"], "d": marks["step_end_doubling"]}
+    if not all(starts[key] < ends[key] <= time[-1] for key in starts):
+        raise MeasureError("a held phase ends before it starts or after the waveform")
+    transfer, doubling = time <= ends["t"], time <= ends["d"]
     results = {}
     for name in STEP_CASES:
-        results[name], _ = settling_time(time, columns[f"v(vres_{name})"], time, columns["v(vres_held)"],
-                                         starts["t"], name)
-    results["doubling"], _ = settling_time(time, columns["v(vres_doubling)"], time,
-                                           columns["v(vres_doubling_held)"], starts["d"], "doubling")
+        results[name], _ = settling_time(time[transfer], columns[f"v(vres_{name})"][transfer], time[transfer],
+                                         columns["v(vres_held)"][transfer], starts["t"], name)
+    results["doubling"], _ = settling_time(time[doubling], columns["v(vres_doubling)"][doubling], time[doubling],
+                                           columns["v(vres_doubling_held)"][doubling], starts["d"], "doubling")
     case, slowest_time = slowest(results)
 
     vres = float(np.interp(marks["step_sample"], time, columns["v(vres_doubling)"]))
@@ -241,7 +250,7 @@ def figures(columns, marks):
     if abs(vres - marks["step_vcm"]) < 1e-3:
         raise MeasureError("the doubling case has no residue to sample")
     held = columns["v(vres_held)"]
-    keep = time >= starts["t"]
+    keep = (time >= starts["t"]) & transfer
     memory = {name: residue_at(time, columns[f"v(vres_{name})"], marks["step_memory_read"], marks["step_vcm"], name)
               for name in MEMORY_CASES}
     return {"settle_ns": slowest_time * 1e9, "slowest_case": case,
