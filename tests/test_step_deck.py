@@ -178,3 +178,22 @@ def test_missing_waveform_file_fails(tmp_path):
 def test_missing_log_fails(tmp_path):
     with pytest.raises(step.MeasureError, match="simulator log not found"):
         step.read(tmp_path)
+
+
+@pytest.mark.parametrize("rate", [2e-3 / 200e-9, -3e-3 / 200e-9])
+def test_droop_is_the_held_run_drift_past_its_own_transient(rate):
+    columns, marks = synthetic()
+    time = columns["time"]
+    start = marks["step_start_transfer"]
+    transient = np.where(time > start, 30e-3 * np.exp(-np.clip(time - start, 0, None) / 3e-9), 0.0)
+    drift = np.where(time > start, rate * (time - start), 0.0)
+    columns["v(vres_held)"] = columns["v(vres_held)"] + transient + drift
+    for name in step.STEP_CASES:
+        columns[f"v(vres_{name})"] = columns[f"v(vres_{name})"] + transient + drift
+    assert step.figures(columns, marks)["droop_mv"] == pytest.approx(rate * 201e-9 * 1e3, rel=0.01)
+
+
+def test_droop_needs_a_held_phase_past_its_transient():
+    time = np.linspace(0.0, 60e-9, 601)
+    with pytest.raises(step.MeasureError, match="shorter"):
+        step.drift(time, np.full_like(time, 0.6), 20e-9)

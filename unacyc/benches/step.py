@@ -13,6 +13,7 @@ OUTPUT = "step_v.txt"
 FRACTION = 1e-3            # settled within 0.1 % of the step
 TAIL = 20e-9               # the final value is the mean of the last 20 ns
 SLOPE_LIMIT = 0.05e-3      # the two tails' slopes may differ by 0.05 mV in the held time
+SETTLED = 50e-9            # the held run's own transient is over this long after the phase starts
 
 
 class MeasureError(ValueError):
@@ -77,6 +78,21 @@ def settling_time(time, value, reference_time, reference, start, name="step"):
     fraction = error[last] / (error[last] - error[last + 1])
     crossing = time[last] + fraction * (time[last + 1] - time[last])
     return float(crossing - start), step
+
+
+def drift(time, value, start):
+    """Change of the held run over the held phase, from its tail after it has settled.
+
+    The held run starts phase 2 with a small transient of its own (the injection of the
+    reset and the transfer), so the line through its value at SETTLED after the start and
+    at the end is extended over the whole held phase.
+    """
+    time, value = _checked(time, value, "held run")
+    begin = start + SETTLED
+    if not time[0] <= start < begin < time[-1]:
+        raise MeasureError("held run: the held phase is shorter than its settling time")
+    early = float(np.interp(begin, time, value))
+    return (value[-1] - early) * (time[-1] - start) / (time[-1] - begin)
 
 
 def slowest(results):
@@ -249,14 +265,13 @@ def figures(columns, marks):
     plate = float(np.interp(marks["step_sample"], time, columns["v(xsc_doubling.u2)"]))
     if abs(vres - marks["step_vcm"]) < 1e-3:
         raise MeasureError("the doubling case has no residue to sample")
-    held = columns["v(vres_held)"]
-    keep = (time >= starts["t"]) & transfer
+    droop = drift(time[transfer], columns["v(vres_held)"][transfer], starts["t"])
     memory = {name: residue_at(time, columns[f"v(vres_{name})"], marks["step_memory_read"], marks["step_vcm"], name)
               for name in MEMORY_CASES}
     return {"settle_ns": slowest_time * 1e9, "slowest_case": case,
             **{f"settle_{name}_ns": value * 1e9 for name, value in results.items()},
             "hold_error_pct": 100 * (vres - plate) / (vres - marks["step_vcm"]),
-            "droop_mv": float(held[keep][-1] - held[keep][0]) * 1e3,
+            "droop_mv": droop * 1e3,
             "reset_memory_mv": (memory["memory_positive"] - memory["memory_negative"]) * 1e3}
 
 
