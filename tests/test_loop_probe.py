@@ -28,7 +28,8 @@ def bench_record():
                 "sc_core": {"ports": ["vg", "vres", "u1", "vcm", "vrefp", "vrefn", "rst", "rst_b", "vdd", "vss"],
                             "switches": {name: switch for name in
                                          ("reset", "transfer", "sample", "reference", "input", "track")}},
-                "ota": {"load": {"comparator": {"w": 1e-6, "l": 0.13e-6, "node_v": 0.6}, "wiring": 1e-15},
+                "ota": {"ports": ["inp", "inn", "out", "ibias", "vdd", "vss"],
+                        "load": {"comparator": {"w": 1e-6, "l": 0.13e-6, "node_v": 0.6}, "wiring": 1e-15},
                         "bias": {"ibias": 10e-6}}}}
 
 

@@ -358,35 +358,3 @@ def test_offset_table_against_a_monte_carlo(record, tmp_path):
     offsets_v = ota_op.offset_monte_carlo(record, OTA_NETLIST, tmp_path, corner("tt"), samples=40, workers=2)
     sigma = float(np.std(offsets_v, ddof=1))
     assert ratio(sigma, record["blocks"]["ota"]["offset"]["total_v"]) <= 1.5, sigma
-
-
-# LOOP MODEL MARGINS
-
-def _two_crossings(first_margin, second_margin):
-    """A loop gain that falls through unity twice, with the given phase margins."""
-    frequency = np.logspace(3, 9, 601)
-    magnitude = np.where(frequency < 1e6, 20.0, np.where(frequency < 1e7, -3.0, np.where(frequency < 1e8, 3.0, -20.0)))
-    phase = np.where(frequency < 3e6, first_margin - 180.0, second_margin - 180.0)
-    return frequency, 10 ** (magnitude / 20) * np.exp(1j * np.radians(phase))
-
-
-@pytest.mark.parametrize("first, second", [(40.0, 70.0), (70.0, 40.0)])
-def test_model_margin_takes_the_worst_crossing(first, second):
-    margins = ota.loop_margins(*_two_crossings(first, second))
-    assert margins["phase_margin_deg"] == pytest.approx(40.0, abs=0.01)
-    assert margins["crossing_hz"] == pytest.approx(1e6 if first < second else 1e8, rel=0.05)
-
-
-def test_model_margin_of_a_single_pole_loop():
-    frequency = np.logspace(2, 10, 801)
-    gain = 1e3 / (1 + 1j * frequency / 1e4)
-    margins = ota.loop_margins(frequency, gain)
-    assert margins["phase_margin_deg"] == pytest.approx(90.0, abs=0.1)
-    assert margins["crossing_hz"] == pytest.approx(1e7, rel=0.01)
-
-
-@pytest.mark.parametrize("scale", [1e-3, 1e12])
-def test_model_margin_fails_without_a_crossing(scale):
-    frequency = np.logspace(2, 10, 801)
-    with pytest.raises(ota.SizingError):
-        ota.loop_margins(frequency, scale / (1 + 1j * frequency / 1e12))

@@ -21,6 +21,11 @@ def capacitor_line(capacitor):
             f"w={um(capacitor['w'])} l={um(capacitor['l'])} m={capacitor.get('m', 1)}")
 
 
+def instance(name, cell, block, nodes):
+    """An instance line of a block's subcircuit, each port on the node that nodes gives or its own name."""
+    return f"{name} {' '.join(nodes.get(port, port) for port in block['ports'])} {cell}"
+
+
 def subcircuit(name, block):
     """The subcircuit of one block of the sizing record (ports, devices, capacitors)."""
     for key in ("ports", "devices"):

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, sim
-from ..netlist import um
+from ..netlist import instance, um
 from . import phases
 
 NAME = "inject"
@@ -35,16 +35,17 @@ def deck(record):
     sc = record["blocks"]["sc_core"]
     ota = record["blocks"]["ota"]
     levels = record["levels"]
-    controls = [port for port in sc["ports"] if port + "_b" in sc["ports"]]
+    controls = phases.controls_of(sc)
     points = phases.waveforms(cycles(), period, duty, gap, controls)
     stop = len(cycles()) * period
     nodes = {"vg": "vg", "vres": "vres", "u1": "u1", "vss": "0"}
+    amplifier = {"inp": "vcm", "inn": "vg", "out": "vres", "vss": "0"}
     lines = ["* residues of a conversion with D = 0: the doubling's gain and its shift from injection and offset",
              "vsup vdd 0 {vdd}"]
     lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn")]
-    lines += ["xota vcm vg vres ibias vdd 0 ota",
+    lines += [instance("xota", "ota", ota, amplifier),
               f"ib vdd ibias {ota['bias']['ibias']:g}",
-              f"xsc {' '.join(nodes.get(port, port) for port in sc['ports'])} sc_core"]
+              instance("xsc", "sc_core", sc, nodes)]
     # T/H1 stands in as a transmission gate from vin to C1's driven plate, closed with s1c
     width = sc["switches"]["input"]["w"]
     size = f"w={um(width)} l={um(kit.LMIN)} ng={kit.fingers(width, finger=kit.SWITCH_FINGER)}"

@@ -6,7 +6,8 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, sim
-from ..netlist import um
+from ..netlist import instance, um
+from . import phases
 
 NAME = "loop"
 OUTPUT = "loop_t.txt"
@@ -35,11 +36,12 @@ def configuration(index, name, record):
     ota = record["blocks"]["ota"]
     sw, load = sc["switches"], ota["load"]
     nodes = {"vg": f"vg{k}", "vres": f"b{k}", "u1": f"u1{k}", "vss": "0"}
-    for control in (port for port in sc["ports"] if port + "_b" in sc["ports"]):
+    for control in phases.controls_of(sc):
         on = control in CLOSED[name]
         nodes[control], nodes[control + "_b"] = ("vdd", "0") if on else ("0", "vdd")
+    amplifier = {"inp": "vcm", "inn": f"vg{k}", "out": f"a{k}", "ibias": f"ibias{k}", "vss": "0"}
     lines = [f"* {name.upper()}",
-             f"xota{k} vcm vg{k} a{k} ibias{k} vdd 0 ota",
+             instance(f"xota{k}", "ota", ota, amplifier),
              f"ib{k} vdd ibias{k} {ota['bias']['ibias']:g}",
              f"vz{k} a{k} b{k} dc 0 ac 1",
              f"iz{k} 0 b{k} dc 0 ac 0",

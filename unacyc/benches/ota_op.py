@@ -1,8 +1,14 @@
 from pathlib import Path
 
 from .. import kit, sim
+from ..netlist import instance
 
 NAME = "ota_op"
+
+
+def follower(ota):
+    """The OTA in unity feedback at vcm."""
+    return instance("xdut", "ota", ota, {"inp": "vcm", "inn": "out", "out": "out", "ibias": "ibias", "vss": "0"})
 
 
 def deck(record, corner, ota_file):
@@ -13,13 +19,13 @@ def deck(record, corner, ota_file):
               "vsup vdd 0 {vdd}",
               f"vcmsrc vcm 0 {record['levels']['vcm']:g}",
               f"ib vdd ibias {ota['bias']['ibias']:g}",
-              "xdut vcm out out ibias vdd 0 ota"]
+              follower(ota)]
     names = ["current"]
     prints = ["let current = -i(vsup)", "print current"]
     for device in ota["devices"]:
-        instance = f"xdut.x{device['name'].lower()}"
+        inner = f"xdut.x{device['name'].lower()}"
         for quantity in ("vds", "vdss", "ids"):
-            vector = kit.op_vector(instance, device["model"], quantity)
+            vector = kit.op_vector(inner, device["model"], quantity)
             label = f"{device['name'].lower()}_{quantity}"
             prints += [f"let {label} = {vector}", f"print {label}"]
             names.append(label)
@@ -72,7 +78,7 @@ def offset_deck(record, corner, ota_file, seed):
               "vsup vdd 0 {vdd}",
               f"vcmsrc vcm 0 {vcm:g}",
               f"ib vdd ibias {ota['bias']['ibias']:g}",
-              "xdut vcm out out ibias vdd 0 ota"]
+              follower(ota)]
     body = ["op", f"let offset = v(out) - {vcm:g}", "print offset"]
     return "\n".join(lines + sim.control(body)) + "\n"
 

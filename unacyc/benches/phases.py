@@ -37,6 +37,11 @@ def closed(cycle):
     return first, second
 
 
+def controls_of(block):
+    """Control ports of a block of the sizing record: those that have a complement NAME_b."""
+    return [port for port in block["ports"] if port + "_b" in block["ports"]]
+
+
 def waveforms(cycles, period, duty, gap, controls, held=None):
     """PWL points of every control and its complement over the cycles.
 

@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from .. import kit, sim
-from ..netlist import um
+from ..netlist import instance, um
 from . import phases
 
 NAME = "step"
@@ -122,14 +122,14 @@ def _copy(name, record, vin, points, nodes_extra=()):
     width = sc["switches"]["input"]["w"]
     switch = f"w={um(width)} l={um(kit.LMIN)} ng={kit.fingers(width, finger=kit.SWITCH_FINGER)}"
     nodes = {"vg": f"vg_{name}", "vres": f"vres_{name}", "u1": f"u1_{name}", "vss": "0"}
-    controls = [port for port in sc["ports"] if port + "_b" in sc["ports"]]
-    for control in controls:
+    amplifier = {"inp": "vcm", "inn": f"vg_{name}", "out": f"vres_{name}", "ibias": f"ibias_{name}", "vss": "0"}
+    for control in phases.controls_of(sc):
         nodes[control], nodes[control + "_b"] = f"{control}_{points}", f"{control}_b_{points}"
     return [f"* {name.upper()}",
             f"vin_{name} vin_{name} 0 {vin}",
-            f"xota_{name} vcm vg_{name} vres_{name} ibias_{name} vdd 0 ota",
+            instance(f"xota_{name}", "ota", ota, amplifier),
             f"ib_{name} vdd ibias_{name} {ota['bias']['ibias']:g}",
-            f"xsc_{name} {' '.join(nodes.get(port, port) for port in sc['ports'])} sc_core",
+            instance(f"xsc_{name}", "sc_core", sc, nodes),
             f"xthn_{name} u1_{name} s1c_{points} vin_{name} 0 {kit.NMOS} {switch}",
             f"xthp_{name} u1_{name} s1c_b_{points} vin_{name} vdd {kit.PMOS} {switch}",
             f"xq1_{name} q vres_{name} q 0 {kit.NMOS} {size}",
@@ -163,7 +163,7 @@ def deck(record):
     levels = record["levels"]
     vr = levels["vrefp"] - levels["vcm"]
     sc = record["blocks"]["sc_core"]
-    controls = [port for port in sc["ports"] if port + "_b" in sc["ports"]]
+    controls = phases.controls_of(sc)
     comparator = record["blocks"]["ota"]["load"]["comparator"]
 
     transfer = [phases.Cycle(), phases.Cycle(sample=True, reset=True)]

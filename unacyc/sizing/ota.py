@@ -190,7 +190,7 @@ def corner_point(tables, spec, device_list, corner, x, swing):
     pair = op("M2", nm, i_side, max(x_v - tail_v, 0.05), max(tail_v, 0.0))
     casc = op("M4", nm, i_side, max(o1_v - x_v, 0.05), max(min(x_v, 0.4), 0.0))
     mirror = op("M8", pm, i_side, max(vdd - y_v, 0.05))
-    pcasc = op("M6", pm, i_side, max(y_v - o1_v, 0.05), max(vdd - y_v, 0.0))
+    pcasc = op("M6", pm, i_side, max(y_v - o1_v, 0.05), 0.0)
     sink = op("M10", nm, x["i_out"], vcm)
 
     headroom = {
@@ -207,35 +207,8 @@ def corner_point(tables, spec, device_list, corner, x, swing):
                                                       "d1": d1_v}, "headroom": headroom}
 
 
-def loop_margins(frequency, gain):
-    """Crossing and phase margin of a loop gain on a rising frequency grid, worst unity crossing."""
-    magnitude = 20 * np.log10(np.abs(gain))
-    phase = np.degrees(np.unwrap(np.angle(gain)))
-    if magnitude[0] <= 0:
-        raise SizingError("predicted loop gain below unity at the first frequency")
-    crossings = np.nonzero((magnitude[:-1] > 0) & (magnitude[1:] <= 0))[0]
-    if crossings.size == 0:
-        raise SizingError("predicted loop gain does not fall to unity")
-    margins = []
-    for index in crossings:
-        fraction = magnitude[index] / (magnitude[index] - magnitude[index + 1])
-        where = math.log10(frequency[index]) + fraction * math.log10(frequency[index + 1] / frequency[index])
-        margins.append((180 + phase[index] + fraction * (phase[index + 1] - phase[index]), 10 ** where))
-    margin, crossing = min(margins)
-    return {"crossing_hz": float(crossing), "phase_margin_deg": float(margin)}
-
-
-FREQUENCIES = np.logspace(2, 10, 1601)
-
-
 def predict(tables, spec, parts, x, corner, swing):
-    """Predicted open-loop gain, loop gain, crossing, phase and gain margin of each configuration.
-
-    Cc runs from the output to the source of the cascode M4, so the second stage sees a
-    current buffer: the loop carries the dominant pole, the pair of poles of the buffered
-    compensation, its left-half-plane zero at gm4/Cc and the mirror's pole-zero doublet.
-    In reset the switch and C3 in parallel form a lead-lag with the virtual ground.
-    """
+    """Predicted open-loop gain, loop gain, crossing and phase margin of each configuration."""
     x = {**FIXED, **x}
     device_list = parts["devices"]
     caps, sw, load = parts["caps"], parts["switches"], parts["load"]
@@ -262,32 +235,37 @@ def predict(tables, spec, parts, x, corner, swing):
     configs = sc_core.configurations(caps, cp, load["wiring"] + c_out, c_track)
 
     cc = x["cc"]
-    gm2, gmc = out_stage["gm"], casc["gm"] + casc["gmb"]
     c_o1 = out_stage["cgg"] + casc["cdd"] + pcasc["cdd"]
     c_d1 = 2 * mirror["cgg"] + casc["cdd"] + pcasc["cdd"]
-    w_mirror = mirror["gm"] / c_d1
-    c_x2 = pair["cdd"] + casc["cgs"] + casc["cjd"]
+    p_mirror = mirror["gm"] / (2 * math.pi * c_d1)
     r_reset = tg.r_w(spec.vcm) / sw["reset"]["w"]
-    s = 2j * math.pi * FREQUENCIES
 
-    result = {"a0_db": 20 * math.log10(a0), "gm1": gm1, "gm_out": gm2, "cp": cp,
+    result = {"a0_db": 20 * math.log10(a0), "gm1": gm1, "gm_out": out_stage["gm"], "cp": cp,
               "cp_parts": {"pair": c_in, "switches": c_sw_vg, "plates": c_plates},
               "unity_hz": gm1 / (2 * math.pi * cc), "headroom": point["headroom"],
               "nodes": point["nodes"], "configs": {}}
     for name, config in configs.items():
         beta, cl = config["beta"], config["load"]
-        buffered = 1 + s * c_o1 * (cl + cc) / (gm2 * cc) + s ** 2 * c_o1 * cl * cc / (gm2 * gmc)
-        gain = a0 * (1 + s * cc / gmc) / ((1 + s * a0 * cc / gm1) * buffered)
-        gain *= (1 + s / (2 * w_mirror)) / (1 + s / w_mirror) / (1 + s * c_x2 / gmc)
+        crossing = beta * gm1 / (2 * math.pi * cc)
         if name == "reset":
-            feedback = (1 + s * r_reset * caps["c3"]) / (1 + s * r_reset * (caps["c3"] + cp))
-        else:
-            feedback = beta
-        margins = loop_margins(FREQUENCIES, gain * feedback)
-        result["configs"][name] = {"beta": beta, "load": cl,
-                                   "loop_gain_db": 20 * math.log10(a0 * beta),
-                                   "crossing_hz": margins["crossing_hz"],
-                                   "phase_margin_deg": margins["phase_margin_deg"]}
+            # above the corner of the reset switch and the virtual ground, C3 and cp divide
+            for _ in range(4):
+                w = 2 * math.pi * crossing
+                divider = abs(complex(1, w * r_reset * caps["c3"]) / complex(1, w * r_reset * (caps["c3"] + cp)))
+                crossing = divider * gm1 / (2 * math.pi * cc)
+        p2 = out_stage["gm"] * cc / (2 * math.pi * (c_o1 * cl + cc * (c_o1 + cl)))
+        lag = math.degrees(math.atan(crossing / p2))
+        lag += math.degrees(math.atan(crossing / p_mirror) - math.atan(crossing / (2 * p_mirror)))
+        if name == "reset":
+            # the reset switch and C3 in parallel, loaded by the virtual ground
+            w = 2 * math.pi * crossing
+            lag += math.degrees(math.atan(w * r_reset * (caps["c3"] + cp)) - math.atan(w * r_reset * caps["c3"]))
+        result["configs"][name] = {
+            "beta": beta, "load": cl,
+            "loop_gain_db": 20 * math.log10(a0 * beta),
+            "crossing_hz": crossing,
+            "phase_margin_deg": 90 - lag,
+        }
     return result
 
 
