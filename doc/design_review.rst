@@ -51,10 +51,13 @@ rest.
        budget that it touches.
      - tests/test_tables.py::test_switch_resistance_against_op_slope compares
        the transmission-gate table at 0.6 V with a direct op run, at tt and
-       ss_cold only. The other three corners are not compared. The track
-       bench, the D = 0 step at ss_cold and the reset-memory figure at all
-       corners belong to the benches of rsd_cell.
-     - Tables in this release. Stays on pending for the rsd_cell benches.
+       ss_cold only. The other three corners are not compared. The step bench
+       prints the reset memory at every corner (tests/test_step_deck.py). The
+       track bench belongs to T/H1.
+     - The reset memory on the extracted ota and sc_core reads -7.56 mV at
+       ff_hot and -0.56 mV at ss_cold against 0.1 mV (build of commit e001cda),
+       because the reset loop rings with 1.4 dB of gain margin. Stays on
+       pending for the track bench and the reset memory.
    * - DR-03
      - serious
      - An OTA sized to 55° in the transfer phases has only 24° to 35° in the
@@ -64,9 +67,12 @@ rest.
        doubling transfer, hold, reset), and the loop bench measures all four.
        The rows take the lowest.
      - tests/test_sizing.py and the loop bench (four configurations at five
-       corners, on the extracted OTA in ``signoff run``). The hold-phase settle figure belongs to the step bench of
-       rsd_cell.
-     - Loop bench in this release. Stays on pending for the hold-phase figure.
+       corners, on the extracted OTA in ``signoff run``), and the hold error
+       of C2's sample at the end of phase 1 from the step bench
+       (tests/test_step_deck.py::test_figures_of_synthetic_waveforms).
+     - The hold error on the extracted blocks is 0.04 to 0.09 % at ff_hot and
+       ff_cold but 0.14 %, 0.23 % and 0.45 % at tt, ss_hot and ss_cold, past
+       0.1 % (build of commit e001cda). Stays on pending for the hold error.
    * - DR-04
      - serious
      - The kit's NMOS reaches a gm/gds of only 18 to 26 at gm/ID 12 and
@@ -282,8 +288,12 @@ integrator with the larger comparator load of R3-15.
        integrator judges speed, and the ota_tail fault comes with it.
      - The settling row at five corners. The two mutations that survived stay
        listed until a row catches them.
-     - OTA redesign, step bench and ota_tail fault are not built. Stays on
-       pending as ``unacyc:review:R3-02``.
+     - The step bench is the sign-off's bench for the settling row on the
+       extracted ota and sc_core, with the ota_tail fault
+       (tests/faults/ota_tail.patch). The OTA is not redesigned: it settles in
+       32.5 to 56.6 ns, so the row holds at ff_cold only (build of commit
+       e001cda), and it draws 67.0 to 71.5 µA. Stays on pending as
+       ``unacyc:review:R3-02``.
    * - R3-03
      - serious
      - At ss_cold the current OTA settles a 200 mV doubling step to 0.1 % in
@@ -299,8 +309,11 @@ integrator with the larger comparator load of R3-15.
      - The series sizing is built (``unacyc/sizing/sc_core.py``), and
        tests/test_sizing.py::test_transfer_path_resistance_against_the_switch_table
        checks the series resistance of sc_core's transfer path against the
-       switch table (``unacyc parasitics``). The step bench is not built. Stays
-       on pending as ``unacyc:review:R3-03``.
+       switch table (``unacyc parasitics``). The step bench runs at ss_cold in
+       the sign-off and gives 49.2 ns on the extracted blocks (build of commit
+       e001cda), where the OTA's 22.4 MHz crossing rather than the switches
+       sets the time. Stays on pending as ``unacyc:review:R3-03`` with the
+       settling row.
    * - R3-04
      - serious
      - In the ss_cold loop run, dynamic gmin, true gmin and source stepping all
@@ -379,7 +392,9 @@ integrator with the larger comparator load of R3-15.
        0.55 V, which R3-13 rules out.
      - The saturation margin of every device from ``unacyc op`` at five
        corners. No test or row judges it yet.
-     - OTA redesign with a replica bias is not built. Stays on pending as
+     - The OTA is not redesigned and has no replica bias. The cascodes stay
+       below their saturation edge at ss_hot and ff_hot in ``unacyc op``
+       (``unacyc:miss:ota-headroom``). Stays on pending as
        ``unacyc:review:R3-08``.
    * - R3-09
      - minor
@@ -390,9 +405,14 @@ integrator with the larger comparator load of R3-15.
        within 1.5. Until then Cc has a floor from the loop bench (R3-07).
      - tests/test_sizing.py::test_predicted_loop_gain_and_crossing_within_1_5
        and tests/test_sizing.py::test_predicted_phase_margin_within_1_5.
-     - The model is not mended yet, and these tests carry expected failures
-       (loop gain at ss_cold and ff_hot, reset phase margin at tt). Waits for
-       the OTA redesign. Stays on pending as ``unacyc:review:R3-09``.
+     - The model is not mended in this release, and these tests carry strict
+       expected failures (loop gain in hold at ff_hot, reset phase margin at
+       tt). A nodal model of the current-buffer compensation with the reset
+       lead-lag and M6 at its own VSB held every figure within 1.5 but one
+       (loop gain in hold at ff_hot, 4.1 dB low), and was not kept, because the
+       search then cut the second-stage current and the extracted reset loop
+       lost its phase margin, which that model cannot see. Stays on pending as
+       ``unacyc:review:R3-09`` and ``unacyc:miss:prediction-model``.
    * - R3-10
      - minor
      - Switch leakage drifts vres by 0.1 to 0.4 mV in 200 ns at 85 °C, as much
@@ -400,8 +420,13 @@ integrator with the larger comparator load of R3-15.
      - The final value was to be a fit of the held tail, with the drift
        printed as droop. R3-14 replaces the fit by a second held run with no
        step.
-     - The step bench and its measurement tests (see R3-14).
-     - Step bench is not built. Stays on pending as ``unacyc:review:R3-10``.
+     - The step bench and its measurement tests (see R3-14), and
+       tests/test_step_deck.py::test_droop_is_the_held_run_drift_past_its_own_transient.
+     - The step bench prints the droop of the held run past its first 50 ns,
+       0.50 to 0.93 mV over 200 ns on the extracted ota and sc_core (sign-off
+       run of the build of commit e001cda), and takes it out of the settling
+       figure. Stays on pending as ``unacyc:review:R3-10`` with the settling
+       row, which fails.
    * - R3-11
      - minor
      - Tests ran signoff themselves and compared the text of its LVS messages,
@@ -437,9 +462,10 @@ integrator with the larger comparator load of R3-15.
      - The switch tables are made from a 2 µm finger, the width every switch
        is drawn with, and tests/test_tables.py::test_switch_resistance_against_op_slope
        checks them at that width. vcm stays at the specification's 0.60 V,
-       outside 0.52 to 0.59 V, and is not searched; the reset-memory figure and
-       the step bench are not built. Stays on pending as
-       ``unacyc:review:R3-13``.
+       outside 0.52 to 0.59 V, and is not searched. The step bench prints the
+       reset memory and runs at ss_cold in the sign-off (-0.56 mV at ss_cold
+       and -7.56 mV at ff_hot on the extracted blocks, build of commit
+       e001cda). Stays on pending as ``unacyc:review:R3-13``.
    * - R3-14
      - serious
      - A response of 200 mV (1 - e^(-t/3 ns)) - 0.5 mV e^(-t/60 ns) settles to
@@ -450,8 +476,12 @@ integrator with the larger comparator load of R3-15.
        and the final value is the mean of the last 20 ns. The run fails if the
        slopes of the two tails differ by more than 0.05 mV in 200 ns.
      - A measurement test with this waveform, which must report a failure.
-     - Step bench and its measurement code are not built. Stays on pending as
-       ``unacyc:review:R3-14``.
+     - tests/test_step.py::test_slow_tail_of_the_review_fails (the waveform
+       above must fail), test_tail_that_still_moves_unlike_the_held_run_fails,
+       test_just_past_40_ns, test_slowest_of_both_signs_in_either_order and
+       the missing and garbled cases. The step bench is the sign-off's bench
+       for the settling row. Stays on pending as ``unacyc:review:R3-14`` with
+       the settling row, which fails.
    * - R3-15
      - serious
      - With 3.9 mV·µm per NMOS, the 4 µm by 0.5 µm comparator pair of the first
@@ -467,9 +497,12 @@ integrator with the larger comparator load of R3-15.
      - The offset table of the sizing record against a hand calculation, and
        the loop and step benches with the sized comparator load (later the
        extracted comparator).
-     - Behavioural model, offset table and comparator sizing are not built,
-       and the sizing still loads vres with the 4 µm by 0.5 µm estimate. Stays
-       on pending as ``unacyc:review:R3-15``.
+     - The behavioural model and the offset table are built. The benches still
+       load vres with the 4 µm by 0.5 µm estimate, because the present OTA's
+       reset loop keeps only 32.3° at ff_cold and 38.2° at ff_hot with
+       comparators sized for 1.2 mV (21.1 µm by 1 µm, 112 fF each at tt) on the
+       schematic loop bench (``python3 studies/compensation.py``). Stays on
+       pending as ``unacyc:review:R3-15``.
    * - R3-16
      - serious
      - At tt and 1.08 V a 12.8 µm transmission gate on the vcm node injects a
@@ -515,9 +548,11 @@ integrator with the larger comparator load of R3-15.
        tests/test_behaviour.py::test_quick_model_figures and
        tests/test_sizing.py::test_record_holds_the_offset_split_and_its_yield)
        and fixes the split at 1.5 mV for the OTA, 1.2 mV for each comparator
-       and 1 mV of injection. The OTA offset Monte Carlo against the record and
-       the linearity Monte Carlo are not built. Stays on pending as
-       ``unacyc:review:R3-17``.
+       and 1 mV of injection. tests/test_sizing.py::test_offset_table_against_a_monte_carlo
+       compares the record's offset table with 40 mismatch samples of the OTA
+       (1.605 mV against 1.58 mV). The OTA is not resized to its share and the
+       linearity Monte Carlo is not built. Stays on pending as
+       ``unacyc:review:R3-17`` and ``unacyc:miss:ota-offset``.
    * - R3-18
      - serious
      - With the switched-compensation variant at vcm = 0.60 V the reset loop at
@@ -533,6 +568,12 @@ integrator with the larger comparator load of R3-15.
      - A compensation that is stable at β = 1 by construction (Miller with a
        nulling resistor, or cascode-node compensation with a cascode branch of
        its own and enough gm), or a reset that avoids β = 1.
-     - The gain_margin row at five corners.
-     - OTA redesign and gain_margin row are not built. Stays on pending as
-       ``unacyc:review:R3-18``.
+     - The gain_margin row at five corners, and the compensation study of
+       doc/ota.rst (``python3 studies/compensation.py``).
+     - The gain_margin row runs in the sign-off and reads 1.4 dB at ff_hot in
+       reset. The study tried Miller compensation with a nulling resistor (an
+       ideal one works only with enough Cc to halve the transfer crossing, a
+       MOS one stops conducting at ss_cold), a tail halved in phase 1 and
+       current steered out of the pair in reset. None held the transfer, hold
+       and reset loops together, so the compensation is unchanged. Stays on
+       pending as ``unacyc:review:R3-18`` and ``rsd_cell:spec:gain_margin``.

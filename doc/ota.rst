@@ -5,9 +5,10 @@ The OTA of the switched-capacitor integrator is a telescopic-cascode first
 stage followed by a PMOS common-source second stage. It is sized by
 ``unacyc size`` from the gm/ID tables, written by ``unacyc netlist`` as the
 subcircuit ``ota`` (``build/netlist/ota.spice``) and drawn by ``unacyc layout``
-(``build/gds/ota.gds``). The figures below come from ``bash .ci/run`` on a clean
-clone of commit 44612a7 and from ``unacyc op`` on the build of commit edcac81,
-which has the same OTA, unless another run is named.
+(``build/gds/ota.gds``). The figures below come from
+``signoff run signoff/rsd_cell.toml`` on the build of commit e001cda and from
+``unacyc op`` on the build of commit edcac81, which has the same OTA, unless
+another run is named.
 
 Circuit
 -------
@@ -131,10 +132,10 @@ point.
 Results on the extracted OTA and sc_core
 ----------------------------------------
 
-``signoff run signoff/rsd_cell.toml`` in the CI run named above: DRC, LVS and
-R-C extraction pass for ``ota`` (2799 µm²) and ``sc_core`` (3914 µm²), and
-both loop rows are met at all five corners. The table gives the loop gain at
-1 kHz, the phase margin and the crossing of each configuration.
+DRC, LVS and R-C extraction pass for ``ota`` (2876 µm²) and ``sc_core``
+(3914 µm²), and both loop rows are met at all five corners. The table gives the
+loop gain at 1 kHz, the phase margin, the gain margin and the crossing of each
+configuration.
 
 .. list-table::
    :header-rows: 1
@@ -145,37 +146,38 @@ both loop rows are met at all five corners. The table gives the loop gain at
      - Hold
      - Reset
    * - tt
-     - 66.5 dB, 84.3°, 19.9 MHz
-     - 66.7 dB, 84.1°, 20.5 MHz
-     - 69.1 dB, 81.7°, 30.3 MHz
-     - 81.8 dB, 72.3°, 73.0 MHz
+     - 66.5 dB, 84.3°, 10.5 dB, 19.9 MHz
+     - 66.7 dB, 84.1°, 10.2 dB, 20.5 MHz
+     - 69.1 dB, 81.7°, 7.9 dB, 30.3 MHz
+     - 81.8 dB, 72.3°, 3.8 dB, 73.0 MHz
    * - ss_hot
-     - 61.6 dB, 85.3°, 15.7 MHz
-     - 61.9 dB, 85.1°, 16.2 MHz
-     - 65.3 dB, 82.5°, 24.1 MHz
-     - 74.1 dB, 65.9°, 42.2 MHz
+     - 61.6 dB, 85.3°, 11.6 dB, 15.7 MHz
+     - 61.9 dB, 85.1°, 11.4 dB, 16.2 MHz
+     - 65.3 dB, 82.5°, 9.7 dB, 24.1 MHz
+     - 74.1 dB, 65.9°, 7.4 dB, 42.2 MHz
    * - ss_cold
-     - 67.5 dB, 88.8°, 22.4 MHz
-     - 67.7 dB, 88.5°, 23.0 MHz
-     - 69.9 dB, 83.8°, 33.7 MHz
-     - 82.8 dB, 65.8°, 39.2 MHz
+     - 67.5 dB, 88.8°, 7.2 dB, 22.4 MHz
+     - 67.7 dB, 88.5°, 7.1 dB, 23.0 MHz
+     - 69.9 dB, 83.8°, 6.9 dB, 33.7 MHz
+     - 82.8 dB, 65.8°, 5.9 dB, 39.2 MHz
    * - ff_hot
-     - 62.4 dB, 83.3°, 18.4 MHz
-     - 62.8 dB, 83.1°, 19.0 MHz
-     - 65.9 dB, 80.3°, 28.0 MHz
-     - 77.8 dB, 58.0°, 111.1 MHz
+     - 62.4 dB, 83.3°, 11.5 dB, 18.4 MHz
+     - 62.8 dB, 83.1°, 11.2 dB, 19.0 MHz
+     - 65.9 dB, 80.3°, 8.2 dB, 28.0 MHz
+     - 77.8 dB, 58.0°, 1.4 dB, 111.1 MHz
    * - ff_cold
-     - 67.1 dB, 83.2°, 25.9 MHz
-     - 67.2 dB, 83.0°, 26.7 MHz
-     - 69.2 dB, 80.1°, 39.0 MHz
-     - 84.7 dB, 61.3°, 118.5 MHz
+     - 67.1 dB, 83.2°, 10.5 dB, 25.9 MHz
+     - 67.2 dB, 83.0°, 10.2 dB, 26.7 MHz
+     - 69.2 dB, 80.1°, 7.5 dB, 39.0 MHz
+     - 84.7 dB, 61.3°, 2.5 dB, 118.5 MHz
 
 The lowest loop gain is 61.6 dB (ss_hot, input transfer) and the lowest phase
 margin 58.0° (ff_hot, reset), inside the rows but below the plan's 60° budget.
-The extracted sc_core puts twice the estimated capacitance on the virtual
-ground (``doc/sc_core.rst``). Against the bench's own switch network of commit
-edcac81 this lowers β, the loop gain by 0.6 to 1.4 dB and the transfer
-crossing by 10 to 12 %.
+The reset loop keeps 1.4 to 5.9 dB of gain margin at four corners, so the
+project's ``gain_margin`` row fails there. The extracted sc_core puts twice the
+estimated capacitance on the virtual ground (``doc/sc_core.rst``). Against the
+bench's own switch network of commit edcac81 this lowers β, the loop gain by
+0.6 to 1.4 dB and the transfer crossing by 10 to 12 %.
 
 The first extracted run of the earlier release lost 21 dB of loop gain in the
 transfer and hold configurations. The ports ``inn`` and ``out`` were adjacent
@@ -187,18 +189,27 @@ end of the pad row and ``out`` at the other.
 Settling
 --------
 
-The step bench (``unacyc/benches/step.py``, run by ``unacyc step``) holds five
-copies of ota and sc_core in one transient, driven through the phases of
-``unacyc/benches/phases.py``: full-scale input transfers of both signs and a
-held run at vcm, and a doubling with D = 0 from 100 to 200 mV with a held run
-that stays at 200 mV. Each transfer under test is held for 200 ns. The
-settling time runs from the start of phase 2 until vres stays within 0.1 % of
-the step around its final value, the mean of the last 20 ns, after the held
-run's drift is taken out; a run whose tail slope differs from its held run's
-by more than 0.05 mV over the hold fails. The bench also gives the hold error
-of C2's sample at the end of phase 1 and the droop of the held run.
+The step bench (``unacyc/benches/step.py``) is the sign-off's bench ``step``
+for the settling row, on the extracted ota and sc_core, and ``unacyc step``
+runs it on other netlists. One transient holds nine copies of ota and sc_core,
+driven through the phases of ``unacyc/benches/phases.py`` (non-overlapping,
+early and late edges of 100 ps):
 
-``unacyc step`` on the schematic netlists of this release:
+- full-scale input transfers of both signs and a held run at vcm,
+- a doubling with D = 0 from 100 to 200 mV and a held run that stays at 200 mV,
+- two conversions in a row, the first at plus or minus full scale and the
+  second at vcm + vr/2, for the reset memory.
+
+Each transfer under test is held for 200 ns in phase 2 and measured up to the
+instant where its switches start to open. The settling time runs from the
+start of phase 2 until vres stays within 0.1 % of the step around its final
+value, the mean of the last 20 ns, after the held run's drift is taken out. A
+case whose tail slope differs from its held run's by more than 0.05 mV over the
+hold fails. The bench also prints C2's hold error at the end of phase 1, the
+droop of the held run past its first 50 ns, extended over the hold, and the
+reset memory, V(1) after the plus conversion less V(1) after the minus one.
+
+Sign-off on the extracted ota and sc_core (build of commit e001cda):
 
 .. list-table::
    :header-rows: 1
@@ -208,28 +219,105 @@ of C2's sample at the end of phase 1 and the droop of the held run.
      - Positive, negative, doubling (ns)
      - Hold error
      - Droop
+     - Reset memory
    * - tt
-     - 36.5
-     - 36.5, 35.4, 33.7
-     - 0.014 %
-     - -0.14 mV
+     - 44.9
+     - 44.9, 44.3, 41.8
+     - 0.14 %
+     - 0.81 mV
+     - -0.011 mV
+   * - ss_hot
+     - 56.6
+     - 56.6, 55.1, 52.8
+     - 0.23 %
+     - 0.50 mV
+     - 0.023 mV
    * - ss_cold
-     - 41.4
-     - 41.4, 38.5, 38.9
-     - 0.013 %
-     - -0.53 mV
+     - 49.2
+     - 49.2, 46.5, 45.6
+     - 0.45 %
+     - 0.73 mV
+     - -0.56 mV
+   * - ff_hot
+     - 45.4
+     - 45.4, 44.6, 41.4
+     - 0.04 %
+     - 0.59 mV
+     - -7.56 mV
    * - ff_cold
-     - 25.8
-     - 25.8, 24.5, 23.5
-     - 0.013 %
-     - -0.27 mV
+     - 32.5
+     - 32.5, 31.8, 29.7
+     - 0.09 %
+     - 0.93 mV
+     - 0.021 mV
 
-At ss_hot and ff_hot the doubling's tail moves 0.08 and 0.10 mV more than its
-held run's over the 200 ns, so those corners are not measured. On the
-extracted ota and sc_core (``unacyc step --netlists build/extracted`` after
-``signoff extract``) the doubling's tail moves 1.2 to 2.0 mV more than its
-reference at every corner. The bench is therefore not yet part of the
-sign-off, and the settling row stays open.
+The settling row (40 ns) is met at ff_cold only. The transfer loop crosses at
+15.7 to 25.9 MHz, because CC keeps the 520 fF floor that the reset loop needs,
+while the budget asks for 36.6 MHz. The hold error exceeds the 0.1 % of DR-03
+at tt, ss_hot and ss_cold. The reset memory exceeds the 0.1 mV of DR-02 at
+ff_hot, where the reset loop with its 1.4 dB of gain margin still rings at the
+end of phase 1, and at ss_cold.
+
+At tt on the schematic, ``tests/test_settling_estimate.py`` compares the
+slowest transfer with τ ln(1000) plus the slewing of 200 mV at the tail's
+I/CC, where τ = 1/(2π fc) and fc is the loop bench's transfer crossing. The
+bench gives 36.4 ns against an estimate of 51.1 ns (23.1 MHz crossing, 3.5 ns
+of slewing), a ratio of 1.40, inside the test's factor of 1.5.
+
+Compensation study
+------------------
+
+``python3 studies/compensation.py`` (after ``make build``) runs the schematic
+loop bench on the sized OTA and on six variants, with sc_core of the build and
+the comparators either at the 4 µm by 0.5 µm estimate or sized for the 1.2 mV
+offset share (21.1 µm by 1 µm, 112 fF each at tt). The variants scale the first
+OTA's devices to a 15 µA tail and a 20 µA second stage and carry 1 pF on each
+cascode gate. The three directions and their worst figures over five corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Variant
+     - Transfer
+     - Hold
+     - Reset
+   * - sized OTA, sized comparators
+     - 79.3°, 6.3 dB, 18 MHz
+     - 73.9°, 5.4 dB
+     - 32.3°, 0.9 dB
+   * - Miller 150 fF, ideal Rz 12 kΩ
+     - 63.3°, 11.4 dB, 32 MHz
+     - 46.4°, 8.9 dB
+     - 14.4°, 2.6 dB
+   * - Miller 400 fF, ideal Rz 8 kΩ
+     - 83.4°, 16.5 dB, 13 MHz
+     - 76.0°, 14.4 dB
+     - 61.7°, 9.2 dB
+   * - Miller 150 fF, Rz a 0.5 µm transmission gate
+     - -14.5°, -4.9 dB
+     - -29.6°
+     - -41.8°
+   * - cascode 150 fF and Miller 50 fF, tail halved in phase 1
+     - 68.2°, 8.9 dB, 27 MHz
+     - 63.2°, 7.9 dB (58.4 dB loop gain at ss_hot)
+     - 30.8°, 2.3 dB
+   * - cascode 150 fF and Miller 50 fF, 3/4 of the tail steered in reset
+     - 68.0°, 9.0 dB, 27 MHz
+     - 47.2°, 6.2 dB
+     - 72.7°, 15.2 dB (7 to 16 MHz)
+
+Miller compensation with a nulling resistor is stable at β = 1 only with
+enough CC to halve the transfer crossing, and a MOS resistor at the level of
+o1 (0.55 to 0.85 V) does not hold its value over the corners at 1.08 V (the
+gate stops conducting at ss_cold). Halving the tail in phase 1 lowers the hold
+and reset crossings, but the cascode compensation's resonance at β = 1 stays
+near 0 dB, and the headroom of the cascodes at ss_hot costs 9 dB of hold loop
+gain. Steering current out of the pair in reset gives the reset loop 15 dB of
+gain margin, but at 7 to 16 MHz its time constant of 10 to 23 ns is too long
+to clear C3 to 0.1 mV within the 48 ns of phase 1, and the hold loop is left
+unchanged. None of these is in the design. The sized comparators are not
+in the benches for the same reason: the present OTA keeps 32.3° in reset at
+ff_cold with them.
 
 Checks of the figures
 ---------------------
@@ -256,17 +344,14 @@ Open points
   budgets predict. The level of the first-stage output follows vdd - Vsg of
   M9, while the cascode nodes below and above it follow the tail and vdd, so
   the window closes from below at ss_hot and from above at ff_hot.
-- The transfer loop crosses at 15.7 MHz at ss_hot after extraction, below the
-  36.6 MHz that the settling budget asks. The settling row will need more gm1
-  per CC or another compensation of the reset loop.
-- The reset loop's gain margin is 1.4 dB at ff_hot (the ``gain_margin`` row of
-  the sign-off), against 6 dB. Its phase margin at ff_hot fell by 21° when R-C
-  extraction added wire resistance, which shows how close the loop runs to
-  instability. The compensation is to be redesigned.
+- The settling row fails at four corners and the ``gain_margin`` row at four
+  (see above). Both wait for a compensation that is stable at β = 1 and fast
+  at β = 0.3 with MOS devices only.
 - CC's top plate (TopMetal1 over Vmim) sits on ``x2`` and its bottom plate
   (Metal5, the plate with the larger capacitance to the substrate) on ``out``.
   The output is driven by the second stage and already carries a few hundred
   femtofarads, while x2, the cascode's source, is the node through which the
-  compensation acts, and a parasitic there adds a pole at gm4 over it. The
-  orientation is therefore a design choice that no row judges, and the review's
-  mutation that swaps the plates stays listed as ``unacyc:miss:cc-swapped``.
+  compensation acts, and a parasitic there adds a pole at gm4 over it. This
+  orientation is therefore the right one, but no row judges it, and the
+  review's mutation that swaps the plates stays listed as
+  ``unacyc:miss:cc-swapped``.

@@ -34,9 +34,11 @@ After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `sourc
 | `unacyc check` | `build/gds/check.txt`; the layout check of the matched groups (centroids, symmetry, orientations, dummies, guard rings) in the GDS alone; `make` runs it after the layout and stops on a failure |
 | `unacyc parasitics` | `build/parasitics/report.txt`, the capacitance on sc_core's virtual ground and the resistance of its transfer path against the sizing (`--netlist` takes an extracted netlist) |
 | `unacyc inject` | `build/inject/report.txt`, the doubling gain and the threshold shift from charge injection at every corner and at tt with the lowest supply (`--netlists` takes a folder of extracted netlists) |
-| `unacyc step` | `build/step/report.txt`, the settling time of full-scale input transfers of both signs and a doubling with D = 0 at every corner, the hold error and the droop (`--netlists` takes a folder of extracted netlists) |
+| `unacyc step` | `build/step/report.txt`, the settling time of full-scale input transfers of both signs and a doubling with D = 0 at every corner, the hold error, the droop and the reset memory (`--netlists` takes a folder of extracted netlists); the sign-off runs the same bench as `step` for the settling row |
 | `unacyc offsets` | `build/offsets/report.txt`, the behavioural Monte Carlo of the threshold-shift split (see `doc/behaviour.rst`) |
 | `unacyc paper` | nothing; recomputes the reference paper's kT/C, LSB and Table 2 and flags the entry that does not follow (see `doc/paper.rst`) |
+
+`python3 studies/compensation.py [OUT]`, with the venv's python after `make build`, runs the schematic loop bench on the sized OTA and on the compensation variants of `doc/ota.rst` and writes `OUT/report.txt` (default `build/study`).
 
 Every verb prints the files it wrote, and `tables` and `size` show their progress. A step first removes what it will rewrite and everything made from it, so a failed step leaves no older netlist or GDS behind. The netlist, layout and op steps refuse a sizing record made from another specification or limits file. A specification that cannot be met (kT/C above a tenth of an LSB, an input range outside the supply, a supply range that differs from the corners, no time left to settle) stops every verb with a message that names its keys. The specification holds the designer's inputs only; every limit is read from the limits file.
 
@@ -63,4 +65,4 @@ Python 3.11 with numpy, scipy, optuna, klayout and pytest, all from PyPI. `.ci/r
 
 ## Status
 
-The cell is not signed off. Two blocks are sized, drawn and extracted: the integrator OTA and sc_core, the integrator's capacitor array and switches. Their DRC, LVS and R-C extraction pass in the sign-off, the layout check passes on both, and the loop gain and phase margin rows hold at all five corners on the extracted OTA and sc_core (see `doc/ota.rst` and `doc/sc_core.rst` for the figures and the runs that made them). The behavioural model, the threshold-shift split and the paper's arithmetic are in `doc/behaviour.rst` and `doc/paper.rst`. Every other block, row and view, and every failing case of our own, is listed in `signoff/pending` with its reason.
+The cell is not signed off. Two blocks are sized, drawn and extracted: the integrator OTA and sc_core, the integrator's capacitor array and switches. Their DRC, LVS and R-C extraction pass in the sign-off, the layout check passes on both, and the loop gain and phase margin rows hold at all five corners on the extracted OTA and sc_core. The settling row runs on the same extracted blocks and is met at ff_cold only, and the project's gain-margin row fails in reset at four corners (see `doc/ota.rst` and `doc/sc_core.rst` for the figures and the runs that made them). The behavioural model, the threshold-shift split and the paper's arithmetic are in `doc/behaviour.rst` and `doc/paper.rst`. Every other block, row and view, and every failing case of our own, is listed in `signoff/pending` with its reason.
