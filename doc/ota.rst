@@ -132,7 +132,7 @@ point.
 Results on the extracted OTA and sc_core
 ----------------------------------------
 
-DRC, LVS and R-C extraction pass for ``ota`` (2876 µm²) and ``sc_core``
+DRC, LVS and R-C extraction pass for ``ota`` (2799 µm²) and ``sc_core``
 (3914 µm²), and both loop rows are met at all five corners. The table gives the
 loop gain at 1 kHz, the phase margin, the gain margin and the crossing of each
 configuration.
@@ -257,6 +257,12 @@ while the budget asks for 36.6 MHz. The hold error exceeds the 0.1 % of DR-03
 at tt, ss_hot and ss_cold. The reset memory exceeds the 0.1 mV of DR-02 at
 ff_hot, where the reset loop with its 1.4 dB of gain margin still rings at the
 end of phase 1, and at ss_cold.
+
+The ota_tail fault (``tests/faults/ota_tail.patch``, the tail device at a third
+of its width) takes 102.4 ns at ff_cold and 124.6 ns at ss_cold in the same
+run, and its other corners fail the tail-slope check. The sign-off counts no
+catch, because the row already fails without the fault, so the fault stays on
+``signoff/pending``.
 
 At tt on the schematic, ``tests/test_settling_estimate.py`` compares the
 slowest transfer with τ ln(1000) plus the slewing of 200 mV at the tail's
