@@ -264,7 +264,7 @@ run, and its other corners fail the tail-slope check. The sign-off counts no
 catch, because the row already fails without the fault, so the fault stays on
 ``signoff/pending``.
 
-At tt on the schematic, ``tests/test_settling_estimate.py`` compares the
+At tt on the schematic, ``tests/test_sizing.py::test_transfer_settling_against_single_pole_and_slew`` compares the
 slowest transfer with τ ln(1000) plus the slewing of 200 mV at the tail's
 I/CC, where τ = 1/(2π fc) and fc is the loop bench's transfer crossing. The
 bench gives 36.4 ns against an estimate of 51.1 ns (23.1 MHz crossing, 3.5 ns

@@ -9,9 +9,10 @@ import re
 import sys
 from pathlib import Path
 
-from unacyc import netlist
+from unacyc import netlist, sim
 from unacyc import spec as specification
 from unacyc.benches import loop
+from unacyc.netlist import um
 
 LIMITS = "signoff/rsd_cell.limits.toml"
 SIZED_COMPARATOR = {"w": 21.1e-6, "l": 1e-6, "node_v": 0.3}   # 1.2 mV with 3.9 mV um, 112 fF at tt
@@ -19,10 +20,6 @@ ESTIMATE_COMPARATOR = {"w": 4e-6, "l": 0.5e-6, "node_v": 0.3}
 # mode controls of the variants that have them, per loop configuration
 CONTROLS = {"input": ("0", "vdd", "0", "vdd"), "doubling": ("0", "vdd", "0", "vdd"),
             "hold": ("vdd", "0", "0", "vdd"), "reset": ("vdd", "0", "vdd", "0")}
-
-
-def um(value):
-    return f"{value * 1e6:.4g}u"
 
 
 # VARIANTS
@@ -106,9 +103,9 @@ def run(record, text, comparator, folder, corners):
             deck = re.sub(r"^(xota(\d) .* vdd 0) ota$",
                           lambda m: f"{m.group(1)} {' '.join(CONTROLS[loop.CONFIGURATIONS[int(m.group(2))]])} ota",
                           deck, flags=re.M)
-        path = loop.sim.prepare(folder / corner.name, deck, "loop.sp")
-        jobs.append(loop.sim.Job(path, ("loop_bench_done",)))
-    loop.sim.run_many(jobs, 5)
+        path = sim.prepare(folder / corner.name, deck, "loop.sp")
+        jobs.append(sim.Job(path, ("loop_bench_done",)))
+    sim.run_many(jobs, 5)
     return {corner.name: loop.file_figures(Path(job.deck).parent / loop.OUTPUT) for corner, job in zip(corners, jobs)}
 
 

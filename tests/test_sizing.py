@@ -9,7 +9,7 @@ import pytest
 from helpers import gate_resistance
 from unacyc import kit, sim, sizing
 from unacyc import spec as specification
-from unacyc.benches import loop, ota_op, vg_node
+from unacyc.benches import loop, ota_op, step, vg_node
 from unacyc.sizing import budget, ota, sc_core
 from unacyc.spec import SpecError
 from unacyc.tables import Tables
@@ -358,3 +358,29 @@ def test_offset_table_against_a_monte_carlo(record, tmp_path):
     offsets_v = ota_op.offset_monte_carlo(record, OTA_NETLIST, tmp_path, corner("tt"), samples=40, workers=2)
     sigma = float(np.std(offsets_v, ddof=1))
     assert ratio(sigma, record["blocks"]["ota"]["offset"]["total_v"]) <= 1.5, sigma
+
+
+# SETTLING AGAINST A HAND ESTIMATE
+
+STEP_V = 0.2     # the full-scale transfer moves vres by vr
+
+
+@pytest.fixture(scope="module")
+def settled(record, limits, tmp_path_factory):
+    """Step bench at tt on the schematic."""
+    corner = next(c for c in limits.corners if c.name == "tt")
+    body = step.deck(record).splitlines()
+    lines = sim.header(body[0], corner) + [f".include {path.resolve()}" for path in (OTA_NETLIST, SC_NETLIST)]
+    deck = sim.prepare(tmp_path_factory.mktemp("step"), lines + body[1:], "run.sp")
+    sim.run_many([sim.Job(deck, ("step_bench_done",))], 1)
+    return step.figures(*step.read(deck.parent, log="run.log"))
+
+
+def test_transfer_settling_against_single_pole_and_slew(record, simulated, settled):
+    """The slowest transfer against tau ln(1000) from the loop bench's crossing plus the slewing of CC by the tail."""
+    variables = record["blocks"]["ota"]["search"]["variables"]
+    tau = 1 / (2 * math.pi * simulated["tt"]["each"]["input"]["crossing_hz"])
+    slewing = STEP_V / (variables["i_tail"] / variables["cc"])
+    estimate = tau * math.log(1000) + slewing
+    measured = max(settled["settle_positive_ns"], settled["settle_negative_ns"]) * 1e-9
+    assert max(measured / estimate, estimate / measured) <= 1.5, (measured, estimate)

@@ -112,7 +112,7 @@ MEMORY_CASES = {"memory_positive": 1.0, "memory_negative": -1.0}   # first conve
 COMMON_INPUT = 0.5                                   # of vr: the second conversion's input in both copies
 
 
-def _copy(name, record, vin, points, nodes_extra=()):
+def _copy(name, record, vin, points):
     """One copy of ota and sc_core, with vin as the value of its input source (a level or a pwl)."""
     sc = record["blocks"]["sc_core"]
     ota = record["blocks"]["ota"]
