@@ -226,12 +226,26 @@ def test_faster_clock_sizes_a_faster_ota(record, fast_record):
 # PREDICTIONS AGAINST THE SCHEMATIC
 
 @pytest.fixture(scope="module")
-def simulated(record, limits, tmp_path_factory):
+def loop_folder(record, limits, tmp_path_factory):
+    """The loop bench on the schematic at every corner: its folder and its figures."""
     for path in (OTA_NETLIST, SC_NETLIST):
         if not path.is_file():
             pytest.fail(f"{path} missing: run make build first")
     folder = tmp_path_factory.mktemp("loop")
-    return loop.run_corners(record, [OTA_NETLIST, SC_NETLIST], folder, limits.corners, workers=2)
+    return folder, loop.run_corners(record, [OTA_NETLIST, SC_NETLIST], folder, limits.corners, workers=2)
+
+
+@pytest.fixture(scope="module")
+def simulated(loop_folder):
+    return loop_folder[1]
+
+
+@pytest.fixture(scope="module")
+def loop_run(loop_folder):
+    """Frequency and loop gain of the input transfer at tt."""
+    names = ["vb_input", "va_input", "ip_input"]
+    frequency, columns = loop.read_complex(loop_folder[0] / "tt" / loop.OUTPUT, names)
+    return frequency, loop.tian(*(columns[name] for name in names))
 
 
 @pytest.fixture(scope="module")
@@ -245,17 +259,17 @@ def ratio(a, b):
 
 
 # Listed misses of the model (unacyc:miss:prediction-model on signoff/pending)
-GAIN_MISS = pytest.mark.xfail(strict=True, reason="loop gain predicted 4.1 dB below the bench in hold at ff_hot "
-                                                  "(68.5 against 72.6 dB), past a factor of 1.5")
-MARGIN_MISS = pytest.mark.xfail(strict=True, reason="reset phase margin predicted 49.6 deg against 76.7 deg "
-                                                    "on the bench at tt, a factor of 1.55")
+GAIN_MISS = pytest.mark.xfail(strict=True, reason="loop gain past a factor of 1.5 from the bench: 3.5 to 3.7 dB "
+                                                  "low in hold and reset at ff_hot, 4.4 dB high in reset at ss_hot, "
+                                                  "where the steered current pushes the cascodes further below "
+                                                  "their saturation edge than the model's node voltages say")
 
 
 def corners_with(miss, marked):
     return [pytest.param(name, marks=miss) if name in marked else name for name in CORNER_NAMES]
 
 
-@pytest.mark.parametrize("name", corners_with(GAIN_MISS, ("ff_hot",)))
+@pytest.mark.parametrize("name", corners_with(GAIN_MISS, ("ss_hot", "ff_hot")))
 def test_predicted_loop_gain_and_crossing_within_1_5(record, simulated, name):
     predicted = record["blocks"]["ota"]["predicted"]["corners"][name]["configs"]
     measured = simulated[name]["each"]
@@ -265,7 +279,7 @@ def test_predicted_loop_gain_and_crossing_within_1_5(record, simulated, name):
         assert ratio(predicted[config]["crossing_hz"], measured[config]["crossing_hz"]) <= 1.5, config
 
 
-@pytest.mark.parametrize("name", corners_with(MARGIN_MISS, ("tt",)))
+@pytest.mark.parametrize("name", CORNER_NAMES)
 def test_predicted_phase_margin_within_1_5(record, simulated, name):
     predicted = record["blocks"]["ota"]["predicted"]["corners"][name]["configs"]
     measured = simulated[name]["each"]
@@ -376,11 +390,25 @@ def settled(record, limits, tmp_path_factory):
     return step.figures(*step.read(deck.parent, log="run.log"))
 
 
+def slewing(record):
+    variables = record["blocks"]["ota"]["search"]["variables"]
+    return STEP_V / (variables["i_tail"] / variables["cc"])
+
+
 def test_transfer_settling_against_single_pole_and_slew(record, simulated, settled):
     """The slowest transfer against tau ln(1000) from the loop bench's crossing plus the slewing of CC by the tail."""
-    variables = record["blocks"]["ota"]["search"]["variables"]
     tau = 1 / (2 * math.pi * simulated["tt"]["each"]["input"]["crossing_hz"])
-    slewing = STEP_V / (variables["i_tail"] / variables["cc"])
-    estimate = tau * math.log(1000) + slewing
+    estimate = tau * math.log(1000) + slewing(record)
     measured = max(settled["settle_positive_ns"], settled["settle_negative_ns"]) * 1e-9
     assert max(measured / estimate, estimate / measured) <= 1.5, (measured, estimate)
+
+
+def test_transfer_settling_against_the_closed_loop_response(record, loop_run, settled):
+    """The slowest transfer against the step response of 1/(1 + T) from the loop bench's input loop, plus slewing.
+
+    A second simulation of the settling figure: within 1.2 either way, so that a bench twice as slow or fast fails.
+    """
+    frequency, gain = loop_run
+    estimate = loop.settling_estimate(frequency, gain) + slewing(record)
+    measured = max(settled["settle_positive_ns"], settled["settle_negative_ns"]) * 1e-9
+    assert max(measured / estimate, estimate / measured) <= 1.2, (measured, estimate)

@@ -40,6 +40,9 @@ def configuration(index, name, record):
         on = control in CLOSED[name]
         nodes[control], nodes[control + "_b"] = ("vdd", "0") if on else ("0", "vdd")
     amplifier = {"inp": "vcm", "inn": f"vg{k}", "out": f"a{k}", "ibias": f"ibias{k}", "vss": "0"}
+    for control in phases.controls_of(ota):      # the OTA's mode follows the switch of the same name
+        on = control in CLOSED[name]
+        amplifier[control], amplifier[control + "_b"] = ("vdd", "0") if on else ("0", "vdd")
     lines = [f"* {name.upper()}",
              instance(f"xota{k}", "ota", ota, amplifier),
              f"ib{k} vdd ibias{k} {ota['bias']['ibias']:g}",
@@ -240,6 +243,70 @@ def gain_margin(frequency, gain, reference=1e3):
         raise MeasureError(f"loop gain does not fall to unity by {frequency[-1]:g} Hz")
     first = crossings[0][0] + 1
     return float(-np.max(magnitude[first:])), None
+
+
+# CLOSED-LOOP SETTLING
+
+SMALL = 0.03             # |T| at the end of the sweep, past which 1/(1 + T) is held at its last value
+STEPS_PER_RADIAN = 8     # integration points per radian of sin(w t) at the largest time
+
+
+def step_error(frequency, gain, times):
+    """The error of the closed loop after a unit step, relative to the step, at each time.
+
+    The error follows 1/(1 + T); its step response is (2/pi) times the integral of
+    Re(1/(1 + T(jw))) sin(w t) / w over w, taken on a fine logarithmic grid up to the
+    end of the sweep, where |T| must be below SMALL, with the parts below and above the
+    sweep added in closed form (Re(1/(1 + T)) held at its end values).
+    """
+    from scipy.interpolate import CubicSpline
+    from scipy.special import sici
+
+    frequency, gain = _check(frequency, gain)
+    times = np.asarray(times, dtype=float)
+    if times.ndim != 1 or times.size == 0 or not np.all(np.isfinite(times)) or np.any(times <= 0):
+        raise MeasureError("times must be positive and finite")
+    magnitude = np.abs(gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain is below unity at {frequency[0]:g} Hz, the start of the sweep")
+    if magnitude[-1] >= SMALL:
+        raise MeasureError(f"loop gain is {magnitude[-1]:.3g} at {frequency[-1]:g} Hz, not below {SMALL:g}: "
+                           "the sweep ends too low")
+    top = frequency.size
+    error = 1 / (1 + gain[:top])
+    w_low, w_high = 2 * math.pi * frequency[0], 2 * math.pi * frequency[top - 1]
+    spacing = 1 / (STEPS_PER_RADIAN * w_high * float(np.max(times)))
+    grid = np.arange(math.log(w_low), math.log(w_high), spacing)
+    real = CubicSpline(np.log(2 * math.pi * frequency[:top]), error.real)(grid)
+    w = np.exp(grid)
+    result = np.empty(times.size)
+    for index, t in enumerate(times):
+        inside = np.trapezoid(real * np.sin(w * t), grid)
+        low_part = error.real[0] * sici(w_low * t)[0]
+        high_part = error.real[-1] * (math.pi / 2 - sici(w_high * t)[0])
+        result[index] = 2 / math.pi * (inside + low_part + high_part)
+    return result
+
+
+def settling_estimate(frequency, gain, fraction=1e-3, t_max=60e-9, step=0.2e-9):
+    """Time after which the closed loop's step response stays within fraction of the step of its final value."""
+    frequency, gain = _check(frequency, gain)
+    if not 0 < fraction < 1:
+        raise MeasureError(f"fraction {fraction:g} lies outside 0 to 1")
+    times = np.arange(step, t_max + step / 2, step)
+    error = step_error(frequency, gain, times)
+    final = float((1 / (1 + gain[0])).real)
+    band = fraction * (1 - final)
+    outside = np.nonzero(np.abs(error - final) > band)[0]
+    if outside.size == 0:
+        return 0.0
+    last = int(outside[-1])
+    if last + 1 >= times.size:
+        raise MeasureError(f"the closed loop does not settle within {fraction:g} of its step in "
+                           f"{t_max * 1e9:.0f} ns")
+    distance = np.abs(error - final) - band
+    share = distance[last] / (distance[last] - distance[last + 1])
+    return float(times[last] + share * step)
 
 
 def figures(frequency, gains, at=1e3):

@@ -2,13 +2,17 @@ from pathlib import Path
 
 from .. import kit, sim
 from ..netlist import instance
+from . import phases
 
 NAME = "ota_op"
 
 
 def follower(ota):
-    """The OTA in unity feedback at vcm."""
-    return instance("xdut", "ota", ota, {"inp": "vcm", "inn": "out", "out": "out", "ibias": "ibias", "vss": "0"})
+    """The OTA in unity feedback at vcm, its mode controls (if any) as in phase 2."""
+    nodes = {"inp": "vcm", "inn": "out", "out": "out", "ibias": "ibias", "vss": "0"}
+    for control in phases.controls_of(ota):
+        nodes[control], nodes[control + "_b"] = "0", "vdd"
+    return instance("xdut", "ota", ota, nodes)
 
 
 def deck(record, corner, ota_file):

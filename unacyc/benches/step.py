@@ -125,6 +125,8 @@ def _copy(name, record, vin, points):
     amplifier = {"inp": "vcm", "inn": f"vg_{name}", "out": f"vres_{name}", "ibias": f"ibias_{name}", "vss": "0"}
     for control in phases.controls_of(sc):
         nodes[control], nodes[control + "_b"] = f"{control}_{points}", f"{control}_b_{points}"
+    for control in phases.controls_of(ota):      # the OTA's mode follows the switch of the same name
+        amplifier[control], amplifier[control + "_b"] = nodes[control], nodes[control + "_b"]
     return [f"* {name.upper()}",
             f"vin_{name} vin_{name} 0 {vin}",
             instance(f"xota_{name}", "ota", ota, amplifier),

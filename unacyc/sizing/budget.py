@@ -5,7 +5,7 @@ from ..spec import SpecError, check_supply
 
 # Share of the cell's current limit that each OTA branch may take in the search
 OTA_TAIL_SHARE = (0.14, 0.30)
-OTA_OUTPUT_SHARE = (0.20, 0.45)
+OTA_OUTPUT_SHARE = (0.20, 0.30)
 
 
 def cell_budget(spec, limits):

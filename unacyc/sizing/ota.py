@@ -7,7 +7,8 @@ from .. import kit
 from ..tables import TableError
 from . import sc_core
 
-PORTS = ["inp", "inn", "out", "ibias", "vdd", "vss"]
+# rst and its complement steer part of the pair's current into the cascodes while C3 is cleared
+PORTS = ["inp", "inn", "out", "ibias", "rst", "rst_b", "vdd", "vss"]
 PAIR_FINGERS = 8        # four units of two fingers for the common-centroid pair
 SEED = 7
 TRIALS = 150
@@ -16,10 +17,18 @@ PM_MARGIN = 8.0          # predicted phase margin kept above the budget by this 
 # cascode compensation's zero is not in it), so that loop gets its own floor.
 RESET_PM_FLOOR = 45.0
 COMPARATOR_INPUT = {"w": 4e-6, "l": 0.5e-6}   # estimate until the comparator is sized
+# In reset (beta = 1) this share of the pair's current is steered into the cascodes' sources,
+# so that the reset loop crosses at a third of its frequency and keeps its gain margin; the
+# cascodes and the mirror keep their current, so the pair takes the current back in phase 2
+# without a slewing transient of the second stage. The compensation study (doc/ota.rst,
+# `python3 studies/compensation.py`) swept 0.6 to 0.8: 0.8 leaves the reset loop at 16 MHz,
+# too slow to clear C3 within phase 1, and 0.6 leaves 51 deg at ss_hot.
+STEER = 0.7
 # The model cannot see the reset loop's margin (see RESET_PM_FLOOR), so Cc has a floor from
-# the extracted loop bench at ff_hot. With C-only extraction 320, 400 and 460 fF gave 39.5, 53.6
-# and 59.9 deg; with R-C extraction 462 fF gave 38.3 deg and 520 fF 67.0 deg.
-CC_MIN = 520e-15
+# the loop bench. Without steering the reset loop needed 520 fF after R-C extraction (462 fF
+# gave 38.3 deg at ff_hot); with it, 300 fF keeps 56 deg and 6.2 dB in every configuration
+# on the schematic (the compensation study).
+CC_MIN = 300e-15
 
 
 class SizingError(ValueError):
@@ -53,6 +62,9 @@ FIXED = {
     "l_vbp": 2e-6,
     "margin": 0.1,            # cascode bias above the saturation edge, V
     "offset_sigma": 1.3e-3,   # the OTA's share of the threshold-shift budget
+    "steer": STEER,           # share of the pair's current steered into the cascodes in reset
+    "l_switch": 0.13e-6,      # steering switches
+    "w_switch": 2e-6,
 }
 
 
@@ -116,10 +128,18 @@ def devices(tables, spec, x):
     w_vbp = width_for_vgs(pm, x["l_vbp"], x["i_branch"], pcasc["vgs"] + mirror["vdsat"] + x["margin"], 0.7)
     w_pdiode = _round(w_mirror * x["i_branch"] / i_side)
 
+    i_steer = x["steer"] * i_side        # each side's steered current
     n, p = kit.NMOS, kit.PMOS
     rows = [
         ("MB0", n, w_bias, x["l_bias"], "ibias", "ibias", "vss", "vss", None),
-        ("MT", n, scale(x["i_tail"]), x["l_bias"], "tail", "ibias", "vss", "vss", None),
+        ("MT", n, scale(x["i_tail"] - 2 * i_steer), x["l_bias"], "tail", "ibias", "vss", "vss", None),
+        # the steered sources feed the tail, or in reset the cascodes' sources
+        ("MR1", n, scale(i_steer), x["l_bias"], "r1", "ibias", "vss", "vss", None),
+        ("MR2", n, scale(i_steer), x["l_bias"], "r2", "ibias", "vss", "vss", None),
+        ("MS1", n, x["w_switch"], x["l_switch"], "tail", "rst_b", "r1", "vss", None),
+        ("MS2", n, x["w_switch"], x["l_switch"], "tail", "rst_b", "r2", "vss", None),
+        ("MS3", n, x["w_switch"], x["l_switch"], "x1", "rst", "r1", "vss", None),
+        ("MS4", n, x["w_switch"], x["l_switch"], "x2", "rst", "r2", "vss", None),
         ("M1", n, w_pair, x["l_pair"], "x1", "inn", "tail", "vss", "pair"),
         ("M2", n, w_pair, x["l_pair"], "x2", "inp", "tail", "vss", "pair"),
         ("M3", n, w_casc, x["l_cascode"], "d1", "vbn", "x1", "vss", None),
@@ -216,13 +236,24 @@ def predict(tables, spec, parts, x, corner, swing):
     pair, casc, pcasc, mirror, out_stage, sink = (point[key] for key in
                                                   ("pair", "cascode", "pcascode", "mirror", "out", "sink"))
 
+    def first_stage(pair, g_x=0.0):
+        r_n = (casc["gm"] + casc["gmb"]) / (casc["gds"] * (pair["gds"] + g_x))
+        r_p = pcasc["gm"] / (pcasc["gds"] * mirror["gds"])
+        return pair["gm"] * r_n * r_p / (r_n + r_p)
+
     gm1 = pair["gm"]
-    r_n = (casc["gm"] + casc["gmb"]) / (casc["gds"] * pair["gds"])
-    r_p = pcasc["gm"] / (pcasc["gds"] * mirror["gds"])
-    r1 = r_n * r_p / (r_n + r_p)
-    a1 = gm1 * r1
     a2 = out_stage["gm"] / (out_stage["gds"] + sink["gds"])
-    a0 = a1 * a2
+    a0 = first_stage(pair) * a2
+    # in reset the pair keeps 1 - steer of its current, at the same drain and source voltages
+    d = _by_name(device_list)
+    i_side = (x["i_tail"] - x["i_branch"]) / 2
+    pair_reset = bias_point(tables.mos("nmos", corner), d["M1"]["l"], d["M1"]["w"], (1 - x["steer"]) * i_side,
+                            max(point["nodes"]["x"] - point["nodes"]["tail"], 0.05), max(point["nodes"]["tail"], 0.0))
+    gm1_reset = pair_reset["gm"]
+    # the steered source hangs on each cascode's source through its switch
+    steered = bias_point(tables.mos("nmos", corner), d["MR1"]["l"], d["MR1"]["w"], x["steer"] * i_side,
+                         max(point["nodes"]["x"], 0.05))
+    a0_reset = first_stage(pair_reset, steered["gds"]) * a2
 
     # virtual ground: pair input (source half-bootstrapped), switch junctions, plate parasitics
     tg = tables.switch("tg", corner)
@@ -237,6 +268,8 @@ def predict(tables, spec, parts, x, corner, swing):
     cc = x["cc"]
     c_o1 = out_stage["cgg"] + casc["cdd"] + pcasc["cdd"]
     c_d1 = 2 * mirror["cgg"] + casc["cdd"] + pcasc["cdd"]
+    c_x2 = casc["cgs"] + pair["cdd"]
+    p_buffer = (casc["gm"] + casc["gmb"]) / (2 * math.pi * c_x2)
     p_mirror = mirror["gm"] / (2 * math.pi * c_d1)
     r_reset = tg.r_w(spec.vcm) / sw["reset"]["w"]
 
@@ -246,15 +279,19 @@ def predict(tables, spec, parts, x, corner, swing):
               "nodes": point["nodes"], "configs": {}}
     for name, config in configs.items():
         beta, cl = config["beta"], config["load"]
-        crossing = beta * gm1 / (2 * math.pi * cc)
+        gm, gain = (gm1_reset, a0_reset) if name == "reset" else (gm1, a0)
+        crossing = beta * gm / (2 * math.pi * cc)
         if name == "reset":
             # above the corner of the reset switch and the virtual ground, C3 and cp divide
             for _ in range(4):
                 w = 2 * math.pi * crossing
                 divider = abs(complex(1, w * r_reset * caps["c3"]) / complex(1, w * r_reset * (caps["c3"] + cp)))
-                crossing = divider * gm1 / (2 * math.pi * cc)
-        p2 = out_stage["gm"] * cc / (2 * math.pi * (c_o1 * cl + cc * (c_o1 + cl)))
-        lag = math.degrees(math.atan(crossing / p2))
+                crossing = divider * gm / (2 * math.pi * cc)
+        # Cc returns its current through the cascode M4 into o1 (a current buffer), so the
+        # second pole has no Cc CL term as with Miller compensation, and no right-half-plane
+        # zero; the buffer's own input node x2 adds a pole at (gm4 + gmb4) / C_x2
+        p2 = out_stage["gm"] * cc / (2 * math.pi * c_o1 * (cl + cc))
+        lag = math.degrees(math.atan(crossing / p2) + math.atan(crossing / p_buffer))
         lag += math.degrees(math.atan(crossing / p_mirror) - math.atan(crossing / (2 * p_mirror)))
         if name == "reset":
             # the reset switch and C3 in parallel, loaded by the virtual ground
@@ -262,7 +299,7 @@ def predict(tables, spec, parts, x, corner, swing):
             lag += math.degrees(math.atan(w * r_reset * (caps["c3"] + cp)) - math.atan(w * r_reset * caps["c3"]))
         result["configs"][name] = {
             "beta": beta, "load": cl,
-            "loop_gain_db": 20 * math.log10(a0 * beta),
+            "loop_gain_db": 20 * math.log10(gain * beta),
             "crossing_hz": crossing,
             "phase_margin_deg": 90 - lag,
         }
