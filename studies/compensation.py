@@ -23,8 +23,8 @@ CONTROLS = {"input": ("0", "vdd", "0", "vdd"), "doubling": ("0", "vdd", "0", "vd
 
 
 # VARIANTS
-# The first OTA's devices, with the tail, the second stage and the cascode branches scaled
-# to the variant's currents at the first OTA's current densities.
+# The first OTA's devices (no steering in reset, 30 uA tail), with the tail, the second stage and
+# the cascode branches scaled to the variant's currents at the first OTA's current densities.
 def amplifier(tail=15e-6, out=20e-6, extra=(), split=0.0, steer=0.0, controls=False):
     bias, branch = 5e-6, 2.5e-6
     scale = (tail - branch) / 2 / ((30e-6 - branch) / 2)
@@ -72,9 +72,24 @@ def gate(width):
             "XRZP z vss o1 vdd sg13_lv_pmos w={0} l=0.13u ng=1".format(width), "CC z out 150f"]
 
 
+def steered(share, record):
+    """The sized OTA of the build with another share of the pair's current steered in reset."""
+    text = Path("build/netlist/ota.spice").read_text()
+    fixed = record["blocks"]["ota"]["search"]["fixed"]
+    tail = record["blocks"]["ota"]["search"]["variables"]["i_tail"]
+    side = (tail - fixed["i_branch"]) / 2
+    old, new = fixed["steer"] * side, share * side
+    scale = {"MR1": new / old, "MR2": new / old, "MT": (tail - 2 * new) / (tail - 2 * old)}
+    return re.sub(r"^X(MT|MR1|MR2) (.* w=)([0-9.]+)u",
+                  lambda m: f"X{m.group(1)} {m.group(2)}{float(m.group(3)) * scale[m.group(1)]:.4g}u",
+                  text, flags=re.M)
+
+
 VARIANTS = {
     "sized OTA, estimated comparators": (None, ESTIMATE_COMPARATOR),
     "sized OTA, sized comparators": (None, SIZED_COMPARATOR),
+    "sized OTA, 0.6 of the pair's current steered in reset": (lambda record: steered(0.6, record), ESTIMATE_COMPARATOR),
+    "sized OTA, 0.8 of the pair's current steered in reset": (lambda record: steered(0.8, record), ESTIMATE_COMPARATOR),
     "Miller 150 fF, ideal Rz 12 kOhm": (amplifier(extra=miller(150e-15, 12e3)), SIZED_COMPARATOR),
     "Miller 400 fF, ideal Rz 8 kOhm": (amplifier(extra=miller(400e-15, 8e3)), SIZED_COMPARATOR),
     "Miller 150 fF, Rz a 0.5 um gate": (amplifier(extra=gate("0.5u")), SIZED_COMPARATOR),
@@ -90,6 +105,11 @@ VARIANTS = {
 def run(record, text, comparator, folder, corners):
     record = copy.deepcopy(record)
     record["blocks"]["ota"]["load"]["comparator"] = comparator
+    if callable(text):
+        text = text(record)
+    elif text:
+        # the first OTA's ports; the mode controls of a variant are added below
+        record["blocks"]["ota"]["ports"] = ["inp", "inn", "out", "ibias", "vdd", "vss"]
     folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     ota = folder / "ota.spice"

@@ -21,13 +21,14 @@ COMPARATOR_INPUT = {"w": 4e-6, "l": 0.5e-6}   # estimate until the comparator is
 # so that the reset loop crosses at a third of its frequency and keeps its gain margin; the
 # cascodes and the mirror keep their current, so the pair takes the current back in phase 2
 # without a slewing transient of the second stage. The compensation study (doc/ota.rst,
-# `python3 studies/compensation.py`) swept 0.6 to 0.8: 0.8 leaves the reset loop at 16 MHz,
-# too slow to clear C3 within phase 1, and 0.6 leaves 51 deg at ss_hot.
+# `python3 studies/compensation.py`, schematic) also ran 0.6 and 0.8: 0.6 leaves 6.6 dB of
+# gain margin in reset at ff_hot, and 0.8 slows the reset loop to 24 MHz at ss_hot, too slow
+# to clear C3 to 0.1 mV within phase 1.
 STEER = 0.7
-# The model cannot see the reset loop's margin (see RESET_PM_FLOOR), so Cc has a floor from
-# the loop bench. Without steering the reset loop needed 520 fF after R-C extraction (462 fF
-# gave 38.3 deg at ff_hot); with it, 300 fF keeps 56 deg and 6.2 dB in every configuration
-# on the schematic (the compensation study).
+# The model cannot see the reset loop's gain margin, so Cc has a floor from the loop bench.
+# Without steering the reset loop needed 520 fF after R-C extraction (462 fF gave 38.3 deg at
+# ff_hot); with it the search takes 319 fF, which kept 55.5 deg and 7.2 dB in every
+# configuration after R-C extraction (doc/ota.rst).
 CC_MIN = 300e-15
 
 
