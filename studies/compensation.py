@@ -11,7 +11,7 @@ from pathlib import Path
 
 from unacyc import netlist, sim
 from unacyc import spec as specification
-from unacyc.benches import loop
+from unacyc.benches import loop, step
 from unacyc.netlist import um
 
 LIMITS = "signoff/rsd_cell.limits.toml"
@@ -129,6 +129,35 @@ def run(record, text, comparator, folder, corners):
     return {corner.name: loop.file_figures(Path(job.deck).parent / loop.OUTPUT) for corner, job in zip(corners, jobs)}
 
 
+def doubled_cc():
+    """The sized OTA of the build with CC of twice its area (the review's mutation)."""
+    text = Path("build/netlist/ota.spice").read_text()
+    grow = lambda m: f"{m.group(1)}{float(m.group(2)) * 2 ** 0.5:.4g}u"
+    return re.sub(r"^(XCC .* [wl]=)([0-9.]+)u", grow, re.sub(r"^(XCC .* w=)([0-9.]+)u", grow, text, flags=re.M),
+                  flags=re.M)
+
+
+STEP_VARIANTS = {"sized OTA": None, "sized OTA, CC doubled": doubled_cc}
+
+
+def settle(record, text, folder, corners):
+    """Step bench figures of the schematic with the given OTA at every corner."""
+    folder = Path(folder).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    ota = folder / "ota.spice"
+    ota.write_text(text or Path("build/netlist/ota.spice").read_text())
+    sc_core = folder / "sc_core.spice"
+    sc_core.write_text(netlist.subcircuit("sc_core", record["blocks"]["sc_core"]))
+    jobs = []
+    body = step.deck(record).splitlines()
+    for corner in corners:
+        lines = sim.header(body[0], corner) + [f".include {path}" for path in (ota, sc_core)] + body[1:]
+        jobs.append(sim.Job(sim.prepare(folder / corner.name, lines, "run.sp"), ("step_bench_done",)))
+    sim.run_many(jobs, 5)
+    return {corner.name: step.figures(*step.read(Path(job.deck).parent, log="run.log"))
+            for corner, job in zip(corners, jobs)}
+
+
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/study")
     record = json.loads(Path("build/sizing/record.json").read_text())
@@ -141,6 +170,13 @@ def main():
             lines.append(f"  {corner:8s} " + "  ".join(
                 f"{config} {v['loop_gain_db']:.1f}/{v['phase_margin_deg']:.1f}/{v['gain_margin_db']:.1f}/"
                 f"{v['crossing_hz'] / 1e6:.0f}" for config, v in values["each"].items()))
+    lines.append("\nsettling of the slowest case (positive, negative, doubling) ns, schematic step bench")
+    for index, (name, variant) in enumerate(STEP_VARIANTS.items()):
+        lines.append(f"\n{name}")
+        figures = settle(record, variant() if variant else None, out / f"step{index}", corners)
+        for corner, values in figures.items():
+            lines.append(f"  {corner:8s} {values['settle_ns']:.1f} ({values['settle_positive_ns']:.1f}, "
+                         f"{values['settle_negative_ns']:.1f}, {values['settle_doubling_ns']:.1f})")
     text = "\n".join(lines) + "\n"
     (out / "report.txt").write_text(text)
     print(text, end="")

@@ -325,6 +325,14 @@ def test_current_against_the_sum_of_the_branches(record, operating_points):
         assert ratio(values["current_a"], by_hand) <= 1.5, (name, values["current_a"], by_hand)
 
 
+def test_steering_switches_are_left_out_of_the_saturation_margins(record, operating_points):
+    devices = record["blocks"]["ota"]["devices"]
+    switches = {device["name"] for device in devices if device.get("switch")}
+    assert switches == {"MS1", "MS2", "MS3", "MS4"}
+    for values in operating_points.values():
+        assert set(values["margins_v"]) == {device["name"] for device in devices} - switches
+
+
 def test_record_holds_the_offset_split_and_its_yield(record):
     split = record["budget"]["offsets"]
     assert (split["ota_sigma_v"], split["comparator_sigma_v"], split["injection_mean_v"]) == (1.5e-3, 1.2e-3, 1e-3)

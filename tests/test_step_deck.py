@@ -43,6 +43,13 @@ def test_deck_holds_both_reset_memory_copies(record):
     assert "tran 0.1n 4.51e-07" in text
 
 
+def test_every_copy_starts_from_a_guess_at_vcm(record):
+    text = step.deck(record)
+    vcm = record["levels"]["vcm"]
+    for name in ("positive", "negative", "held", "doubling", "doubling_held", "memory_positive", "memory_negative"):
+        assert f".nodeset v(vg_{name})={vcm:g} v(vres_{name})={vcm:g}" in text
+
+
 def test_held_phase_lasts_200_ns(record):
     cycles = [phases.Cycle(), phases.Cycle(sample=True, reset=True)]
     controls = ["s1c", "s1t", "s1n", "s1m", "s1p", "s2c", "s2m", "rst"]

@@ -37,7 +37,7 @@ def deck(record, corner, ota_file):
 
 
 def run_corners(record, ota_file, folder, corners, workers=2):
-    """Supply current and saturation margin (|vds| - |vdsat|) of every device at every corner."""
+    """Supply current and saturation margin (|vds| - |vdsat|) of every device but the switches at every corner."""
     jobs = []
     for corner in corners:
         text, names = deck(record, corner, ota_file)
@@ -48,6 +48,8 @@ def run_corners(record, ota_file, folder, corners, workers=2):
     for corner, values in zip(corners, results):
         margins = {}
         for device in record["blocks"]["ota"]["devices"]:
+            if device.get("switch"):
+                continue
             name = device["name"].lower()
             margins[device["name"]] = abs(values[f"{name}_vds"]) - abs(values[f"{name}_vdss"])
         figures[corner.name] = {"current_a": values["current"], "margins_v": margins}
@@ -57,7 +59,8 @@ def run_corners(record, ota_file, folder, corners, workers=2):
 def report(figures, record):
     """Text table of the figures, one corner a line, with the smallest margin and its device."""
     predicted = record["blocks"]["ota"]["predicted"]["supply_current_a"]
-    lines = [f"OTA operating point in unity feedback, schematic; predicted current {predicted * 1e6:.1f} uA"]
+    lines = [f"OTA operating point in unity feedback, schematic; predicted current {predicted * 1e6:.1f} uA; "
+             "switches left out of the margins"]
     for corner, values in figures.items():
         worst = min(values["margins_v"], key=values["margins_v"].get)
         below = ", ".join(f"{name} {margin * 1e3:.0f} mV" for name, margin in values["margins_v"].items()

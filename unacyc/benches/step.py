@@ -206,8 +206,11 @@ def deck(record):
     # each held phase 2 is measured up to the instant where its switches start to open
     ends = {"transfer": period + duty * period + gap + HELD, "doubling": 2 * period + duty * period + gap + HELD}
     stop = max(ends["doubling"], 4 * period)
-    vectors = " ".join(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubling", "doubling_held",
-                                                     *MEMORY_CASES))
+    copies = (*STEP_CASES, "held", "doubling", "doubling_held", *MEMORY_CASES)
+    vectors = " ".join(f"v(vres_{name})" for name in copies)
+    # Every copy starts idle with its reset closed, so vg and vres sit at vcm. Without this
+    # guess the operating point of the extracted blocks failed every stepping method at ss_cold.
+    lines += [f".nodeset v(vg_{name})={levels['vcm']:g} v(vres_{name})={levels['vcm']:g}" for name in copies]
     lines += [".control", "set num_threads=1",
               f"tran 0.1n {stop:.6g}",
               "set wr_singlescale", "set wr_vecnames",

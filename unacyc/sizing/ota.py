@@ -165,6 +165,8 @@ def devices(tables, spec, x):
                   "d": d, "g": g, "s": s, "b": b}
         if group:
             device["group"] = group
+        if name.startswith("MS"):
+            device["switch"] = True     # in triode when closed, left out of the saturation check
         result.append(device)
     side = math.sqrt(x["cc"] / kit.MIM_AREA_CAP)
     side = round(side / 0.05e-6) * 0.05e-6
