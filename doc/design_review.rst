@@ -54,9 +54,10 @@ rest.
        ss_cold only. The other three corners are not compared. The step bench
        prints the reset memory at every corner (tests/test_step_deck.py). The
        track bench belongs to T/H1.
-     - The reset memory on the extracted ota and sc_core reads -7.56 mV at
-       ff_hot and -0.56 mV at ss_cold against 0.1 mV (build of commit e001cda),
-       because the reset loop rings with 1.4 dB of gain margin. Stays on
+     - The reset memory on the extracted ota and sc_core reads -0.97 mV at
+       ss_hot and 0.60 mV at ss_cold against 0.1 mV, and 0.04 to 0.09 mV at the
+       other corners (sign-off run of the build of commit 82a0b8c). The steered reset loop crosses at 30 MHz at
+       those corners and slews with 0.3 of the pair's current. Stays on
        pending for the track bench and the reset memory.
    * - DR-03
      - serious
@@ -70,9 +71,9 @@ rest.
        corners, on the extracted OTA in ``signoff run``), and the hold error
        of C2's sample at the end of phase 1 from the step bench
        (tests/test_step_deck.py::test_figures_of_synthetic_waveforms).
-     - The hold error on the extracted blocks is 0.04 to 0.09 % at ff_hot and
-       ff_cold but 0.14 %, 0.23 % and 0.45 % at tt, ss_hot and ss_cold, past
-       0.1 % (build of commit e001cda). Stays on pending for the hold error.
+     - The hold error on the extracted blocks is 0.03 to 0.09 % at tt, ff_hot
+       and ff_cold but 0.12 % and 0.25 % at ss_hot and ss_cold, past 0.1 %
+       (sign-off run of the build of commit 82a0b8c). Stays on pending for the hold error.
    * - DR-04
      - serious
      - The kit's NMOS reaches a gm/gds of only 18 to 26 at gm/ID 12 and
@@ -269,9 +270,10 @@ integrator with the larger comparator load of R3-15.
        (tests/test_loop_bench.py::test_gain_margin_just_past_6_db,
        test_smallest_phase_margin_over_every_crossing and
        test_lowest_gain_margin_is_picked), and the project's ``gain_margin``
-       row runs in the sign-off. It reads 1.4 dB at ff_hot in reset, so the
-       row fails until the compensation is redesigned. Stays on pending as
-       ``unacyc:review:R3-01`` and ``rsd_cell:spec:gain_margin``.
+       row runs in the sign-off. With 0.7 of the pair's current steered into
+       the cascodes in reset, the lowest gain margin is 7.2 dB (ss_cold, hold)
+       and the reset loop keeps 8.4 to 16.6 dB (sign-off run of the build of commit 82a0b8c).
+       Closed.
    * - R3-02
      - serious
      - The OTA draws 74 to 78 µA (op in unity feedback, five corners) and its
@@ -290,9 +292,12 @@ integrator with the larger comparator load of R3-15.
        listed until a row catches them.
      - The step bench is the sign-off's bench for the settling row on the
        extracted ota and sc_core, with the ota_tail fault
-       (tests/faults/ota_tail.patch). The OTA is not redesigned: it settles in
-       32.5 to 56.6 ns, so the row holds at ff_cold only (build of commit
-       e001cda), and it draws 67.0 to 71.5 µA. Stays on pending as
+       (tests/faults/ota_tail.patch). The OTA steers 0.7 of the pair's
+       current in reset instead of switching its compensation, so CC fell
+       from 520 to 319 fF and the extracted integrator settles in 24.4 to
+       38.8 ns (sign-off run of the build of commit 82a0b8c). A copy with CC doubled settles in 39.8 to 65.5 ns on the
+       schematic (``python3 studies/compensation.py``). The current was not
+       halved (67.1 to 72.0 µA), so the finding stays on pending as
        ``unacyc:review:R3-02``.
    * - R3-03
      - serious
@@ -310,10 +315,7 @@ integrator with the larger comparator load of R3-15.
        tests/test_sizing.py::test_transfer_path_resistance_against_the_switch_table
        checks the series resistance of sc_core's transfer path against the
        switch table (``unacyc parasitics``). The step bench runs at ss_cold in
-       the sign-off and gives 49.2 ns on the extracted blocks (build of commit
-       e001cda), where the OTA's 22.4 MHz crossing rather than the switches
-       sets the time. Stays on pending as ``unacyc:review:R3-03`` with the
-       settling row.
+       the sign-off and gives 31.8 ns on the extracted blocks (sign-off run of the build of commit 82a0b8c). Closed.
    * - R3-04
      - serious
      - In the ss_cold loop run, dynamic gmin, true gmin and source stepping all
@@ -405,14 +407,15 @@ integrator with the larger comparator load of R3-15.
        within 1.5. Until then Cc has a floor from the loop bench (R3-07).
      - tests/test_sizing.py::test_predicted_loop_gain_and_crossing_within_1_5
        and tests/test_sizing.py::test_predicted_phase_margin_within_1_5.
-     - The model is not mended in this release, and these tests carry strict
-       expected failures (loop gain in hold at ff_hot, reset phase margin at
-       tt). A nodal model of the current-buffer compensation with the reset
-       lead-lag and M6 at its own VSB held every figure within 1.5 but one
-       (loop gain in hold at ff_hot, 4.1 dB low), and was not kept, because the
-       search then cut the second-stage current and the extracted reset loop
-       lost its phase margin, which that model cannot see. Stays on pending as
-       ``unacyc:review:R3-09`` and ``unacyc:miss:prediction-model``.
+     - The model now places the second pole with the cascode-compensation
+       formula, gm9 CC / (2π C_o1 (CL + CC)), adds the pole of the buffer's
+       input node x2 and evaluates the pair at its steered current in reset.
+       Every phase margin holds within 1.5, and the reset phase margin at tt
+       no longer misses. The loop gain still misses at ss_hot (reset, 4.4 dB
+       high) and ff_hot (hold and reset, 3.5 to 3.7 dB low), strict expected
+       failures. M6 and the steered pair are still taken at fixed VSB and node
+       voltages. Stays on pending as ``unacyc:review:R3-09`` and
+       ``unacyc:miss:prediction-model``.
    * - R3-10
      - minor
      - Switch leakage drifts vres by 0.1 to 0.4 mV in 200 ns at 85 °C, as much
@@ -423,10 +426,10 @@ integrator with the larger comparator load of R3-15.
      - The step bench and its measurement tests (see R3-14), and
        tests/test_step_deck.py::test_droop_is_the_held_run_drift_past_its_own_transient.
      - The step bench prints the droop of the held run past its first 50 ns,
-       0.50 to 0.93 mV over 200 ns on the extracted ota and sc_core (sign-off
-       run of the build of commit e001cda), and takes it out of the settling
-       figure. Stays on pending as ``unacyc:review:R3-10`` with the settling
-       row, which fails.
+       0.55 to 0.93 mV over 200 ns on the extracted ota and sc_core
+       (sign-off run of the build of commit 82a0b8c), and takes it out of the settling figure. No row
+       bounds the droop itself, so the finding stays on pending as
+       ``unacyc:review:R3-10``.
    * - R3-11
      - minor
      - Tests ran signoff themselves and compared the text of its LVS messages,
@@ -463,9 +466,9 @@ integrator with the larger comparator load of R3-15.
        is drawn with, and tests/test_tables.py::test_switch_resistance_against_op_slope
        checks them at that width. vcm stays at the specification's 0.60 V,
        outside 0.52 to 0.59 V, and is not searched. The step bench prints the
-       reset memory and runs at ss_cold in the sign-off (-0.56 mV at ss_cold
-       and -7.56 mV at ff_hot on the extracted blocks, build of commit
-       e001cda). Stays on pending as ``unacyc:review:R3-13``.
+       reset memory and runs at ss_cold in the sign-off (0.60 mV at ss_cold on
+       the extracted blocks, sign-off run of the build of commit 82a0b8c). Stays on pending as
+       ``unacyc:review:R3-13``.
    * - R3-14
      - serious
      - A response of 200 mV (1 - e^(-t/3 ns)) - 0.5 mV e^(-t/60 ns) settles to
@@ -480,8 +483,7 @@ integrator with the larger comparator load of R3-15.
        above must fail), test_tail_that_still_moves_unlike_the_held_run_fails,
        test_just_past_40_ns, test_slowest_of_both_signs_in_either_order and
        the missing and garbled cases. The step bench is the sign-off's bench
-       for the settling row. Stays on pending as ``unacyc:review:R3-14`` with
-       the settling row, which fails.
+       for the settling row, which is met at five corners (sign-off run of the build of commit 82a0b8c). Closed.
    * - R3-15
      - serious
      - With 3.9 mV·µm per NMOS, the 4 µm by 0.5 µm comparator pair of the first
@@ -498,11 +500,12 @@ integrator with the larger comparator load of R3-15.
        the loop and step benches with the sized comparator load (later the
        extracted comparator).
      - The behavioural model and the offset table are built. The benches still
-       load vres with the 4 µm by 0.5 µm estimate, because the present OTA's
-       reset loop keeps only 32.3° at ff_cold and 38.2° at ff_hot with
-       comparators sized for 1.2 mV (21.1 µm by 1 µm, 112 fF each at tt) on the
-       schematic loop bench (``python3 studies/compensation.py``). Stays on
-       pending as ``unacyc:review:R3-15``.
+       load vres with the 4 µm by 0.5 µm estimate, because with comparators
+       sized for 1.2 mV (21.1 µm by 1 µm, 112 fF each at tt) the sized OTA
+       keeps 54.5° in reset at ff_cold and 5.4 dB of gain margin in hold at
+       ss_cold on the schematic loop bench (``python3 studies/compensation.py``
+       on the build of commit 82a0b8c). Stays on pending as
+       ``unacyc:review:R3-15``.
    * - R3-16
      - serious
      - At tt and 1.08 V a 12.8 µm transmission gate on the vcm node injects a
@@ -570,10 +573,12 @@ integrator with the larger comparator load of R3-15.
        its own and enough gm), or a reset that avoids β = 1.
      - The gain_margin row at five corners, and the compensation study of
        doc/ota.rst (``python3 studies/compensation.py``).
-     - The gain_margin row runs in the sign-off and reads 1.4 dB at ff_hot in
-       reset. The study tried Miller compensation with a nulling resistor (an
-       ideal one works only with enough Cc to halve the transfer crossing, a
-       MOS one stops conducting at ss_cold), a tail halved in phase 1 and
-       current steered out of the pair in reset. None held the transfer, hold
-       and reset loops together, so the compensation is unchanged. Stays on
-       pending as ``unacyc:review:R3-18`` and ``rsd_cell:spec:gain_margin``.
+     - The gain_margin row runs in the sign-off. The study tried Miller
+       compensation with a nulling resistor (an ideal one works only with
+       enough Cc to halve the transfer crossing, a MOS one stops conducting at
+       ss_cold), a tail halved in phase 1 and current steered out of the pair
+       in reset. The design keeps the last, with 0.7 of the pair's current
+       steered into the cascodes' sources, so the cascodes and the second
+       stage keep their currents. The reset loop keeps 8.4 dB of gain margin
+       or more and 55.5° of phase margin or more after extraction
+       (sign-off run of the build of commit 82a0b8c). Closed.

@@ -6,9 +6,8 @@ stage followed by a PMOS common-source second stage. It is sized by
 ``unacyc size`` from the gm/ID tables, written by ``unacyc netlist`` as the
 subcircuit ``ota`` (``build/netlist/ota.spice``) and drawn by ``unacyc layout``
 (``build/gds/ota.gds``). The figures below come from
-``signoff run signoff/rsd_cell.toml`` on the build of commit e001cda and from
-``unacyc op`` on the build of commit edcac81, which has the same OTA, unless
-another run is named.
+``signoff run signoff/rsd_cell.toml`` and from ``unacyc op`` on the build of
+commit 82a0b8c, unless another run is named.
 
 Circuit
 -------
@@ -22,9 +21,15 @@ Circuit
    * - MB0
      - diode of the 5 µA bias input (``ibias``)
      - gm/ID 12 at L = 2 µm
-   * - MT, M10, MB1, MB5
-     - tail, second-stage sink and the two cascode-bias branches, mirrored from MB0
-     - same L and current density as MB0
+   * - MT, MR1, MR2, M10, MB1, MB5
+     - tail (MT and the two steered sources MR1 and MR2), second-stage sink and the
+       two cascode-bias branches, mirrored from MB0
+     - same L and current density as MB0; MR1 and MR2 each carry 0.7 of one
+       side's pair current
+   * - MS1, MS2 and MS3, MS4
+     - steering switches: MS1 and MS2 join MR1 and MR2 to the tail while ``rst``
+       is low, MS3 and MS4 to the cascodes' sources x1 and x2 while it is high
+     - 2 µm by 0.13 µm
    * - M1, M2
      - input pair (M1 on ``inn``, the diode side of the mirror)
      - area from the offset share of 1.3 mV, L = 1 µm, eight fingers for the
@@ -46,12 +51,26 @@ Circuit
      - one margin above M6 and the mirror's vdsat
    * - CC
      - cascode compensation, cap_cmim from the output to the source of M4
-     - searched from 520 fF up, top plate on ``x2``
+     - searched from 300 fF up, top plate on ``x2``
 
 The NMOS cascode gate is taken from the tail node through MB4, so that the
 pair's drain-source voltage follows the input common mode and the corner.
 A gate bias from a diode to ground left the pair in triode at ff_hot in the
 first schematic runs, because the tail rises as the pair's threshold falls.
+
+Steering in reset
+~~~~~~~~~~~~~~~~~
+
+While C3 is cleared (``rst`` high, β = 1) the reset loop would cross at two to
+three times the transfer crossing, where the cascode compensation leaves little
+gain margin. The OTA therefore takes ``rst`` and ``rst_b`` as ports, driven by
+the same control as sc_core's reset switch, and moves 0.7 of the pair's current
+from the tail into the sources of the NMOS cascodes for that phase. The pair's
+transconductance falls by about three, and with it the reset crossing, while
+the cascodes, the mirror and the second stage keep their currents. When ``rst``
+falls, the current returns to the pair without a slewing transient in the
+second stage. The transfer and hold loops are unchanged, so CC is set by them
+alone and is 40 % smaller than the 520 fF that the first OTA kept for reset.
 
 Every finger is at most 4 µm wide. The kit's PSP model holds to 10 µm per
 finger; a 60 µm single-finger PMOS simulated with a threshold of 0.71 V at
@@ -67,7 +86,10 @@ settling row (40 ns at 10 MHz), and three quarters of it is left to linear
 settling, which asks for a transfer crossing of 36.6 MHz. The loop gain
 budget is the row's 55 dB plus 6 dB, the phase margin budget the row's 55°
 plus 5°, and the tail and second-stage current ranges are 14 to 30 % and 20 to
-45 % of the cell's current limit. ``unacyc spec`` prints every derived budget.
+30 % of the cell's current limit. With the second stage allowed up to 45 %, the
+search took 45 µA there for a transfer crossing 8 % higher on the schematic,
+84 µA in all, which leaves too little of the cell's 100 µA for the comparators,
+the bootstrap and the logic. ``unacyc spec`` prints every derived budget.
 
 The search (optuna TPE, seed 7, 150 trials) varies the tail current, the
 second-stage current, gm/ID and L of M9, and CC, and minimises the supply
@@ -76,22 +98,20 @@ phase margin 8° above the budget in the transfer and hold configurations, the
 transfer crossing, and 30 mV of headroom on every saturation edge. The
 capacitors, the switch widths (from the ss_cold switch table at vcm) and the
 four loop configurations are in ``unacyc/sizing/sc_core.py``. The search
-chose a tail of 30.0 µA, a second stage of 26.9 µA (M9 at gm/ID 16.4,
-L = 0.39 µm) and CC = 522 fF. The predicted current of the OTA with its bias
-branches and the bias input is 66.9 µA.
+chose a tail of 29.7 µA, a second stage of 28.2 µA (M9 at gm/ID 16.1,
+L = 0.33 µm) and CC = 319 fF. The predicted current of the OTA with its bias
+branches and the bias input is 67.9 µA.
 
-The model predicts the reset configuration's phase margin 20° to 27° low,
-because it leaves out the zero of the cascode compensation, so the reset loop
-has its own floor of 45° in the model and CC has a floor taken from the
-extracted loop bench at ff_hot. With C-only extraction in the earlier release,
-320, 400 and 460 fF gave 39.5°, 53.6° and 59.9° there. With R-C extraction, the
-search's choice of 462 fF gave 38.3° in the sign-off run of the commit before
-the floor was raised, and the floor of 520 fF gave 56.7° with the bench's own
-switch network and gives 58.0° with the extracted sc_core (table below). The
-reset loop's gain stays near 0 dB over a wide band (see the design review,
-case R3-01), so the small change of gain that the wire resistance brings
-moves its crossing far up in frequency. The floor stays until the
-compensation is redesigned.
+The model places the second pole with the cascode-compensation formula,
+gm9 CC / (2π C_o1 (CL + CC)). CC returns its current into o1 through M4, so
+the CC CL term of Miller compensation and its right-half-plane zero are
+absent. The current buffer's own input node x2 adds a pole at
+(gm4 + gmb4) / (2π C_x2), and the mirror adds its doublet. In reset the pair is
+evaluated at its steered current, and the steered source's output conductance
+is added on x1 and x2. The model still cannot see the reset loop's gain margin,
+so the reset loop keeps its own floor of 45° in the model and CC a floor of
+300 fF from the loop bench (the compensation study below). The search's choice
+of 319 fF keeps 55.5° and 7.2 dB in every configuration after R-C extraction.
 
 Loop bench
 ----------
@@ -132,10 +152,10 @@ point.
 Results on the extracted OTA and sc_core
 ----------------------------------------
 
-DRC, LVS and R-C extraction pass for ``ota`` (2799 µm²) and ``sc_core``
-(3914 µm²), and both loop rows are met at all five corners. The table gives the
-loop gain at 1 kHz, the phase margin, the gain margin and the crossing of each
-configuration.
+DRC, LVS and R-C extraction pass for ``ota`` (2749 µm²) and ``sc_core``
+(3914 µm²), and the loop rows and the project's ``gain_margin`` row are met at
+all five corners. The table gives the loop gain at 1 kHz, the phase margin, the
+gain margin and the crossing of each configuration.
 
 .. list-table::
    :header-rows: 1
@@ -146,38 +166,39 @@ configuration.
      - Hold
      - Reset
    * - tt
-     - 66.5 dB, 84.3°, 10.5 dB, 19.9 MHz
-     - 66.7 dB, 84.1°, 10.2 dB, 20.5 MHz
-     - 69.1 dB, 81.7°, 7.9 dB, 30.3 MHz
-     - 81.8 dB, 72.3°, 3.8 dB, 73.0 MHz
+     - 66.6 dB, 81.3°, 10.8 dB, 30.6 MHz
+     - 66.7 dB, 81.1°, 10.6 dB, 31.5 MHz
+     - 69.4 dB, 76.8°, 8.1 dB, 47.4 MHz
+     - 77.1 dB, 62.0°, 10.5 dB, 41.3 MHz
    * - ss_hot
-     - 61.6 dB, 85.3°, 11.6 dB, 15.7 MHz
-     - 61.9 dB, 85.1°, 11.4 dB, 16.2 MHz
-     - 65.3 dB, 82.5°, 9.7 dB, 24.1 MHz
-     - 74.1 dB, 65.9°, 7.4 dB, 42.2 MHz
+     - 60.1 dB, 82.7°, 12.2 dB, 24.2 MHz
+     - 60.5 dB, 82.4°, 12.0 dB, 25.0 MHz
+     - 64.2 dB, 77.4°, 10.1 dB, 37.6 MHz
+     - 63.4 dB, 56.5°, 16.6 dB, 30.2 MHz
    * - ss_cold
-     - 67.5 dB, 88.8°, 7.2 dB, 22.4 MHz
-     - 67.7 dB, 88.5°, 7.1 dB, 23.0 MHz
-     - 69.9 dB, 83.8°, 6.9 dB, 33.7 MHz
-     - 82.8 dB, 65.8°, 5.9 dB, 39.2 MHz
+     - 67.6 dB, 87.9°, 7.6 dB, 34.6 MHz
+     - 67.8 dB, 87.4°, 7.5 dB, 35.6 MHz
+     - 70.2 dB, 79.9°, 7.2 dB, 52.0 MHz
+     - 78.4 dB, 55.5°, 12.6 dB, 30.1 MHz
    * - ff_hot
-     - 62.4 dB, 83.3°, 11.5 dB, 18.4 MHz
-     - 62.8 dB, 83.1°, 11.2 dB, 19.0 MHz
-     - 65.9 dB, 80.3°, 8.2 dB, 28.0 MHz
-     - 77.8 dB, 58.0°, 1.4 dB, 111.1 MHz
+     - 62.5 dB, 79.8°, 11.6 dB, 28.5 MHz
+     - 62.9 dB, 79.5°, 11.3 dB, 29.4 MHz
+     - 66.3 dB, 74.5°, 8.3 dB, 44.0 MHz
+     - 72.2 dB, 65.0°, 8.4 dB, 41.4 MHz
    * - ff_cold
-     - 67.1 dB, 83.2°, 10.5 dB, 25.9 MHz
-     - 67.2 dB, 83.0°, 10.2 dB, 26.7 MHz
-     - 69.2 dB, 80.1°, 7.5 dB, 39.0 MHz
-     - 84.7 dB, 61.3°, 2.5 dB, 118.5 MHz
+     - 67.2 dB, 79.5°, 10.8 dB, 39.7 MHz
+     - 67.4 dB, 79.2°, 10.5 dB, 40.9 MHz
+     - 69.5 dB, 74.0°, 7.7 dB, 60.9 MHz
+     - 79.9 dB, 59.1°, 8.9 dB, 57.2 MHz
 
-The lowest loop gain is 61.6 dB (ss_hot, input transfer) and the lowest phase
-margin 58.0° (ff_hot, reset), inside the rows but below the plan's 60° budget.
-The reset loop keeps 1.4 to 5.9 dB of gain margin at four corners, so the
-project's ``gain_margin`` row fails there. The extracted sc_core puts twice the
-estimated capacitance on the virtual ground (``doc/sc_core.rst``). Against the
-bench's own switch network of commit edcac81 this lowers β, the loop gain by
-0.6 to 1.4 dB and the transfer crossing by 10 to 12 %.
+The lowest loop gain is 60.1 dB (ss_hot, input transfer), the lowest phase
+margin 55.5° (ss_cold, reset) and the lowest gain margin 7.2 dB (ss_cold,
+hold). The phase margin meets the 55° row with 0.5° to spare and stays below
+the plan's 60° budget in reset at ss_hot, ss_cold and ff_cold. Neither a
+steered share of 0.75 nor a reset switch three times as wide raised the ss_cold
+reset margin on the schematic in trial runs that are not kept. The extracted sc_core puts twice the estimated capacitance on the
+virtual ground (``doc/sc_core.rst``), which lowers β and the transfer crossing
+by about 10 %.
 
 The first extracted run of the earlier release lost 21 dB of loop gain in the
 transfer and hold configurations. The ports ``inn`` and ``out`` were adjacent
@@ -191,7 +212,7 @@ Settling
 
 The step bench (``unacyc/benches/step.py``) is the sign-off's bench ``step``
 for the settling row, on the extracted ota and sc_core, and ``unacyc step``
-runs it on other netlists. One transient holds nine copies of ota and sc_core,
+runs it on other netlists. One transient holds seven copies of ota and sc_core,
 driven through the phases of ``unacyc/benches/phases.py`` (non-overlapping,
 early and late edges of 100 ps):
 
@@ -208,8 +229,11 @@ case whose tail slope differs from its held run's by more than 0.05 mV over the
 hold fails. The bench also prints C2's hold error at the end of phase 1, the
 droop of the held run past its first 50 ns, extended over the hold, and the
 reset memory, V(1) after the plus conversion less V(1) after the minus one.
+Every copy starts from a guess of vcm on its virtual ground and output,
+because without it the operating point of the extracted blocks failed every
+stepping method at ss_cold.
 
-Sign-off on the extracted ota and sc_core (build of commit e001cda):
+Sign-off on the extracted ota and sc_core (build of commit 82a0b8c):
 
 .. list-table::
    :header-rows: 1
@@ -221,64 +245,71 @@ Sign-off on the extracted ota and sc_core (build of commit e001cda):
      - Droop
      - Reset memory
    * - tt
-     - 44.9
-     - 44.9, 44.3, 41.8
-     - 0.14 %
-     - 0.81 mV
-     - -0.011 mV
+     - 30.3
+     - 30.3, 29.5, 30.2
+     - 0.091 %
+     - 0.84 mV
+     - 0.064 mV
    * - ss_hot
-     - 56.6
-     - 56.6, 55.1, 52.8
-     - 0.23 %
-     - 0.50 mV
-     - 0.023 mV
+     - 38.8
+     - 38.0, 38.2, 38.8
+     - 0.121 %
+     - 0.55 mV
+     - -0.973 mV
    * - ss_cold
-     - 49.2
-     - 49.2, 46.5, 45.6
-     - 0.45 %
-     - 0.73 mV
-     - -0.56 mV
+     - 31.8
+     - 31.8, 27.1, 27.4
+     - 0.252 %
+     - 0.83 mV
+     - 0.598 mV
    * - ff_hot
-     - 45.4
-     - 45.4, 44.6, 41.4
-     - 0.04 %
-     - 0.59 mV
-     - -7.56 mV
+     - 33.8
+     - 33.8, 33.0, 33.3
+     - 0.029 %
+     - 0.62 mV
+     - -0.085 mV
    * - ff_cold
-     - 32.5
-     - 32.5, 31.8, 29.7
-     - 0.09 %
+     - 24.4
+     - 24.4, 23.7, 24.2
+     - 0.061 %
      - 0.93 mV
-     - 0.021 mV
+     - -0.037 mV
 
-The settling row (40 ns) is met at ff_cold only. The transfer loop crosses at
-15.7 to 25.9 MHz, because CC keeps the 520 fF floor that the reset loop needs,
-while the budget asks for 36.6 MHz. The hold error exceeds the 0.1 % of DR-03
-at tt, ss_hot and ss_cold. The reset memory exceeds the 0.1 mV of DR-02 at
-ff_hot, where the reset loop with its 1.4 dB of gain margin still rings at the
-end of phase 1, and at ss_cold.
+The settling row (40 ns) is met at every corner, with 1.2 ns to spare at
+ss_hot, where the transfer loop crosses at 24.2 MHz. The hold error exceeds
+the 0.1 % of DR-03 at ss_hot and ss_cold. The reset memory exceeds the 0.1 mV
+of DR-02 at ss_hot and ss_cold, because the steered reset loop crosses at
+30 MHz there and slews C3's last residue with 0.3 of the pair's current, so it
+clears C3 to only 0.6 to 1.0 mV within phase 1. On the schematic the same
+figure is 0.19 to 0.21 mV at those corners (``python3 studies/compensation.py``).
 
-The ota_tail fault (``tests/faults/ota_tail.patch``, the tail device at a third
-of its width) takes 102.4 ns at ff_cold and 124.6 ns at ss_cold in the same
-run, and its other corners fail the tail-slope check. The sign-off counts no
-catch, because the row already fails without the fault, so the fault stays on
-``signoff/pending``.
+The ota_tail fault (``tests/faults/ota_tail.patch``) draws the tail devices MT,
+MR1 and MR2 at a third of their widths.
 
-At tt on the schematic, ``tests/test_sizing.py::test_transfer_settling_against_single_pole_and_slew`` compares the
-slowest transfer with τ ln(1000) plus the slewing of 200 mV at the tail's
-I/CC, where τ = 1/(2π fc) and fc is the loop bench's transfer crossing. The
-bench gives 36.4 ns against an estimate of 51.1 ns (23.1 MHz crossing, 3.5 ns
-of slewing), a ratio of 1.40, inside the test's factor of 1.5.
+Two checks compare the schematic step bench at tt with a second estimate
+(``tests/test_sizing.py``). The slowest transfer, 28.1 ns, lies within 1.5 of
+τ ln(1000) plus the slewing of 200 mV at the tail's I/CC, where τ = 1/(2π fc)
+and fc is the loop bench's transfer crossing (33.5 ns). It also lies within
+1.2 of the step response of 1/(1 + T) computed from the loop bench's input
+loop gain T by the sine integral, plus the same slewing
+(``loop.settling_estimate``, tested on one- and two-pole loops in
+``tests/test_closed_loop.py``). The second estimate follows the shape of the
+response that the crossing alone misses. The cascode compensation leaves the
+loop gain nearly flat over a band above the crossing, so the error undershoots
+and recovers with a slower tail.
 
 Compensation study
 ------------------
 
 ``python3 studies/compensation.py`` (after ``make build``) runs the schematic
-loop bench on the sized OTA and on six variants, with sc_core of the build and
-the comparators either at the 4 µm by 0.5 µm estimate or sized for the 1.2 mV
-offset share (21.1 µm by 1 µm, 112 fF each at tt). The variants scale the first
-OTA's devices to a 15 µA tail and a 20 µA second stage and carry 1 pF on each
-cascode gate. The three directions and their worst figures over five corners:
+loop bench on the sized OTA, with the comparators at the 4 µm by 0.5 µm
+estimate or sized for the 1.2 mV offset share (21.1 µm by 1 µm, 112 fF each
+at tt), on the sized OTA with 0.6 and 0.8 of the pair's current steered in
+reset, and on five variants of the first OTA (no steering, a 30 µA tail), whose
+devices are scaled to a 15 µA tail and a 20 µA second stage with 1 pF on each
+cascode gate. It then runs the schematic step bench on the sized OTA and on a
+copy with CC of twice its area. The worst figures over five corners (phase
+margin, gain margin and the lowest crossing):
 
 .. list-table::
    :header-rows: 1
@@ -287,27 +318,39 @@ cascode gate. The three directions and their worst figures over five corners:
      - Transfer
      - Hold
      - Reset
+   * - sized OTA (0.7 steered), estimated comparators
+     - 78.4°, 7.4 dB, 28 MHz
+     - 73.0°, 6.7 dB
+     - 59.0°, 8.5 dB, 32 MHz
    * - sized OTA, sized comparators
-     - 79.3°, 6.3 dB, 18 MHz
-     - 73.9°, 5.4 dB
-     - 32.3°, 0.9 dB
-   * - Miller 150 fF, ideal Rz 12 kΩ
+     - 73.8°, 6.5 dB, 28 MHz
+     - 64.3°, 5.4 dB
+     - 54.5°, 7.4 dB
+   * - sized OTA, 0.6 steered
+     - 78.4°, 7.3 dB, 28 MHz
+     - 73.0°, 6.7 dB
+     - 61.1°, 6.6 dB, 40 MHz
+   * - sized OTA, 0.8 steered
+     - 78.4°, 7.3 dB, 28 MHz
+     - 73.0°, 6.7 dB
+     - 57.1°, 11.4 dB, 24 MHz
+   * - first OTA, Miller 150 fF, ideal Rz 12 kΩ
      - 63.3°, 11.4 dB, 32 MHz
      - 46.4°, 8.9 dB
      - 14.4°, 2.6 dB
-   * - Miller 400 fF, ideal Rz 8 kΩ
+   * - first OTA, Miller 400 fF, ideal Rz 8 kΩ
      - 83.4°, 16.5 dB, 13 MHz
      - 76.0°, 14.4 dB
      - 61.7°, 9.2 dB
-   * - Miller 150 fF, Rz a 0.5 µm transmission gate
+   * - first OTA, Miller 150 fF, Rz a 0.5 µm transmission gate
      - -14.5°, -4.9 dB
      - -29.6°
      - -41.8°
-   * - cascode 150 fF and Miller 50 fF, tail halved in phase 1
+   * - first OTA, cascode 150 fF and Miller 50 fF, tail halved in phase 1
      - 68.2°, 8.9 dB, 27 MHz
      - 63.2°, 7.9 dB (58.4 dB loop gain at ss_hot)
      - 30.8°, 2.3 dB
-   * - cascode 150 fF and Miller 50 fF, 3/4 of the tail steered in reset
+   * - first OTA, cascode 150 fF and Miller 50 fF, 3/4 of the tail steered in reset
      - 68.0°, 9.0 dB, 27 MHz
      - 47.2°, 6.2 dB
      - 72.7°, 15.2 dB (7 to 16 MHz)
@@ -317,13 +360,20 @@ enough CC to halve the transfer crossing, and a MOS resistor at the level of
 o1 (0.55 to 0.85 V) does not hold its value over the corners at 1.08 V (the
 gate stops conducting at ss_cold). Halving the tail in phase 1 lowers the hold
 and reset crossings, but the cascode compensation's resonance at β = 1 stays
-near 0 dB, and the headroom of the cascodes at ss_hot costs 9 dB of hold loop
-gain. Steering current out of the pair in reset gives the reset loop 15 dB of
-gain margin, but at 7 to 16 MHz its time constant of 10 to 23 ns is too long
-to clear C3 to 0.1 mV within the 48 ns of phase 1, and the hold loop is left
-unchanged. None of these is in the design. The sized comparators are not
-in the benches for the same reason: the present OTA keeps 32.3° in reset at
-ff_cold with them.
+near 0 dB. Steering current out of the pair in reset is what the design
+keeps. With 3/4 of the first OTA's tail steered (15 µA tail, 150 fF of
+cascode and 50 fF of Miller compensation) its reset loop fell to 7 to 16 MHz,
+too slow to clear C3 within phase 1, and its hold loop kept only 47.2°. The sized OTA steers 0.7 of the pair's current into the cascodes, so
+its CC is set by the transfer and hold loops. A share of 0.6 leaves 6.6 dB of
+gain margin in reset at ff_hot, and 0.8 slows the reset loop to 24 MHz at
+ss_hot.
+
+With the sized comparators the sized OTA keeps 54.5° in reset at ff_cold and
+5.4 dB in hold at ss_cold, so they are still not in the benches (R3-15).
+
+On the step bench, the sized OTA settles in 22.4 to 35.4 ns on the schematic
+and the copy with CC doubled in 39.8 to 65.5 ns, past the 40 ns row at every
+corner.
 
 Checks of the figures
 ---------------------
@@ -335,24 +385,30 @@ Checks of the figures
   the tables' gm and gds at the sized currents (within 3.5 dB, a factor of
   1.5), every predicted loop gain, crossing and phase margin with the loop
   bench on the schematic at every corner, and the current of ``unacyc op`` with
-  the sum of the branch currents. Two comparisons miss the factor of 1.5 and
-  are kept as strict expected failures, listed as
+  the sum of the branch currents. The loop gain misses the factor of 1.5 at
+  ss_hot (reset, 4.4 dB high) and ff_hot (hold and reset, 3.5 to 3.7 dB low).
+  Both are kept as strict expected failures, listed as
   ``unacyc:miss:prediction-model``.
+- ``tests/test_closed_loop.py`` checks ``loop.settling_estimate`` on a one-pole
+  loop against its exponential and on a two-pole loop with 50° of margin
+  against scipy's step response.
 
 Open points
 -----------
 
 - ``unacyc op`` (the OTA in unity feedback on the schematic, five corners)
-  gives 67.0 µA (ss_cold) to 71.5 µA (ff_hot) with the 5 µA bias input, against
-  66.9 µA predicted, of the cell's 100 µA.
-- The same run finds M3 47 mV and M4 28 mV below their saturation edge at
-  ss_hot, and M6 22 mV below at ff_hot, as the sizing record's unmet headroom
-  budgets predict. The level of the first-stage output follows vdd - Vsg of
-  M9, while the cascode nodes below and above it follow the tail and vdd, so
-  the window closes from below at ss_hot and from above at ff_hot.
-- The settling row fails at four corners and the ``gain_margin`` row at four
-  (see above). Both wait for a compensation that is stable at β = 1 and fast
-  at β = 0.3 with MOS devices only.
+  gives 67.1 µA (ss_cold) to 72.0 µA (ff_hot) with the 5 µA bias input,
+  against 67.9 µA predicted, of the cell's 100 µA and above the plan's 40 µA.
+- The same run finds M3 47 mV and M4 38 mV below their saturation edge at
+  ss_hot, and M6 17 mV and M5 3 mV below at ff_hot, as the sizing record's
+  unmet headroom budgets predict. The level of the first-stage output follows
+  vdd - Vsg of M9, while the cascode nodes below and above it follow the tail
+  and vdd, so the window closes from below at ss_hot and from above at ff_hot.
+  The steering switches, closed in triode, are left out of the margins.
+- The rows hold with little margin: 38.8 ns of settling at ss_hot against
+  40 ns, and 55.5° of phase margin in reset at ss_cold against 55°. The reset
+  memory and the hold error miss their own bounds at ss_hot and ss_cold (see
+  above).
 - CC's top plate (TopMetal1 over Vmim) sits on ``x2`` and its bottom plate
   (Metal5, the plate with the larger capacitance to the substrate) on ``out``.
   The output is driven by the second stage and already carries a few hundred

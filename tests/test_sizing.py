@@ -207,10 +207,10 @@ def test_faster_clock_and_smaller_range_move_the_budgets(record, fast_record):
     assert fast_record["levels"]["vrefp"] == pytest.approx(0.75) and fast_record["levels"]["vthn"] == pytest.approx(0.525)
 
 
-# Listed miss (unacyc:miss:second-spec-speed): both designs reach the top of the tail-current range
-# and the floor of Cc, so the faster clock gets no faster OTA until the OTA is redesigned.
-SPEED_MISS = pytest.mark.xfail(strict=True, reason="tail current at the top of its range and Cc at its floor "
-                                                   "for both specifications")
+# Listed miss (unacyc:miss:second-spec-speed): both designs reach the top of the tail-current range,
+# and the faster one the floor of Cc, so the faster clock gets no faster OTA.
+SPEED_MISS = pytest.mark.xfail(strict=True, reason="tail current at the top of its range for both specifications "
+                                                   "and Cc at its 300 fF floor for the faster one")
 
 
 @SPEED_MISS

@@ -38,7 +38,7 @@ After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `sourc
 | `unacyc offsets` | `build/offsets/report.txt`, the behavioural Monte Carlo of the threshold-shift split (see `doc/behaviour.rst`) |
 | `unacyc paper` | nothing; recomputes the reference paper's kT/C, LSB and Table 2 and flags the entry that does not follow (see `doc/paper.rst`) |
 
-`python3 studies/compensation.py [OUT]`, with the venv's python after `make build`, runs the schematic loop bench on the sized OTA and on the compensation variants of `doc/ota.rst` and writes `OUT/report.txt` (default `build/study`).
+`python3 studies/compensation.py [OUT]`, with the venv's python after `make build`, runs the schematic loop bench on the sized OTA and on the compensation variants of `doc/ota.rst`, and the schematic step bench on the sized OTA and on a copy with CC doubled, and writes `OUT/report.txt` (default `build/study`).
 
 Every verb prints the files it wrote, and `tables` and `size` show their progress. A step first removes what it will rewrite and everything made from it, so a failed step leaves no older netlist or GDS behind. The netlist, layout and op steps refuse a sizing record made from another specification or limits file. A specification that cannot be met (kT/C above a tenth of an LSB, an input range outside the supply, a supply range that differs from the corners, no time left to settle) stops every verb with a message that names its keys. The specification holds the designer's inputs only; every limit is read from the limits file.
 
@@ -65,4 +65,4 @@ Python 3.11 with numpy, scipy, optuna, klayout and pytest, all from PyPI. `.ci/r
 
 ## Status
 
-The cell is not signed off. Two blocks are sized, drawn and extracted: the integrator OTA and sc_core, the integrator's capacitor array and switches. Their DRC, LVS and R-C extraction pass in the sign-off, the layout check passes on both, and the loop gain and phase margin rows hold at all five corners on the extracted OTA and sc_core. The settling row runs on the same extracted blocks and is met at ff_cold only, and the project's gain-margin row fails in reset at four corners (see `doc/ota.rst` and `doc/sc_core.rst` for the figures and the runs that made them). The behavioural model, the threshold-shift split and the paper's arithmetic are in `doc/behaviour.rst` and `doc/paper.rst`. Every other block, row and view, and every failing case of our own, is listed in `signoff/pending` with its reason.
+The cell is not signed off. Two blocks are sized, drawn and extracted: the integrator OTA and sc_core, the integrator's capacitor array and switches. Their DRC, LVS and R-C extraction pass in the sign-off, the layout check passes on both, and the loop gain and phase margin rows hold at all five corners on the extracted OTA and sc_core. The settling row and the project's gain-margin row are met on the same extracted blocks at all five corners, the settling with 1.2 ns to spare at ss_hot and the phase margin with 0.5° at ss_cold (see `doc/ota.rst` and `doc/sc_core.rst` for the figures and the runs that made them). The behavioural model, the threshold-shift split and the paper's arithmetic are in `doc/behaviour.rst` and `doc/paper.rst`. Every other block, row and view, and every failing case of our own, is listed in `signoff/pending` with its reason.
