@@ -284,7 +284,9 @@ clears C3 to only 0.6 to 1.0 mV within phase 1. On the schematic the same
 figure is 0.19 to 0.21 mV at those corners (``python3 studies/compensation.py``).
 
 The ota_tail fault (``tests/faults/ota_tail.patch``) draws the tail devices MT,
-MR1 and MR2 at a third of their widths.
+MR1 and MR2 at a third of their widths. In the same sign-off run the faulted
+design settles in 68.9 to 106.5 ns, and the sign-off counts the fault as
+caught.
 
 Two checks compare the schematic step bench at tt with a second estimate
 (``tests/test_sizing.py``). The slowest transfer, 28.1 ns, lies within 1.5 of
