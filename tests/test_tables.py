@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from helpers import gate_resistance
+from helpers import boosted_resistance, gate_resistance
 from unacyc import kit, sim, tables
 
 LIMITS = Path(__file__).parents[1] / "signoff" / "rsd_cell.limits.toml"
@@ -141,6 +141,25 @@ def test_switch_resistance_against_op_slope(table, tmp_path, corner_name):
     assert table.switch("tg", corner_name).r_w(voltage) == pytest.approx(by_hand, rel=0.05)
 
 
+@pytest.mark.parametrize("corner_name, voltage, boost", [("ss_cold", 0.8, 0.9), ("tt", 0.4, 1.1)])
+def test_bootstrapped_switch_against_op_slope(table, tmp_path, corner_name, voltage, boost):
+    by_hand = boosted_resistance(tmp_path, corner(corner_name), tables.SWITCH_WIDTH, voltage, boost)
+    assert table.boot(corner_name).r_w(voltage, boost) == pytest.approx(by_hand * tables.SWITCH_WIDTH, rel=0.05)
+
+
+def test_bootstrapped_switch_conducts_more_with_more_boost_and_less_body(table):
+    boot = table.boot("ss_cold")
+    assert boot.r_w(0.6, 1.0) < boot.r_w(0.6, 0.8) < boot.r_w(0.6, 0.6)
+    assert boot.r_w(0.4, 0.9) < boot.r_w(0.8, 0.9)
+    assert boot.cgg_w(0.6, 1.0) > 0
+
+
+@pytest.mark.parametrize("voltage, boost", [(1.09, 0.9), (-0.01, 0.9), (0.6, 0.49), (0.6, 1.21)])
+def test_bootstrapped_switch_outside_the_table_raises(table, voltage, boost):
+    with pytest.raises(tables.TableError, match="outside"):
+        table.boot("ss_cold").r_w(voltage, boost)
+
+
 def test_switch_kinds_add_up(table):
     for voltage in (0.0, 0.3, 0.6, 1.0):
         nmos, pmos, gate = (table.switch(kind, "ss_cold") for kind in ("nmos", "pmos", "tg"))
@@ -196,6 +215,12 @@ def damaged(built, tmp_path, change):
     tmp_path.mkdir(parents=True, exist_ok=True)
     np.savez_compressed(tmp_path / "tt.npz", **data)
     return tables.Tables(tmp_path)
+
+
+def test_table_without_the_bootstrapped_switch_raises(built, tmp_path):
+    result = damaged(built, tmp_path, lambda data: data.pop("switch_boot_r_w"))
+    with pytest.raises(tables.TableError, match="switch_boot_r_w missing"):
+        result.boot("tt")
 
 
 def test_table_with_a_missing_quantity_raises(built, tmp_path):
@@ -365,6 +390,9 @@ def switch_columns(voltage):
         columns[kit.op_vector(instance, name, "ids")] = 1e-6 + 1e-4 * ramp
         for position, quantity in enumerate(("cdd", "cgdol", "cjd"), 1):
             columns[kit.op_vector(instance, name, quantity)] = position * 1e-16 * (1 + ramp)
+    for index, boost in enumerate(tables.BOOSTS):
+        columns[kit.op_vector(f"xb{index}", kit.NMOS, "ids")] = 1e-5 * boost * (2 - voltage)
+        columns[kit.op_vector(f"xb{index}", kit.NMOS, "cgg")] = 1e-15 * (1 + boost) + 0 * voltage
     return columns
 
 
@@ -423,6 +451,9 @@ def store(folder, change=None):
     for kind in tables.SWITCHES:
         for position, name in enumerate(("r_w", "cj_w", "c_w"), 1):
             data[f"switch_{kind}_{name}"] = np.full(switch_v.shape, float(position))
+    data["switch_boost"] = np.array(tables.BOOSTS)
+    for position, name in enumerate(("r_w", "cgg_w"), 1):
+        data[f"switch_boot_{name}"] = np.full((len(tables.BOOSTS), switch_v.size), float(position))
     if change is not None:
         change(data)
     folder.mkdir(parents=True, exist_ok=True)
@@ -443,6 +474,7 @@ def test_stored_table_of_the_right_shapes_reads(tmp_path):
     ("pmos_cjd", lambda values: values[..., 0]),
     ("switch_tg_c_w", lambda values: values[:-1]),
     ("switch_nmos_r_w", lambda values: values[None, :]),
+    ("switch_boot_r_w", lambda values: values[:, :-1]),
 ])
 def test_stored_quantity_of_the_wrong_shape_raises(tmp_path, key, reshape):
     def change(data):

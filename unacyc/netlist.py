@@ -2,7 +2,7 @@ import json
 from pathlib import Path
 
 # blocks with a subcircuit of their own, in the order they are written
-SUBCIRCUITS = ("ota", "sc_core")
+SUBCIRCUITS = ("ota", "sc_core", "bootstrap_switch")
 
 
 def um(value):

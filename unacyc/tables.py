@@ -19,6 +19,8 @@ WIDTH = 1e-6
 SWITCH_LENGTH = kit.LMIN
 SWITCH_WIDTH = kit.SWITCH_FINGER
 SWITCH_STEP = 10e-3  # small Vds across a switch, centred on the channel voltage
+# gate drives of the bootstrapped NMOS switch, whose gate rides this far above its channel
+BOOSTS = (0.5, 0.6, 0.7, 0.8, 0.9, 1.0, 1.1, 1.2)
 
 # OPERATING POINT
 # The overlaps and the drain junction are added to PSP's intrinsic capacitances.
@@ -107,9 +109,14 @@ def switch_deck(corner, grid=GRID):
         "vbp bp 0 dc {vdd}",
         f"xp dp 0 sp bp {pmos} w={_length(SWITCH_WIDTH)} l={_length(SWITCH_LENGTH)}",
     ]
+    for index, boost in enumerate(BOOSTS):
+        lines += [f"vgb{index} gb{index} c dc {boost:g}",
+                  f"xb{index} dn gb{index} sn 0 {nmos} w={_length(SWITCH_WIDTH)} l={_length(SWITCH_LENGTH)}"]
     vectors = [kit.op_vector(instance, name, quantity)
                for instance, name in (("xn", nmos), ("xp", pmos))
                for quantity in ("ids", "cdd", "cgdol", "cjd")]
+    vectors += [kit.op_vector(f"xb{index}", nmos, quantity) for index in range(len(BOOSTS))
+                for quantity in ("ids", "cgg")]
     count = max(int(round(corner.vdd / grid.switch_step)), 2)
     body = [f"save {' '.join(vectors)}",
             f"dc vc 0 {corner.vdd:g} {corner.vdd / count:.9g}",
@@ -194,7 +201,11 @@ def _switch_arrays(columns, corner, deck):
     junction["tg"] = junction["nmos"] + junction["pmos"]
     terminal["tg"] = terminal["nmos"] + terminal["pmos"]
 
-    arrays = {"switch_v": voltage}
+    arrays = {"switch_v": voltage, "switch_boost": np.array(BOOSTS)}
+    boosted = [np.abs(columns[kit.op_vector(f"xb{index}", nmos, "ids")]) for index in range(len(BOOSTS))]
+    arrays["switch_boot_r_w"] = SWITCH_STEP / np.maximum(np.array(boosted), FLOOR) * SWITCH_WIDTH
+    arrays["switch_boot_cgg_w"] = np.array([columns[kit.op_vector(f"xb{index}", nmos, "cgg")]
+                                            for index in range(len(BOOSTS))]) / SWITCH_WIDTH
     for kind in SWITCHES:
         arrays[f"switch_{kind}_r_w"] = SWITCH_STEP / np.maximum(current[kind], FLOOR) * SWITCH_WIDTH
         arrays[f"switch_{kind}_cj_w"] = junction[kind] / SWITCH_WIDTH
@@ -373,8 +384,41 @@ class SwitchTable:
         return self._result(np.interp(self._check(v), self.voltage, self._c))
 
 
+class BootTable:
+    """The bootstrapped NMOS switch: gate held a boost above its channel, bulk at ground."""
+
+    def __init__(self, corner, voltage, boost, r_w, cgg_w):
+        self.corner = corner
+        self.voltage = voltage
+        self.boost = boost
+        self._log_r = RegularGridInterpolator((boost, voltage), np.log(r_w))
+        self._cgg = RegularGridInterpolator((boost, voltage), cgg_w)
+
+    def _points(self, v, boost):
+        v, boost = np.broadcast_arrays(np.asarray(v, dtype=float), np.asarray(boost, dtype=float))
+        if np.any(v < self.voltage[0] - 1e-9) or np.any(v > self.voltage[-1] + 1e-9):
+            raise TableError(f"bootstrapped switch {self.corner}: channel voltage outside "
+                             f"{self.voltage[0]:g} to {self.voltage[-1]:g} V")
+        if np.any(boost < self.boost[0] - 1e-9) or np.any(boost > self.boost[-1] + 1e-9):
+            raise TableError(f"bootstrapped switch {self.corner}: boost outside "
+                             f"{self.boost[0]:g} to {self.boost[-1]:g} V")
+        return np.stack([boost, v], axis=-1), v.shape
+
+    def r_w(self, v, boost):
+        """On resistance times width (ohm m) at channel voltage v with the gate boost above it."""
+        points, shape = self._points(v, boost)
+        values = np.exp(self._log_r(points.reshape(-1, 2))).reshape(shape)
+        return float(values) if not shape else values
+
+    def cgg_w(self, v, boost):
+        """Gate capacitance per metre of width, channel on."""
+        points, shape = self._points(v, boost)
+        values = self._cgg(points.reshape(-1, 2)).reshape(shape)
+        return float(values) if not shape else values
+
+
 class Tables:
-    META = ("kit", "corner", "vdd", "temp", "lengths", "vgs", "vds", "vsb", "switch_v")
+    META = ("kit", "corner", "vdd", "temp", "lengths", "vgs", "vds", "vsb", "switch_v", "switch_boost")
 
     def __init__(self, folder=DEFAULT_FOLDER):
         self.folder = Path(folder)
@@ -419,6 +463,14 @@ class Tables:
                                             data[f"switch_{kind}_cj_w"], data[f"switch_{kind}_c_w"])
         return self._switch[key]
 
+    def boot(self, corner):
+        key = ("boot", corner)
+        if key not in self._switch:
+            data = self.data(corner)
+            self._switch[key] = BootTable(corner, data["switch_v"], data["switch_boost"],
+                                          data["switch_boot_r_w"], data["switch_boot_cgg_w"])
+        return self._switch[key]
+
     def vdd(self, corner):
         return float(self.data(corner)["vdd"])
 
@@ -433,6 +485,7 @@ def _load(path, corner):
     needed = list(Tables.META)
     needed += [f"{device}_{quantity}" for device in DEVICES for quantity in QUANTITIES]
     needed += [f"switch_{kind}_{name}" for kind in SWITCHES for name in ("r_w", "cj_w", "c_w")]
+    needed += ["switch_boot_r_w", "switch_boot_cgg_w"]
     for key in needed:
         if key not in data:
             raise TableError(f"{path}: {key} missing")
@@ -441,12 +494,14 @@ def _load(path, corner):
     if str(data["corner"]) != corner:
         raise TableError(f"{path}: holds corner {data['corner']}, not {corner}")
 
-    for axis in ("vdd", "temp", "lengths", "vgs", "vds", "vsb", "switch_v"):
+    for axis in ("vdd", "temp", "lengths", "vgs", "vds", "vsb", "switch_v", "switch_boost"):
         if not np.all(np.isfinite(data[axis])):
             raise TableError(f"{path}: {axis} holds values that are not finite")
     shape = tuple(len(data[axis]) for axis in ("lengths", "vgs", "vds", "vsb"))
     for key in needed[len(Tables.META):]:
         want = shape if not key.startswith("switch_") else data["switch_v"].shape
+        if key.startswith("switch_boot_"):
+            want = (len(data["switch_boost"]), len(data["switch_v"]))
         if data[key].shape != want:
             raise TableError(f"{path}: {key} has shape {data[key].shape}, expected {want}")
         if not np.all(np.isfinite(data[key])):

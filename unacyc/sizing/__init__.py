@@ -5,10 +5,10 @@ from pathlib import Path
 from .. import kit
 from ..tables import Tables
 from .. import offsets
-from . import budget, ota, sc_core
+from . import bootstrap, budget, ota, sc_core
 
 # the blocks that the record describes, in the order they are sized
-BLOCKS = ("sc_core", "ota")
+BLOCKS = ("sc_core", "bootstrap_switch", "ota")
 
 
 def file_hash(path):
@@ -31,6 +31,7 @@ def size(spec, limits, tables_folder, record_path, trials=ota.TRIALS, seed=ota.S
     sc = {"ports": list(sc_core.PORTS), "devices": switched["devices"],
           "capacitors": sc_core.capacitor_devices(caps), "values": caps, "switches": switched["summary"],
           "switch_table": switched["table"], "charge_ratio": switched["charge_ratio"]}
+    switch = bootstrap.size(spec, tables, caps, switched["table"], cell, limits.bound("th_bandwidth", "min") * 1e6)
     amplifier = ota.size(tables, spec, cell, sc, trials, seed, progress)
 
     record = {
@@ -42,7 +43,7 @@ def size(spec, limits, tables_folder, record_path, trials=ota.TRIALS, seed=ota.S
         "levels": spec.levels(),
         "timing": {"period_s": spec.period, "duty": spec.duty, "gap_s": spec.timing.gap_s},
         "budget": cell,
-        "blocks": {"sc_core": sc, "ota": amplifier},
+        "blocks": {"sc_core": sc, "bootstrap_switch": switch, "ota": amplifier},
     }
     path = Path(record_path)
     path.parent.mkdir(parents=True, exist_ok=True)
