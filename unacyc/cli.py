@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import benches, layout, netlist, offsets, paper, sizing, tables
+from . import benches, layout, netlist, offsets, paper, sizing, stress, tables
 from . import spec as specification
 from .benches import inject, ota_op, step, vg_node
 from .layout import check as layout_check
@@ -28,6 +28,7 @@ REWRITES = {
     "inject": ("inject",),
     "step": ("step",),
     "offsets": ("offsets",),
+    "stress": ("stress",),
 }
 
 
@@ -253,6 +254,28 @@ def run_step(args, spec):
     _wrote("step", [folder / "report.txt"])
 
 
+def run_stress(args, spec):
+    _clear(args, "stress")
+    _, record = _record(args, "stress")
+    netlists = [args.netlists / f"{name}.spice" for name in ("ota", "sc_core")]
+    for path in netlists:
+        if not path.is_file():
+            raise StepError(f"{path} is missing")
+    folder = args.out / "stress"
+    try:
+        results = stress.run(record, *netlists, specification.corners(args.limits), folder / "runs", args.workers)
+    except (SimError, stress.StressError) as error:
+        raise StepError(str(error)) from None
+    text = stress.report(results, args.netlists)
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    _wrote("stress", [folder / "report.txt"])
+    count = sum(len(result.violations) for result in results.values())
+    if count:
+        raise StepError(f"{count} violations of the stress limits, see {folder / 'report.txt'}")
+
+
 def run_parasitics(args, spec):
     _clear(args, "parasitics")
     _, record = _record(args, "parasitics")
@@ -341,6 +364,7 @@ STEPS = {
     "parasitics": run_parasitics,
     "inject": run_inject,
     "step": run_step,
+    "stress": run_stress,
 }
 
 
@@ -390,6 +414,10 @@ def parser():
                       help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
     verb = verbs.add_parser("step", parents=[common],
                             help="settling of the integrator at every corner (the step bench)")
+    verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
+                      help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
+    verb = verbs.add_parser("stress", parents=[common],
+                            help="voltages across every device in the step bench at every corner")
     verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
                       help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
     verbs.add_parser("check", parents=[common],
