@@ -95,16 +95,19 @@ def test_bootstrapped_switch_at_ff_passes_in_track_and_hold():
 
 
 # JUNCTIONS
+# Each case keeps every other pair inside its limit: the channels that sit high are on, so their
+# gate-to-bulk voltage is not judged.
 REVERSE = {
-    "nmos_db": (kit.NMOS, "db", lambda v: {"d": level(v), "s": level(0.5), "g": level(1.1), "b": level(0)}),
-    "nmos_sb": (kit.NMOS, "sb", lambda v: {"s": level(v), "d": level(0.8), "g": level(v + 0.6), "b": level(0)}),
-    "pmos_db": (kit.PMOS, "db", lambda v: {"d": level(1.2 - v), "s": level(0.5), "g": level(0.5), "b": level(1.2)}),
+    "nmos_db": (kit.NMOS, "db", lambda v: {"d": level(v), "s": level(v - 0.3), "g": level(v + 0.6), "b": level(0)}),
+    "nmos_sb": (kit.NMOS, "sb", lambda v: {"s": level(v), "d": level(v - 0.3), "g": level(v + 0.6), "b": level(0)}),
+    "pmos_db": (kit.PMOS, "db", lambda v: {"d": level(-0.05), "s": level(0.05), "g": level(-0.65),
+                                          "b": level(v - 0.05)}),
     "pmos_well": (kit.PMOS, "well", lambda v: {"s": level(v), "d": level(v), "g": level(v), "b": level(v)}),
 }
 
 
 @pytest.mark.parametrize("case", REVERSE)
-@pytest.mark.parametrize("value, fails", [(1.33, True), (1.31, False)])
+@pytest.mark.parametrize("value, fails", [(3.64, True), (3.62, False)])
 def test_junction_just_past_its_reverse_rating(case, value, fails):
     model, pair, voltages = REVERSE[case]
     result = stress.check(TIME, voltages(value), [device(model=model)], "tt")

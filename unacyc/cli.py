@@ -10,7 +10,7 @@ import numpy as np
 
 from . import benches, layout, netlist, offsets, paper, sizing, stress, tables
 from . import spec as specification
-from .benches import inject, ota_op, step, vg_node
+from .benches import inject, ota_op, step, track, vg_node
 from .layout import check as layout_check
 from .sim import Job, SimError, prepare, run_many
 from .sim import header as sim_header
@@ -27,6 +27,7 @@ REWRITES = {
     "parasitics": ("parasitics",),
     "inject": ("inject",),
     "step": ("step",),
+    "track": ("track",),
     "offsets": ("offsets",),
     "stress": ("stress",),
 }
@@ -254,24 +255,54 @@ def run_step(args, spec):
     _wrote("step", [folder / "report.txt"])
 
 
+def run_track(args, spec):
+    record, corners, jobs, folder = _bench_runs(args, spec, "track", track, ("track_bench_done",), False,
+                                                ("sc_core", "bootstrap_switch"))
+    try:
+        run_many(jobs, args.workers)
+    except SimError as error:
+        raise StepError(str(error)) from None
+    lines = [f"track bandwidth of T/H1 into C1 on {args.netlists}, MHz at each input level "
+             f"({', '.join(f'{level:.3f}' for level in track.levels(record))} V)"]
+    for corner, job in zip(corners, jobs):
+        try:
+            figures = track.figures(*track.read(Path(job.deck).parent))
+        except track.MeasureError as error:
+            lines.append(f"{corner.name:8s} not measured: {error}")
+            continue
+        predicted = record["blocks"]["bootstrap_switch"]["predicted"][corner.name]
+        lines.append(f"{corner.name:8s} lowest {figures['bandwidth_mhz']:7.1f} at {figures['lowest_level_v']:.3f} V  "
+                     + " ".join(f"{figures[f'bandwidth_{index}_mhz']:.0f}" for index in range(track.LEVELS))
+                     + f"  predicted {predicted['bandwidth_hz'] / 1e6:.1f}, with Cb halved "
+                     + f"{predicted['bandwidth_half_cb_hz'] / 1e6:.1f}")
+    text = "\n".join(lines) + "\n"
+    (folder / "report.txt").write_text(text)
+    print(text, end="")
+    _wrote("track", [folder / "report.txt"])
+
+
 def run_stress(args, spec):
     _clear(args, "stress")
     _, record = _record(args, "stress")
-    netlists = [args.netlists / f"{name}.spice" for name in ("ota", "sc_core")]
-    for path in netlists:
+    netlists = {name: args.netlists / f"{name}.spice" for name in ("ota", "sc_core", "bootstrap_switch")}
+    for path in netlists.values():
         if not path.is_file():
             raise StepError(f"{path} is missing")
     folder = args.out / "stress"
+    corners = specification.corners(args.limits)
     try:
-        results = stress.run(record, *netlists, specification.corners(args.limits), folder / "runs", args.workers)
+        results = {"step": stress.run(record, netlists["ota"], netlists["sc_core"], corners, folder / "step",
+                                      args.workers),
+                   "track": stress.run_track(record, netlists["sc_core"], netlists["bootstrap_switch"], corners,
+                                             folder / "track", args.workers)}
     except (SimError, stress.StressError) as error:
         raise StepError(str(error)) from None
-    text = stress.report(results, args.netlists)
+    text = "".join(stress.report(result, args.netlists, bench) for bench, result in results.items())
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "report.txt").write_text(text)
     print(text, end="")
     _wrote("stress", [folder / "report.txt"])
-    count = sum(len(result.violations) for result in results.values())
+    count = sum(len(result.violations) for bench in results.values() for result in bench.values())
     if count:
         raise StepError(f"{count} violations of the stress limits, see {folder / 'report.txt'}")
 
@@ -310,11 +341,11 @@ def run_parasitics(args, spec):
     _wrote("parasitics", [folder / "report.txt"])
 
 
-def _bench_runs(args, spec, verb, bench, names, low_supply):
-    """The deck of a bench on the netlists of ota and sc_core in a folder, at every corner."""
+def _bench_runs(args, spec, verb, bench, names, low_supply, cells=("ota", "sc_core")):
+    """The deck of a bench on the netlists of its cells in a folder, at every corner."""
     _clear(args, verb)
     _, record = _record(args, verb)
-    netlists = [args.netlists / f"{name}.spice" for name in ("ota", "sc_core")]
+    netlists = [args.netlists / f"{name}.spice" for name in cells]
     for path in netlists:
         if not path.is_file():
             raise StepError(f"{path} is missing")
@@ -365,6 +396,7 @@ STEPS = {
     "inject": run_inject,
     "step": run_step,
     "stress": run_stress,
+    "track": run_track,
 }
 
 
@@ -416,10 +448,14 @@ def parser():
                             help="settling of the integrator at every corner (the step bench)")
     verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
                       help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
-    verb = verbs.add_parser("stress", parents=[common],
-                            help="voltages across every device in the step bench at every corner")
+    verb = verbs.add_parser("track", parents=[common],
+                            help="track bandwidth of T/H1 at every corner (the track bench)")
     verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
-                      help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
+                      help="folder with sc_core.spice and bootstrap_switch.spice (default: %(default)s)")
+    verb = verbs.add_parser("stress", parents=[common],
+                            help="voltages across every device in the step and track benches at every corner")
+    verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
+                      help="folder with ota.spice, sc_core.spice and bootstrap_switch.spice (default: %(default)s)")
     verbs.add_parser("check", parents=[common],
                      help="layout check of the matched groups in the GDS of the build")
     verbs.add_parser("offsets", parents=[common],

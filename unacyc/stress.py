@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 
 from . import kit, netlist, sim
-from .benches import step
+from .benches import step, track
 
 OUTPUT = "stress_v.txt"
 GROUND = "0"
@@ -17,8 +17,10 @@ COPIES = (*step.STEP_CASES, "held", "doubling", "doubling_held", *step.MEMORY_CA
 VMAX = kit.VMAX_DEVICE
 # SG13G2 Process Specification, Rev. 1.2, sections 2.1 (NMOS) and 2.2 (PMOS), gives only the breakdown
 # of the S/D-to-body junctions (BVNPW and BVPNW, at least 12 V at 1 mA/cm^2) as a wafer acceptance figure,
-# and nothing for the NWell. It states no operating rating for either, so the reverse limit is the device rating.
-JUNCTION_REVERSE = kit.VMAX_DEVICE
+# and no operating rating. The same wells carry the 3.3 V supply of the thick-oxide module (its section 1),
+# so a junction is held to that supply plus 10 %. A bootstrapped gate at vin + vdd (about 2 V) puts its
+# pull-down's drain junction and the pump's NWell that far above the substrate.
+JUNCTION_REVERSE = 3.63
 # At 0.3 V forward a junction carries about five decades less current than at its 0.6 V knee, so the
 # limit lets brief injection dips through and catches a junction that starts to conduct.
 JUNCTION_FORWARD = 0.3
@@ -245,19 +247,32 @@ def check(time, voltages, devices, corner, off_threshold=OFF_THRESHOLD):
 
 def run(record, ota_netlist, sc_netlist, corners, folder, workers=2):
     """The step bench at every corner with the nodes of every device written, and the check of each run."""
-    netlists = [Path(path).resolve() for path in (ota_netlist, sc_netlist)]
+    expected = [f"{cell}_{copy}" for copy in COPIES for cell in ("xota", "xsc")]
+    return run_deck(record, step.deck(record), [ota_netlist, sc_netlist], "step_bench_done", expected,
+                    corners, folder, workers, "step")
+
+
+def run_track(record, sc_netlist, bootstrap_netlist, corners, folder, workers=2):
+    """The same on the track bench: T/H1's bootstrapped switch and sc_core at every input level."""
+    expected = [f"{cell}_{index}" for index in range(track.LEVELS) for cell in ("xbs", "xsc")]
+    return run_deck(record, track.deck(record), [sc_netlist, bootstrap_netlist], "track_bench_done", expected,
+                    corners, folder, workers, "track")
+
+
+def run_deck(record, text, netlists, done, expected, corners, folder, workers, bench):
+    netlists = [Path(path).resolve() for path in netlists]
     for path in netlists:
         if not path.is_file():
             raise StressError(f"{path} is missing")
     if not corners:
         raise StressError("no corner to run")
 
-    body = step.deck(record).splitlines()
-    devices = deck_devices("\n".join(body), record)
+    body = text.splitlines()
+    devices = deck_devices(text, record)
     names = {device["name"].split(".")[0] for device in devices}
-    absent = [f"{cell}_{copy}" for copy in COPIES for cell in ("xota", "xsc") if f"{cell}_{copy}" not in names]
+    absent = [name for name in expected if name not in names]
     if absent:
-        raise StressError(f"step deck: no instance {', '.join(absent)}")
+        raise StressError(f"{bench} deck: no instance {', '.join(absent)}")
     nodes = nodes_of(devices)
     vectors = tuple(f"v({node})" for node in nodes)
 
@@ -265,16 +280,16 @@ def run(record, ota_netlist, sc_netlist, corners, folder, workers=2):
     for corner in corners:
         lines = sim.header(body[0], corner) + [f".include {path}" for path in netlists] + body[1:]
         deck = sim.prepare(Path(folder) / corner.name, with_wrdata("\n".join(lines), devices), "run.sp")
-        jobs.append(sim.Job(deck, ("step_bench_done",), OUTPUT, ("time", *vectors)))
+        jobs.append(sim.Job(deck, (done,), OUTPUT, ("time", *vectors)))
     results = sim.run_many(jobs, workers)
     return {corner.name: check(values["time"], {node: values[f"v({node})"] for node in nodes},
                                devices, corner.name)
             for corner, values in zip(corners, results)}
 
 
-def report(results, source):
+def report(results, source, bench="step"):
     """Text of the largest stresses of every corner and of every violation."""
-    lines = [f"device stress in the step bench on {source}: |Vgs|, |Vgd|, |Vds| and off-state |Vgb| "
+    lines = [f"device stress in the {bench} bench on {source}: |Vgs|, |Vgd|, |Vds| and off-state |Vgb| "
              f"within {VMAX:.2f} V, junctions within {JUNCTION_REVERSE:.2f} V reverse and "
              f"{JUNCTION_FORWARD:.2f} V forward"]
     for corner, result in results.items():

@@ -1,10 +1,10 @@
 import json
 from pathlib import Path
 
-from . import inject, loop, step
+from . import inject, loop, step, track
 
 # bench decks written by the netlist step, by the name the sign-off knows them under
-BENCHES = {loop.NAME: loop, inject.NAME: inject, step.NAME: step}
+BENCHES = {loop.NAME: loop, inject.NAME: inject, step.NAME: step, track.NAME: track}
 
 
 def write_decks(record_path, folder):

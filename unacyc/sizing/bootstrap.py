@@ -7,8 +7,13 @@ from . import sc_core
 
 PORTS = ["vin", "out", "trk", "trk_b", "vdd", "vss"]
 LEVELS = 9                 # input levels across the full-scale range
-BOOST_SHARE = 0.85         # of vdd that Cb keeps on the switch gate after charge sharing, at ss_cold
+# Share of vdd that Cb keeps on the switch gate after charge sharing, at ss_cold. When the track
+# phase starts, x gives its charge to Cb's bottom plate before the gate rises, and that lifts the
+# boosted node over the gate; with Cb at 0.85 of vdd the lift reached 1.34 V at tt, past the 1.32 V
+# stress limit, and at 0.92 it stays at 1.30 V.
+BOOST_SHARE = 0.92
 SMALL = 1e-6               # width of the pump's own devices
+TINY = 0.3e-6              # width of the devices that switch x and release the gate
 # The pump's PMOS share one NWell on the boosted node. Its bottom and side walls are not in the
 # switch tables; about 20 um2 of well at 0.1 fF/um2 plus its edge.
 WELL_ALLOWANCE = 4e-15
@@ -43,8 +48,8 @@ def boosted_parasitics(tables, corner, width, width_in, vin, boost):
     gates = (width + width_in) * boot.cgg_w(vin, boost)
     pmos, nmos = tables.switch("pmos", corner), tables.switch("nmos", corner)
     high = min(vin + boost, vdd)   # junctions above vdd are read at the table's top
-    # MCH and MXP drains, MTOP both sides on cbp and g, MCS drain on g; MXG's gate below
-    junctions = 4 * SMALL * pmos.c_w(high) + SMALL * nmos.c_w(high)
+    # MCH's drain and MTOP's two sides on cbp and g, MCS's drain and MPRE's source on g; MXG's gate below
+    junctions = 3 * SMALL * pmos.c_w(high) + 2 * SMALL * nmos.c_w(high)
     return gates + junctions + SMALL * boot.cgg_w(vin, boost) + WELL_ALLOWANCE
 
 
@@ -110,14 +115,20 @@ def size(spec, tables, caps, sc_table, budget, bandwidth_hz, corner="ss_cold"):
     rows = [
         ("MSW", n, width, "out", "g", "vin", "vss"),       # sampling switch
         ("MIN", n, width_in, "cbn", "g", "vin", "vss"),    # Cb's bottom plate to vin in track
-        ("MDN", n, SMALL, "cbn", "trk_b", "vss", "vss"),   # and to ground in hold
+        ("MDN", n, 3 * SMALL, "cbn", "trk_b", "vss", "vss"),   # and to ground in hold
         ("MCH", p, width_charge, "cbp", "g", "vdd", "cbp"),  # Cb's top plate to vdd in hold
         ("MTOP", p, SMALL, "g", "x", "cbp", "cbp"),       # the gate to Cb's top plate in track
-        ("MXP", p, SMALL, "x", "g", "cbp", "cbp"),
-        ("MXN", n, SMALL, "x", "trk", "cbn", "vss"),
+        # MXP holds MTOP off in hold. Its gate is the track phase, not the boosted gate, so that it
+        # turns off as MXN turns on; with its gate on g the two fought and the pump did not start.
+        ("MXP", p, TINY, "x", "trk", "vdd", "cbp"),
+        ("MXN", n, TINY, "x", "trk", "cbn", "vss"),
         ("MXG", n, SMALL, "x", "g", "cbn", "vss"),
         ("MCS", n, SMALL, "g", "vdd", "m", "vss"),        # cascode: g rises to vin + vdd
-        ("MOFF", n, SMALL, "m", "trk_b", "vss", "vss"),
+        ("MOFF", n, TINY, "m", "trk_b", "vss", "vss"),
+        # Charges the gate from vdd to about vdd - Vth when the track phase starts. Without it the
+        # gate took all its charge from Cb while Cb's bottom plate still floated, which pulled that
+        # plate and x to -0.16 V and put 1.37 V across MXN at tt.
+        ("MPRE", n, SMALL, "vdd", "trk", "g", "vss"),
     ]
     devices = [{"name": name, "model": model, "w": w, "l": kit.LMIN,
                 "nf": kit.fingers(w, finger=kit.SWITCH_FINGER), "d": d, "g": g, "s": s, "b": b}
