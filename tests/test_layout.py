@@ -8,7 +8,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from unacyc.layout import build_all, cell, devices, ota, placer, router, sc_core, tech, write_ota
+from unacyc.layout import WRITERS, bootstrap, build_all, cell, devices, ota, placer, router, sc_core, tech, write_ota
 
 ROOT = Path(__file__).parent.parent
 CASES = Path(__file__).parent / "cases"
@@ -567,7 +567,8 @@ def test_write_ota(tmp_path):
 
 def test_build_all_writes_every_block(tmp_path):
     build_all(FULL_EXAMPLE, tmp_path)
-    for name in ("ota", "sc_core"):
+    assert {"ota", "sc_core", "bootstrap_switch"} <= set(WRITERS)
+    for name in WRITERS:
         layout = db.Layout()
         layout.read(str(tmp_path / f"{name}.gds"))
         assert layout.top_cell().name == name
@@ -884,3 +885,117 @@ def test_port_order_puts_ports_over_their_switches():
     assert where["vg"] == 0
     sides = sc_core.sides(part)
     assert (sides["MRSTN"], sides["MS2AP"], sides["MS1TN"], sides["MS2CP"]) == ("right", "right", "left", "left")
+
+
+# BOOTSTRAP_SWITCH
+
+def bootstrap_example():
+    return json.loads(FULL_EXAMPLE.read_text())["blocks"]["bootstrap_switch"]
+
+
+@pytest.fixture(scope="module")
+def bootstrap_drawn():
+    return bootstrap.build(bootstrap_example())
+
+
+def test_bootstrap_switch_ports_labelled_on_metal(bootstrap_drawn):
+    layout, top, info = bootstrap_drawn
+    texts = {}
+    for purpose in (tech.PIN_PURPOSE, tech.TEXT_PURPOSE):
+        index = layout.layer(tech.LAYERS["Metal4"][0], purpose)
+        for shape in top.cell.shapes(index).each():
+            if shape.is_text():
+                texts.setdefault(shape.text.string, []).append(shape.text)
+    assert sorted(texts) == sorted(bootstrap_example()["ports"])
+    metal = region(layout, top.cell, "Metal4")
+    for items in texts.values():
+        assert len(items) == 2
+        for text in items:
+            assert metal.interacting(db.Region(db.Box(text.x - 1, text.y - 1, text.x + 1, text.y + 1))).count() == 1
+    # vss lies between the sampled path and the pump's ports
+    order = list(info["ports"])
+    assert order[-3:] == ["vss", "vin", "out"]
+
+
+def test_bootstrap_switch_draws_every_device_once(bootstrap_drawn):
+    layout, top, _ = bootstrap_drawn
+    part = bootstrap_example()
+    drawn = Counter((box.width(), box.height()) for box in (gate.bbox() for gate in gates(layout, top.cell).each()))
+    expected = Counter()
+    for device in part["devices"]:
+        expected[(tech.nm(device["l"]), tech.snap(tech.nm(device["w"]) / device["nf"]))] += int(device["nf"])
+    assert drawn == expected
+    names = [item.name for item in layout.each_cell()]
+    for device in part["devices"]:
+        assert sum(name.endswith(f"_{device['name']}") for name in names) == 1, device["name"]
+    mims = [polygon.bbox() for polygon in region(layout, top.cell, "MIM").each()]
+    assert [(box.width(), box.height()) for box in mims] == [
+        (tech.nm(capacitor["w"]), tech.nm(capacitor["l"])) for capacitor in part["capacitors"]]
+
+
+def wells(layout, top, info):
+    """Each NWell of the cell as (PMOS gates in it, nets of the ntap rings in it)."""
+    psd = region(layout, top.cell, "pSD")
+    found = []
+    for well in region(layout, top.cell, "NWell").each():
+        inside = db.Region(well)
+        taps = (region(layout, top.cell, "Activ") & inside) - psd
+        nets = {shape.net for shape in info["cell"].top.shapes
+                if shape.layer == "Metal1" and not taps.overlapping(db.Region(shape.box)).is_empty()}
+        found.append((len(list((gates(layout, top.cell) & inside).each())), nets))
+    return sorted(found)
+
+
+@pytest.mark.parametrize("with_vdd_well", [False, True])
+def test_bootstrap_switch_boosted_pmos_have_their_own_well(with_vdd_well):
+    part = bootstrap_example()
+    boosted = sum(int(d["nf"]) for d in part["devices"] if d["model"] == tech.PMOS and d["b"] == "cbp")
+    expected = [(boosted, {"cbp"})]
+    if with_vdd_well:
+        part["devices"].append({"name": "MVD", "model": tech.PMOS, "w": 1e-6, "l": 1.3e-7, "nf": 1,
+                                "d": "cbp", "g": "g", "s": "vdd", "b": "vdd"})
+        expected.insert(0, (1, {"vdd"}))
+    layout, top, info = bootstrap.build(part)
+    assert boosted == 3
+    assert wells(layout, top, info) == expected
+
+
+def test_bootstrap_switch_keeps_gate_and_boost_off_the_sampled_path(bootstrap_drawn):
+    _, _, info = bootstrap_drawn
+    grid = info["router"]
+
+    def wires(net):
+        found = {}
+        for route in grid.routes[net]:
+            for shape in grid.shapes_of(route):
+                found.setdefault(shape.layer, db.Region()).insert(shape.box)
+        return found
+    for noisy in ("g", "cbp"):
+        for quiet in bootstrap.SAMPLED:
+            near, other = wires(noisy), wires(quiet)
+            run = sum((near[layer].merged().sized(2 * tech.PITCH) & other[layer]).area() / tech.WIRE
+                      for layer in near if layer in other)
+            assert run <= 1000, f"{noisy} runs {run:.0f} nm beside {quiet}"
+
+
+@pytest.mark.parametrize("key", ["ports", "devices", "capacitors"])
+def test_bootstrap_switch_record_missing_key(key):
+    part = bootstrap_example()
+    del part[key]
+    with pytest.raises(ValueError, match=f"blocks.bootstrap_switch.{key} is missing"):
+        bootstrap.build(part)
+
+
+@pytest.mark.parametrize("kind, name, key", [("devices", "MTOP", "b"), ("capacitors", "CB", "plus")])
+def test_bootstrap_switch_item_missing_key(kind, name, key):
+    part = bootstrap_example()
+    del next(item for item in part[kind] if item["name"] == name)[key]
+    with pytest.raises(ValueError, match=f"{name} has no {key}"):
+        bootstrap.build(part)
+
+
+def test_bootstrap_switch_needs_the_sampled_ports():
+    part = bootstrap_example()
+    part["ports"].remove("out")
+    with pytest.raises(ValueError, match="ports has no out"):
+        bootstrap.build(part)

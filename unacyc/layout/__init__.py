@@ -1,6 +1,7 @@
 import json
 from pathlib import Path
 
+from unacyc.layout.bootstrap import write_bootstrap_switch
 from unacyc.layout.ota import write_ota
 from unacyc.layout.sc_core import write_sc_core
 
@@ -8,6 +9,7 @@ from unacyc.layout.sc_core import write_sc_core
 WRITERS = {
     "ota": write_ota,
     "sc_core": write_sc_core,
+    "bootstrap_switch": write_bootstrap_switch,
 }
 
 
