@@ -268,7 +268,7 @@ def stub_build(tmp_path):
     (tmp_path / "sizing").mkdir()
     (tmp_path / "sizing" / "record.json").write_text(json.dumps({"hashes": sizing.input_hashes(SPEC, LIMITS)}))
     (tmp_path / "netlist").mkdir()
-    for name in ("ota", "sc_core"):
+    for name in ("ota", "sc_core", "bootstrap_switch"):
         (tmp_path / "netlist" / f"{name}.spice").write_text(f"* {name}\n")
     return tmp_path
 
@@ -279,7 +279,11 @@ def test_verb_writes_its_report_and_fails_on_a_violation(stub_build, monkeypatch
         assert [corner.name for corner in corners] == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
         return {"tt": stress.check(TIME, PAIRS["ds"](value), [device()], "tt")}
 
+    def run_track(record, sc_netlist, bootstrap_netlist, corners, folder, workers):
+        return {"tt": stress.check(TIME, PAIRS["ds"](1.2), [device()], "tt")}
+
     monkeypatch.setattr(stress, "run", run)
+    monkeypatch.setattr(stress, "run_track", run_track)
     arguments = ["stress", "--out", str(stub_build), "--netlists", str(stub_build / "netlist")]
     assert cli.main(arguments) == status
     report = (stub_build / "stress" / "report.txt").read_text()
@@ -287,10 +291,11 @@ def test_verb_writes_its_report_and_fails_on_a_violation(stub_build, monkeypatch
     assert ("1 violations of the stress limits" in capsys.readouterr().err) == bool(status)
 
 
-def test_verb_needs_both_netlists(stub_build, capsys):
-    (stub_build / "netlist" / "sc_core.spice").unlink()
+@pytest.mark.parametrize("name", ["sc_core", "bootstrap_switch"])
+def test_verb_needs_every_netlist(stub_build, capsys, name):
+    (stub_build / "netlist" / f"{name}.spice").unlink()
     assert cli.main(["stress", "--out", str(stub_build), "--netlists", str(stub_build / "netlist")]) == 1
-    assert "sc_core.spice is missing" in capsys.readouterr().err
+    assert f"{name}.spice is missing" in capsys.readouterr().err
 
 
 # SCHEMATIC RUN
@@ -313,3 +318,16 @@ def test_schematic_step_bench_within_every_limit(record, tmp_path):
         vdd = next(corner.vdd for corner in corners if corner.name == name)
         assert result.largest["reverse"].value == pytest.approx(vdd, abs=1e-3)
         assert result.largest["gb"] is not None and result.largest["gs"].value > 0.5
+
+
+def test_schematic_track_bench_within_every_limit(record, tmp_path):
+    """The bootstrapped switch: its gate rides at vin + about vdd, while no pair of terminals exceeds 1.32 V."""
+    corners = specification.corners(LIMITS)
+    results = stress.run_track(record, BUILD / "netlist" / "sc_core.spice",
+                               BUILD / "netlist" / "bootstrap_switch.spice", corners, tmp_path, workers=2)
+    assert list(results) == ["tt", "ss_hot", "ss_cold", "ff_hot", "ff_cold"]
+    for name, result in results.items():
+        assert not result.violations, stress.report({name: result}, "build/netlist", "track")
+        # the boosted gate's pull-down and the pump's NWell sit well above vdd over the substrate
+        vdd = next(corner.vdd for corner in corners if corner.name == name)
+        assert result.largest["reverse"].value > vdd + 0.4

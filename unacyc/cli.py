@@ -258,15 +258,22 @@ def run_step(args, spec):
 def run_track(args, spec):
     record, corners, jobs, folder = _bench_runs(args, spec, "track", track, ("track_bench_done",), False,
                                                 ("sc_core", "bootstrap_switch"))
+    pump = []
+    for corner, job in zip(corners, jobs):
+        body = track.pump_deck(record).splitlines()
+        includes = [line for line in Path(job.deck).read_text().splitlines() if line.startswith(".include")]
+        lines = sim_header(body[0], corner) + includes + body[1:]
+        pump.append(Job(prepare(folder / "runs" / f"{corner.name}_pump", lines, "run.sp"), ("pump_bench_done",)))
     try:
-        run_many(jobs, args.workers)
+        run_many(jobs + pump, args.workers)
     except SimError as error:
         raise StepError(str(error)) from None
     lines = [f"track bandwidth of T/H1 into C1 on {args.netlists}, MHz at each input level "
              f"({', '.join(f'{level:.3f}' for level in track.levels(record))} V)"]
-    for corner, job in zip(corners, jobs):
+    for corner, job, pump_job in zip(corners, jobs, pump):
         try:
             figures = track.figures(*track.read(Path(job.deck).parent))
+            current = track.pump_current(Path(pump_job.deck).parent)
         except track.MeasureError as error:
             lines.append(f"{corner.name:8s} not measured: {error}")
             continue
@@ -274,7 +281,7 @@ def run_track(args, spec):
         lines.append(f"{corner.name:8s} lowest {figures['bandwidth_mhz']:7.1f} at {figures['lowest_level_v']:.3f} V  "
                      + " ".join(f"{figures[f'bandwidth_{index}_mhz']:.0f}" for index in range(track.LEVELS))
                      + f"  predicted {predicted['bandwidth_hz'] / 1e6:.1f}, with Cb halved "
-                     + f"{predicted['bandwidth_half_cb_hz'] / 1e6:.1f}")
+                     + f"{predicted['bandwidth_half_cb_hz'] / 1e6:.1f}  pump {current * 1e6:.3f} uA")
     text = "\n".join(lines) + "\n"
     (folder / "report.txt").write_text(text)
     print(text, end="")

@@ -12,12 +12,12 @@ from . import phases
 NAME = "track"
 OUTPUT = "track_v.txt"
 LEVELS = 9                 # input levels across the full-scale range
-HOLD = 40e-9               # one hold phase first, so that Cb is charged before the first sample
-SETTLE = 30e-9             # the track phase settles before the small step
-AFTER = 20e-9              # and the step is watched this long
+HOLD = 20e-9               # one hold phase first, so that Cb is charged before the first sample
+SETTLE = 20e-9             # the track phase settles before the small step, 20 time constants at ss_cold
+AFTER = 15e-9              # and the step is watched this long
 STEP = 5e-3                # the small step at the input
 STEP_EDGE = 10e-12         # its rise, short against the fastest time constant (0.2 ns at ff)
-TIME_STEP = 5e-12
+TIME_STEP = 0.1e-9         # largest time step; the simulator takes smaller ones through the step
 FIT = (0.1, 0.002)         # the share of the step over which the error is fitted, past the jump of the driven plate
 BEFORE = 5e-9              # the level before the step is the mean of this long
 TAIL = 2e-9                # the final value is the mean of the last 2 ns
@@ -83,6 +83,69 @@ def deck(record, internal=False):
     lines += [f"echo track_level_{index} = {level:.6g}" for index, level in enumerate(levels(record))]
     lines += ["echo track_bench_done = 1", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+# PUMP CURRENT
+
+PUMP_OUTPUT = "pump_i.txt"
+PUMP_CYCLES = 6            # clock cycles of track and hold; the mean is taken over the last four
+
+
+def pump_deck(record):
+    """T/H1 clocked at the specification's rate at vcm, its own supply, to read the pump's mean current."""
+    sc = record["blocks"]["sc_core"]
+    switch = record["blocks"]["bootstrap_switch"]
+    timing = record["timing"]
+    period, duty, gap = timing["period_s"], timing["duty"], timing["gap_s"]
+    vcm = record["levels"]["vcm"]
+    high, low = [], []
+    for cycle in range(PUMP_CYCLES):
+        start = cycle * period + gap
+        stop = cycle * period + duty * period - gap
+        high += [(start, 0), (start + phases.EDGE, 1), (stop, 1), (stop + phases.EDGE, 0)]
+    true = " ".join(f"{time:.6g} {'{vdd}' if value else 0}" for time, value in [(0, 0)] + high)
+    inverse = " ".join(f"{time:.6g} {0 if value else '{vdd}'}" for time, value in [(0, 0)] + high)
+    nodes = {"vg": "vcm", "vres": "vcm", "u1": "u1", "vss": "0"}
+    for control in phases.controls_of(sc):
+        nodes[control], nodes[control + "_b"] = ("trk", "trk_b") if control == "s1c" else ("0", "vdd")
+    lines = ["* mean supply current of the T/H1 pump clocked at the specification's rate",
+             ".option rshunt=1e11",
+             "vsup vdd 0 {vdd}",
+             "vpump pvdd 0 {vdd}",
+             f"vcmsrc vcm 0 {vcm:g}",
+             f"vin vin 0 {vcm:g}",
+             f"vtrk trk 0 pwl({true})",
+             f"vtrk_b trk_b 0 pwl({inverse})",
+             instance("xbs", "bootstrap_switch", switch,
+                      {"vin": "vin", "out": "u1", "trk": "trk", "trk_b": "trk_b", "vdd": "pvdd", "vss": "0"}),
+             instance("xsc", "sc_core", sc, nodes),
+             f".nodeset v(u1)={vcm:g}",
+             ".control", "set num_threads=1",
+             f"tran 50p {PUMP_CYCLES * period:.6g} 0 0.2n",
+             "set wr_singlescale", "set wr_vecnames",
+             f"wrdata {PUMP_OUTPUT} i(vpump)",
+             f"echo pump_from = {(PUMP_CYCLES - 4) * period:.6g}",
+             f"echo pump_to = {PUMP_CYCLES * period:.6g}",
+             "echo pump_bench_done = 1", "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def pump_current(folder, log="run.log"):
+    """Mean current drawn from the pump's supply over the last four cycles, in A."""
+    folder = Path(folder)
+    log = folder / log
+    if not log.is_file():
+        raise MeasureError(f"{log}: simulator log not found")
+    try:
+        values = sim.parse_values(log.read_text(errors="replace").splitlines(), ("pump_from", "pump_to"), NAME, log)
+        columns = sim.read_vectors(folder / PUMP_OUTPUT, ["time", "i(vpump)"], NAME)
+    except sim.SimError as error:
+        raise MeasureError(str(error)) from None
+    time, current = columns["time"], -columns["i(vpump)"]
+    chosen = (time >= values["pump_from"]) & (time <= values["pump_to"])
+    if np.count_nonzero(chosen) < 10:
+        raise MeasureError(f"{folder}: fewer than ten points in the pump's window")
+    return float(np.trapezoid(current[chosen], time[chosen]) / (time[chosen][-1] - time[chosen][0]))
 
 
 # MEASUREMENT

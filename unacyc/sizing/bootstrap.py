@@ -14,14 +14,11 @@ LEVELS = 9                 # input levels across the full-scale range
 BOOST_SHARE = 0.92
 SMALL = 1e-6               # width of the pump's own devices
 TINY = 0.3e-6              # width of the devices that switch x and release the gate
+FLOOR_SHARE = 0.25         # of the top-plate switch's resistance, the least that the T/H1 switch may take
 # The pump's PMOS share one NWell on the boosted node. Its bottom and side walls are not in the
 # switch tables; about 20 um2 of well at 0.1 fF/um2 plus its edge.
 WELL_ALLOWANCE = 4e-15
 SETTLE_TAUS = 7            # Cb recharges within the hold phase to 0.1 %
-
-
-class SizingError(ValueError):
-    pass
 
 
 def _round_width(width, step=0.1e-6):
@@ -94,10 +91,10 @@ def size(spec, tables, caps, sc_table, budget, bandwidth_hz, corner="ss_cold"):
     r_worst = max(boot.r_w(vin, target) for vin in levels(spec))
     width = 2 * kit.WMIN
     for _ in range(5):   # the switch's own junction loads C1's driven plate
-        r_budget = 1 / (2 * math.pi * budget_hz * track_capacitance(tables, corner, plates, sc_table, width)) - r_top
-        if r_budget <= 0:
-            raise SizingError(f"C1's top-plate switch alone ({r_top:.0f} ohm at {corner}) leaves no resistance "
-                              f"for the T/H1 switch within {budget_hz / 1e6:.0f} MHz")
+        r_left = 1 / (2 * math.pi * budget_hz * track_capacitance(tables, corner, plates, sc_table, width)) - r_top
+        # where C1's top-plate switch takes the whole budget, the switch gets a quarter of its resistance
+        # and the record names the bandwidth that is missed
+        r_budget = max(r_left, FLOOR_SHARE * r_top)
         width = _round_width(r_worst / r_budget)
     width_in = _round_width(max(width / 2, SMALL))
 
@@ -144,6 +141,8 @@ def size(spec, tables, caps, sc_table, budget, bandwidth_hz, corner="ss_cold"):
             "bandwidth_half_cb_hz": min(level["bandwidth_hz"] for level in half.values()),
             "levels": full,
         }
+    unmet = [{"corner": name, "budget": "T/H1 bandwidth, Hz", "predicted": values["bandwidth_hz"],
+              "wanted": budget_hz} for name, values in predicted.items() if values["bandwidth_hz"] < budget_hz]
     return {
         "ports": list(PORTS),
         "devices": devices,
@@ -152,4 +151,5 @@ def size(spec, tables, caps, sc_table, budget, bandwidth_hz, corner="ss_cold"):
                    "width": width, "width_in": width_in, "width_charge": width_charge,
                    "r_top": r_top, "bandwidth_budget_hz": budget_hz},
         "predicted": predicted,
+        "unmet": unmet,
     }
