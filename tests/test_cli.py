@@ -43,7 +43,8 @@ def steps(monkeypatch):
         calls.append(("size", spec, tables_folder, record_path))
         fake_record(record_path)
         return {"budget": {"offsets": {"p_38_of_40_lower": 0.995, "target": 0.99}},
-                "blocks": {"ota": {"search": {"unmet": []}, "offset": {"total_v": 1e-3, "budget_v": 1.5e-3}}}}
+                "blocks": {"ota": {"search": {"unmet": []}, "offset": {"total_v": 1e-3, "budget_v": 1.5e-3}},
+                           "bootstrap_switch": {"unmet": []}}}
 
     def write_all(record_path, folder):
         calls.append(("netlist", record_path, folder))

@@ -13,12 +13,12 @@ from unacyc.benches.track import MeasureError
 ROOT = Path(__file__).resolve().parents[1]
 BUILD = ROOT / "build"
 LIMITS = ROOT / "signoff" / "rsd_cell.limits.toml"
-START = 70e-9
+START = 40e-9
 
 
-def response(bandwidth_hz, jump=0.5, step=5e-3, level=0.6, stop=90e-9, points=20001):
+def response(bandwidth_hz, jump=0.5, step=5e-3, level=0.6, stop=65e-9, points=20001):
     """The driven plate after a small input step: a share of it at once, the rest with one time constant."""
-    time = np.linspace(40e-9, stop, points)
+    time = np.linspace(20e-9, stop, points)
     tau = 1 / (2 * math.pi * bandwidth_hz)
     after = np.clip(time - START, 0, None)
     value = level + np.where(time > START, step * (1 - (1 - jump) * np.exp(-after / tau)), 0.0)
@@ -26,7 +26,7 @@ def response(bandwidth_hz, jump=0.5, step=5e-3, level=0.6, stop=90e-9, points=20
 
 
 def marks(step=START):
-    values = {"track_start": 40e-9, "track_step": step, "track_stop": 90e-9}
+    values = {"track_start": 20e-9, "track_step": step, "track_stop": 65e-9}
     values.update({f"track_level_{index}": 0.4 + 0.05 * index for index in range(track.LEVELS)})
     return values
 
@@ -78,7 +78,7 @@ def test_waveform_that_never_settles_fails():
 
 def test_two_time_constants_fail():
     time, fast = response(600e6, jump=0.0)
-    _, slow = response(30e6, jump=0.0, stop=90e-9)
+    _, slow = response(30e6, jump=0.0)
     value = 0.7 * fast + 0.3 * slow
     with pytest.raises(MeasureError):
         track.time_constant(time, value, START)
@@ -95,7 +95,7 @@ def test_garbled_waveform_fails(garble):
     elif garble == "falling":
         time = time[::-1]
     else:
-        start = 95e-9
+        start = 70e-9
     with pytest.raises(MeasureError):
         track.time_constant(time, value, start)
 
@@ -127,10 +127,10 @@ def record():
 
 def test_deck_starts_in_hold_and_steps_every_level(record):
     text = track.deck(record)
-    assert "vtrk trk 0 pwl(0 0 4e-08 0" in text
+    assert "vtrk trk 0 pwl(0 0 2e-08 0" in text
     for index, level in enumerate(track.levels(record)):
         assert f"xbs_{index} vin_{index} u1_{index} trk trk_b vdd 0 bootstrap_switch" in text
-        assert f"vin_{index} vin_{index} 0 pwl(0 {level:g} 7e-08 {level:g}" in text
+        assert f"vin_{index} vin_{index} 0 pwl(0 {level:g} 4e-08 {level:g}" in text
     assert track.levels(record)[0] == pytest.approx(record["levels"]["vrefn"])
     assert track.levels(record)[-1] == pytest.approx(record["levels"]["vrefp"])
 
@@ -180,3 +180,30 @@ def test_gate_boost_against_the_charge_sharing_of_the_sizing(record, schematic):
     for index, (level, values) in enumerate(zip(track.levels(record), predicted.values())):
         boost = data[f"v(xbs_{index}.g)"][late] - level
         assert boost == pytest.approx(values["boost_v"], rel=0.1), (index, boost)
+
+
+# Listed miss (unacyc:miss:pump-estimate on signoff/pending)
+@pytest.mark.xfail(strict=True, reason="the schematic pump draws 0.349 uA at tt against 0.186 uA from the boosted "
+                                       "node's charge, a factor of 1.87; the rest of the charge is not accounted for")
+def test_pump_current_against_the_charge_of_the_boosted_node(record, tmp_path):
+    """The pump's mean current at tt against f C (vcm + boost), the charge that the boosted node takes each cycle."""
+    corner = next(c for c in specification.corners(LIMITS) if c.name == "tt")
+    nets = [BUILD / "netlist" / f"{name}.spice" for name in ("sc_core", "bootstrap_switch")]
+    body = track.pump_deck(record).splitlines()
+    lines = sim.header(body[0], corner) + [f".include {path.resolve()}" for path in nets] + body[1:]
+    deck = sim.prepare(tmp_path, lines, "run.sp")
+    sim.run_many([sim.Job(deck, ("pump_bench_done",))], 1)
+    measured = track.pump_current(tmp_path)
+    block = record["blocks"]["bootstrap_switch"]
+    vcm = record["levels"]["vcm"]
+    boost = min(block["predicted"]["tt"]["levels"].values(), key=lambda level: abs(level["r_switch"]))["boost_v"]
+    by_hand = block["sizing"]["parasitics_f"] * (vcm + boost) / record["timing"]["period_s"]
+    assert max(measured / by_hand, by_hand / measured) <= 1.5, (measured, by_hand)
+
+
+def test_pump_current_of_a_missing_run_fails(tmp_path):
+    with pytest.raises(MeasureError, match="log not found"):
+        track.pump_current(tmp_path)
+    (tmp_path / "run.log").write_text("pump_from = 2e-07\npump_to = 6e-07\npump_bench_done = 1\n")
+    with pytest.raises(MeasureError):
+        track.pump_current(tmp_path)

@@ -63,4 +63,4 @@ def unmet(record):
     if offset["total_v"] > offset["budget_v"]:
         misses.append({"corner": "mismatch", "budget": "OTA offset sigma, V",
                        "predicted": offset["total_v"], "wanted": offset["budget_v"]})
-    return misses + record["blocks"]["bootstrap_switch"].get("unmet", []) + record["blocks"]["ota"]["search"]["unmet"]
+    return misses + record["blocks"]["bootstrap_switch"]["unmet"] + record["blocks"]["ota"]["search"]["unmet"]
