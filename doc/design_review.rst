@@ -152,7 +152,13 @@ rest.
        held to their own rating.
      - Stress checker tests (the switch in track at ff with vin = 0.8 V
        passes, Vgs = 1.33 V fails, Vgb = 1.4 V on an off device fails).
-     - Device stress check, not built. Stays on pending.
+     - ``unacyc stress`` (``unacyc/stress.py``) checks every lv device of the
+       step and track benches at every corner. tests/test_stress.py holds the
+       cases above, just past each limit in both directions, the worst device
+       in both orders, missing and garbled inputs, and the schematic step and
+       track benches at five corners with no violation. Junctions are held to
+       3.63 V, the 3.3 V supply of the same wells in the thick-oxide module
+       plus 10 % (doc/bootstrap_switch.rst). Closed.
    * - DR-10
      - serious
      - At 0.075 s per transistor·µs, a 4.2 µs linearity deck on about 230
@@ -183,7 +189,10 @@ rest.
      - A bench that starts in track has an uncharged bootstrap capacitor.
      - Every transient bench starts with one hold cycle.
      - A test that V(Cb) ≥ 0.9 vdd at the first sample edge.
-     - Bootstrap switch, not built. Stays on pending.
+     - The track bench starts with 20 ns of hold, and
+       tests/test_track.py::test_bootstrap_capacitor_charged_at_the_first_sample_edge
+       requires V(Cb) ≥ 0.9 vdd at every level at tt and ss_cold. The step
+       bench still carries a transmission gate for T/H1. Closed.
    * - DR-14
      - minor
      - The bootstrap_half fault can pass where the vcm-side switch holds most
@@ -192,7 +201,11 @@ rest.
        fault that cannot fail is a listed miss, and the design is not
        weakened.
      - The predicted bandwidth with Cb halved in the sizing record.
-     - Bootstrap sizing, not built. Stays on pending.
+     - The sizing record states the bandwidth at every corner and level with
+       Cb as sized and halved. At ss_cold it predicts 128 and 118 MHz, while
+       the extracted track bench reads 117 MHz as sized and 91.8 MHz with Cb
+       halved, so the bootstrap_half fault fails the row
+       (doc/bootstrap_switch.rst). Closed.
    * - DR-15
      - minor
      - Two budget figures disagreed (C2/C3 σ of 0.15 % against 0.18 % for four

@@ -35,7 +35,8 @@ After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `sourc
 | `unacyc parasitics` | `build/parasitics/report.txt`, the capacitance on sc_core's virtual ground and the resistance of its transfer path against the sizing (`--netlist` takes an extracted netlist) |
 | `unacyc inject` | `build/inject/report.txt`, the doubling gain and the threshold shift from charge injection at every corner and at tt with the lowest supply (`--netlists` takes a folder of extracted netlists) |
 | `unacyc step` | `build/step/report.txt`, the settling time of full-scale input transfers of both signs and a doubling with D = 0 at every corner, the hold error, the droop and the reset memory (`--netlists` takes a folder of extracted netlists); the sign-off runs the same bench as `step` for the settling row |
-| `unacyc stress` | `build/stress/report.txt`, the largest magnitude of Vgs, Vgd, Vds and off-state Vgb and the largest junction bias at every corner of the step bench, each with its device, and every violation of the stress limits, which fails the verb (`--netlists` takes a folder of extracted netlists) |
+| `unacyc track` | `build/track/report.txt`, the T/H1 track bandwidth at nine input levels at every corner against the sizing record's prediction with Cb as sized and halved, and the pump's mean supply current at the clock rate (`--netlists` takes a folder of extracted netlists); the sign-off runs the same bench as `track` for the th_bandwidth row |
+| `unacyc stress` | `build/stress/report.txt`, the largest magnitude of Vgs, Vgd, Vds and off-state Vgb and the largest junction bias at every corner of the step and track benches, each with its device, and every violation of the stress limits, which fails the verb (`--netlists` takes a folder of extracted netlists) |
 | `unacyc offsets` | `build/offsets/report.txt`, the behavioural Monte Carlo of the threshold-shift split (see `doc/behaviour.rst`) |
 | `unacyc paper` | nothing; recomputes the reference paper's kT/C, LSB and Table 2 and flags the entry that does not follow (see `doc/paper.rst`) |
 
@@ -66,4 +67,4 @@ Python 3.11 with numpy, scipy, optuna, klayout and pytest, all from PyPI. `.ci/r
 
 ## Status
 
-The cell is not signed off. Two blocks are sized, drawn and extracted: the integrator OTA and sc_core, the integrator's capacitor array and switches. Their DRC, LVS and R-C extraction pass in the sign-off, the layout check passes on both, and the loop gain and phase margin rows hold at all five corners on the extracted OTA and sc_core. The settling row and the project's gain-margin row are met on the same extracted blocks at all five corners, the settling with 1.2 ns to spare at ss_hot and the phase margin with 0.5° at ss_cold (see `doc/ota.rst` and `doc/sc_core.rst` for the figures and the runs that made them). The behavioural model, the threshold-shift split and the paper's arithmetic are in `doc/behaviour.rst` and `doc/paper.rst`. Every other block, row and view, and every failing case of our own, is listed in `signoff/pending` with its reason.
+The cell is not signed off. Three blocks are sized, drawn and extracted: the integrator OTA, sc_core (the integrator's capacitor array and switches) and bootstrap_switch (T/H1's bootstrapped sampling switch and its pump). Their DRC, LVS and R-C extraction pass in the sign-off, the layout check passes on the OTA and sc_core, and the loop gain and phase margin rows hold at all five corners on the extracted OTA and sc_core. The track bandwidth row holds at all five corners on the extracted bootstrap_switch and sc_core (see `doc/bootstrap_switch.rst`). The settling row and the project's gain-margin row are met on the same extracted blocks at all five corners, the settling with 1.2 ns to spare at ss_hot and the phase margin with 0.5° at ss_cold (see `doc/ota.rst` and `doc/sc_core.rst` for the figures and the runs that made them). The behavioural model, the threshold-shift split and the paper's arithmetic are in `doc/behaviour.rst` and `doc/paper.rst`. Every other block, row and view, and every failing case of our own, is listed in `signoff/pending` with its reason.
