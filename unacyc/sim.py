@@ -200,6 +200,16 @@ def read_vectors(path, vectors, deck="?"):
     return result
 
 
+def read_run(folder, output, vectors, names, deck, log="run.log"):
+    """The vectors a run wrote with wrdata and the values it printed into its log."""
+    folder = Path(folder)
+    log = folder / log
+    if not log.is_file():
+        raise SimError(f"{log}: simulator log not found")
+    values = parse_values(log.read_text(errors="replace").splitlines(), names, deck, log)
+    return read_vectors(folder / output, vectors, deck), values
+
+
 # RUNNING
 
 @dataclass(frozen=True)

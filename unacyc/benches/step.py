@@ -287,16 +287,10 @@ VECTORS = ("time", *(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubli
 
 def read(folder, log="run.log"):
     """The waveforms that the deck wrote and the marks that it printed into the simulator's log."""
-    folder = Path(folder)
-    log = folder / log
-    if not log.is_file():
-        raise MeasureError(f"{log}: simulator log not found")
     try:
-        columns = sim.read_vectors(folder / OUTPUT, VECTORS, NAME)
-        marks = sim.parse_values(log.read_text(errors="replace").splitlines(), MARKS, NAME, log)
+        return sim.read_run(folder, OUTPUT, VECTORS, MARKS, NAME, log)
     except sim.SimError as error:
         raise MeasureError(str(error)) from None
-    return columns, marks
 
 
 def main():

@@ -42,6 +42,14 @@ def marks():
 
 # DECK
 
+def _sample_nodes(sc, plate):
+    """sc_core with vg and vres at vcm, C1's top plate switched with the track phase and every other switch open."""
+    nodes = {"vg": "vcm", "vres": "vcm", "u1": plate, "vss": "0"}
+    for control in phases.controls_of(sc):
+        nodes[control], nodes[control + "_b"] = ("trk", "trk_b") if control == "s1c" else ("0", "vdd")
+    return nodes
+
+
 def deck(record, internal=False):
     """T/H1 into C1 at nine input levels: one hold phase, then a long track phase with a small step.
 
@@ -61,9 +69,7 @@ def deck(record, internal=False):
              f"vtrk_b trk_b 0 pwl(0 {{vdd}} {times['track_start']:.6g} {{vdd}} "
              f"{times['track_start'] + phases.EDGE:.6g} 0)"]
     for index, level in enumerate(levels(record)):
-        nodes = {"vg": "vcm", "vres": "vcm", "u1": f"u1_{index}", "vss": "0"}
-        for control in phases.controls_of(sc):
-            nodes[control], nodes[control + "_b"] = ("trk", "trk_b") if control == "s1c" else ("0", "vdd")
+        nodes = _sample_nodes(sc, f"u1_{index}")
         step = times["track_step"]
         lines += [f"* LEVEL {index}",
                   f"vin_{index} vin_{index} 0 pwl(0 {level:g} {step:.6g} {level:g} {step + STEP_EDGE:.6g} "
@@ -105,9 +111,7 @@ def pump_deck(record):
         high += [(start, 0), (start + phases.EDGE, 1), (stop, 1), (stop + phases.EDGE, 0)]
     true = " ".join(f"{time:.6g} {'{vdd}' if value else 0}" for time, value in [(0, 0)] + high)
     inverse = " ".join(f"{time:.6g} {0 if value else '{vdd}'}" for time, value in [(0, 0)] + high)
-    nodes = {"vg": "vcm", "vres": "vcm", "u1": "u1", "vss": "0"}
-    for control in phases.controls_of(sc):
-        nodes[control], nodes[control + "_b"] = ("trk", "trk_b") if control == "s1c" else ("0", "vdd")
+    nodes = _sample_nodes(sc, "u1")
     lines = ["* mean supply current of the T/H1 pump clocked at the specification's rate",
              ".option rshunt=1e11",
              "vsup vdd 0 {vdd}",
@@ -132,13 +136,8 @@ def pump_deck(record):
 
 def pump_current(folder, log="run.log"):
     """Mean current drawn from the pump's supply over the last four cycles, in A."""
-    folder = Path(folder)
-    log = folder / log
-    if not log.is_file():
-        raise MeasureError(f"{log}: simulator log not found")
     try:
-        values = sim.parse_values(log.read_text(errors="replace").splitlines(), ("pump_from", "pump_to"), NAME, log)
-        columns = sim.read_vectors(folder / PUMP_OUTPUT, ["time", "i(vpump)"], NAME)
+        columns, values = sim.read_run(folder, PUMP_OUTPUT, ["time", "i(vpump)"], ("pump_from", "pump_to"), NAME, log)
     except sim.SimError as error:
         raise MeasureError(str(error)) from None
     time, current = columns["time"], -columns["i(vpump)"]
@@ -202,16 +201,11 @@ MARKS = ("track_start", "track_step", "track_stop", *(f"track_level_{index}" for
 
 
 def read(folder, log="run.log"):
-    folder = Path(folder)
-    log = folder / log
-    if not log.is_file():
-        raise MeasureError(f"{log}: simulator log not found")
+    vectors = ["time", *(f"v(u1_{index})" for index in range(LEVELS))]
     try:
-        columns = sim.read_vectors(folder / OUTPUT, ["time", *(f"v(u1_{index})" for index in range(LEVELS))], NAME)
-        values = sim.parse_values(log.read_text(errors="replace").splitlines(), MARKS, NAME, log)
+        return sim.read_run(folder, OUTPUT, vectors, MARKS, NAME, log)
     except sim.SimError as error:
         raise MeasureError(str(error)) from None
-    return columns, values
 
 
 def main():
