@@ -10,7 +10,7 @@ LEVELS = 9                 # input levels across the full-scale range
 # Share of vdd that Cb keeps on the switch gate after charge sharing, at ss_cold. When the track
 # phase starts, x gives its charge to Cb's bottom plate before the gate rises, and that lifts the
 # boosted node over the gate; with Cb at 0.85 of vdd the lift reached 1.34 V at tt, past the 1.32 V
-# stress limit, and at 0.92 it stays at 1.30 V.
+# stress limit (`unacyc stress` gives the present design's figures, doc/bootstrap_switch.rst).
 BOOST_SHARE = 0.92
 SMALL = 1e-6               # width of the pump's own devices
 TINY = 0.3e-6              # width of the devices that switch x and release the gate
@@ -19,10 +19,6 @@ FLOOR_SHARE = 0.25         # of the top-plate switch's resistance, the least tha
 # switch tables; about 20 um2 of well at 0.1 fF/um2 plus its edge.
 WELL_ALLOWANCE = 4e-15
 SETTLE_TAUS = 7            # Cb recharges within the hold phase to 0.1 %
-
-
-def _round_width(width, step=0.1e-6):
-    return max(2 * kit.WMIN, math.ceil(width / step - 1e-9) * step)
 
 
 def levels(spec):
@@ -95,8 +91,8 @@ def size(spec, tables, caps, sc_table, budget, bandwidth_hz, corner="ss_cold"):
         # where C1's top-plate switch takes the whole budget, the switch gets a quarter of its resistance
         # and the record names the bandwidth that is missed
         r_budget = max(r_left, FLOOR_SHARE * r_top)
-        width = _round_width(r_worst / r_budget)
-    width_in = _round_width(max(width / 2, SMALL))
+        width = sc_core.round_width(r_worst / r_budget)
+    width_in = sc_core.round_width(max(width / 2, SMALL))
 
     parasitics = max(boosted_parasitics(tables, corner, width, width_in, vin, target) for vin in levels(spec))
     cb = parasitics * BOOST_SHARE / (1 - BOOST_SHARE)
@@ -106,7 +102,7 @@ def size(spec, tables, caps, sc_table, budget, bandwidth_hz, corner="ss_cold"):
     # Cb recharges through MCH, a PMOS with its gate at ground and its channel near vdd
     hold = spec.duty / spec.clock_hz - 2 * spec.timing.gap_s
     r_charge = hold / SETTLE_TAUS / cb
-    width_charge = _round_width(max(tables.switch("pmos", corner).r_w(vdd) / r_charge, SMALL))
+    width_charge = sc_core.round_width(max(tables.switch("pmos", corner).r_w(vdd) / r_charge, SMALL))
 
     n, p = kit.NMOS, kit.PMOS
     rows = [

@@ -13,8 +13,8 @@ PAIR_FINGERS = 8        # four units of two fingers for the common-centroid pair
 SEED = 7
 TRIALS = 150
 PM_MARGIN = 8.0          # predicted phase margin kept above the budget by this much
-# The model's reset margin runs 15 to 30 deg below the loop bench's (the
-# cascode compensation's zero is not in it), so that loop gets its own floor.
+# The model cannot see the reset loop's gain margin and the lead-lag of its switch only roughly,
+# so that loop keeps a floor of its own.
 RESET_PM_FLOOR = 45.0
 COMPARATOR_INPUT = {"w": 4e-6, "l": 0.5e-6}   # estimate until the comparator is sized
 # In reset (beta = 1) this share of the pair's current is steered into the cascodes' sources,

@@ -126,8 +126,8 @@ def switches(spec, tables, caps, budget, limits_bandwidth_hz, corner="ss_cold"):
     devices = []
     table = {}
     for name, (first, second, node, role) in SWITCHES.items():
-        width = _round_width(r_w[node] / budget_r[name])
-        width_p = _round_width(width * ratio) if node == "vcm" else width
+        width = round_width(r_w[node] / budget_r[name])
+        width_p = round_width(width * ratio) if node == "vcm" else width
         table[name] = {"w": width, "w_p": width_p, "l": kit.LMIN, "node": node, "role": role,
                        "r_budget": budget_r[name], "r_predicted": r_w[node] / width}
         for model, w, gate, bulk, suffix in ((kit.NMOS, width, name, "vss", "N"),
@@ -151,7 +151,7 @@ def capacitor_devices(caps):
              "plus": plus, "minus": minus} for name, (plus, minus) in CAPACITORS.items()]
 
 
-def _round_width(width, step=0.1e-6):
+def round_width(width, step=0.1e-6):
     return max(kit.WMIN * 2, math.ceil(width / step - 1e-9) * step)
 
 
