@@ -149,10 +149,9 @@ def settle(record, text, folder, corners):
     sc_core = folder / "sc_core.spice"
     sc_core.write_text(netlist.subcircuit("sc_core", record["blocks"]["sc_core"]))
     jobs = []
-    body = step.deck(record).splitlines()
     for corner in corners:
-        lines = sim.header(body[0], corner) + [f".include {path}" for path in (ota, sc_core)] + body[1:]
-        jobs.append(sim.Job(sim.prepare(folder / corner.name, lines, "run.sp"), ("step_bench_done",)))
+        deck = sim.corner_deck(step.deck(record), corner, (ota, sc_core))
+        jobs.append(sim.Job(sim.prepare(folder / corner.name, deck, "run.sp"), ("step_bench_done",)))
     sim.run_many(jobs, 5)
     return {corner.name: step.figures(*step.read(Path(job.deck).parent, log="run.log"))
             for corner, job in zip(corners, jobs)}

@@ -137,9 +137,8 @@ def shifts(tmp_path_factory):
     folder = tmp_path_factory.mktemp("inject")
     jobs = []
     for corner in [*corners, low]:
-        body = inject.deck(record).splitlines()
-        lines = sim.header(body[0], corner) + [f".include {path}" for path in NETLISTS] + body[1:]
-        jobs.append(sim.Job(sim.prepare(folder / corner.name, lines, "inject.sp"), inject.NAMES))
+        deck = sim.corner_deck(inject.deck(record), corner, NETLISTS)
+        jobs.append(sim.Job(sim.prepare(folder / corner.name, deck, "inject.sp"), inject.NAMES))
     results = sim.run_many(jobs, workers=2)
     return {corner.name: inject.shift([values[name] for name in inject.NAMES], 0.2)
             for corner, values in zip([*corners, low], results)}

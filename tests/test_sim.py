@@ -80,6 +80,15 @@ def test_header_without_mismatch_loads_plain_sections():
     assert not any("seed" in line or "mismatch" in line for line in lines)
 
 
+def test_corner_deck_puts_the_includes_between_header_and_body(tmp_path, monkeypatch):
+    monkeypatch.chdir(tmp_path)
+    text = sim.corner_deck("* bench title\nvsup vdd 0 {vdd}\n.end\n", SS_COLD, ["ota.spice", tmp_path / "sc.spice"])
+    assert text.splitlines() == [*sim.header("* bench title", SS_COLD),
+                                 f".include {tmp_path / 'ota.spice'}", f".include {tmp_path / 'sc.spice'}",
+                                 "vsup vdd 0 {vdd}", ".end"]
+    assert text.endswith(".end\n")
+
+
 def test_control_block_uses_one_thread_and_quits():
     lines = sim.control(["op"])
     assert lines[:2] == [".control", "set num_threads=1"]

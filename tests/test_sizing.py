@@ -391,9 +391,8 @@ STEP_V = 0.2     # the full-scale transfer moves vres by vr
 def settled(record, limits, tmp_path_factory):
     """Step bench at tt on the schematic."""
     corner = next(c for c in limits.corners if c.name == "tt")
-    body = step.deck(record).splitlines()
-    lines = sim.header(body[0], corner) + [f".include {path.resolve()}" for path in (OTA_NETLIST, SC_NETLIST)]
-    deck = sim.prepare(tmp_path_factory.mktemp("step"), lines + body[1:], "run.sp")
+    deck = sim.prepare(tmp_path_factory.mktemp("step"), sim.corner_deck(step.deck(record), corner,
+                                                                        (OTA_NETLIST, SC_NETLIST)), "run.sp")
     sim.run_many([sim.Job(deck, ("step_bench_done",))], 1)
     return step.figures(*step.read(deck.parent, log="run.log"))
 

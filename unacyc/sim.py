@@ -59,6 +59,13 @@ def header(title, corner, mismatch_seed=None, params=None):
     return lines
 
 
+def corner_deck(text, corner, netlists):
+    """A bench's deck for one corner: its title, the corner's header, an .include of each netlist, then the rest."""
+    body = text.splitlines()
+    lines = header(body[0], corner) + [f".include {Path(path).resolve()}" for path in netlists] + body[1:]
+    return "\n".join(lines) + "\n"
+
+
 def control(lines):
     """Control block with one solver thread, ending in quit.
 

@@ -267,7 +267,6 @@ def run_deck(record, text, netlists, done, expected, corners, folder, workers, b
     if not corners:
         raise StressError("no corner to run")
 
-    body = text.splitlines()
     devices = deck_devices(text, record)
     names = {device["name"].split(".")[0] for device in devices}
     absent = [name for name in expected if name not in names]
@@ -278,8 +277,8 @@ def run_deck(record, text, netlists, done, expected, corners, folder, workers, b
 
     jobs = []
     for corner in corners:
-        lines = sim.header(body[0], corner) + [f".include {path}" for path in netlists] + body[1:]
-        deck = sim.prepare(Path(folder) / corner.name, with_wrdata("\n".join(lines), devices), "run.sp")
+        deck = sim.prepare(Path(folder) / corner.name, with_wrdata(sim.corner_deck(text, corner, netlists), devices),
+                           "run.sp")
         jobs.append(sim.Job(deck, (done,), OUTPUT, ("time", *vectors)))
     results = sim.run_many(jobs, workers)
     return {corner.name: check(values["time"], {node: values[f"v({node})"] for node in nodes},

@@ -107,11 +107,7 @@ def deck(record, output=OUTPUT):
 
 def corner_deck(record, corner, subcircuits):
     """The loop bench for one corner on given netlists of ota and sc_core (schematic or extracted)."""
-    body = deck(record).splitlines()
-    lines = sim.header(body[0], corner)
-    lines += [f".include {Path(path).resolve()}" for path in subcircuits]
-    lines += body[1:]
-    return "\n".join(lines) + "\n"
+    return sim.corner_deck(deck(record), corner, subcircuits)
 
 
 def run_corners(record, subcircuits, folder, corners, workers=2):
