@@ -220,6 +220,24 @@ def test_record_of_other_inputs_is_refused(steps, tmp_path, capsys, verb, stale)
     assert steps == []
 
 
+# every verb that reads the sizing record, and the folder that it rewrites
+RECORD_VERBS = {"netlist": "netlist", "layout": "gds", "op": "op", "parasitics": "parasitics", "inject": "inject",
+                "step": "step", "track": "track", "stress": "stress"}
+
+
+@pytest.mark.parametrize("verb", RECORD_VERBS)
+def test_refused_step_leaves_the_earlier_folder(steps, tmp_path, capsys, verb):
+    built(tmp_path)
+    folder = tmp_path / RECORD_VERBS[verb]
+    folder.mkdir(exist_ok=True)
+    (folder / "report.txt").write_text("earlier run\n")
+    before = {path.name: path.read_bytes() for path in folder.iterdir()}
+    assert cli.main([verb, "--out", str(tmp_path), "--spec", str(CASES / "spec_fast.toml")]) == 1
+    assert "sized from another spec file" in capsys.readouterr().err
+    assert {path.name: path.read_bytes() for path in folder.iterdir()} == before
+    assert steps == []
+
+
 def test_garbled_record_is_refused(steps, tmp_path, capsys):
     (tmp_path / "sizing").mkdir()
     (tmp_path / "sizing" / "record.json").write_text("{\"hashes\": ")
@@ -274,3 +292,70 @@ def test_check_covers_every_drawn_cell_with_groups(tmp_path, monkeypatch):
     assert cli.main(["check", "--out", str(tmp_path)]) == 0
     assert asked == [[name for name in cli.layout_check.GROUPS if name in cli.layout.WRITERS]]
     assert "ota" in asked[0]
+
+
+# BENCH VERBS
+def fake_bench(monkeypatch, tmp_path, verb):
+    """Two corners whose runs have nothing to do: the bench's reading decides."""
+    corners = [Corner("tt", "tt", 1.2, 27), Corner("ss_cold", "ss", 1.08, -40, "wcs")]
+    folder = tmp_path / verb
+    jobs = []
+    for corner in corners:
+        run = folder / "runs" / corner.name
+        run.mkdir(parents=True)
+        (run / "run.sp").write_text("* bench\n")
+        jobs.append(cli.Job(run / "run.sp"))
+    record = {"levels": {"vrefn": 0.4, "vrefp": 0.8},
+              "blocks": {"bootstrap_switch": {"predicted": {corner.name: {"bandwidth_hz": 120e6,
+                                                                          "bandwidth_half_cb_hz": 90e6}
+                                                            for corner in corners}}}}
+    monkeypatch.setattr(cli, "_bench_runs", lambda *args, **kwargs: (record, corners, jobs, folder))
+    monkeypatch.setattr(cli, "run_many", lambda jobs, workers: [{} for _ in jobs])
+    monkeypatch.chdir(ROOT)
+    return folder
+
+
+def test_step_fails_when_a_corner_is_not_measured(tmp_path, monkeypatch, capsys):
+    folder = fake_bench(monkeypatch, tmp_path, "step")
+    settled = {"settle_ns": 38.0, "slowest_case": "positive", "settle_positive_ns": 38.0, "settle_negative_ns": 37.0,
+               "settle_doubling_ns": 36.0, "hold_error_pct": 0.05, "droop_mv": 0.5, "reset_memory_mv": 0.05}
+
+    def read(run, log):
+        if run.name == "ss_cold":
+            raise cli.step.MeasureError("no line 'step_bench_done = value'")
+        return {}, {}
+    monkeypatch.setattr(cli.step, "read", read)
+    monkeypatch.setattr(cli.step, "figures", lambda columns, marks: settled)
+    assert cli.main(["step", "--out", str(tmp_path)]) == 1
+    assert "not measured at ss_cold" in capsys.readouterr().err
+    report = (folder / "report.txt").read_text()
+    assert "tt       slowest  38.00" in report and "ss_cold  not measured: no line" in report
+
+
+def test_track_fails_when_a_corner_is_not_measured(tmp_path, monkeypatch, capsys):
+    folder = fake_bench(monkeypatch, tmp_path, "track")
+    bandwidths = {"bandwidth_mhz": 110.0, "lowest_level_v": 0.8,
+                  **{f"bandwidth_{index}_mhz": 110.0 + index for index in range(cli.track.LEVELS)}}
+
+    def read(run):
+        if run.name == "tt":
+            raise cli.track.MeasureError("vector v(u1_3) is not in track_v.txt")
+        return {}, {}
+    monkeypatch.setattr(cli.track, "pump_deck", lambda record: "* pump\n.end\n")
+    monkeypatch.setattr(cli.track, "read", read)
+    monkeypatch.setattr(cli.track, "figures", lambda columns, values: bandwidths)
+    monkeypatch.setattr(cli.track, "pump_current", lambda run: 0.3e-6)
+    assert cli.main(["track", "--out", str(tmp_path)]) == 1
+    assert "not measured at tt" in capsys.readouterr().err
+    report = (folder / "report.txt").read_text()
+    assert "tt       not measured: vector v(u1_3)" in report and "ss_cold  lowest   110.0" in report
+
+
+def test_step_passes_when_every_corner_is_measured(tmp_path, monkeypatch):
+    folder = fake_bench(monkeypatch, tmp_path, "step")
+    settled = {"settle_ns": 38.0, "slowest_case": "positive", "settle_positive_ns": 38.0, "settle_negative_ns": 37.0,
+               "settle_doubling_ns": 36.0, "hold_error_pct": 0.05, "droop_mv": 0.5, "reset_memory_mv": 0.05}
+    monkeypatch.setattr(cli.step, "read", lambda run, log: ({}, {}))
+    monkeypatch.setattr(cli.step, "figures", lambda columns, marks: settled)
+    assert cli.main(["step", "--out", str(tmp_path)]) == 0
+    assert "not measured" not in (folder / "report.txt").read_text()

@@ -12,8 +12,7 @@ from . import benches, layout, netlist, offsets, paper, sizing, stress, tables
 from . import spec as specification
 from .benches import inject, ota_op, step, track, vg_node
 from .layout import check as layout_check
-from .sim import Job, SimError, prepare, run_many
-from .sim import header as sim_header
+from .sim import Job, SimError, corner_deck, prepare, run_many
 
 DONE = ".done"
 
@@ -112,8 +111,8 @@ def run_size(args, spec):
 
 
 def run_netlist(args, spec):
-    _clear(args, "netlist")
     path, _ = _record(args, "netlist")
+    _clear(args, "netlist")
     folder = args.out / "netlist"
     written = netlist.write_all(path, folder) + benches.write_decks(path, folder)
     _finished(folder, str(path))
@@ -121,8 +120,8 @@ def run_netlist(args, spec):
 
 
 def run_layout(args, spec):
-    _clear(args, "layout")
     path, _ = _record(args, "layout")
+    _clear(args, "layout")
     folder = args.out / "gds"
     layout.build_all(path, folder)
     _finished(folder, str(path))
@@ -130,11 +129,11 @@ def run_layout(args, spec):
 
 
 def run_op(args, spec):
-    _clear(args, "op")
     path, record = _record(args, "op")
     ota_file = args.out / "netlist" / "ota.spice"
     if not ota_file.is_file():
         raise StepError(f"{ota_file} is missing; run `unacyc netlist` first")
+    _clear(args, "op")
     folder = args.out / "op"
     try:
         figures = ota_op.run_corners(record, ota_file, folder / "runs", specification.corners(args.limits),
@@ -237,64 +236,71 @@ def run_step(args, spec):
     except SimError as error:
         raise StepError(str(error)) from None
     lines = [f"settling of the integrator on {args.netlists}, ns to 0.1 % from the start of phase 2"]
+    failed = []
     for corner, job in zip(corners, jobs):
         run = Path(job.deck).parent
         try:
             figures = step.figures(*step.read(run, log="run.log"))
         except step.MeasureError as error:
             lines.append(f"{corner.name:8s} not measured: {error}")
+            failed.append(corner.name)
             continue
         lines.append(f"{corner.name:8s} slowest {figures['settle_ns']:6.2f} ({figures['slowest_case']})  "
                      + "  ".join(f"{name} {figures[f'settle_{name}_ns']:6.2f}"
                                  for name in ("positive", "negative", "doubling"))
                      + f"  hold error {figures['hold_error_pct']:.3f} %  droop {figures['droop_mv']:.3f} mV"
                      + f"  reset memory {figures['reset_memory_mv']:.3f} mV")
-    text = "\n".join(lines) + "\n"
-    (folder / "report.txt").write_text(text)
-    print(text, end="")
-    _wrote("step", [folder / "report.txt"])
+    _report("step", folder, lines, failed)
 
 
 def run_track(args, spec):
-    record, corners, jobs, folder = _bench_runs(args, spec, "track", track, ("track_bench_done",), False,
-                                                ("sc_core", "bootstrap_switch"))
+    cells = ("sc_core", "bootstrap_switch")
+    record, corners, jobs, folder = _bench_runs(args, spec, "track", track, ("track_bench_done",), False, cells)
+    netlists = [args.netlists / f"{name}.spice" for name in cells]
     pump = []
-    for corner, job in zip(corners, jobs):
-        body = track.pump_deck(record).splitlines()
-        includes = [line for line in Path(job.deck).read_text().splitlines() if line.startswith(".include")]
-        lines = sim_header(body[0], corner) + includes + body[1:]
-        pump.append(Job(prepare(folder / "runs" / f"{corner.name}_pump", lines, "run.sp"), ("pump_bench_done",)))
+    for corner in corners:
+        deck = corner_deck(track.pump_deck(record), corner, netlists)
+        pump.append(Job(prepare(folder / "runs" / f"{corner.name}_pump", deck, "run.sp"), ("pump_bench_done",)))
     try:
         run_many(jobs + pump, args.workers)
     except SimError as error:
         raise StepError(str(error)) from None
     lines = [f"track bandwidth of T/H1 into C1 on {args.netlists}, MHz at each input level "
              f"({', '.join(f'{level:.3f}' for level in track.levels(record))} V)"]
+    failed = []
     for corner, job, pump_job in zip(corners, jobs, pump):
         try:
             figures = track.figures(*track.read(Path(job.deck).parent))
             current = track.pump_current(Path(pump_job.deck).parent)
         except track.MeasureError as error:
             lines.append(f"{corner.name:8s} not measured: {error}")
+            failed.append(corner.name)
             continue
         predicted = record["blocks"]["bootstrap_switch"]["predicted"][corner.name]
         lines.append(f"{corner.name:8s} lowest {figures['bandwidth_mhz']:7.1f} at {figures['lowest_level_v']:.3f} V  "
                      + " ".join(f"{figures[f'bandwidth_{index}_mhz']:.0f}" for index in range(track.LEVELS))
                      + f"  predicted {predicted['bandwidth_hz'] / 1e6:.1f}, with Cb halved "
                      + f"{predicted['bandwidth_half_cb_hz'] / 1e6:.1f}  pump {current * 1e6:.3f} uA")
+    _report("track", folder, lines, failed)
+
+
+def _report(verb, folder, lines, failed):
+    """Write a bench's report, then fail the verb when a corner was not measured."""
     text = "\n".join(lines) + "\n"
     (folder / "report.txt").write_text(text)
     print(text, end="")
-    _wrote("track", [folder / "report.txt"])
+    _wrote(verb, [folder / "report.txt"])
+    if failed:
+        raise StepError(f"not measured at {', '.join(failed)}, see {folder / 'report.txt'}")
 
 
 def run_stress(args, spec):
-    _clear(args, "stress")
     _, record = _record(args, "stress")
     netlists = {name: args.netlists / f"{name}.spice" for name in ("ota", "sc_core", "bootstrap_switch")}
     for path in netlists.values():
         if not path.is_file():
             raise StepError(f"{path} is missing")
+    _clear(args, "stress")
     folder = args.out / "stress"
     corners = specification.corners(args.limits)
     try:
@@ -315,10 +321,10 @@ def run_stress(args, spec):
 
 
 def run_parasitics(args, spec):
-    _clear(args, "parasitics")
     _, record = _record(args, "parasitics")
     if not args.netlist.is_file():
         raise StepError(f"{args.netlist} is missing")
+    _clear(args, "parasitics")
     corners = {corner.name: corner for corner in specification.corners(args.limits)}
     folder = args.out / "parasitics"
     lines = [f"virtual ground of sc_core from {args.netlist}"]
@@ -350,21 +356,20 @@ def run_parasitics(args, spec):
 
 def _bench_runs(args, spec, verb, bench, names, low_supply, cells=("ota", "sc_core")):
     """The deck of a bench on the netlists of its cells in a folder, at every corner."""
-    _clear(args, verb)
     _, record = _record(args, verb)
     netlists = [args.netlists / f"{name}.spice" for name in cells]
     for path in netlists:
         if not path.is_file():
             raise StepError(f"{path} is missing")
+    _clear(args, verb)
     corners = specification.corners(args.limits)
     if low_supply:
         corners.append(dataclasses.replace(corners[0], name=f"{corners[0].name}_vdd_min", vdd=spec.vdd_min))
     folder = args.out / verb
     jobs = []
     for corner in corners:
-        body = bench.deck(record).splitlines()
-        lines = sim_header(body[0], corner) + [f".include {path.resolve()}" for path in netlists] + body[1:]
-        jobs.append(Job(prepare(folder / "runs" / corner.name, lines, "run.sp"), names))
+        deck = corner_deck(bench.deck(record), corner, netlists)
+        jobs.append(Job(prepare(folder / "runs" / corner.name, deck, "run.sp"), names))
     return record, corners, jobs, folder
 
 
