@@ -96,18 +96,33 @@ def test_shift_needs_two_doublings_in_range(residues):
         inject.shift(residues, 0.2)
 
 
-def post(folder, text):
+def post(folder, text, vr="0.2"):
     (folder / "run.log").write_text(text)
-    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_VR"}
+    env["SIGNOFF_DIR"] = str(folder)
+    if vr is not None:
+        env["SIGNOFF_VR"] = vr
     return subprocess.run([sys.executable, "-m", "unacyc.benches.inject"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
 
 
-def test_post_script_prints_the_shift(tmp_path):
+def doubled_residues():
     values = [5e-3 * 2 ** k + 0.4e-3 * (2 ** k - 1) for k in range(6)]
-    completed = post(tmp_path, "".join(f"residue_{k + 1} = {value:.9e}\n" for k, value in enumerate(values)))
+    return "".join(f"residue_{k + 1} = {value:.9e}\n" for k, value in enumerate(values))
+
+
+def test_post_script_prints_the_shift(tmp_path):
+    completed = post(tmp_path, doubled_residues())
     assert completed.returncode == 0, completed.stderr
     assert "injection_shift_mv = 0.4000" in completed.stdout and "doubling_gain = 2.00000" in completed.stdout
+
+
+@pytest.mark.parametrize("vr, message", [(None, "SIGNOFF_VR is not set"), ("0.2V", "not a residue reference"),
+                                         ("0", "not a residue reference"), ("nan", "not a residue reference")])
+def test_post_script_fails_without_the_residue_reference(tmp_path, vr, message):
+    completed = post(tmp_path, doubled_residues(), vr)
+    assert completed.returncode != 0 and message in completed.stderr
+    assert "injection_shift_mv" not in completed.stdout
 
 
 @pytest.mark.parametrize("text", ["residue_1 = 1e-3\nresidue_2 = 2e-3\n", "residue_1 = x\n", ""])
@@ -117,7 +132,7 @@ def test_post_script_fails_without_six_residues(tmp_path, text):
 
 
 def test_post_script_fails_without_a_log(tmp_path):
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VR="0.2")
     completed = subprocess.run([sys.executable, "-m", "unacyc.benches.inject"], cwd=ROOT, env=env,
                                capture_output=True, text=True, timeout=60)
     assert completed.returncode != 0 and "file not found" in completed.stderr

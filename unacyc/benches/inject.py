@@ -41,6 +41,7 @@ def deck(record):
     nodes = {"vg": "vg", "vres": "vres", "u1": "u1", "vss": "0"}
     amplifier = {"inp": "vcm", "inn": "vg", "out": "vres", "vss": "0"}
     lines = ["* residues of a conversion with D = 0: the doubling's gain and its shift from injection and offset",
+             ".option klu",
              "vsup vdd 0 {vdd}"]
     lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn")]
     lines += [instance("xota", "ota", ota, amplifier),
@@ -100,10 +101,21 @@ def read(path):
     return [values[name] for name in NAMES]
 
 
+def reference():
+    """The residue reference in V from SIGNOFF_VR, which the bench's corner must set."""
+    text = os.environ.get("SIGNOFF_VR")
+    if text is None:
+        raise MeasureError("SIGNOFF_VR is not set; it gives the residue reference in V")
+    value = sim.finite_number(text)
+    if value is None or value <= 0:
+        raise MeasureError(f"SIGNOFF_VR is {text!r}, not a residue reference in V")
+    return value
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    limit = float(os.environ.get("SIGNOFF_VR", "0.2"))
     try:
+        limit = reference()
         residues = read(folder / "run.log")
         offset, gain, deviation = shift(residues, limit)
     except MeasureError as error:
