@@ -603,6 +603,59 @@ def test_ota_nmos_bulk_is_substrate():
         ota.build(part)
 
 
+@pytest.mark.parametrize("key, value", [("devices", "M1"), ("ports", ["inp", 2]), ("capacitors", {"CC": {}})])
+def test_ota_garbled_record(key, value):
+    part = example_ota()
+    part[key] = value
+    with pytest.raises(ValueError, match=f"blocks.ota.{key} is not a list"):
+        ota.build(part)
+
+
+@pytest.mark.parametrize("key", ["w", "plus", "minus"])
+def test_ota_capacitor_missing_key(key):
+    part = example_ota()
+    del part["capacitors"][0][key]
+    with pytest.raises(ValueError, match=f"CC has no {key}"):
+        ota.build(part)
+
+
+def test_ota_duplicate_names():
+    part = example_ota()
+    part["capacitors"][0]["name"] = part["devices"][0]["name"]
+    with pytest.raises(ValueError, match="ota has duplicate device names"):
+        ota.build(part)
+
+
+# ROWS OF UNMATCHED DEVICES
+
+def row_device(name, nf):
+    return {"name": name, "nf": nf, "l": 0.5e-6}
+
+
+def test_pack_rows_widest_first_within_the_limit():
+    records = [row_device("MA", 2), row_device("MB", 8), row_device("MC", 4), row_device("MD", 8)]
+    width = {record["name"]: cell.estimated_width(record) for record in records}
+    # room for both 8-finger devices in one row, and not for a third device beside them
+    limit = width["MB"] + placer.DEVICE_GAP + width["MD"]
+    rows = cell.pack_rows(records, limit)
+    assert [[device["name"] for device in row] for row in rows] == [["MB", "MD"], ["MA", "MC"]]
+    for row in rows:
+        assert sum(width[device["name"]] for device in row) + placer.DEVICE_GAP * (len(row) - 1) <= limit
+
+
+def test_pack_rows_one_nanometre_short_splits_the_row():
+    records = [row_device("MB", 8), row_device("MD", 8)]
+    limit = 2 * cell.estimated_width(records[0]) + placer.DEVICE_GAP
+    assert len(cell.pack_rows(records, limit)) == 1
+    assert len(cell.pack_rows(records, limit - 1)) == 2
+
+
+def test_pack_rows_ignores_the_order_of_the_record():
+    records = [row_device("MA", 2), row_device("MB", 8), row_device("MC", 4), row_device("MD", 2)]
+    forward = cell.pack_rows(records, 20000)
+    assert cell.pack_rows(list(reversed(records)), 20000) == forward
+
+
 @pytest.mark.parametrize("record, message", [
     ({"ota": {}}, "no blocks"),
     ({"blocks": {"sc_core": {}}}, "no block ota"),

@@ -1,8 +1,7 @@
 import klayout.db as db
 
 from unacyc.layout import cell, devices, placer, tech
-from unacyc.layout.cell import BLOCK_GAP, Cell
-from unacyc.layout.ota import pack_rows
+from unacyc.layout.cell import BLOCK_GAP, Cell, pack_rows
 from unacyc.layout.tech import nm
 
 CELL = "bootstrap_switch"
@@ -11,23 +10,7 @@ SAMPLED = ("vin", "out")  # the sampled path
 
 
 def check_part(part):
-    for key in ("ports", "devices", "capacitors"):
-        if key not in part:
-            raise ValueError(f"sizing record: blocks.{CELL}.{key} is missing")
-        if not isinstance(part[key], list) or not all(isinstance(item, (str if key == "ports" else dict))
-                                                       for item in part[key]):
-            raise ValueError(f"sizing record: blocks.{CELL}.{key} is not a list of "
-                             f"{'names' if key == 'ports' else 'records'}")
-    cell.check_devices(CELL, part["devices"], SUBSTRATE)
-    for capacitor in part["capacitors"]:
-        for key in ("name", "model", "w", "l", "plus", "minus"):
-            if key not in capacitor:
-                raise ValueError(f"sizing record: {CELL} capacitor {capacitor.get('name', '?')} has no {key}")
-        if capacitor["model"] != tech.MIM_MODEL:
-            raise ValueError(f"sizing record: {CELL} capacitor {capacitor['name']} is not a {tech.MIM_MODEL}")
-    names = [item["name"] for item in part["devices"] + part["capacitors"]]
-    if len(set(names)) != len(names):
-        raise ValueError(f"sizing record: {CELL} has duplicate device names")
+    cell.check_part(CELL, part, SUBSTRATE)
     missing = [port for port in SAMPLED if port not in part["ports"]]
     if missing:
         raise ValueError(f"sizing record: blocks.{CELL}.ports has no {', '.join(missing)}")

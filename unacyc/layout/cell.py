@@ -2,10 +2,11 @@ from pathlib import Path
 
 import klayout.db as db
 
-from unacyc.layout import devices, router, tech
+from unacyc.layout import devices, placer, router, tech
 from unacyc.layout.tech import snap_down, snap_up
 
 BLOCK_GAP = 3 * tech.PITCH
+ROW_LIMIT = 36000        # widest row of unmatched devices, nm
 PORT_GAP = 3 * tech.PITCH
 ROUTE_MARGIN = 3 * tech.PITCH  # routing area past the blocks and the ports
 
@@ -278,3 +279,48 @@ def check_devices(block, devices, substrate):
             raise ValueError(f"sizing record: {block} device {device['name']} has unknown model {device['model']}")
         if device["model"] == tech.NMOS and device["b"] != substrate:
             raise ValueError(f"sizing record: NMOS {device['name']} has bulk {device['b']}, only {substrate} is drawn")
+
+
+def check_part(block, part, substrate, capacitor_keys=("name", "model", "w", "l", "plus", "minus")):
+    """A block's part of the sizing record: lists of ports, devices and capacitors, every key that
+    the drawing reads, MIM capacitors and no name twice."""
+    for key in ("ports", "devices", "capacitors"):
+        if key not in part:
+            raise ValueError(f"sizing record: blocks.{block}.{key} is missing")
+        if not isinstance(part[key], list) or not all(isinstance(item, (str if key == "ports" else dict))
+                                                       for item in part[key]):
+            raise ValueError(f"sizing record: blocks.{block}.{key} is not a list of "
+                             f"{'names' if key == 'ports' else 'records'}")
+    check_devices(block, part["devices"], substrate)
+    for capacitor in part["capacitors"]:
+        for key in capacitor_keys:
+            if key not in capacitor:
+                raise ValueError(f"sizing record: {block} capacitor {capacitor.get('name', '?')} has no {key}")
+        if capacitor["model"] != tech.MIM_MODEL:
+            raise ValueError(f"sizing record: {block} capacitor {capacitor['name']} is not a {tech.MIM_MODEL}")
+    names = [item["name"] for item in part["devices"] + part["capacitors"]]
+    if len(set(names)) != len(names):
+        raise ValueError(f"sizing record: {block} has duplicate device names")
+    return part
+
+
+# ROWS OF UNMATCHED DEVICES
+def estimated_width(device):
+    return int(device["nf"]) * devices.finger_pitch(tech.nm(device["l"])) + 2 * tech.ACT_EXT
+
+
+def pack_rows(records, limit=ROW_LIMIT):
+    """Greedy rows of devices no wider than limit, widest devices first."""
+    rows = []
+    for device in sorted(records, key=lambda d: (-estimated_width(d), d["name"])):
+        width = estimated_width(device)
+        for row in rows:
+            if row["width"] + placer.DEVICE_GAP + width <= limit:
+                row["devices"].append(device)
+                row["width"] += placer.DEVICE_GAP + width
+                break
+        else:
+            rows.append({"devices": [device], "width": width})
+    for row in rows:
+        row["devices"].sort(key=lambda d: d["name"])
+    return [row["devices"] for row in rows]

@@ -1,52 +1,16 @@
 import klayout.db as db
 
-from unacyc.layout import cell, devices, placer, tech
-from unacyc.layout.cell import Cell
+from unacyc.layout import devices, placer, tech
+from unacyc.layout.cell import Cell, check_part, pack_rows
 from unacyc.layout.tech import nm
 
 CELL = "ota"
 SUBSTRATE = "vss"
-ROW_LIMIT = 36000        # widest row of unmatched devices, nm
-
-
-def check_part(part):
-    for key in ("ports", "devices", "capacitors"):
-        if key not in part:
-            raise ValueError(f"sizing record: blocks.ota.{key} is missing")
-    names = [item["name"] for item in part["devices"] + part["capacitors"]]
-    if len(set(names)) != len(names):
-        raise ValueError("sizing record: ota has duplicate device names")
-    cell.check_devices("ota", part["devices"], SUBSTRATE)
-    for capacitor in part["capacitors"]:
-        if capacitor.get("model") != tech.MIM_MODEL:
-            raise ValueError(f"sizing record: ota capacitor {capacitor.get('name', '?')} is not a {tech.MIM_MODEL}")
-    return part
-
-
-def estimated_width(device):
-    return int(device["nf"]) * devices.finger_pitch(nm(device["l"])) + 2 * tech.ACT_EXT
-
-
-def pack_rows(records, limit=ROW_LIMIT):
-    """Greedy rows of devices no wider than limit, widest devices first."""
-    rows = []
-    for device in sorted(records, key=lambda d: (-estimated_width(d), d["name"])):
-        width = estimated_width(device)
-        for row in rows:
-            if row["width"] + placer.DEVICE_GAP + width <= limit:
-                row["devices"].append(device)
-                row["width"] += placer.DEVICE_GAP + width
-                break
-        else:
-            rows.append({"devices": [device], "width": width})
-    for row in rows:
-        row["devices"].sort(key=lambda d: d["name"])
-    return [row["devices"] for row in rows]
 
 
 def build(part, layout=None):
     """Draws the OTA of its part of the sizing record. Returns (layout, top block, information about the drawing)."""
-    check_part(part)
+    check_part(CELL, part, SUBSTRATE)
     cell = Cell(layout or db.Layout(), CELL)
     layout = cell.layout
     pitch = cell.pitch

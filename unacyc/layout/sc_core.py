@@ -28,23 +28,7 @@ def pattern():
 # RECORD
 
 def check_part(part):
-    for key in ("ports", "devices", "capacitors"):
-        if key not in part:
-            raise ValueError(f"sizing record: blocks.sc_core.{key} is missing")
-        if not isinstance(part[key], list) or not all(isinstance(item, (str if key == "ports" else dict))
-                                                       for item in part[key]):
-            raise ValueError(f"sizing record: blocks.sc_core.{key} is not a list of "
-                             f"{'names' if key == 'ports' else 'records'}")
-    cell.check_devices("sc_core", part["devices"], SUBSTRATE)
-    for capacitor in part["capacitors"]:
-        for key in ("name", "model", "w", "l", "m", "plus", "minus"):
-            if key not in capacitor:
-                raise ValueError(f"sizing record: sc_core capacitor {capacitor.get('name', '?')} has no {key}")
-        if capacitor["model"] != tech.MIM_MODEL:
-            raise ValueError(f"sizing record: sc_core capacitor {capacitor['name']} is not a {tech.MIM_MODEL}")
-    names = [item["name"] for item in part["devices"] + part["capacitors"]]
-    if len(set(names)) != len(names):
-        raise ValueError("sizing record: sc_core has duplicate device names")
+    cell.check_part(CELL, part, SUBSTRATE, capacitor_keys=("name", "model", "w", "l", "m", "plus", "minus"))
     check_capacitors(part["capacitors"], pattern())
     return part
 
