@@ -1,15 +1,27 @@
-PYTHON ?= python3
+VENV = build/venv
 SIGNOFF ?= signoff
 SPEC ?= specs/rsd6_sg13g2.toml
 OUT ?= build
 WORKERS ?= 2
-JOBS ?= 2
+# nproc reads OMP_NUM_THREADS, which is 1 below
+JOBS ?= $(shell env -u OMP_NUM_THREADS -u OMP_THREAD_LIMIT nproc)
+
+# The venv of .ci/run holds scipy and optuna, which the system's python3 lacks.
+# Its bin goes first on PATH too, because the sign-off's post scripts call
+# python3 and its LVS calls netgen, which .ci/run links there.
+ifneq ($(wildcard $(VENV)/bin/python),)
+PYTHON ?= $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+else
+PYTHON ?= python3
+endif
 
 LIMITS = signoff/rsd_cell.limits.toml
 CONFIG = signoff/rsd_cell.toml
 UNACYC = $(PYTHON) -m unacyc
 TIMES = $(OUT)/times.txt
 VERDICT = $(OUT)/signoff.out
+REPORTS = $(OUT)/signoff/rsd_cell
 
 export PDK_ROOT ?= /opt/pdk
 export OMP_NUM_THREADS = 1
@@ -59,30 +71,35 @@ echo "$(1) $$seconds $$status" >> $(TIMES); \
 printf 'time %-8s %6d s\n' $(1) $$seconds; test $$status -eq 0
 endef
 
-# Only a last line of SIGNOFF PASS or SIGNOFF OPEN lets the run through.
+# Only a last line of SIGNOFF PASS or SIGNOFF OPEN lets the run through. The
+# reports of a build go beside it, so that two builds keep their own.
 define signoff_run
-$(SIGNOFF) run $(CONFIG) -D build=$(OUT) -j $(JOBS) 2>&1 | tee $(VERDICT); \
+$(SIGNOFF) run $(CONFIG) -D build=$(OUT) --out $(REPORTS) -j $(JOBS) 2>&1 | tee $(VERDICT); \
 status=$${PIPESTATUS[0]}; verdict=$$(tail -n 1 $(VERDICT)); \
 accepted='^SIGNOFF (PASS|OPEN)([ :]|$$)'; [[ $$status -eq 0 && $$verdict =~ $$accepted ]]
 endef
 
+# the time of each check from the sign-off's report.json; an unreadable report fails
+CHECK_TIMES = $(PYTHON) -m unacyc.times $(REPORTS)/report.json
+
 test:
 	@mkdir -p $(OUT) && rm -f $(VERDICT) && : > $(TIMES)
 	@$(call timed,build,$(MAKE) --no-print-directory build)
-	@$(call timed,pytest,$(PYTHON) -m pytest -q) || true
+	@$(call timed,pytest,$(PYTHON) -m pytest -q -n $(JOBS)) || true
 	@$(call timed,signoff,$(signoff_run)) || true
+	@$(CHECK_TIMES) || echo "checks 0 1" >> $(TIMES)
 	@while read part seconds status; do \
 	  printf 'time %-8s %6d s  %s\n' $$part $$seconds $$([ $$status = 0 ] && echo passed || echo failed); \
 	done < $(TIMES)
 	@! grep -q ' [1-9][0-9]*$$' $(TIMES)
 
 pytest:
-	$(PYTHON) -m pytest -q
+	$(PYTHON) -m pytest -q -n $(JOBS)
 
 signoff: build
-	@$(signoff_run)
+	@$(signoff_run); status=$$?; $(CHECK_TIMES) || status=1; exit $$status
 
 FORCE:
 
 clean:
-	rm -rf $(OUT)/tables $(OUT)/sizing $(OUT)/netlist $(OUT)/gds $(OUT)/op $(INPUTS) $(TIMES) $(VERDICT)
+	rm -rf $(OUT)/tables $(OUT)/sizing $(OUT)/netlist $(OUT)/gds $(OUT)/op $(REPORTS) $(INPUTS) $(TIMES) $(VERDICT)

@@ -55,3 +55,36 @@ def test_changed_spec_rebuilds_even_when_older(project):
     spec.write_text(spec.read_text().replace("clock_hz = 10e6", "clock_hz = 12e6"))
     age(spec)
     assert make() == ["size", "netlist", "layout", "check"]
+
+
+# COMMANDS OF THE TEST AND SIGN-OFF TARGETS
+def dry_run(folder, *args):
+    """The commands that make would run in folder with the project's Makefile, none of them run."""
+    result = subprocess.run(["make", "-n", "--no-print-directory", "-f", str(ROOT / "Makefile"), "-C", str(folder),
+                             *args], capture_output=True, text=True, timeout=60)
+    assert result.returncode == 0, result.stdout + result.stderr
+    return result.stdout
+
+
+def test_pytest_and_signoff_take_every_core(tmp_path):
+    cores = len(os.sched_getaffinity(0))
+    assert f"-m pytest -q -n {cores}\n" in dry_run(tmp_path, "pytest")
+    assert f" -j {cores} " in dry_run(ROOT, "signoff", f"OUT={tmp_path}", "SIGNOFF=signoff-stub")
+    assert "-m pytest -q -n 3\n" in dry_run(tmp_path, "pytest", "JOBS=3")
+
+
+def test_python_is_the_venv_when_there_is_one(tmp_path):
+    assert dry_run(tmp_path, "pytest").startswith("python3 -m pytest")
+    venv = tmp_path / "build" / "venv" / "bin"
+    venv.mkdir(parents=True)
+    (venv / "python").write_text("")
+    assert dry_run(tmp_path, "pytest").startswith("build/venv/bin/python -m pytest")
+    assert dry_run(tmp_path, "pytest", "PYTHON=python3.11").startswith("python3.11 -m pytest")
+
+
+def test_reports_stay_beside_their_build(tmp_path):
+    out = tmp_path / "other"
+    commands = dry_run(ROOT, "signoff", f"OUT={out}", "SIGNOFF=signoff-stub")
+    assert f"signoff-stub run signoff/rsd_cell.toml -D build={out} --out {out}/signoff/rsd_cell " in commands
+    assert f"tee {out}/signoff.out" in commands
+    assert f"-m unacyc.times {out}/signoff/rsd_cell/report.json" in commands
