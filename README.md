@@ -6,21 +6,23 @@ unacyc sizes, draws and characterises one cell of a cyclic redundant-signed-digi
 
 On a fresh machine, from the root of a clone:
 
-    bash .ci/run                              # installs what is missing, then runs make test
-    make test PYTHON=build/venv/bin/python    # later runs
+    bash .ci/run --setup    # installs what is missing into build/venv, then builds
+    make test               # the build, pytest and the sign-off
 
-`.ci/run` needs no standard input and works with an empty HOME. It prints the wall time of the install, the build, pytest and the sign-off, and then the open items of `signoff/pending`. It exits non-zero if the build or pytest fails, or if the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR.
+`bash .ci/run` with no argument installs and then runs `make test`, which is what CI does. `.ci/run` needs no standard input and works with an empty HOME, which it leaves as it was. It prints the wall time of the install, the build, pytest and the sign-off, the time of each sign-off check, and then the open items of `signoff/pending`. It exits non-zero if the build or pytest fails, if the sign-off ends in SIGNOFF FAIL or SIGNOFF ERROR, or if the sign-off's report cannot be read.
 
 | command | does |
 |---|---|
 | `make` or `make build` | tables, sizing record, netlists and GDS under `build/`, each rebuilt only when its inputs change |
-| `make test` | the build, pytest, then `signoff run signoff/rsd_cell.toml` whole, with the time of each part |
-| `make signoff` | the build if needed, then the sign-off alone |
-| `make pytest` | pytest alone |
+| `make test` | the build, pytest on every core, then `signoff run signoff/rsd_cell.toml` whole on every core, with the time of each part and of each sign-off check |
+| `make signoff` | the build if needed, then the sign-off alone and the time of each check |
+| `make pytest` | pytest alone, on every core |
 
-The Makefile takes `PYTHON` (default `python3`), `SPEC`, `OUT` (default `build`), `WORKERS` (simulator processes of the tables, default 2) and `JOBS` (cores given to the sign-off, default 2). It rebuilds when the content of the specification or the limits changes, not only their time, and `make signoff OUT=dir` signs off the build in `dir`.
+The Makefile takes `PYTHON`, `SPEC`, `OUT` (default `build`), `WORKERS` (simulator processes of the tables, default 2) and `JOBS` (cores given to pytest-xdist and to the sign-off, default every core that `nproc` counts). `PYTHON` is `build/venv/bin/python` once `.ci/run` has made the venv, and `python3` before. The venv's `bin` then also goes first on PATH for the sign-off, whose bench scripts call `python3` and whose LVS calls `netgen`. make rebuilds when the content of the specification or the limits changes, not only their time.
 
-After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `source build/venv/bin/activate`). `python3 -m unacyc` from the root of the clone is the same command. Every verb takes `--spec` (the specification), `--limits` (the limits file with the corners and the rows, default `signoff/rsd_cell.limits.toml`), `--out` (default `build`) and `--workers` (parallel simulator processes):
+`make signoff OUT=dir` signs off the build in `dir` (made from `SPEC`, so a build of another specification needs the same `SPEC` here) and keeps its reports apart from every other build's. The sign-off's output goes to `dir/signoff.out` and its reports (report.json and every tool's log) to `dir/signoff/rsd_cell/`, so two builds, such as `build` and `build_fast`, keep their own. `make test OUT=dir` reads its verdict and report.json from the same places, and `.ci/run` reads them from `build/signoff.out` and `build/signoff/rsd_cell/`. A sign-off run by hand writes to `build/signoff/rsd_cell/` unless it is given `--out`.
+
+After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `source build/venv/bin/activate`). `build/venv/bin/python -m unacyc` from the root of the clone is the same command. The system's `python3` lacks scipy and optuna, so it cannot run it. Every verb takes `--spec` (the specification), `--limits` (the limits file with the corners and the rows, default `signoff/rsd_cell.limits.toml`), `--out` (default `build`) and `--workers` (parallel simulator processes):
 
 | verb | writes |
 |---|---|
@@ -40,9 +42,33 @@ After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `sourc
 | `unacyc offsets` | `build/offsets/report.txt`, the behavioural Monte Carlo of the threshold-shift split (see `doc/behaviour.rst`) |
 | `unacyc paper` | nothing; recomputes the reference paper's kT/C, LSB and Table 2 and flags the entry that does not follow (see `doc/paper.rst`) |
 
-`python3 studies/compensation.py [OUT]`, with the venv's python after `make build`, runs the schematic loop bench on the sized OTA and on the compensation variants of `doc/ota.rst`, and the schematic step bench on the sized OTA and on a copy with CC doubled, and writes `OUT/report.txt` (default `build/study`).
+`build/venv/bin/python studies/compensation.py [OUT]`, after `make build`, runs the schematic loop bench on the sized OTA and on the compensation variants of `doc/ota.rst`, and the schematic step bench on the sized OTA and on a copy with CC doubled, and writes `OUT/report.txt` (default `build/study`).
 
-Every verb prints the files it wrote, and `tables` and `size` show their progress. A step first removes what it will rewrite and everything made from it, so a failed step leaves no older netlist or GDS behind. The netlist, layout and op steps refuse a sizing record made from another specification or limits file. A specification that cannot be met (kT/C above a tenth of an LSB, an input range outside the supply, a supply range that differs from the corners, no time left to settle) stops every verb with a message that names its keys. The specification holds the designer's inputs only; every limit is read from the limits file.
+Every verb prints the files it wrote, and `tables` and `size` show their progress. A step removes what it will rewrite and everything made from it before it starts, so a failed step leaves no older netlist or GDS behind. Every verb that reads the sizing record refuses a record made from another specification or limits file, and it does so before it removes anything, so the earlier netlists, GDS or reports stay as they were. `step` and `track` write a corner that could not be measured into their report with the reason and then exit non-zero, and `inject` and `stress` stop at the first such error. A specification that cannot be met (kT/C above a tenth of an LSB, an input range outside the supply, a supply range that differs from the corners, no time left to settle) stops every verb with a message that names its keys.
+
+## The specification
+
+The specification holds the designer's inputs and design choices, and no limit. `unacyc spec --spec FILE` checks a file and prints what follows from it. These are the keys that a designer changes:
+
+| key | default | what follows from it |
+|---|---|---|
+| `kit` | `ihp-sg13g2` | the models, rules and devices; the only kit known |
+| `adc.bits` | 6 | the LSB and the kT/C bound (a tenth of an LSB) |
+| `adc.fsr_vpp` | 0.4 | single-ended full-scale range in V; vrefp and vrefn at vcm ± FSR/2, the thresholds at vcm ± FSR/4, the output swing |
+| `adc.clock_hz` | 10e6 | the period, and with `duty` and the `timing` keys the settling window |
+| `adc.duty` | 0.5 | share of the period in phase 1 |
+| `supply.vdd_min`, `supply.vdd_max` | 1.08, 1.2 | must equal the lowest and highest supply of the limits file's corners |
+| `supply.vdd_nominal` | 1.2 | nominal supply |
+| `bias.vcm` | 0.6 | common mode and virtual-ground reference in V |
+| `bias.ibias_a` | 5e-6 | bias current into the cell, below the cell's current limit |
+| `timing.gap_s`, `timing.comparator_margin_s` | 1e-9, 8e-9 | non-overlap gap and the time kept before the comparators sample |
+| `budget.unit_cap_um`, `budget.units_per_cap` | 4.0, 4 | unit capacitor side and units in each of C1, C2 and C3 |
+| `budget.wiring_cap_f` | 20e-15 | wiring estimate on vres |
+| `budget.settle_fraction`, `budget.settle_share` | 1e-3, 0.75 | settling accuracy, and the share of the settling time left to linear settling |
+| `budget.loop_gain_margin_db`, `budget.phase_margin_margin_deg` | 6.0, 5.0 | margins that the sizing keeps above the loop_gain and phase_margin rows |
+| `budget.ota_offset_sigma`, `budget.comparator_offset_sigma`, `budget.injection_mean` | 1.5e-3, 1.2e-3, 1.0e-3 | the split of the threshold shift, from `unacyc offsets` |
+
+The sizing reads its limits (settling time, loop gain, phase margin, supply current, corners) from `--limits`, by default `signoff/rsd_cell.limits.toml`. The sign-off judges every build against that file, which belongs to the 6-bit, 400 mVpp, 10 MHz specification `specs/rsd6_sg13g2.toml` and is locked. Another specification (for example `tests/cases/spec_fast.toml`, twice the clock and 300 mVpp) sizes and builds with `make build SPEC=FILE OUT=dir`, but its sign-off (`make signoff SPEC=FILE OUT=dir`) is still judged against the limits of the 6-bit, 10 MHz cell.
 
 ## Sign-off
 
@@ -63,7 +89,7 @@ Simulations run with `PDK=ihp-sg13g2` and one thread each. The kit's `.spiceinit
 
 ## Python packages
 
-Python 3.11 with numpy, scipy, optuna, klayout and pytest, all from PyPI. `.ci/run` creates a venv in `build/venv` with `--system-site-packages`, so packages that the machine already has are reused, and installs the five packages with pip. unacyc itself is linked into the venv (a `.pth` file and an `unacyc` launcher), because an editable install would need the wheel package. Where wheel is present, `pip install -e .` gives the same command.
+Python 3.11 with numpy, scipy, optuna, klayout, pytest and pytest-xdist, all from PyPI. `.ci/run` creates a venv in `build/venv` with `--system-site-packages`, so packages that the machine already has are reused, and installs the six packages with pip. pip runs `rustc --version` for its user agent, and with an empty HOME rustup would then make a `.rustup` folder there, so `.ci/run` sets `RUSTUP_HOME` to `build/rustup`. unacyc itself is linked into the venv (a `.pth` file and an `unacyc` launcher), because an editable install would need the wheel package. Where wheel is present, `pip install -e .` gives the same command.
 
 ## Status
 
