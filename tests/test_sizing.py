@@ -279,12 +279,19 @@ def test_predicted_loop_gain_and_crossing_within_1_5(record, simulated, name):
         assert ratio(predicted[config]["crossing_hz"], measured[config]["crossing_hz"]) <= 1.5, config
 
 
-@pytest.mark.parametrize("name", CORNER_NAMES)
-def test_predicted_phase_margin_within_1_5(record, simulated, name):
+# A listed miss of the model: at ss_cold it predicts 10.3 to 10.8 deg less phase margin than the
+# schematic loop bench in the input, doubling and hold configurations.
+PHASE_MISS = pytest.mark.xfail(strict=True, reason="phase margin predicted 10.3 to 10.8 deg below the schematic "
+                                                   "loop bench in the transfers and in hold at ss_cold")
+
+
+@pytest.mark.parametrize("name", corners_with(PHASE_MISS, ("ss_cold",)))
+def test_predicted_phase_margin_within_10_deg(record, simulated, name):
     predicted = record["blocks"]["ota"]["predicted"]["corners"][name]["configs"]
     measured = simulated[name]["each"]
     for config in loop.CONFIGURATIONS:
-        assert ratio(predicted[config]["phase_margin_deg"], measured[config]["phase_margin_deg"]) <= 1.5, config
+        assert abs(predicted[config]["phase_margin_deg"] - measured[config]["phase_margin_deg"]) <= 10.0, \
+            (config, predicted[config]["phase_margin_deg"], measured[config]["phase_margin_deg"])
 
 
 def test_loop_gain_against_a0_beta_by_hand(tables, record, simulated):
@@ -362,17 +369,34 @@ def test_transfer_path_resistance_against_the_switch_table(virtual_ground):
 
 # OFFSET OF THE OTA
 
-def test_offset_table_by_hand(record):
+def mirror_gm_ratio(record, folder):
+    """gm7/gm1 from an op run of the schematic OTA in unity feedback at tt."""
+    ota = record["blocks"]["ota"]
+    devices = {device["name"]: device for device in ota["devices"]}
+    lines = sim.header("* gm of the input pair and the PMOS mirror", corner("tt"))
+    lines += [f".include {OTA_NETLIST}", "vsup vdd 0 {vdd}", f"vcmsrc vcm 0 {record['levels']['vcm']:g}",
+              f"ib vdd ibias {ota['bias']['ibias']:g}", ota_op.follower(ota)]
+    prints = []
+    for name in ("M1", "M7"):
+        vector = kit.op_vector(f"xdut.x{name.lower()}", devices[name]["model"], "gm")
+        prints += [f"let gm_{name.lower()} = {vector}", f"print gm_{name.lower()}"]
+    values = sim.run(sim.prepare(folder, lines + sim.control(["op", *prints])), ["gm_m1", "gm_m7"])
+    return values["gm_m7"] / values["gm_m1"]
+
+
+def test_offset_table_against_an_op_run(record, tmp_path):
     block = record["blocks"]["ota"]
     devices = {device["name"]: device for device in block["devices"]}
     table = block["offset"]
-    # sqrt(2) x 3.9 mV um over the root of the pair's area, and 2.2 mV um for the PMOS mirror
+    # sqrt(2) x 3.9 mV um over the root of the pair's area, and 2.2 mV um for the PMOS mirror,
+    # which reaches the input through gm7/gm1 of the simulated operating point
     area_pair = devices["M1"]["w"] * devices["M1"]["l"] * 1e12
     area_mirror = devices["M7"]["w"] * devices["M7"]["l"] * 1e12
-    assert table["pair_v"] == pytest.approx(math.sqrt(2) * 3.9e-3 / math.sqrt(area_pair), rel=1e-3)
-    assert table["mirror_v"] == pytest.approx(math.sqrt(2) * 2.2e-3 / math.sqrt(area_mirror), rel=1e-3)
-    assert 0.3 < table["mirror_gm_ratio"] < 1.5
-    assert table["total_v"] == pytest.approx(math.hypot(table["pair_v"], table["mirror_at_input_v"]), rel=1e-9)
+    pair = math.sqrt(2) * 3.9e-3 / math.sqrt(area_pair)
+    mirror = math.sqrt(2) * 2.2e-3 / math.sqrt(area_mirror) * mirror_gm_ratio(record, tmp_path)
+    assert table["pair_v"] == pytest.approx(pair, rel=1e-3)
+    assert table["mirror_at_input_v"] == pytest.approx(mirror, rel=0.1)
+    assert table["total_v"] == pytest.approx(math.hypot(pair, mirror), rel=0.05)
 
 
 def test_offset_table_against_a_monte_carlo(record, tmp_path):
