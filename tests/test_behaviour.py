@@ -1,6 +1,3 @@
-import math
-from dataclasses import replace
-
 import numpy as np
 import pytest
 
@@ -38,7 +35,7 @@ def test_code_needs_six_or_five_decisions():
         behaviour.code(np.zeros((1, 4)), BITS)
 
 
-# LINEARITY OF THE IDEAL CELL (DR-01)
+# LINEARITY OF THE IDEAL CELL
 
 def test_ideal_six_decisions_within_0_05_lsb():
     result = linearity_of(Cell())
@@ -49,7 +46,7 @@ def test_ideal_six_decisions_within_0_05_lsb():
 
 
 def test_five_decisions_keep_the_middle_code_two_lsb_wide():
-    # the failing case of DR-01: code 0 spans 12.5 mV, so the DNL is about 0.97 LSB
+    # without the sixth decision code 0 spans 12.5 mV, so the DNL is about 0.97 LSB
     result = linearity_of(Cell(), decisions=5)
     assert result["dnl_max"] == pytest.approx(0.97, abs=0.02)
     assert not behaviour.passes(result)
@@ -73,8 +70,8 @@ def test_offset_acts_as_a_threshold_shift_and_an_input_offset():
 
 
 @pytest.mark.xfail(strict=True, reason="a fixed 3.5 mV OTA offset shifts both thresholds by 3.5 mV, which costs "
-                                       "0.04 LSB of DNL in this model; the failing case of DR-05 is a spread of "
-                                       "3.5 mV sigma (see the yield test below)")
+                                       "0.04 LSB of DNL in this model; what fails is a spread of 3.5 mV sigma "
+                                       "(see the yield test below)")
 def test_fixed_offset_of_3_5_mv_fails():
     assert not behaviour.passes(linearity_of(Cell(vos=3.5e-3)))
 

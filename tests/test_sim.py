@@ -54,8 +54,8 @@ def test_garbled_version_raises(monkeypatch, stdout):
 
 
 def test_version_without_simulator_raises(monkeypatch):
-    monkeypatch.setattr(sim, "NGSPICE", "ngspice-nokit")
-    with pytest.raises(sim.SimError, match="ngspice-nokit not found"):
+    monkeypatch.setattr(sim, "NGSPICE", "ngspice-missing")
+    with pytest.raises(sim.SimError, match="ngspice-missing not found"):
         sim.version()
 
 
@@ -181,7 +181,7 @@ def test_non_zero_exit_raises(tmp_path, monkeypatch):
 
 def test_missing_simulator_raises(tmp_path, monkeypatch):
     deck = place("sim_good.sp", tmp_path)
-    monkeypatch.setattr(sim, "NGSPICE", "ngspice-nokit")
+    monkeypatch.setattr(sim, "NGSPICE", "ngspice-missing")
     with pytest.raises(sim.SimError, match="not found"):
         sim.run(deck, ["tau"])
 

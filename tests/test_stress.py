@@ -175,7 +175,7 @@ def test_broken_waveform_raises(broken, match):
 @pytest.mark.parametrize("changes, match", [
     ({"b": ""}, "no node on terminal b"),
     ({"s": "x9"}, "no waveform of node x9"),
-    ({"model": "nokit_nmos"}, "not an lv device"),
+    ({"model": "unknown_nmos"}, "not an lv device"),
 ])
 def test_device_without_a_node_raises(changes, match):
     with pytest.raises(stress.StressError, match=match):

@@ -122,7 +122,7 @@ def test_lookup_outside_the_table_raises(table):
     with pytest.raises(KeyError):
         mos.lookup("gain", 0.5e-6, 0.6, 0.3)
     with pytest.raises(KeyError):
-        table.mos("nokit_nmos", "tt")
+        table.mos("unknown_nmos", "tt")
 
 
 def test_gm_grows_with_vgs_and_vth_with_vsb(table):
@@ -188,7 +188,7 @@ def test_switch_voltage_outside_the_table_raises(table):
     with pytest.raises(tables.TableError, match="outside"):
         gate.cj_w(-0.01)
     with pytest.raises(KeyError):
-        table.switch("nokit", "tt")
+        table.switch("unknown_gate", "tt")
 
 
 # FILES
@@ -256,7 +256,7 @@ def test_grid_needs_two_rising_values():
 
 
 def test_build_fails_when_a_deck_fails(tmp_path, monkeypatch):
-    monkeypatch.setattr(tables, "OP_QUANTITIES", tables.OP_QUANTITIES + ("nokit",))
+    monkeypatch.setattr(tables, "OP_QUANTITIES", tables.OP_QUANTITIES + ("unknown_quantity",))
     with pytest.raises(sim.SimError, match="tt_nmos"):
         tables.build(tmp_path, [corner("tt")], workers=1, grid=SMALL)
 
