@@ -74,7 +74,7 @@ endef
 # Only a last line of SIGNOFF PASS or SIGNOFF OPEN lets the run through. The
 # reports of a build go beside it, so that two builds keep their own.
 define signoff_run
-$(SIGNOFF) run $(CONFIG) -D build=$(OUT) --out $(REPORTS) -j $(JOBS) 2>&1 | tee $(VERDICT); \
+rm -f $(REPORTS)/report.json; $(SIGNOFF) run $(CONFIG) -D build=$(OUT) --out $(REPORTS) -j $(JOBS) 2>&1 | tee $(VERDICT); \
 status=$${PIPESTATUS[0]}; verdict=$$(tail -n 1 $(VERDICT)); \
 accepted='^SIGNOFF (PASS|OPEN)([ :]|$$)'; [[ $$status -eq 0 && $$verdict =~ $$accepted ]]
 endef
