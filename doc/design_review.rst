@@ -203,9 +203,10 @@ rest.
      - The predicted bandwidth with Cb halved in the sizing record.
      - The sizing record states the bandwidth at every corner and level with
        Cb as sized and halved. At ss_cold it predicts 128 and 118 MHz, while
-       the extracted track bench reads 117 MHz as sized and 91.8 MHz with Cb
-       halved, so the bootstrap_half fault fails the row
-       (doc/bootstrap_switch.rst). Closed.
+       the extracted track bench reads 116 MHz as sized (116.3 MHz in the
+       sign-off's track row of the CI run of commit d0f4f0c) and 91.8 MHz with
+       Cb halved, so the bootstrap_half fault fails the row ("The T/H1 switch",
+       section "Track bench"). Closed.
    * - DR-15
      - minor
      - Two budget figures disagreed (C2/C3 σ of 0.15 % against 0.18 % for four
@@ -357,12 +358,14 @@ integrator with the larger comparator load of R3-15.
        share.
      - The offset table of the sizing record against a hand calculation, the
        behavioural Monte Carlo, and later the linearity Monte Carlo.
-     - The sizing record's offset table counts the mirror (1.58 mV, pair
-       1.30 mV, mirror 0.90 mV at the input), tests/test_sizing.py::test_offset_table_by_hand
-       checks it against the kit's mismatch figures and
-       test_offset_table_against_a_monte_carlo against 40 mismatch samples
-       (1.605 mV in ``unacyc op``). The OTA is not resized to its 1.5 mV share
-       yet. Stays on pending as ``unacyc:review:R3-05`` and
+     - The sizing record's offset table counts the mirror (1.585 mV, pair
+       1.30 mV, mirror 0.91 mV at the input).
+       tests/test_sizing.py::test_offset_table_against_an_op_run checks it
+       against the kit's mismatch figures and gm7/gm1 of an op run of the
+       schematic at tt, and test_offset_table_against_a_monte_carlo against 40
+       mismatch samples. ``unacyc op`` on the build of commit 82a0b8c gives
+       1.643 mV σ over those 40 samples. The OTA is not resized to its 1.5 mV
+       share yet. Stays on pending as ``unacyc:review:R3-05`` and
        ``unacyc:miss:ota-offset``.
    * - R3-06
      - serious
@@ -391,13 +394,19 @@ integrator with the larger comparator load of R3-15.
      - Budgets follow from the inputs, the search ranges follow the cell's
        current limit, and a specification that cannot be met stops with a
        message that names its keys. Cc is a search variable with a floor of
-       460 fF taken from the extracted loop bench, because the sizing model
+       300 fF taken from the extracted loop bench, because the sizing model
        cannot predict the reset loop's margin (R3-09).
-     - tests/test_sizing.py::test_faster_clock_and_smaller_range_move_the_sizing,
+     - tests/test_sizing.py::test_faster_clock_and_smaller_range_move_the_budgets,
        tests/test_cli.py::test_spec_verb_bad_input (the 8-bit, supply and
-       settling cases), tests/test_spec.py::test_supply_must_match_the_corners
-       and tests/test_sizing.py::test_budget_from_inputs_and_limits.
-     - Covered in this release.
+       settling cases), tests/test_spec.py::test_supply_must_match_the_corners,
+       tests/test_sizing.py::test_budget_from_inputs_and_limits, and
+       tests/test_sizing.py::test_faster_clock_sizes_a_faster_ota as a strict
+       xfail.
+     - The budgets, thresholds and references of the second specification
+       follow its inputs, and bad inputs stop with their keys. Its OTA is no
+       faster than the default one, because the tail current reaches the top
+       of its range for both and Cc its 300 fF floor for the faster one. Stays
+       on pending as ``unacyc:miss:second-spec-speed``.
    * - R3-08
      - minor
      - Cascodes sit at the saturation edge (M3 -47 mV and M4 -33 mV at ss_hot,
@@ -566,7 +575,8 @@ integrator with the larger comparator load of R3-15.
        and fixes the split at 1.5 mV for the OTA, 1.2 mV for each comparator
        and 1 mV of injection. tests/test_sizing.py::test_offset_table_against_a_monte_carlo
        compares the record's offset table with 40 mismatch samples of the OTA
-       (1.605 mV against 1.58 mV). The OTA is not resized to its share and the
+       (1.643 mV σ against 1.585 mV, ``unacyc op`` on the build of commit
+       82a0b8c). The OTA is not resized to its share and the
        linearity Monte Carlo is not built. Stays on pending as
        ``unacyc:review:R3-17`` and ``unacyc:miss:ota-offset``.
    * - R3-18
