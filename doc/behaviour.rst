@@ -113,7 +113,8 @@ runs 1000 samples from the same seed. For each point it prints the share of
 samples with |DNL| ≤ 0.5 LSB and |INL| ≤ 1 LSB, the lower bound of that share
 at 95 % confidence (Clopper-Pearson), and the probability of 38 of 40 and of
 40 of 40 samples passing. The figures below come from ``unacyc offsets
---workers 6`` on the build of this release.
+--workers 6`` on the build of commit 040d64c, and ``unacyc offsets --workers 2``
+on the build of commit 6e2e733 gives the same table.
 
 The split must give 38 of 40 with at least 99 % probability at the lower bound
 of the share, so that the Monte Carlo's own spread cannot carry it. We keep

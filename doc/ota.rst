@@ -194,9 +194,7 @@ gain margin and the crossing of each configuration.
 The lowest loop gain is 60.1 dB (ss_hot, input transfer), the lowest phase
 margin 55.5° (ss_cold, reset) and the lowest gain margin 7.2 dB (ss_cold,
 hold). The phase margin meets the 55° row with 0.5° to spare and stays below
-the plan's 60° budget in reset at ss_hot, ss_cold and ff_cold. Neither a
-steered share of 0.75 nor a reset switch three times as wide raised the ss_cold
-reset margin on the schematic in trial runs that are not kept. The extracted sc_core puts twice the estimated capacitance on the
+the plan's 60° budget in reset at ss_hot, ss_cold and ff_cold. The extracted sc_core puts twice the estimated capacitance on the
 virtual ground (``doc/sc_core.rst``), which lowers β and the transfer crossing
 by about 10 %.
 
@@ -281,7 +279,8 @@ the 0.1 % of DR-03 at ss_hot and ss_cold. The reset memory exceeds the 0.1 mV
 of DR-02 at ss_hot and ss_cold, because the steered reset loop crosses at
 30 MHz there and slews C3's last residue with 0.3 of the pair's current, so it
 clears C3 to only 0.6 to 1.0 mV within phase 1. On the schematic the same
-figure is 0.19 to 0.21 mV at those corners (``python3 studies/compensation.py``).
+figure is -0.21 mV at ss_hot and -0.19 mV at ss_cold (``unacyc step`` on the
+build of commit 6e2e733).
 
 The ota_tail fault (``tests/faults/ota_tail.patch``) draws the tail devices MT,
 MR1 and MR2 at a third of their widths. In the same sign-off run the faulted
