@@ -10,6 +10,10 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 STUB = ROOT / "tests" / "cases" / "make_stub.py"
 SPEC = ROOT / "specs" / "rsd6_sg13g2.toml"
+# Under `make test` the outer make passes its variables down through the environment and MAKEFLAGS,
+# so the make of a test starts without them.
+ENV = {name: value for name, value in os.environ.items()
+       if name not in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL", "PYTHON", "SPEC", "OUT", "JOBS", "WORKERS", "SIGNOFF")}
 
 
 @pytest.fixture
@@ -25,7 +29,7 @@ def project(tmp_path):
         log.unlink(missing_ok=True)
         result = subprocess.run(
             ["make", "-C", str(ROOT), "--no-print-directory", "build", f"OUT={out}", f"SPEC={spec}",
-             f"PYTHON={sys.executable} {STUB}"], capture_output=True, text=True, timeout=60)
+             f"PYTHON={sys.executable} {STUB}"], capture_output=True, text=True, timeout=60, env=ENV)
         assert result.returncode == 0, result.stdout + result.stderr
         return log.read_text().split() if log.is_file() else []
     return spec, make
@@ -61,7 +65,7 @@ def test_changed_spec_rebuilds_even_when_older(project):
 def dry_run(folder, *args):
     """The commands that make would run in folder with the project's Makefile, none of them run."""
     result = subprocess.run(["make", "-n", "--no-print-directory", "-f", str(ROOT / "Makefile"), "-C", str(folder),
-                             *args], capture_output=True, text=True, timeout=60)
+                             *args], capture_output=True, text=True, timeout=60, env=ENV)
     assert result.returncode == 0, result.stdout + result.stderr
     return result.stdout
 
