@@ -44,13 +44,57 @@ def test_slowest_of_both_signs_in_either_order(order):
     assert slow == pytest.approx(4e-9 * math.log(1000), rel=2e-3)
 
 
-def test_drift_of_the_held_run_is_taken_out():
+def test_drift_of_the_held_run_is_carried_back():
     # 0.3 mV of leakage drift over 200 ns in both runs, as large as the 0.2 mV band
     drift = lambda t: 1.5e3 * t * 1e-3   # 0.3 mV at 200 ns
     time, value = waveform(lambda t: single_pole(3e-9)(t) + drift(t))
     reference = waveform(drift)
     measured, _ = step.settling_time(time, value, *reference, START)
     assert measured == pytest.approx(3e-9 * math.log(1000), rel=5e-3)
+
+
+def release(t):
+    # the reset's release pulls vres down 40 mV, and the dip decays with 8 ns
+    return -40e-3 * np.exp(-t / 8e-9)
+
+
+def test_common_disturbance_counts_against_the_step():
+    # The same dip in the held run no longer cancels: 200 mV with 3 ns settles in 20.7 ns, but the
+    # dip stays outside the 0.2 mV band until 8 ns ln(40 / 0.2) = 42.4 ns, past the 40 ns row.
+    time, value = waveform(lambda t: single_pole(3e-9)(t) + release(t))
+    reference = waveform(release)
+    measured, size = step.settling_time(time, value, *reference, START)
+    assert measured == pytest.approx(8e-9 * math.log(40 / 0.2), rel=5e-3)
+    assert measured > LIMIT and size == pytest.approx(0.2, rel=1e-4)
+
+
+@pytest.mark.parametrize("settle, fails", [(39.9e-9, False), (40.1e-9, True)])
+def test_just_past_40_ns_with_drift_and_a_dip(settle, fails):
+    # a small dip that is gone by 30 ns and 0.3 mV of drift do not hide a single pole of 40 ns
+    drift = lambda t: 1.5e3 * t * 1e-3
+    tau = settle / math.log(1000)
+    time, value = waveform(lambda t: single_pole(tau)(t) + drift(t) - 2e-3 * np.exp(-t / 2e-9))
+    measured, _ = step.settling_time(time, value, *waveform(drift), START)
+    assert measured == pytest.approx(settle, rel=2e-3)
+    assert (measured > LIMIT) == fails
+
+
+def test_step_is_read_before_the_phase_moves():
+    # the dip starts 1.5 ns before the phase; read there, the step is 200 mV, read at the start it is not
+    time = np.linspace(0.0, START + HELD, 8001)
+    t = np.clip(time - (START - 1.5e-9), 0.0, None)
+    dip = np.where(time < START - 1.5e-9, 0.0, release(t))
+    value = dip + np.where(time < START, 0.0, single_pole(3e-9)(np.clip(time - START, 0.0, None)))
+    _, size = step.settling_time(time, value, time, dip, START, START - 2e-9)
+    assert size == pytest.approx(0.2, rel=1e-4)
+    _, size_at_start = step.settling_time(time, value, time, dip, START)
+    assert abs(size_at_start - 0.2) > 0.02
+
+
+def test_level_before_after_the_start_fails():
+    time, value = waveform(single_pole(3e-9))
+    with pytest.raises(step.MeasureError, match="outside"):
+        step.settling_time(time, value, *flat(), START, START + 1e-9)
 
 
 def test_slow_tail_of_the_review_fails():

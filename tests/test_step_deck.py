@@ -26,36 +26,38 @@ def test_deck_holds_every_case_and_prints_its_marks(record):
         assert f"xota_{name} " in text and f"xsc_{name} " in text
     # the held transfer starts at 150 ns and the held doubling at 250 ns
     assert "echo step_start_transfer = 1.5e-07" in text and "echo step_start_doubling = 2.5e-07" in text
-    assert "vin_positive vin_positive 0 0.8" in text and "vin_negative vin_negative 0 0.4" in text
+    # each step is read from its level before the first switch of phase 1 opens early at 148.5 and 248.5 ns
+    assert "echo step_before_transfer = 1.484e-07" in text and "echo step_before_doubling = 2.484e-07" in text
+    assert "vin_held vin_held 0 0.6" in text and ".options klu" in text
 
 
-def test_deck_holds_both_reset_memory_copies(record):
+def test_second_conversion_follows_each_held_transfer(record):
     text = step.deck(record)
-    for name in ("memory_positive", "memory_negative"):
-        assert f"xota_{name} " in text and f"xsc_{name} " in text
-    # full scale until the doubling cycle starts at 200 ns, then vcm + vr/2
-    assert "vin_memory_positive vin_memory_positive 0 pwl(0 0.8 2e-07 0.8 2.001e-07 0.7)" in text
-    assert "vin_memory_negative vin_memory_negative 0 pwl(0 0.4 2e-07 0.4 2.001e-07 0.7)" in text
-    # V(1) of the second conversion is read 0.1 ns before its phase 2 opens at 399 ns
-    assert "echo step_memory_read = 3.989e-07" in text
-    assert "v(vres_memory_positive) v(vres_memory_negative)" in text
+    assert "memory_positive" not in text and "memory_negative" not in text
+    # full scale until the held transfer is over at 352 ns, then vcm + vr/2, sampled from 353 ns on
+    assert "vin_positive vin_positive 0 pwl(0 0.8 3.52e-07 0.8 3.521e-07 0.7)" in text
+    assert "vin_negative vin_negative 0 pwl(0 0.4 3.52e-07 0.4 3.521e-07 0.7)" in text
+    # V(1) of the second conversion is read 0.1 ns before its phase 2 opens at 451 ns
+    assert "echo step_memory_read = 4.509e-07" in text
     assert "echo step_end_transfer = 3.51e-07" in text and "echo step_end_doubling = 4.51e-07" in text
-    assert "tran 0.1n 4.51e-07" in text
+    assert "tran 0.1n 4.52e-07" in text
 
 
 def test_every_copy_starts_from_a_guess_at_vcm(record):
     text = step.deck(record)
     vcm = record["levels"]["vcm"]
-    for name in ("positive", "negative", "held", "doubling", "doubling_held", "memory_positive", "memory_negative"):
+    for name in ("positive", "negative", "held", "doubling", "doubling_held"):
         assert f".nodeset v(vg_{name})={vcm:g} v(vres_{name})={vcm:g}" in text
 
 
-def test_held_phase_lasts_200_ns(record):
-    cycles = [phases.Cycle(), phases.Cycle(sample=True, reset=True)]
+def test_held_phase_lasts_200_ns_and_moves_the_next_cycle():
+    cycles = [phases.Cycle(), phases.Cycle(sample=True, reset=True, held=step.HELD), phases.Cycle(sample=True)]
     controls = ["s1c", "s1t", "s1n", "s1m", "s1p", "s2c", "s2m", "rst"]
-    points = phases.waveforms(cycles, 100e-9, 0.5, 1e-9, controls, held=step.HELD)
-    closing = [time for time, level in points["s1t"]][-1]
-    assert closing == pytest.approx(151e-9 + 200e-9 + phases.EDGE)
+    points = phases.waveforms(cycles, 100e-9, 0.5, 1e-9, controls)
+    assert [time for time, level in points["s1t"]][3] == pytest.approx(151e-9 + 200e-9)
+    # the next cycle starts at 352 ns, and T/H1 tracks again from 353 ns
+    assert [time for time, level in points["s1c"]][7] == pytest.approx(353e-9)
+    assert phases.starts(cycles, 100e-9, 0.5, 1e-9) == pytest.approx([0.0, 100e-9, 352e-9, 452e-9])
 
 
 def synthetic(tau=3e-9, memory=(0.7, 0.7)):
@@ -65,17 +67,20 @@ def synthetic(tau=3e-9, memory=(0.7, 0.7)):
     def rise(start, before, after):
         t = np.clip(time - start, 0.0, None)
         return np.where(time < start, before, after + (before - after) * np.exp(-t / tau))
+
+    def then(first, level):
+        # the reset clears C3 from 353 ns and the second conversion's transfer starts at 402 ns
+        return np.where(time < 353e-9, first, rise(402e-9, vcm, level))
     columns = {"time": time,
-               "v(vres_positive)": rise(150e-9, vcm, vcm + 0.2),
-               "v(vres_negative)": rise(150e-9, vcm, vcm - 0.2),
-               "v(vres_held)": np.full_like(time, vcm),
+               "v(vres_positive)": then(rise(150e-9, vcm, vcm + 0.2), memory[0]),
+               "v(vres_negative)": then(rise(150e-9, vcm, vcm - 0.2), memory[1]),
+               "v(vres_held)": then(np.full_like(time, vcm), 0.7),
                "v(vres_doubling)": rise(250e-9, vcm + 0.1, vcm + 0.2),
                "v(vres_doubling_held)": np.full_like(time, vcm + 0.2),
-               "v(xsc_doubling.u2)": rise(250e-9, vcm + 0.1, vcm + 0.2) - 1e-6,
-               "v(vres_memory_positive)": rise(350e-9, vcm, memory[0]),
-               "v(vres_memory_negative)": rise(350e-9, vcm, memory[1])}
+               "v(xsc_doubling.u2)": rise(250e-9, vcm + 0.1, vcm + 0.2) - 1e-6}
     marks = {"step_start_transfer": 150e-9, "step_start_doubling": 250e-9, "step_end_transfer": 351e-9,
-             "step_end_doubling": 451e-9, "step_sample": 248.9e-9, "step_memory_read": 398.9e-9, "step_vcm": vcm}
+             "step_end_doubling": 451e-9, "step_before_transfer": 148.4e-9, "step_before_doubling": 248.4e-9,
+             "step_sample": 248.9e-9, "step_memory_read": 450.9e-9, "step_vcm": vcm}
     return columns, marks
 
 
@@ -89,7 +94,8 @@ def test_switches_opening_after_the_held_phase_are_left_out():
     assert result["settle_doubling_ns"] == pytest.approx(3e-9 * math.log(1000) * 1e9, rel=0.02)
 
 
-@pytest.mark.parametrize("mark, value", [("step_end_doubling", 470e-9), ("step_end_transfer", 140e-9)])
+@pytest.mark.parametrize("mark, value", [("step_end_doubling", 470e-9), ("step_end_transfer", 140e-9),
+                                         ("step_before_transfer", 150.1e-9)])
 def test_held_phase_outside_the_waveform_fails(mark, value):
     columns, marks = synthetic()
     marks[mark] = value
@@ -119,10 +125,11 @@ def test_reset_memory_is_signed(order):
 def test_garbled_reset_memory_fails(garble):
     columns, marks = synthetic()
     if garble == "nan":
-        columns["v(vres_memory_negative)"][-1] = np.nan
+        columns["v(vres_negative)"][-1] = np.nan
     if garble == "at_vcm":
-        columns["v(vres_memory_positive)"] = np.full_like(columns["time"], marks["step_vcm"])
-    with pytest.raises(step.MeasureError, match="memory_"):
+        time = columns["time"]
+        columns["v(vres_positive)"] = np.where(time > 352e-9, marks["step_vcm"], columns["v(vres_positive)"])
+    with pytest.raises(step.MeasureError, match="second conversion"):
         step.figures(columns, marks)
 
 
@@ -137,29 +144,31 @@ def case_folder(tmp_path, vectors=None, log=None):
 
 def test_case_files_are_read(tmp_path):
     columns, marks = step.read(case_folder(tmp_path))
-    assert columns["v(vres_memory_negative)"].size == 12 and marks["step_memory_read"] == pytest.approx(398.9e-9)
+    assert columns["v(vres_negative)"].size == 12 and marks["step_memory_read"] == pytest.approx(450.9e-9)
+    assert marks["step_before_doubling"] == pytest.approx(248.4e-9)
 
 
-def test_missing_memory_vector_fails(tmp_path):
-    folder = case_folder(tmp_path, vectors=lambda text: text.replace("v(vres_memory_negative)", "v(vres_other)"))
-    with pytest.raises(step.MeasureError, match="v\\(vres_memory_negative\\) is not in"):
+def test_missing_vector_fails(tmp_path):
+    folder = case_folder(tmp_path, vectors=lambda text: text.replace("v(vres_negative)", "v(vres_other)"))
+    with pytest.raises(step.MeasureError, match="v\\(vres_negative\\) is not in"):
         step.read(folder)
 
 
-def test_non_finite_memory_value_fails(tmp_path):
+def test_non_finite_value_fails(tmp_path):
     def garble(text):
         lines = text.splitlines()
         fields = lines[5].split()
-        fields[step.VECTORS.index("v(vres_memory_positive)")] = "nan"
+        fields[step.VECTORS.index("v(vres_positive)")] = "nan"
         lines[5] = " " + " ".join(fields)
         return "\n".join(lines) + "\n"
     with pytest.raises(step.MeasureError, match="garbled"):
         step.read(case_folder(tmp_path, vectors=garble))
 
 
-def test_missing_memory_mark_fails(tmp_path):
-    folder = case_folder(tmp_path, log=lambda text: text.replace("step_memory_read = 3.989e-07\n", ""))
-    with pytest.raises(step.MeasureError, match="step_memory_read"):
+@pytest.mark.parametrize("mark", ["step_memory_read = 4.509e-07", "step_before_transfer = 1.484e-07"])
+def test_missing_mark_fails(tmp_path, mark):
+    folder = case_folder(tmp_path, log=lambda text: text.replace(mark + "\n", ""))
+    with pytest.raises(step.MeasureError, match=mark.split()[0]):
         step.read(folder)
 
 

@@ -13,6 +13,7 @@ class Cycle:
     double: bool = False
     reset: bool = False
     decision: int = 0
+    held: float | None = None     # phase 2 stays closed this long instead of its usual length, for a settling bench
 
 
 def closed(cycle):
@@ -42,28 +43,34 @@ def controls_of(block):
     return [port for port in block["ports"] if port + "_b" in block["ports"]]
 
 
-def waveforms(cycles, period, duty, gap, controls, held=None):
+def starts(cycles, period, duty, gap):
+    """Start of every cycle and the end of the last; a held phase 2 moves the cycles after it."""
+    result = [0.0]
+    for cycle in cycles:
+        length = period if cycle.held is None else duty * period + 2 * gap + cycle.held
+        result.append(result[-1] + length)
+    return result
+
+
+def waveforms(cycles, period, duty, gap, controls):
     """PWL points of every control and its complement over the cycles.
 
     Phase 1 (clock high) opens at the start of each cycle plus the gap and closes the gap
-    before the clock falls; phase 2 follows the same way. Early switches open EARLY sooner.
-    With held, the last cycle's phase 2 stays closed for that long, for a settling bench.
+    before the clock falls; phase 2 follows the same way, or stays closed for the cycle's
+    held time. Early switches open EARLY sooner.
     """
     high = duty * period
     points = {name: [(0.0, 0)] for name in controls}
     for name in IDLE:
         if name in points:
             points[name] = [(0.0, 1), (gap, 1), (gap + EDGE, 0)]
-    for index, cycle in enumerate(cycles):
-        start = index * period
+    times = starts(cycles, period, duty, gap)
+    for index, (cycle, start, following) in enumerate(zip(cycles, times, times[1:])):
         if index == 0 and any(closed(cycle)):
             raise ValueError("the first cycle must be idle, because the idle switches open in it")
         first, second = closed(cycle)
-        end_second = start + period - gap
-        if held is not None and index == len(cycles) - 1:
-            end_second = start + high + gap + held
         for phase, (begin, end) in ((first, (start + gap, start + high - gap)),
-                                    (second, (start + high + gap, end_second))):
+                                    (second, (start + high + gap, following - gap))):
             for name, timing in phase.items():
                 if name not in points:
                     raise ValueError(f"control {name} is not a port of the block")

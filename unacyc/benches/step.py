@@ -39,45 +39,48 @@ def _tail_slope(time, value):
     return float(np.polyfit(time[keep], value[keep], 1)[0])
 
 
-def settling_time(time, value, reference_time, reference, start, name="step"):
-    """Time from start after which the step stays within FRACTION of itself around its final value.
+def settling_time(time, value, reference_time, reference, start, before=None, name="step"):
+    """Time from start after which vres stays within FRACTION of the step around its final value.
 
-    The held run without a step (reference) gives the drift of leakage, which is taken out
-    of the step's waveform before its final value, the mean of the last 20 ns, is read.
+    The final value is the mean of the last TAIL, carried back along the drift slope of the
+    held run without a step (reference). Only that slope is taken from the held run: its
+    waveform is never subtracted, because the release of the reset and the switch edges
+    disturb vres in every conversion and the comparators see it. The step is measured from
+    the level at before (default start), an instant before the phase's first switch moves.
     The run fails if the two tails' slopes differ by more than SLOPE_LIMIT over the held
     time, because a tail that still settles must not pass as drift.
     """
     time, value = _checked(time, value, name)
     reference_time, reference = _checked(reference_time, reference, f"{name} reference")
-    if not time[0] <= start < time[-1]:
-        raise MeasureError(f"{name}: the start of the phase lies outside the waveform")
+    before = start if before is None else before
+    if not time[0] <= before <= start < time[-1]:
+        raise MeasureError(f"{name}: the start of the phase or the level before it lies outside the waveform")
     if reference_time[0] > time[0] or reference_time[-1] < time[-1]:
         raise MeasureError(f"{name}: the held run without a step does not span the step's run")
-    drift = np.interp(time, reference_time, reference)
+    slope = _tail_slope(reference_time, reference)
     held = time[-1] - start
-    difference = (_tail_slope(time, value) - _tail_slope(reference_time, reference)) * held
+    difference = (_tail_slope(time, value) - slope) * held
     if abs(difference) > SLOPE_LIMIT:
         raise MeasureError(f"{name}: the tail's slope differs from the held run's by {difference * 1e3:.3f} mV "
                            f"over {held * 1e9:.0f} ns, so it is still settling")
-    before = int(np.searchsorted(time, start, side="right")) - 1
-    corrected = value - (drift - drift[before])
-    final = float(np.mean(corrected[time >= time[-1] - TAIL]))
-    initial = float(corrected[before])
-    step = final - initial
+    tail = time >= time[-1] - TAIL
+    final = float(np.mean(value[tail])) + slope * (time - float(np.mean(time[tail])))
+    initial = float(value[int(np.searchsorted(time, before, side="right")) - 1])
+    step = float(np.interp(start, time, final)) - initial
     if abs(step) < 1e-6:
         raise MeasureError(f"{name}: no step at the start of the phase")
     band = FRACTION * abs(step)
-    outside = np.nonzero((time >= start) & (np.abs(corrected - final) > band))[0]
+    error = np.abs(value - final) - band
+    outside = np.nonzero((time >= start) & (error > 0))[0]
     if outside.size == 0:
         return 0.0, step
     last = int(outside[-1])
     if last + 1 >= time.size or time[last + 1] >= time[-1] - TAIL:
         raise MeasureError(f"{name}: the step does not settle within {band * 1e3:.3f} mV before its tail")
     # the crossing into the band between the last point outside and the next one
-    error = np.abs(corrected - final) - band
     fraction = error[last] / (error[last] - error[last + 1])
     crossing = time[last] + fraction * (time[last + 1] - time[last])
-    return float(crossing - start), step
+    return float(max(crossing, start) - start), step
 
 
 def drift(time, value, start):
@@ -108,8 +111,8 @@ def slowest(results):
 HELD = 200e-9
 STEP_CASES = {"positive": 1.0, "negative": -1.0}    # input transfers at vcm plus or minus vr
 DOUBLED_INPUT = 0.5                                  # of vr: V(1) before the doubling with D = 0
-MEMORY_CASES = {"memory_positive": 1.0, "memory_negative": -1.0}   # first conversion at vcm plus or minus vr
-COMMON_INPUT = 0.5                                   # of vr: the second conversion's input in both copies
+COMMON_INPUT = 0.5                                   # of vr: the second conversion's input after each transfer
+COPIES = (*STEP_CASES, "held", "doubling", "doubling_held")
 
 
 def _copy(name, record, vin, points):
@@ -148,17 +151,16 @@ def _renamed(lines, suffix):
 
 
 def deck(record):
-    """Full-scale input transfers of both signs, a doubling with D = 0, their held references
-    and two conversions in a row for the reset memory.
+    """Full-scale input transfers of both signs, a doubling with D = 0, their held references,
+    and a second conversion after each transfer for the reset memory.
 
-    The transfers are judged against a run at vcm with no step; the doubling, which ends at
-    vr, against a run that stays at vr, so that the leakage of both tails is the same.
-    Every transfer under test is held for HELD in phase 2.
-
-    The reset-memory copies run a first conversion at plus or minus full scale, one sample
-    and one doubling, and then a second conversion at vcm + vr/2 in the next cycle. Their
-    V(1) is read at the end of that cycle's phase 2, which is not held. Each case has its
-    own copy of ota and sc_core, so that one transient gives every case at a corner.
+    Every transfer under test holds its phase 2 for HELD. The transfers take the drift slope
+    from a run at vcm with no step; the doubling, which ends at vr, from a run that stays at
+    vr, so that the leakage of both tails is the same. After its held phase 2 each transfer
+    copy resets and samples vcm + vr/2, so that the second conversion starts with vcm plus or
+    minus vr on C3, the last residue of a full-scale conversion; its V(1) is read at the end
+    of that cycle's phase 2. Each case has its own copy of ota and sc_core, so that one
+    transient gives every case at a corner.
     """
     timing = record["timing"]
     period, duty, gap = timing["period_s"], timing["duty"], timing["gap_s"]
@@ -168,58 +170,54 @@ def deck(record):
     controls = phases.controls_of(sc)
     comparator = record["blocks"]["ota"]["load"]["comparator"]
 
-    transfer = [phases.Cycle(), phases.Cycle(sample=True, reset=True)]
-    doubling = transfer + [phases.Cycle(double=True)]
+    sample = phases.Cycle(sample=True, reset=True)
+    transfer = [phases.Cycle(), phases.Cycle(sample=True, reset=True, held=HELD), sample]
+    doubling = [phases.Cycle(), sample, phases.Cycle(double=True, held=HELD)]
     # the doubling's reference stays at the doubling's final level: V(1) = vr and D = +1 give V' = V
-    level = transfer + [phases.Cycle(double=True, decision=1)]
-    # The first conversion doubles with the decision that a full-scale input gets, as the
-    # converter would, so that the last residue before the reset is vcm plus or minus vr.
-    second = phases.Cycle(sample=True, reset=True)
-    memory = {name: transfer + [phases.Cycle(double=True, decision=int(sign)), second]
-              for name, sign in MEMORY_CASES.items()}
+    level = [phases.Cycle(), sample, phases.Cycle(double=True, decision=1, held=HELD)]
     lines = ["* settling of the integrator and reset memory: transfers of both signs, a doubling with D = 0 "
-             "and two conversions in a row",
+             "and a second conversion after each transfer",
+             ".options klu",
              ".option rshunt=1e11",
              "vsup vdd 0 {vdd}"]
     lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn")]
     lines.append(f"vq q 0 {comparator['node_v']:g}")
     for label, cycles in (("t", transfer), ("d", doubling), ("h", level)):
-        lines += _renamed(phases.sources(phases.waveforms(cycles, period, duty, gap, controls, HELD)), label)
-    for name, cycles in memory.items():
-        lines += _renamed(phases.sources(phases.waveforms(cycles, period, duty, gap, controls)), name)
+        lines += _renamed(phases.sources(phases.waveforms(cycles, period, duty, gap, controls)), label)
+
+    # the input moves to the common level once the held transfer is over, before T/H1 samples again
+    held_ends = phases.starts(transfer, period, duty, gap)
+    change = held_ends[2]
+    common = levels["vcm"] + COMMON_INPUT * vr
     for name, sign in STEP_CASES.items():
-        lines += _copy(name, record, f"{levels['vcm'] + sign * vr:g}", "t")
+        first = levels["vcm"] + sign * vr
+        source = f"pwl(0 {first:g} {change:.6g} {first:g} {change + phases.EDGE:.6g} {common:g})"
+        lines += _copy(name, record, source, "t")
     lines += _copy("held", record, f"{levels['vcm']:g}", "t")
     lines += _copy("doubling", record, f"{levels['vcm'] + DOUBLED_INPUT * vr:g}", "d")
     lines += _copy("doubling_held", record, f"{levels['vcm'] + vr:g}", "h")
 
-    # the input moves to the common level at the start of the doubling cycle, while T/H1
-    # holds and a whole period before the second conversion samples
-    change = 2 * period
-    common = levels["vcm"] + COMMON_INPUT * vr
-    for name, sign in MEMORY_CASES.items():
-        first = levels["vcm"] + sign * vr
-        source = f"pwl(0 {first:g} {change:.6g} {first:g} {change + phases.EDGE:.6g} {common:g})"
-        lines += _copy(name, record, source, name)
-
-    read_memory = 4 * period - gap - 0.1e-9
-    # each held phase 2 is measured up to the instant where its switches start to open
-    ends = {"transfer": period + duty * period + gap + HELD, "doubling": 2 * period + duty * period + gap + HELD}
-    stop = max(ends["doubling"], 4 * period)
-    copies = (*STEP_CASES, "held", "doubling", "doubling_held", *MEMORY_CASES)
-    vectors = " ".join(f"v(vres_{name})" for name in copies)
+    # each held phase 2 is measured from the clock edge up to the instant its switches start to open,
+    # and its step from the level just before the first switch of the preceding phase 1 opens
+    high = duty * period
+    doubling_starts = phases.starts(doubling, period, duty, gap)
+    starts = {"transfer": held_ends[1] + high, "doubling": doubling_starts[2] + high}
+    ends = {"transfer": held_ends[2] - gap, "doubling": doubling_starts[3] - gap}
+    before = {name: start - gap - phases.EARLY - 0.1e-9 for name, start in starts.items()}
+    read_memory = held_ends[3] - gap - 0.1e-9
+    stop = max(ends["doubling"], held_ends[3])
+    vectors = " ".join(f"v(vres_{name})" for name in COPIES)
     # Every copy starts idle with its reset closed, so vg and vres sit at vcm. Without this
     # guess the operating point of the extracted blocks failed every stepping method at ss_cold.
-    lines += [f".nodeset v(vg_{name})={levels['vcm']:g} v(vres_{name})={levels['vcm']:g}" for name in copies]
+    lines += [f".nodeset v(vg_{name})={levels['vcm']:g} v(vres_{name})={levels['vcm']:g}" for name in COPIES]
     lines += [".control", "set num_threads=1",
               f"tran 0.1n {stop:.6g}",
               "set wr_singlescale", "set wr_vecnames",
-              f"wrdata {OUTPUT} {vectors} v(xsc_doubling.u2)",
-              f"echo step_start_transfer = {period + duty * period:.6g}",
-              f"echo step_start_doubling = {2 * period + duty * period:.6g}",
-              f"echo step_end_transfer = {ends['transfer']:.6g}",
-              f"echo step_end_doubling = {ends['doubling']:.6g}",
-              f"echo step_sample = {2 * period + duty * period - gap - 0.1e-9:.6g}",
+              f"wrdata {OUTPUT} {vectors} v(xsc_doubling.u2)"]
+    lines += [f"echo step_start_{name} = {value:.6g}" for name, value in starts.items()]
+    lines += [f"echo step_end_{name} = {value:.6g}" for name, value in ends.items()]
+    lines += [f"echo step_before_{name} = {value:.6g}" for name, value in before.items()]
+    lines += [f"echo step_sample = {doubling_starts[2] + high - gap - 0.1e-9:.6g}",
               f"echo step_memory_read = {read_memory:.6g}",
               f"echo step_vcm = {levels['vcm']:g}",
               "echo step_bench_done = 1", "quit", ".endc", ".end"]
@@ -228,8 +226,8 @@ def deck(record):
 
 # POST SCRIPT OF THE SIGN-OFF
 
-MARKS = ("step_start_transfer", "step_start_doubling", "step_end_transfer", "step_end_doubling", "step_sample",
-         "step_memory_read", "step_vcm")
+MARKS = ("step_start_transfer", "step_start_doubling", "step_end_transfer", "step_end_doubling",
+         "step_before_transfer", "step_before_doubling", "step_sample", "step_memory_read", "step_vcm")
 
 
 def residue_at(time, value, instant, vcm, name):
@@ -247,42 +245,45 @@ def figures(columns, marks):
     """Settling time of every case, the slowest, the hold error, the droop of the held run
     and the reset memory.
 
-    marks holds the times and vcm that the deck printed: the starts of the two held phase 2,
-    the instant where C2 samples vres at the end of the doubling cycle's phase 1 and the
-    instant where V(1) of the second conversion is read. The reset memory is V(1) after a
-    conversion at plus full scale minus V(1) after one at minus full scale.
+    marks holds the times and vcm that the deck printed: the starts and ends of the two held
+    phase 2 and the instants before them where each step's initial level is read, the instant
+    where C2 samples vres at the end of the doubling cycle's phase 1 and the instant where
+    V(1) of the second conversion is read. The reset memory is V(1) after the transfer of
+    plus full scale minus V(1) after the transfer of minus full scale.
     """
     time = columns["time"]
-    starts = {"t": marks["step_start_transfer"], "d": marks["step_start_doubling"]}
-    ends = {"t": marks["step_end_transfer"], "d": marks["step_end_doubling"]}
-    if not all(starts[key] < ends[key] <= time[-1] for key in starts):
+    keys = ("transfer", "doubling")
+    if not all(marks[f"step_before_{key}"] <= marks[f"step_start_{key}"] < marks[f"step_end_{key}"] <= time[-1]
+               for key in keys):
         raise MeasureError("a held phase ends before it starts or after the waveform")
-    transfer, doubling = time <= ends["t"], time <= ends["d"]
+    window = {key: time <= marks[f"step_end_{key}"] for key in keys}
+    cases = {name: ("transfer", "held") for name in STEP_CASES}
+    cases["doubling"] = ("doubling", "doubling_held")
     results = {}
-    for name in STEP_CASES:
-        results[name], _ = settling_time(time[transfer], columns[f"v(vres_{name})"][transfer], time[transfer],
-                                         columns["v(vres_held)"][transfer], starts["t"], name)
-    results["doubling"], _ = settling_time(time[doubling], columns["v(vres_doubling)"][doubling], time[doubling],
-                                           columns["v(vres_doubling_held)"][doubling], starts["d"], "doubling")
+    for name, (key, reference) in cases.items():
+        chosen = window[key]
+        results[name], _ = settling_time(time[chosen], columns[f"v(vres_{name})"][chosen], time[chosen],
+                                         columns[f"v(vres_{reference})"][chosen], marks[f"step_start_{key}"],
+                                         marks[f"step_before_{key}"], name)
     case, slowest_time = slowest(results)
 
     vres = float(np.interp(marks["step_sample"], time, columns["v(vres_doubling)"]))
     plate = float(np.interp(marks["step_sample"], time, columns["v(xsc_doubling.u2)"]))
     if abs(vres - marks["step_vcm"]) < 1e-3:
         raise MeasureError("the doubling case has no residue to sample")
-    droop = drift(time[transfer], columns["v(vres_held)"][transfer], starts["t"])
-    memory = {name: residue_at(time, columns[f"v(vres_{name})"], marks["step_memory_read"], marks["step_vcm"], name)
-              for name in MEMORY_CASES}
+    transfer = window["transfer"]
+    droop = drift(time[transfer], columns["v(vres_held)"][transfer], marks["step_start_transfer"])
+    memory = {name: residue_at(time, columns[f"v(vres_{name})"], marks["step_memory_read"], marks["step_vcm"],
+                               f"second conversion after the {name} transfer")
+              for name in STEP_CASES}
     return {"settle_ns": slowest_time * 1e9, "slowest_case": case,
             **{f"settle_{name}_ns": value * 1e9 for name, value in results.items()},
             "hold_error_pct": 100 * (vres - plate) / (vres - marks["step_vcm"]),
             "droop_mv": droop * 1e3,
-            "reset_memory_mv": (memory["memory_positive"] - memory["memory_negative"]) * 1e3}
+            "reset_memory_mv": (memory["positive"] - memory["negative"]) * 1e3}
 
 
-VECTORS = ("time", *(f"v(vres_{name})" for name in (*STEP_CASES, "held", "doubling", "doubling_held",
-                                                   *MEMORY_CASES)),
-           "v(xsc_doubling.u2)")
+VECTORS = ("time", *(f"v(vres_{name})" for name in COPIES), "v(xsc_doubling.u2)")
 
 
 def read(folder, log="run.log"):
