@@ -11,7 +11,7 @@ GROUND = "0"
 MODELS = (kit.NMOS, kit.PMOS)
 TERMINALS = ("d", "g", "s", "b")
 # copies of ota and sc_core in the step deck
-COPIES = (*step.STEP_CASES, "held", "doubling", "doubling_held", *step.MEMORY_CASES)
+COPIES = step.COPIES
 
 # LIMITS
 VMAX = kit.VMAX_DEVICE
