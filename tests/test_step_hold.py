@@ -63,11 +63,8 @@ def runs(tmp_path_factory):
     folder = tmp_path_factory.mktemp("hold")
     long_text, start, end = long_hold_deck(record)
     decks = {"bench": (step.deck(record), ("step_bench_done",)), "long": (long_text, ("long_done",))}
-    jobs = {}
-    for name, (text, names) in decks.items():
-        body = text.splitlines()
-        lines = sim.header(body[0], corner) + [f".include {path.resolve()}" for path in NETLISTS] + body[1:]
-        jobs[name] = sim.Job(sim.prepare(folder / name, lines, "run.sp"), names)
+    jobs = {name: sim.Job(sim.prepare(folder / name, sim.corner_deck(text, corner, NETLISTS), "run.sp"), names)
+            for name, (text, names) in decks.items()}
     sim.run_many(list(jobs.values()), 2)
     bench = step.figures(*step.read(folder / "bench"))
     columns = sim.read_vectors(folder / "long" / "long_v.txt", ["time", *(f"v(vres_{name})" for name in step.STEP_CASES)])
