@@ -12,13 +12,16 @@ from . import phases
 NAME = "track"
 OUTPUT = "track_v.txt"
 LEVELS = 9                 # input levels across the full-scale range
+TOP = "t1"                 # C1's top plate inside sc_core
 HOLD = 20e-9               # one hold phase first, so that Cb is charged before the first sample
-SETTLE = 20e-9             # the track phase settles before the small step, 20 time constants at ss_cold
-AFTER = 25e-9              # and the step is watched this long, 18 time constants at 100 MHz
+SETTLE = 20e-9             # the track phase settles before the small step, 12.6 time constants at 100 MHz
+AFTER = 25e-9              # and the step is watched this long, 15.7 time constants at 100 MHz
 STEP = 5e-3                # the small step at the input
 STEP_EDGE = 10e-12         # its rise, short against the fastest time constant (0.2 ns at ff)
 TIME_STEP = 0.1e-9         # largest time step; the simulator takes smaller ones through the step
-FIT = (0.1, 0.002)         # the share of the step over which the error is fitted, past the jump of the driven plate
+# Share of the step over which the error across C1 is fitted. The plates' junctions add a faster
+# pole; by 10 % of the step a pole of a third of the slow time constant or faster has died out.
+FIT = (0.1, 0.002)
 BEFORE = 5e-9              # the level before the step is the mean of this long
 TAIL = 2e-9                # the final value is the mean of the last 2 ns
 STRAIGHT = 0.1             # largest deviation of ln(error) from the fitted line
@@ -42,6 +45,11 @@ def marks():
 
 # DECK
 
+def plates(index):
+    """Vectors of C1's driven plate and top plate at one level."""
+    return f"v(u1_{index})", f"v(xsc_{index}.{TOP})"
+
+
 def _sample_nodes(sc, plate):
     """sc_core with vg and vres at vcm, C1's top plate switched with the track phase and every other switch open."""
     nodes = {"vg": "vcm", "vres": "vcm", "u1": plate, "vss": "0"}
@@ -55,7 +63,8 @@ def deck(record, internal=False):
 
     Each level has its own bootstrap_switch and sc_core. C1's top plate goes to vcm through its
     own switch, driven by the track phase as the logic drives it; every other switch of sc_core
-    is open, and vg and vres sit at vcm. With internal, Cb's plates are written too (schematic only).
+    is open, and vg and vres sit at vcm. Both plates of C1 are written. With internal, Cb's
+    plates and the boosted gate are written too (schematic only).
     """
     sc = record["blocks"]["sc_core"]
     switch = record["blocks"]["bootstrap_switch"]
@@ -63,6 +72,7 @@ def deck(record, internal=False):
     times = marks()
     lines = ["* track bandwidth of T/H1 into C1 at nine input levels",
              ".option rshunt=1e11",
+             ".options klu",
              "vsup vdd 0 {vdd}",
              f"vcmsrc vcm 0 {vcm:g}",
              f"vtrk trk 0 pwl(0 0 {times['track_start']:.6g} 0 {times['track_start'] + phases.EDGE:.6g} {{vdd}})",
@@ -78,7 +88,7 @@ def deck(record, internal=False):
                            {"vin": f"vin_{index}", "out": f"u1_{index}", "trk": "trk", "trk_b": "trk_b", "vss": "0"}),
                   instance(f"xsc_{index}", "sc_core", sc, nodes),
                   f".nodeset v(u1_{index})={level:g}"]
-    vectors = [f"v(u1_{index})" for index in range(LEVELS)]
+    vectors = [name for index in range(LEVELS) for name in plates(index)]
     if internal:
         vectors += [f"v(xbs_{index}.{node})" for index in range(LEVELS) for node in ("cbp", "cbn", "g")]
     lines += [".control", "set num_threads=1",
@@ -94,48 +104,53 @@ def deck(record, internal=False):
 # PUMP CURRENT
 
 PUMP_OUTPUT = "pump_i.txt"
-PUMP_CYCLES = 6            # clock cycles of track and hold; the mean is taken over the last four
+PUMP_CYCLES = 6            # sampling cycles after the idle one
+PUMP_AVERAGED = 4          # the mean is taken over the last four
+# The pump takes about 37 fC a cycle, against ngspice's default chgtol of 10 fC. With the default
+# tolerances its mean current at tt moved between 0.335 and 0.375 uA with the time step; with these
+# it stays within 0.1 %.
+PUMP_RELTOL = 1e-4
+PUMP_CHGTOL = 1e-16
 
 
 def pump_deck(record):
-    """T/H1 clocked at the specification's rate at vcm, its own supply, to read the pump's mean current."""
+    """T/H1 clocked at the specification's rate at vcm, its own supply, to read the pump's mean current.
+
+    The track phase is the top-plate switch's phase 1 of a sampling cycle, after one idle cycle.
+    """
     sc = record["blocks"]["sc_core"]
     switch = record["blocks"]["bootstrap_switch"]
     timing = record["timing"]
-    period, duty, gap = timing["period_s"], timing["duty"], timing["gap_s"]
+    period = timing["period_s"]
     vcm = record["levels"]["vcm"]
-    high, low = [], []
-    for cycle in range(PUMP_CYCLES):
-        start = cycle * period + gap
-        stop = cycle * period + duty * period - gap
-        high += [(start, 0), (start + phases.EDGE, 1), (stop, 1), (stop + phases.EDGE, 0)]
-    true = " ".join(f"{time:.6g} {'{vdd}' if value else 0}" for time, value in [(0, 0)] + high)
-    inverse = " ".join(f"{time:.6g} {0 if value else '{vdd}'}" for time, value in [(0, 0)] + high)
+    cycles = [phases.Cycle()] + [phases.Cycle(sample=True)] * PUMP_CYCLES
+    points = phases.waveforms(cycles, period, timing["duty"], timing["gap_s"], phases.controls_of(sc))
+    stop = len(cycles) * period
     nodes = _sample_nodes(sc, "u1")
     lines = ["* mean supply current of the T/H1 pump clocked at the specification's rate",
              ".option rshunt=1e11",
+             f".options klu reltol={PUMP_RELTOL:g} chgtol={PUMP_CHGTOL:g}",
              "vsup vdd 0 {vdd}",
              "vpump pvdd 0 {vdd}",
              f"vcmsrc vcm 0 {vcm:g}",
              f"vin vin 0 {vcm:g}",
-             f"vtrk trk 0 pwl({true})",
-             f"vtrk_b trk_b 0 pwl({inverse})",
+             *phases.sources({"trk": points["s1c"]}),
              instance("xbs", "bootstrap_switch", switch,
                       {"vin": "vin", "out": "u1", "trk": "trk", "trk_b": "trk_b", "vdd": "pvdd", "vss": "0"}),
              instance("xsc", "sc_core", sc, nodes),
              f".nodeset v(u1)={vcm:g}",
              ".control", "set num_threads=1",
-             f"tran 50p {PUMP_CYCLES * period:.6g} 0 0.2n",
+             f"tran 50p {stop:.6g} 0 0.2n",
              "set wr_singlescale", "set wr_vecnames",
              f"wrdata {PUMP_OUTPUT} i(vpump)",
-             f"echo pump_from = {(PUMP_CYCLES - 4) * period:.6g}",
-             f"echo pump_to = {PUMP_CYCLES * period:.6g}",
+             f"echo pump_from = {stop - PUMP_AVERAGED * period:.6g}",
+             f"echo pump_to = {stop:.6g}",
              "echo pump_bench_done = 1", "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def pump_current(folder, log="run.log"):
-    """Mean current drawn from the pump's supply over the last four cycles, in A."""
+    """Mean current drawn from the pump's supply over the last PUMP_AVERAGED cycles, in A."""
     try:
         columns, values = sim.read_run(folder, PUMP_OUTPUT, ["time", "i(vpump)"], ("pump_from", "pump_to"), NAME, log)
     except sim.SimError as error:
@@ -186,11 +201,20 @@ def time_constant(time, value, start, name="track"):
 
 
 def figures(columns, values):
-    """Bandwidth 1/(2 pi tau) at every level and the lowest."""
-    time = columns["time"]
+    """Bandwidth 1/(2 pi tau) of the voltage across C1 at every level, and the lowest."""
+    missing = [name for name in ("time", *(name for index in range(LEVELS) for name in plates(index)))
+               if name not in columns]
+    if missing:
+        raise MeasureError(f"no vector {', '.join(missing)}")
+    time = np.asarray(columns["time"], dtype=float)
     result = {}
     for index in range(LEVELS):
-        tau = time_constant(time, columns[f"v(u1_{index})"], values["track_step"], f"level {index}")
+        driven, top = plates(index)
+        driven, top = np.asarray(columns[driven], dtype=float), np.asarray(columns[top], dtype=float)
+        if driven.shape != time.shape or top.shape != time.shape:
+            raise MeasureError(f"level {index}: the plates' vectors and time differ in length")
+        across = driven - top
+        tau = time_constant(time, across, values["track_step"], f"level {index}")
         result[f"bandwidth_{index}_mhz"] = 1 / (2 * math.pi * tau) / 1e6
     lowest = min(result, key=result.get)
     return {"bandwidth_mhz": result[lowest], "lowest_level_v": values[f"track_level_{lowest.split('_')[1]}"],
@@ -201,7 +225,7 @@ MARKS = ("track_start", "track_step", "track_stop", *(f"track_level_{index}" for
 
 
 def read(folder, log="run.log"):
-    vectors = ["time", *(f"v(u1_{index})" for index in range(LEVELS))]
+    vectors = ["time", *(name for index in range(LEVELS) for name in plates(index))]
     try:
         return sim.read_run(folder, OUTPUT, vectors, MARKS, NAME, log)
     except sim.SimError as error:
