@@ -363,18 +363,19 @@ def by_hand(record, corner, level, boost, folder):
     return sim.run(sim.prepare(folder, lines, "run.sp"), ("r_boot", "r_top", "c_one"))
 
 
-def test_bandwidth_against_the_switches_by_hand(record, schematic, tmp_path):
-    """The highest level at ss_cold against 1/(2 pi (R_boot + R_top) C1), with the boost of the run."""
-    corner = next(c for c in specification.corners(LIMITS) if c.name == "ss_cold")
+@pytest.mark.parametrize("name", ["ss_cold", "tt"])
+def test_bandwidth_against_the_switches_by_hand(record, schematic, tmp_path, name):
+    """The highest level against 1/(2 pi (R_boot + R_top) C1), with the boost of the run."""
+    corner = next(c for c in specification.corners(LIMITS) if c.name == name)
     index = track.LEVELS - 1
     level = track.levels(record)[index]
     gate = f"v(xbs_{index}.g)"
-    data = sim.read_vectors(schematic["ss_cold"] / track.OUTPUT, ["time", gate], "track")
+    data = sim.read_vectors(schematic[name] / track.OUTPUT, ["time", gate], "track")
     boost = data[gate][int(np.searchsorted(data["time"], track.marks()["track_step"])) - 1] - level
     values = by_hand(record, corner, level, boost, tmp_path)
     expected = 1 / (2 * math.pi * (values["r_boot"] + values["r_top"]) * values["c_one"])
-    measured = track.figures(*track.read(schematic["ss_cold"]))[f"bandwidth_{index}_mhz"] * 1e6
-    print(f"ss_cold at {level:.3f} V: boost {boost:.4f} V, R_boot {values['r_boot']:.0f} ohm, "
+    measured = track.figures(*track.read(schematic[name]))[f"bandwidth_{index}_mhz"] * 1e6
+    print(f"{name} at {level:.3f} V: boost {boost:.4f} V, R_boot {values['r_boot']:.0f} ohm, "
           f"R_top {values['r_top']:.0f} ohm, C1 {values['c_one'] * 1e15:.2f} fF, "
           f"by hand {expected / 1e6:.1f} MHz, bench {measured / 1e6:.1f} MHz")
     assert measured == pytest.approx(expected, rel=0.25), (values, measured, expected)
