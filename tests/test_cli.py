@@ -359,3 +359,14 @@ def test_step_passes_when_every_corner_is_measured(tmp_path, monkeypatch):
     monkeypatch.setattr(cli.step, "figures", lambda columns, marks: settled)
     assert cli.main(["step", "--out", str(tmp_path)]) == 0
     assert "not measured" not in (folder / "report.txt").read_text()
+
+
+@pytest.mark.parametrize("verb", ["step", "track", "inject", "stress"])
+def test_netlists_follow_the_build_folder(verb, tmp_path):
+    assert cli.arguments([verb, "--out", str(tmp_path)]).netlists == tmp_path / "netlist"
+    named = tmp_path / "extracted"
+    assert cli.arguments([verb, "--out", str(tmp_path), "--netlists", str(named)]).netlists == named
+
+
+def test_parasitics_netlist_follows_the_build_folder(tmp_path):
+    assert cli.arguments(["parasitics", "--out", str(tmp_path)]).netlist == tmp_path / "netlist" / "sc_core.spice"

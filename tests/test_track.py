@@ -311,9 +311,8 @@ def schematic(record, tmp_path_factory):
     folder = tmp_path_factory.mktemp("track")
     jobs = []
     for corner in corners:
-        body = track.deck(record, internal=True).splitlines()
-        lines = sim.header(body[0], corner) + [f".include {path.resolve()}" for path in nets] + body[1:]
-        jobs.append(sim.Job(sim.prepare(folder / corner.name, lines, "run.sp"), ("track_bench_done",)))
+        deck = sim.corner_deck(track.deck(record, internal=True), corner, nets)
+        jobs.append(sim.Job(sim.prepare(folder / corner.name, deck, "run.sp"), ("track_bench_done",)))
     sim.run_many(jobs, 2)
     return {corner.name: Path(job.deck).parent for corner, job in zip(corners, jobs)}
 
@@ -410,9 +409,7 @@ def test_pump_current_against_the_charge_of_the_boosted_node(record, tmp_path):
     """The pump's mean current at tt against f C (vcm + boost), the charge that the boosted node takes each cycle."""
     corner = next(c for c in specification.corners(LIMITS) if c.name == "tt")
     nets = [BUILD / "netlist" / f"{name}.spice" for name in ("sc_core", "bootstrap_switch")]
-    body = track.pump_deck(record).splitlines()
-    lines = sim.header(body[0], corner) + [f".include {path.resolve()}" for path in nets] + body[1:]
-    deck = sim.prepare(tmp_path, lines, "run.sp")
+    deck = sim.prepare(tmp_path, sim.corner_deck(track.pump_deck(record), corner, nets), "run.sp")
     sim.run_many([sim.Job(deck, ("pump_bench_done",))], 1)
     measured = track.pump_current(tmp_path)
     block = record["blocks"]["bootstrap_switch"]

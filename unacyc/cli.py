@@ -450,24 +450,24 @@ def parser():
                      help="OTA current and saturation margins at every corner (schematic)")
     verb = verbs.add_parser("parasitics", parents=[common],
                             help="sc_core's virtual-ground capacitance and transfer-path resistance")
-    verb.add_argument("--netlist", type=Path, default=Path("build/netlist/sc_core.spice"),
-                      help="sc_core netlist, schematic or extracted (default: %(default)s)")
+    verb.add_argument("--netlist", type=Path,
+                      help="sc_core netlist, schematic or extracted (default: sc_core.spice in the netlist folder of --out)")
     verb = verbs.add_parser("inject", parents=[common],
                             help="doubling gain and threshold shift from injection at every corner")
-    verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
-                      help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
+    verb.add_argument("--netlists", type=Path,
+                      help="folder with ota.spice and sc_core.spice, schematic or extracted (default: the netlist folder of --out)")
     verb = verbs.add_parser("step", parents=[common],
                             help="settling of the integrator at every corner (the step bench)")
-    verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
-                      help="folder with ota.spice and sc_core.spice, schematic or extracted (default: %(default)s)")
+    verb.add_argument("--netlists", type=Path,
+                      help="folder with ota.spice and sc_core.spice, schematic or extracted (default: the netlist folder of --out)")
     verb = verbs.add_parser("track", parents=[common],
                             help="track bandwidth of T/H1 at every corner (the track bench)")
-    verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
-                      help="folder with sc_core.spice and bootstrap_switch.spice (default: %(default)s)")
+    verb.add_argument("--netlists", type=Path,
+                      help="folder with sc_core.spice and bootstrap_switch.spice (default: the netlist folder of --out)")
     verb = verbs.add_parser("stress", parents=[common],
                             help="voltages across every device in the step and track benches at every corner")
-    verb.add_argument("--netlists", type=Path, default=Path("build/netlist"),
-                      help="folder with ota.spice, sc_core.spice and bootstrap_switch.spice (default: %(default)s)")
+    verb.add_argument("--netlists", type=Path,
+                      help="folder with ota.spice, sc_core.spice and bootstrap_switch.spice (default: the netlist folder of --out)")
     verbs.add_parser("check", parents=[common],
                      help="layout check of the matched groups in the GDS of the build")
     verbs.add_parser("offsets", parents=[common],
@@ -479,8 +479,18 @@ def parser():
     return top
 
 
-def main(argv=None):
+def arguments(argv=None):
+    """The parsed command line, with the netlists taken from the build folder of --out unless named."""
     args = parser().parse_args(argv)
+    if getattr(args, "netlists", False) is None:
+        args.netlists = args.out / "netlist"
+    if getattr(args, "netlist", False) is None:
+        args.netlist = args.out / "netlist" / "sc_core.spice"
+    return args
+
+
+def main(argv=None):
+    args = arguments(argv)
     try:
         spec = specification.read(args.spec)
         if args.verb in ("spec", "build"):

@@ -37,7 +37,7 @@ After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `sourc
 | `unacyc parasitics` | `build/parasitics/report.txt`, the capacitance on sc_core's virtual ground and the resistance of its transfer path against the sizing (`--netlist` takes an extracted netlist) |
 | `unacyc inject` | `build/inject/report.txt`, the doubling gain and the threshold shift from charge injection at every corner and at tt with the lowest supply (`--netlists` takes a folder of extracted netlists) |
 | `unacyc step` | `build/step/report.txt`, the settling time of full-scale input transfers of both signs and a doubling with D = 0 at every corner, the hold error, the droop and the reset memory (`--netlists` takes a folder of extracted netlists); the sign-off runs the same bench as `step` for the settling row |
-| `unacyc track` | `build/track/report.txt`, the T/H1 track bandwidth at nine input levels at every corner against the sizing record's prediction with Cb as sized and halved, and the pump's mean supply current at the clock rate (`--netlists` takes a folder of extracted netlists); the sign-off runs the same bench as `track` for the th_bandwidth row |
+| `unacyc track` | `build/track/report.txt`, the T/H1 track bandwidth (of the voltage across C1) at nine input levels at every corner against the sizing record's prediction with Cb as sized and halved, and the pump's mean supply current at the clock rate (`--netlists` takes a folder of extracted netlists); the sign-off runs the same bench as `track` for the th_bandwidth row |
 | `unacyc stress` | `build/stress/report.txt`, the largest magnitude of Vgs, Vgd, Vds and off-state Vgb and the largest junction bias at every corner of the step and track benches, each with its device, and every violation of the stress limits, which fails the verb (`--netlists` takes a folder of extracted netlists) |
 | `unacyc offsets` | `build/offsets/report.txt`, the behavioural Monte Carlo of the threshold-shift split (see `doc/behaviour.rst`) |
 | `unacyc paper` | nothing; recomputes the reference paper's kT/C, LSB and Table 2 and flags the entry that does not follow (see `doc/paper.rst`) |
