@@ -210,28 +210,36 @@ Settling
 
 The step bench (``unacyc/benches/step.py``) is the sign-off's bench ``step``
 for the settling row, on the extracted ota and sc_core, and ``unacyc step``
-runs it on other netlists. One transient holds seven copies of ota and sc_core,
+runs it on other netlists. One transient holds five copies of ota and sc_core,
 driven through the phases of ``unacyc/benches/phases.py`` (non-overlapping,
-early and late edges of 100 ps):
+early and late edges of 100 ps) on the KLU solver:
 
 - full-scale input transfers of both signs and a held run at vcm,
-- a doubling with D = 0 from 100 to 200 mV and a held run that stays at 200 mV,
-- two conversions in a row, the first at plus or minus full scale and the
-  second at vcm + vr/2, for the reset memory.
+- a doubling with D = 0 from 100 to 200 mV and a held run that stays at 200 mV.
 
 Each transfer under test is held for 200 ns in phase 2 and measured up to the
 instant where its switches start to open. The settling time runs from the
-start of phase 2 until vres stays within 0.1 % of the step around its final
-value, the mean of the last 20 ns, after the held run's drift is taken out. A
+start of phase 2 until vres itself stays within 0.1 % of the step around its
+final value. The final value is the mean of the last 20 ns, carried back along
+the drift slope of the held run's tail. Only that slope is taken from the held
+run. Its waveform is not subtracted, because the release of the reset and the
+switch edges disturb vres in every conversion and the comparators see that
+disturbance. The step is read from vres just before the first switch of the
+preceding phase 1 opens, so that the disturbance does not change the band. A
 case whose tail slope differs from its held run's by more than 0.05 mV over the
-hold fails. The bench also prints C2's hold error at the end of phase 1, the
-droop of the held run past its first 50 ns, extended over the hold, and the
-reset memory, V(1) after the plus conversion less V(1) after the minus one.
-Every copy starts from a guess of vcm on its virtual ground and output,
-because without it the operating point of the extracted blocks failed every
-stepping method at ss_cold.
+hold fails, so that a slow tail cannot pass as drift.
 
-Sign-off on the extracted ota and sc_core (build of commit 82a0b8c):
+After its held phase 2 each transfer copy resets and samples vcm + vr/2. The
+second conversion therefore starts with plus or minus vr on C3, the last
+residue of a full-scale conversion, and the reset memory is V(1) of the second
+conversion after the plus transfer less V(1) after the minus one. The bench
+also prints C2's hold error at the end of phase 1 and the droop of the held run
+past its first 50 ns, extended over the hold. Every copy starts from a guess of
+vcm on its virtual ground and output, because without it the operating point
+of the extracted blocks failed every stepping method at ss_cold.
+
+Extracted ota and sc_core (``unacyc step --netlists`` on the sign-off's
+extraction, bench of commit dd672ec, design unchanged since 6e2e733):
 
 .. list-table::
    :header-rows: 1
@@ -243,44 +251,55 @@ Sign-off on the extracted ota and sc_core (build of commit 82a0b8c):
      - Droop
      - Reset memory
    * - tt
-     - 30.3
-     - 30.3, 29.5, 30.2
-     - 0.091 %
+     - 31.5
+     - 31.5, 24.2, 30.3
+     - 0.092 %
      - 0.84 mV
-     - 0.064 mV
+     - 0.058 mV
    * - ss_hot
-     - 38.8
-     - 38.0, 38.2, 38.8
-     - 0.121 %
+     - 40.1
+     - 40.1, 28.8, 38.9
+     - 0.122 %
      - 0.55 mV
-     - -0.973 mV
+     - -0.971 mV
    * - ss_cold
-     - 31.8
-     - 31.8, 27.1, 27.4
-     - 0.252 %
-     - 0.83 mV
-     - 0.598 mV
+     - 31.4
+     - 31.4, 29.0, 27.6
+     - 0.253 %
+     - 0.76 mV
+     - 0.561 mV
    * - ff_hot
-     - 33.8
-     - 33.8, 33.0, 33.3
-     - 0.029 %
+     - 35.1
+     - 35.1, 24.7, 33.3
+     - 0.030 %
      - 0.62 mV
-     - -0.085 mV
+     - -0.096 mV
    * - ff_cold
-     - 24.4
-     - 24.4, 23.7, 24.2
-     - 0.061 %
+     - 24.5
+     - 24.5, 23.0, 24.2
+     - 0.062 %
      - 0.93 mV
-     - -0.037 mV
+     - -0.046 mV
 
-The settling row (40 ns) is met at every corner, with 1.2 ns to spare at
-ss_hot, where the transfer loop crosses at 24.2 MHz. The hold error exceeds
-the 0.1 % of DR-03 at ss_hot and ss_cold. The reset memory exceeds the 0.1 mV
-of DR-02 at ss_hot and ss_cold, because the steered reset loop crosses at
-30 MHz there and slews C3's last residue with 0.3 of the pair's current, so it
-clears C3 to only 0.6 to 1.0 mV within phase 1. On the schematic the same
-figure is -0.21 mV at ss_hot and -0.19 mV at ss_cold (``unacyc step`` on the
-build of commit 6e2e733).
+Judged on vres itself the settling row (40 ns) misses at ss_hot by 0.14 ns, so
+``rsd_cell:spec:settling`` is pending. The earlier figure, which subtracted the
+held run's waveform, read 38.0 ns for the positive transfer there. The reset's
+release at the end of phase 1 pulls vres down by about 37 mV (600.4 mV before,
+563.1 mV at the start of phase 2 in the held run), and the loop is still
+recovering from it when the transfer's own error has fallen below the band.
+The positive transfer settles last. The negative transfer reads 28.8 ns
+against 38.2 ns before. The
+hold error exceeds the 0.1 % of DR-03 at ss_hot and ss_cold. The reset memory
+exceeds the 0.1 mV of DR-02 at ss_hot and ss_cold, because the steered reset
+loop crosses at 30 MHz there and slews C3's last residue with 0.3 of the
+pair's current, so it clears C3 to only 0.6 to 1.0 mV within phase 1. On the
+schematic the same figure is -0.21 mV at ss_hot and -0.19 mV at ss_cold
+(``unacyc step`` on the build of commit 6e2e733).
+
+A second simulation checks the measurement (``tests/test_step_hold.py``). On
+the schematic at ss_hot both transfers are held for 1 µs with no held run, and
+their final value is a line fitted to the last 500 ns. The bench's figures must
+agree within 0.5 ns, and read 37.22 and 33.32 ns against 37.18 and 33.28 ns.
 
 The ota_tail fault (``tests/faults/ota_tail.patch``) draws the tail devices MT,
 MR1 and MR2 at a third of their widths. In the same sign-off run the faulted
