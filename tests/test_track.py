@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from scipy.optimize import curve_fit
 
-from unacyc import sim
+from unacyc import netlist, sim, sizing
 from unacyc import spec as specification
 from unacyc.benches import phases, track
 from unacyc.benches.track import MeasureError
@@ -329,6 +329,27 @@ def test_bandwidth_against_the_switch_tables(record, schematic):
     predicted = list(record["blocks"]["bootstrap_switch"]["predicted"]["ss_cold"]["levels"].values())[middle]
     measured = result[f"bandwidth_{middle}_mhz"] * 1e6
     assert max(measured / predicted["bandwidth_hz"], predicted["bandwidth_hz"] / measured) <= 1.4
+
+
+# A SECOND SPECIFICATION
+
+FAST = CASES / "spec_5bit_20mhz.toml"
+
+
+# Listed miss (unacyc:miss:track-prediction-5bit): the model charges the driven plate's junctions through the
+# top-plate switch, and the wider switches of the 5-bit design make that share large.
+@pytest.mark.xfail(strict=True, reason="the sizing predicts 98.8 MHz at ss_cold where the schematic bench reads "
+                                       "159.7 MHz, a factor of 1.62")
+def test_second_specification_bandwidth_predicted_within_1_5(tmp_path):
+    record_path = tmp_path / "record.json"
+    record = sizing.size(specification.read(FAST), specification.limits(LIMITS), BUILD / "tables", record_path)
+    nets = [path for path in netlist.write_all(record_path, tmp_path) if path.stem in ("sc_core", "bootstrap_switch")]
+    corner = next(c for c in specification.corners(LIMITS) if c.name == "ss_cold")
+    deck = sim.prepare(tmp_path / "run", sim.corner_deck(track.deck(record), corner, nets), "run.sp")
+    sim.run_many([sim.Job(deck, ("track_bench_done",))], 1)
+    measured = track.figures(*track.read(deck.parent))["bandwidth_mhz"] * 1e6
+    predicted = record["blocks"]["bootstrap_switch"]["predicted"]["ss_cold"]["bandwidth_hz"]
+    assert max(measured / predicted, predicted / measured) <= 1.5, (measured, predicted)
 
 
 HALF_STEP = 0.5e-3        # each switch's channel sits this far either side of its level
