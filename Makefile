@@ -64,12 +64,19 @@ $(OUT)/gds/check.txt: $(OUT)/gds/.done
 	$(UNACYC) check --spec $(SPEC) --out $(OUT)
 
 # TESTS AND SIGN-OFF
-# A part prints its wall time and appends "part seconds status" to $(TIMES).
+# A part prints its wall time and the CPU time of everything it ran, appends
+# "part seconds status" to $(TIMES) and "part cpu_seconds" to $(CPU). The CPU
+# time comes from the shell's times builtin, whose second line sums the
+# finished children; it is written to a file because a pipe would run it in a
+# subshell with no children.
+CPU = $(OUT)/cpu.txt
 define timed
 start=$$(date +%s); $(2); status=$$?; seconds=$$(( $$(date +%s) - start )); \
-echo "$(1) $$seconds $$status" >> $(TIMES); \
-printf 'time %-8s %6d s\n' $(1) $$seconds; test $$status -eq 0
+times > $(OUT)/.times.$(1); cpu=$$(awk '$(CPU_SUM)' $(OUT)/.times.$(1)); rm -f $(OUT)/.times.$(1); \
+echo "$(1) $$seconds $$status" >> $(TIMES); echo "$(1) $$cpu" >> $(CPU); \
+printf 'time %-8s %6d s  cpu %6d s\n' $(1) $$seconds $$cpu; test $$status -eq 0
 endef
+CPU_SUM = NR == 2 { for (i = 1; i <= 2; i++) { split($$i, part, "m"); sub("s", "", part[2]); total += part[1] * 60 + part[2] } printf "%d", total }
 
 # Only a last line of SIGNOFF PASS or SIGNOFF OPEN lets the run through. The
 # reports of a build go beside it, so that two builds keep their own.
@@ -83,13 +90,14 @@ endef
 CHECK_TIMES = $(PYTHON) -m unacyc.times $(REPORTS)/report.json
 
 test:
-	@mkdir -p $(OUT) && rm -f $(VERDICT) && : > $(TIMES)
+	@mkdir -p $(OUT) && rm -f $(VERDICT) && : > $(TIMES) && : > $(CPU)
 	@$(call timed,build,$(MAKE) --no-print-directory build)
 	@$(call timed,pytest,$(PYTHON) -m pytest -q -n $(JOBS)) || true
 	@$(call timed,signoff,$(signoff_run)) || true
 	@$(CHECK_TIMES) || echo "checks 0 1" >> $(TIMES)
 	@while read part seconds status; do \
-	  printf 'time %-8s %6d s  %s\n' $$part $$seconds $$([ $$status = 0 ] && echo passed || echo failed); \
+	  cpu=$$(awk -v part=$$part '$$1 == part { print $$2 }' $(CPU)); \
+	  printf 'time %-8s %6d s  cpu %6s s  %s\n' $$part $$seconds "$${cpu:--}" $$([ $$status = 0 ] && echo passed || echo failed); \
 	done < $(TIMES)
 	@! grep -q ' [1-9][0-9]*$$' $(TIMES)
 
@@ -102,4 +110,4 @@ signoff: build
 FORCE:
 
 clean:
-	rm -rf $(OUT)/tables $(OUT)/sizing $(OUT)/netlist $(OUT)/gds $(OUT)/op $(REPORTS) $(INPUTS) $(TIMES) $(VERDICT)
+	rm -rf $(OUT)/tables $(OUT)/sizing $(OUT)/netlist $(OUT)/gds $(OUT)/op $(REPORTS) $(INPUTS) $(TIMES) $(CPU) $(VERDICT)

@@ -92,3 +92,19 @@ def test_reports_stay_beside_their_build(tmp_path):
     assert f"signoff-stub run signoff/rsd_cell.toml -D build={out} --out {out}/signoff/rsd_cell " in commands
     assert f"tee {out}/signoff.out" in commands
     assert f"-m unacyc.times {out}/signoff/rsd_cell/report.json" in commands
+
+
+@pytest.mark.parametrize("command, busy", [("import time; time.sleep(1.5)", False),
+                                           ("import time\nstart = time.process_time()\n"
+                                            "while time.process_time() - start < 1.5: pass", True)])
+def test_part_records_the_cpu_time_of_what_it_ran(tmp_path, command, busy):
+    script = tmp_path / "part.py"
+    script.write_text(command + "\n")
+    probe = f"probe: ; @mkdir -p $(OUT) && $(call timed,probe,{sys.executable} {script})"
+    result = subprocess.run(["make", "-C", str(ROOT), "--no-print-directory", f"--eval={probe}", "probe",
+                             f"OUT={tmp_path}"], capture_output=True, text=True, timeout=60, env=ENV)
+    assert result.returncode == 0, result.stdout + result.stderr
+    part, seconds, status = (tmp_path / "times.txt").read_text().split()
+    name, cpu = (tmp_path / "cpu.txt").read_text().split()
+    assert (part, name, status) == ("probe", "probe", "0") and int(seconds) >= 1
+    assert (int(cpu) >= 1) == busy, cpu
