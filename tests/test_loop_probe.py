@@ -1,5 +1,7 @@
+import json
 import math
 import re
+from pathlib import Path
 
 import pytest
 from scipy.optimize import brentq
@@ -27,7 +29,11 @@ def bench_record():
             "blocks": {
                 "sc_core": {"ports": ["vg", "vres", "u1", "vcm", "vrefp", "vrefn", "rst", "rst_b", "vdd", "vss"],
                             "switches": {name: switch for name in
-                                         ("reset", "transfer", "sample", "reference", "input", "track")}},
+                                         ("reset", "transfer", "sample", "reference", "input", "track")},
+                            "values": {"c3": C3},
+                            "devices": [{"name": "MRST", "d": "vres", "g": "rst", "s": "vg"}],
+                            "capacitors": [{"name": "C1", "plus": "vg", "minus": "u1"},
+                                           {"name": "C3", "plus": "vg", "minus": "vres"}]},
                 "ota": {"ports": ["inp", "inn", "out", "ibias", "vdd", "vss"],
                         "load": {"comparator": {"w": 1e-6, "l": 0.13e-6, "node_v": 0.6}, "wiring": 1e-15},
                         "bias": {"ibias": 10e-6}}}}
@@ -110,3 +116,55 @@ def test_deck_takes_levels_from_the_record():
     assert [core[1:5] for core in cores] == [[f"vg{k}", f"b{k}", f"u1{k}", "vcm"] for k in range(4)]
     assert [core[7:9] for core in cores] == [["0", "vdd"]] * 3 + [["vdd", "0"]]
     assert ".nodeset v(vg0)=0.55 v(a0)=0.55 v(b0)=0.55" in lines
+
+
+# PROBE AND TIES
+
+EXAMPLE = Path(__file__).resolve().parent / "cases" / "sc_core_record_example.json"
+
+
+@pytest.mark.parametrize("c3, expected", [(98.56e-15, 3e10), (100e-15, 3e10), (25.33e-15, 2e11), (25.34e-15, 1e11),
+                                          (40e-15, 7e10)])
+def test_probe_inductance_is_the_least_that_meets_a_thousandth_of_c3(c3, expected):
+    # 25.33 fF needs 1.00001e11 H, so the digit rounds up to 2e11; 25.34 fF needs 0.9996e11 H
+    w = 2 * math.pi * loop.BOTTOM
+    inductance = loop.probe_inductance(c3)
+    scale = 10 ** math.floor(math.log10(inductance))
+    lower = inductance - scale if inductance > scale else 0.9 * scale   # the next one-digit value down
+
+    assert inductance == pytest.approx(expected)
+    assert 1 / (w * w * inductance * c3) <= loop.PROBE_SHARE
+    assert 1 / (w * w * lower * c3) > loop.PROBE_SHARE
+
+
+def example_record():
+    return json.loads(EXAMPLE.read_text())
+
+
+@pytest.mark.parametrize("name, plates", [("input", ["t2", "u2"]), ("doubling", ["t1", "u1"]),
+                                          ("hold", ["t1", "u1"]), ("reset", ["t1", "u1", "t2", "u2"])])
+def test_plates_that_float_in_each_configuration(name, plates):
+    assert loop.floating_plates(example_record(), name) == plates
+
+
+def test_a_switch_closed_by_its_complement_reaches_its_plates():
+    # the PMOS half of a switch has its gate on the complement; either half reaches both nets
+    record = example_record()
+    sc = record["blocks"]["sc_core"]
+    sc["devices"] = [device for device in sc["devices"] if not device["g"] == "s2c"]
+    assert "t2" not in loop.floating_plates(record, "hold")
+    sc["devices"] = [device for device in sc["devices"] if not device["g"] == "s2c_b"]
+    assert "t2" in loop.floating_plates(record, "hold")
+
+
+def test_deck_ties_floating_plates_only_and_selects_klu():
+    lines = loop.deck(example_record()).splitlines()
+    ties = [line.split() for line in lines if line.startswith("rtie")]
+
+    assert [tie[1] for tie in ties] == ["xsc0.t2", "xsc0.u2", "xsc1.t1", "u11", "xsc2.t1", "u12",
+                                        "xsc3.t1", "u13", "xsc3.t2", "xsc3.u2"]
+    assert all(tie[2] == "vcm" and float(tie[3]) == loop.TIE for tie in ties)
+    assert ".options klu" in lines
+    assert not any("rshunt" in line for line in lines)
+    assert [line for line in lines if line.startswith("ac ")] == ["ac dec 40 100 10g"] * 2
+    assert [line.split()[3] for line in lines if line.startswith("lop")] == ["3e+10"] * 4

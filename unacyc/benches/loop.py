@@ -22,6 +22,41 @@ class MeasureError(ValueError):
 # switches of sc_core closed in each configuration; every other one is open
 CLOSED = {"input": ("s1t", "s1m"), "doubling": ("s2t", "s2m"), "hold": ("s2c", "s2a"), "reset": ("rst",)}
 
+# The probe inductor closes the loop at dc and parallels C3 at every frequency. At the bottom
+# of the sweep its admittance must stay below a thousandth of C3's, so that T there is within
+# 0.01 dB of the loop without it. The deck takes the least inductance that meets this.
+BOTTOM = 100.0             # Hz, lowest frequency of the sweep
+PROBE_SHARE = 1e-3         # 1/(w^2 L C3) at BOTTOM
+
+# A plate that no closed switch reaches sees only leakage, about 1 pS at ss_cold, where the
+# operating point then fails every stepping method. A tie to vcm holds such a plate where its
+# held charge keeps it in the cell. The tie must stay well below that leakage resistance, and
+# above the plate's own impedance at BOTTOM, or the plate is grounded in ac there and the open
+# switch's junction joins the virtual ground. 1e11 Ohm meets both within a factor of about
+# three. Nothing is tied to the virtual ground itself.
+TIE = 1e11                 # Ohm
+
+
+def probe_inductance(c3, bottom=BOTTOM, share=PROBE_SHARE):
+    """Smallest inductance, rounded up to one digit, whose admittance at bottom is share of C3's."""
+    least = 1 / (share * (2 * math.pi * bottom) ** 2 * c3)
+    scale = 10 ** math.floor(math.log10(least))
+    return math.ceil(least / scale - 1e-9) * scale
+
+
+def floating_plates(record, name):
+    """Plates of sc_core's capacitors that no closed switch reaches in one configuration.
+
+    C3's plates are left out: vg is closed at dc by the probe and vres is driven.
+    """
+    sc = record["blocks"]["sc_core"]
+    reached = set()
+    for device in sc["devices"]:
+        if device["g"].removesuffix("_b") in CLOSED[name]:
+            reached.update((device["d"], device["s"]))
+    plates = [net for capacitor in sc["capacitors"] for net in (capacitor["plus"], capacitor["minus"])]
+    return [net for net in plates if net not in reached and net not in ("vg", "vres")]
+
 
 def configuration(index, name, record):
     """One copy of the integrator loop held in one configuration.
@@ -29,7 +64,8 @@ def configuration(index, name, record):
     The OTA output drives node a, sc_core's vres sees node b, and the Tian
     probe sits between them. The inductor closes the loop at dc only, so
     that switch leakage into the virtual ground cannot push the operating
-    point to a rail, and it is an open circuit at 1 kHz.
+    point to a rail. Plates that float are tied to vcm (see TIE); a plate
+    inside sc_core is reached by its flattened name xsc<k>.<net>.
     """
     k = index
     sc = record["blocks"]["sc_core"]
@@ -48,8 +84,11 @@ def configuration(index, name, record):
              f"ib{k} vdd ibias{k} {ota['bias']['ibias']:g}",
              f"vz{k} a{k} b{k} dc 0 ac 1",
              f"iz{k} 0 b{k} dc 0 ac 0",
-             f"lop{k} b{k} vg{k} 1e12",
+             f"lop{k} b{k} vg{k} {probe_inductance(sc['values']['c3']):g}",
              f"xsc{k} {' '.join(nodes.get(port, port) for port in sc['ports'])} sc_core"]
+    for net in floating_plates(record, name):
+        node = nodes[net] if net in sc["ports"] else f"xsc{k}.{net}"
+        lines.append(f"rtie{k}{net} {node} vcm {TIE:g}")
 
     # T/H1's sampling switch on C1's driven plate, off
     lines.append(f"xs1i{k} u1{k} 0 vcm 0 {kit.NMOS} w={um(sw['input']['w'])} "
@@ -77,22 +116,20 @@ def deck(record, output=OUTPUT):
     """
     levels = record["levels"]
     lines = ["* loop gain of the integrator in four configurations, Tian probe at the OTA output",
-             # A plate of sc_core whose switches are all open sees only their leakage, about
-             # 1 pS at ss_cold, where every stepping method of the operating point then fails.
-             # A 100 GOhm shunt on every node gives such a plate a dc path; it moves the loop
-             # gain at 1 kHz by 0.02 dB at tt, where the operating point converges without it.
-             ".option rshunt=1e11",
+             # No rshunt: ngspice 45 stamps it on every node in ac with Sparse but not with KLU,
+             # and the virtual ground of the extracted blocks spans about 50 nodes.
+             ".options klu",
              "vsup vdd 0 {vdd}"]
     lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn", "vthp", "vthn")]
     for index, name in enumerate(CONFIGURATIONS):
         lines += configuration(index, name, record)
+    # each ac run finds its own operating point
     lines += [".control",
               "set num_threads=1",
-              "op",
-              "ac dec 40 100 10g"]
+              f"ac dec 40 {BOTTOM:g} 10g"]
     for index in range(len(CONFIGURATIONS)):
         lines += [f"alter vz{index} acmag=0", f"alter iz{index} acmag=1"]
-    lines += ["ac dec 40 100 10g"]
+    lines += [f"ac dec 40 {BOTTOM:g} 10g"]
     vectors = []
     for index, name in enumerate(CONFIGURATIONS):
         lines += [f"let vb_{name} = ac1.v(b{index})",
