@@ -546,6 +546,7 @@ def test_post_script_prints_figures(tmp_path):
     for name in bench.CONFIGURATIONS:
         assert f"loop_gain_{name}_db" in values
         assert f"phase_margin_{name}_deg" in values
+        assert 0 <= values[f"flatness_{name}_db"] < 1e-3
         assert values[f"crossing_{name}_mhz"] == pytest.approx(expected["each"][name]["crossing_hz"] / 1e6,
                                                                abs=1e-4)
 
@@ -660,3 +661,111 @@ def test_lowest_gain_margin_is_picked(worse_first):
     result = bench.figures(frequency, gains, at=1e2)
     assert result["gain_margin_config"] == "reset"
     assert result["gain_margin_db"] == pytest.approx(2.0, abs=0.05)
+
+
+# FLATNESS FROM 100 HZ TO 10 KHZ
+
+def dominant(frequency, gain_db=67.0, pole=15e3):
+    """A loop with its dominant pole in the window and a second pole far above it."""
+    return 10 ** (gain_db / 20) / ((1 + 1j * frequency / pole) * (1 + 1j * frequency / 3e8))
+
+
+def window(frequency):
+    return np.nonzero((frequency >= bench.FLAT_FROM) & (frequency <= bench.FLAT_TO * (1 + 1e-9)))[0]
+
+
+def test_single_pole_loop_is_flat():
+    frequency = sweep()
+    departure, _ = bench.flatness(frequency, dominant(frequency))
+    assert departure < 1e-3
+
+
+@pytest.mark.parametrize("corner, zero", [(577.0, 0.1), (13.0, 1.6), (300.0, 30.0)])
+def test_leakage_corner_of_the_virtual_ground_is_part_of_the_loop(corner, zero):
+    # off-switch leakage on vg: T falls below the corner, by 14 dB at 100 Hz for the first case
+    frequency = sweep()
+    loop = dominant(frequency) * (1j * frequency + zero) / (1j * frequency + corner)
+    departure, _ = bench.flatness(frequency, loop)
+    _, _, fit = bench.flat_fit(frequency, loop)
+
+    assert departure < 1e-3
+    assert fit["pole_hz"] == pytest.approx(15e3, rel=1e-3)
+    assert fit["corner_hz"] == pytest.approx(corner, rel=1e-2)
+
+
+@pytest.mark.parametrize("edge", [150.0, 300.0, 500.0, 900.0])
+@pytest.mark.parametrize("step_db", [1.0, -1.0])
+def test_step_of_1_db_below_1_khz_fails(edge, step_db):
+    frequency = sweep()
+    loop = dominant(frequency) * np.where(frequency < edge, 10 ** (step_db / 20), 1.0)
+    with pytest.raises(MeasureError, match="departs"):
+        bench.flatness(frequency, loop)
+
+
+@pytest.mark.parametrize("ripple_db, fails", [(0.099, False), (0.101, True)])
+def test_ripple_just_past_0_1_db(ripple_db, fails):
+    # the pattern + - - + is orthogonal to a level and a slope, so the fit does not take it up
+    frequency = sweep()
+    ripple = np.zeros(frequency.size)
+    inside = window(frequency)[1:]
+    ripple[inside] = ripple_db * np.resize([1, -1, -1, 1], inside.size)
+    loop = dominant(frequency) * 10 ** (ripple / 20)
+    if fails:
+        with pytest.raises(MeasureError, match="departs"):
+            bench.flatness(frequency, loop)
+    else:
+        departure, _ = bench.flatness(frequency, loop)
+        assert departure == pytest.approx(ripple_db, abs=2e-3)
+
+
+@pytest.mark.parametrize("low, high, message", [
+    (110.0, 1e10, "does not span 100 to 10000 Hz"),
+    (100.0, 9.9e3, "does not span 100 to 10000 Hz"),
+    (99.0, 9.9e3, "does not span 100 to 10000 Hz"),
+    (100.0, 1e4, None),
+])
+def test_sweep_must_span_100_hz_to_10_khz(low, high, message):
+    frequency = np.logspace(math.log10(low), math.log10(high), 161)
+    loop = dominant(frequency)
+    if message is None:
+        bench.flatness(frequency, loop)
+    else:
+        with pytest.raises(MeasureError, match=message):
+            bench.flatness(frequency, loop)
+
+
+def test_too_few_points_in_the_window_fail():
+    frequency = np.logspace(2, 10, 33)   # four a decade, so nine from 100 Hz to 10 kHz
+    bench.flatness(frequency, dominant(frequency))
+    frequency = np.logspace(2, 10, 25)   # three a decade, seven in the window
+    with pytest.raises(MeasureError, match="fewer than 9"):
+        bench.flatness(frequency, dominant(frequency))
+
+
+@pytest.mark.parametrize("stepped_first", [True, False])
+def test_a_stepped_configuration_fails_the_figures_in_either_order(stepped_first):
+    frequency = sweep()
+    gains = bench_gains(frequency)
+    stepped = gains["hold"] * np.where(frequency < 500, 10 ** (1 / 20), 1.0)
+    pairs = [("hold", stepped), ("input", gains["input"])]
+    with pytest.raises(MeasureError, match="departs"):
+        bench.figures(frequency, dict(pairs if stepped_first else pairs[::-1]))
+
+
+def test_figures_carry_the_flatness_of_each_configuration():
+    frequency = sweep()
+    figures = bench.figures(frequency, bench_gains(frequency))
+    assert all(0 <= values["flatness_db"] < 1e-3 for values in figures["each"].values())
+
+
+def test_post_script_fails_a_loop_that_is_not_flat(tmp_path):
+    frequency = sweep()
+    gains = bench_gains(frequency)
+    gains["input"] = gains["input"] * np.where(frequency < 500, 10 ** (1 / 20), 1.0)
+    write_wrdata(tmp_path / "loop_t.txt", frequency, bench_columns(gains, frequency))
+
+    completed = post(tmp_path)
+
+    assert completed.returncode != 0
+    assert "loop_gain_db" not in completed.stdout
+    assert "departs" in completed.stderr

@@ -282,6 +282,90 @@ def gain_margin(frequency, gain, reference=1e3):
     return float(-np.max(magnitude[first:])), None
 
 
+# FLATNESS
+# The loop is judged against its own dominant pole and the leakage corner of its virtual
+# ground, because the correct loop has both between 100 Hz and 10 kHz.
+FLAT_FROM = 100.0          # Hz
+FLAT_TO = 1e4              # Hz
+FLAT_DB = 0.1              # largest departure from the fitted loop
+FLAT_POINTS = 9            # least number of points between FLAT_FROM and FLAT_TO
+DB = 20 / math.log(10)     # dB per neper, so that a phase in radians weighs like a gain in dB
+
+
+def _flat_model(frequency, parameters):
+    gain_db, pole, zero, corner = parameters
+    s = 1j * frequency
+    return 10 ** (gain_db / 20) * (s + 10 ** zero) / (s + 10 ** corner) / (1 + s / 10 ** pole)
+
+
+def flat_fit(frequency, gain, low=FLAT_FROM, high=FLAT_TO):
+    """The loop's own response fitted from low to high: its gain, its departure and the fit's corners.
+
+    The model is a dominant pole times the pole-zero pair that the off switches'
+    leakage makes with the capacitors on the virtual ground. Gain and phase are
+    fitted together, as ln T. Returns the frequencies of the window and the
+    departure of the measured gain from the fit in dB at each, and the fitted
+    dc gain (dB), pole, zero and leakage corner (Hz).
+    """
+    from scipy.optimize import least_squares
+
+    frequency, gain = _check(frequency, gain)
+    tolerance = 1e-6
+    if frequency[0] > low * (1 + tolerance) or frequency[-1] < high * (1 - tolerance):
+        raise MeasureError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not span "
+                           f"{low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - tolerance)) & (frequency <= high * (1 + tolerance))
+    if np.count_nonzero(inside) < FLAT_POINTS:
+        raise MeasureError(f"{np.count_nonzero(inside)} points from {low:g} to {high:g} Hz, "
+                           f"fewer than {FLAT_POINTS}")
+    f, t = frequency[inside], gain[inside]
+    if np.any(t == 0):
+        raise MeasureError("loop gain is zero in the flatness window")
+
+    s = 1j * f
+
+    def residual(parameters):
+        ratio = np.log(t / _flat_model(f, parameters)) * DB
+        return np.concatenate([ratio.real, ratio.imag])
+
+    def jacobian(parameters):
+        pole, zero, corner = 10.0 ** np.asarray(parameters[1:])
+        slopes = [np.full(f.size, 1 / DB + 0j),
+                  s * math.log(10) / (pole + s),
+                  zero * math.log(10) / (s + zero),
+                  -corner * math.log(10) / (s + corner)]
+        columns = np.array(slopes).T * -DB
+        return np.vstack([columns.real, columns.imag])
+
+    top = 20 * math.log10(float(np.max(np.abs(t))))
+    bounds = ([top - 60, math.log10(low) - 2, -3, -3], [top + 60, 12, 7, 7])
+    best = None
+    for corner in (0.0, math.log10(low), math.log10(high)):
+        start = [top, math.log10(high), corner, corner]
+        fit = least_squares(residual, start, jac=jacobian, bounds=bounds)
+        if best is None or fit.cost < best.cost:
+            best = fit
+    departure = np.log(np.abs(t / _flat_model(f, best.x))) * DB
+    gain_db, pole, zero, corner = best.x
+    return f, departure, {"gain_db": float(gain_db), "pole_hz": float(10 ** pole),
+                          "zero_hz": float(10 ** zero), "corner_hz": float(10 ** corner)}
+
+
+def flatness(frequency, gain, low=FLAT_FROM, high=FLAT_TO, limit=FLAT_DB):
+    """Largest departure in dB of the loop gain from its own fitted response, and its frequency.
+
+    A departure past limit raises MeasureError, because a figure read off such a
+    response cannot be trusted.
+    """
+    f, departure, _ = flat_fit(frequency, gain, low, high)
+    worst = int(np.argmax(np.abs(departure)))
+    if abs(departure[worst]) > limit:
+        raise MeasureError(f"loop gain departs {departure[worst]:+.3f} dB at {f[worst]:g} Hz from its own "
+                           f"dominant pole and leakage corner fitted from {low:g} to {high:g} Hz "
+                           f"(limit {limit:g} dB)")
+    return float(abs(departure[worst])), float(f[worst])
+
+
 # CLOSED-LOOP SETTLING
 
 SMALL = 0.03             # |T| at the end of the sweep, past which 1/(1 + T) is held at its last value
@@ -357,10 +441,12 @@ def figures(frequency, gains, at=1e3):
     for name, gain in gains.items():
         margin, crossing = phase_margin(frequency, gain, at)
         attenuation, _ = gain_margin(frequency, gain, at)
+        departure, _ = flatness(frequency, gain)
         each[name] = {"loop_gain_db": gain_db_at(frequency, gain, at),
                       "phase_margin_deg": margin,
                       "gain_margin_db": attenuation,
-                      "crossing_hz": crossing}
+                      "crossing_hz": crossing,
+                      "flatness_db": departure}
     worst_gain = min(each, key=lambda name: each[name]["loop_gain_db"])
     worst_margin = min(each, key=lambda name: each[name]["phase_margin_deg"])
     worst_attenuation = min(each, key=lambda name: each[name]["gain_margin_db"])
@@ -449,6 +535,7 @@ def main():
         print(f"phase_margin_{name}_deg = {values['phase_margin_deg']:.4f}")
         print(f"gain_margin_{name}_db = {values['gain_margin_db']:.4f}")
         print(f"crossing_{name}_mhz = {values['crossing_hz'] / 1e6:.4f}")
+        print(f"flatness_{name}_db = {values['flatness_db']:.4f}")
     print(f"loop_gain_db = {result['loop_gain_db']:.4f}")
     print(f"phase_margin_deg = {result['phase_margin_deg']:.4f}")
     print(f"gain_margin_db = {result['gain_margin_db']:.4f}")
