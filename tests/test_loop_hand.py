@@ -40,8 +40,8 @@ def op_lines(record):
 
 @pytest.fixture(scope="module")
 def tt_run(tmp_path_factory):
-    """The loop bench at tt on the schematic with the OTA's operating point printed, and sc_core's
-    capacitance on vg in the input transfer."""
+    """The loop bench at tt on the schematic with the OTA's operating point printed, the same
+    deck on Sparse, and sc_core's capacitance on vg in the input transfer."""
     for path in (RECORD, OTA_NETLIST, SC_NETLIST):
         if not path.is_file():
             pytest.fail(f"{path} missing: run make build first")
@@ -57,14 +57,16 @@ def tt_run(tmp_path_factory):
     first_ac = deck.index(f"ac dec 40 {loop.BOTTOM:g} 10g", start) + 1
     deck[first_ac:first_ac] = ["let follow = mag(v(xota0.tail)[40]/v(vg0)[40])", "print follow"]
     names.append("follow")
+    sparse = [".options sparse" if line == ".options klu" else line for line in deck]
     capacitance, capacitance_names = vg_node.capacitance_deck(record, tt, [SC_NETLIST], "input")
     jobs = [sim.Job(sim.prepare(folder / "loop", deck, "loop.sp"), tuple(names + ["loop_bench_done"])),
+            sim.Job(sim.prepare(folder / "sparse", sparse, "loop.sp"), ("loop_bench_done",)),
             sim.Job(sim.prepare(folder / "cvg", capacitance), tuple(capacitance_names))]
-    values, capacitances = sim.run_many(jobs, workers=2)
+    values, _, capacitances = sim.run_many(jobs, workers=2)
     figures = loop.file_figures(folder / "loop" / loop.OUTPUT)
     frequency, _ = loop.read_complex(folder / "loop" / loop.OUTPUT, ["vb_input"])
     assert frequency[40] == pytest.approx(1e3)
-    return record, values, capacitances["cvg"], figures
+    return record, values, capacitances["cvg"], figures, folder
 
 
 def a0_beta(record, values, c_vg):
@@ -83,7 +85,7 @@ def a0_beta(record, values, c_vg):
 
 
 def test_loop_gain_at_1_khz_against_a0_beta_from_the_operating_point(tt_run):
-    record, values, c_vg, figures = tt_run
+    record, values, c_vg, figures, _ = tt_run
     a0, beta = a0_beta(record, values, c_vg)
     by_hand = 20 * math.log10(a0 * beta)
     measured = figures["each"]["input"]["loop_gain_db"]
@@ -93,5 +95,27 @@ def test_loop_gain_at_1_khz_against_a0_beta_from_the_operating_point(tt_run):
 def test_pair_source_follows_the_virtual_ground(tt_run):
     # the hand beta leaves out cgs; with the source at half the input, as in an open-loop
     # pair, it would count half of it
-    _, values, _, _ = tt_run
+    _, values, _, _, _ = tt_run
     assert values["follow"] > 0.7
+
+
+def gains(folder):
+    names = [f"{kind}_{name}" for name in loop.CONFIGURATIONS for kind in ("vb", "va", "ip")]
+    frequency, columns = loop.read_complex(folder / loop.OUTPUT, names)
+    return frequency, {name: loop.tian(*(columns[f"{kind}_{name}"] for kind in ("vb", "va", "ip")))
+                       for name in loop.CONFIGURATIONS}
+
+
+def test_klu_and_sparse_give_the_same_loop(tt_run):
+    # rshunt once made them differ below 1 kHz: Sparse stamps it in ac and KLU does not
+    folder = tt_run[-1]
+    assert "Using KLU as Direct Linear Solver" in (folder / "loop" / "loop.log").read_text()
+    assert "Using SPARSE 1.3 as Direct Linear Solver" in (folder / "sparse" / "loop.log").read_text()
+    frequency, klu = gains(folder / "loop")
+    _, sparse = gains(folder / "sparse")
+    for name in loop.CONFIGURATIONS:
+        for at in (100.0, 1e3, 1e4):
+            assert loop.gain_db_at(frequency, sparse[name], at) == pytest.approx(
+                loop.gain_db_at(frequency, klu[name], at), abs=0.01), (name, at)
+        assert loop.phase_margin(frequency, sparse[name])[0] == pytest.approx(
+            loop.phase_margin(frequency, klu[name])[0], abs=0.01), name
