@@ -547,6 +547,9 @@ def test_post_script_prints_figures(tmp_path):
         assert f"loop_gain_{name}_db" in values
         assert f"phase_margin_{name}_deg" in values
         assert 0 <= values[f"flatness_{name}_db"] < 1e-3
+        for at, key in ((100.0, "100hz"), (1e4, "10khz")):
+            assert values[f"loop_gain_{name}_{key}_db"] == pytest.approx(
+                bench.gain_db_at(sweep(), bench_gains(sweep())[name], at), abs=1e-4)
         assert values[f"crossing_{name}_mhz"] == pytest.approx(expected["each"][name]["crossing_hz"] / 1e6,
                                                                abs=1e-4)
 

@@ -443,6 +443,8 @@ def figures(frequency, gains, at=1e3):
         attenuation, _ = gain_margin(frequency, gain, at)
         departure, _ = flatness(frequency, gain)
         each[name] = {"loop_gain_db": gain_db_at(frequency, gain, at),
+                      "loop_gain_100hz_db": gain_db_at(frequency, gain, FLAT_FROM),
+                      "loop_gain_10khz_db": gain_db_at(frequency, gain, FLAT_TO),
                       "phase_margin_deg": margin,
                       "gain_margin_db": attenuation,
                       "crossing_hz": crossing,
@@ -532,6 +534,8 @@ def main():
         return 1
     for name, values in result["each"].items():
         print(f"loop_gain_{name}_db = {values['loop_gain_db']:.4f}")
+        print(f"loop_gain_{name}_100hz_db = {values['loop_gain_100hz_db']:.4f}")
+        print(f"loop_gain_{name}_10khz_db = {values['loop_gain_10khz_db']:.4f}")
         print(f"phase_margin_{name}_deg = {values['phase_margin_deg']:.4f}")
         print(f"gain_margin_{name}_db = {values['gain_margin_db']:.4f}")
         print(f"crossing_{name}_mhz = {values['crossing_hz'] / 1e6:.4f}")
