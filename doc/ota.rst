@@ -123,31 +123,96 @@ sign-off both are the R-C extracted layouts. T/H1's sampling switch sits on
 C1's driven plate, open, and the comparator inputs are two NMOS pairs of the
 estimated size, each with one gate on ``vres`` and one on its threshold
 (``vthp`` or ``vthn``). The levels come from the sizing record. A voltage and
-a current are injected at the OTA output in two ac runs, and the same module
-forms the loop gain with Tian's formula and prints the gain at 1 kHz and the
-phase margin of each configuration, and the lowest of each, as the post
-script of the sign-off (``python3 -m unacyc.benches.loop``).
+a current are injected at the OTA output in two ac runs from 100 Hz to
+10 GHz, and the same module forms the loop gain with Tian's formula and prints
+the gain at 100 Hz, 1 kHz and 10 kHz, the phase margin, the gain margin, the
+crossing and the departure from its own fitted response (see below) of each
+configuration, and the lowest of each row's figure, as the post script of the
+sign-off (``python3 -m unacyc.benches.loop``).
 
-A 1e12 H inductor closes the loop for the operating point instead of the
-planned 1 TΩ resistor. With the resistor, the leakage of the off switches into
-the virtual ground pushed the output to a rail at tt and ss_hot. The
-inductor's resonance with C3 lies at 0.5 Hz.
+An inductor from the probe node to the virtual ground closes each loop for the
+operating point. It parallels C3 at every frequency, so the deck takes the
+least inductance whose admittance at 100 Hz, the bottom of the sweep, is a
+thousandth of C3's. T at 100 Hz then stays within 0.01 dB of the loop without
+it. For the sized C3 this is 3e10 H. With a 1 TΩ resistor in its place, the
+leakage of the off switches into the virtual ground pushed the output to a
+rail at tt and ss_hot.
 
-A capacitor plate whose switches are all open (C1 in the doubling, hold and
-reset copies, C2 in the input and reset copies) sees only their leakage, about
-1 pS at ss_cold against 6 to 60 pS at the other corners. There every stepping
-method of ngspice failed, and ngspice took its transient fallback, in which
-the open-loop OTA drove the outputs to 0.83 to 0.91 V instead of vcm. The
-loop figures of the earlier release at ss_cold came from that fallback and are
-void. The plates now lie inside sc_core, out of the bench's reach, so the
-deck sets ngspice's ``rshunt`` to 100 GΩ, a shunt on every node. It moves the
-loop gain at 1 kHz by 0.02 dB at tt, where the operating point converges
-without it, and every operating point at every corner now converges by gmin
-stepping at most. Each copy also has a ``.nodeset`` of its virtual ground,
-output and probe node at vcm. ``unacyc.sim`` raises an error on a deck that
-needs the fallback, and the post script fails the loop bench when the
-simulator's log shows one, so the sign-off cannot take a figure from such a
-point.
+A capacitor plate that no closed switch reaches (C2 in the input copy, C1 in
+the doubling and hold copies, both in the reset copy) sees only the leakage of
+its switches, about 1 pS at ss_cold. There every stepping method of ngspice
+failed, and ngspice took its transient fallback, in which the open-loop OTA
+drove the outputs to 0.83 to 0.91 V instead of vcm. The deck ties each such
+plate to vcm through 100 GΩ, the level at which the held charge keeps it in
+the cell. The plates inside sc_core are reached by their flattened names
+(``xsc0.t2``). The tie must stay well below the plate's leakage resistance, or
+the operating point fails again, and above the plate's own impedance at
+100 Hz, or the plate is grounded in ac and the open switch's junction
+capacitance joins the virtual ground. Nothing is tied to the virtual ground
+itself. Each copy also has a ``.nodeset`` of its virtual ground, output and
+probe node at vcm. ``unacyc.sim`` raises an error on a deck that needs the
+fallback, and the post script fails the loop bench when the simulator's log
+shows one, so the sign-off cannot take a figure from such a point.
+
+The deck selects KLU (``.options klu``) and sets no ``rshunt``. The earlier
+deck put a 100 GΩ ``rshunt`` on every node. ngspice 45 stamps ``rshunt`` into
+the ac matrix with Sparse but not with KLU, and the virtual ground of the
+extracted blocks spans many nodes of their netlists. With Sparse the shunts
+therefore loaded vg, and T at 100 Hz fell by about 6 dB at ss_cold, which is
+the difference between the two solvers found in case R4-03 of the design
+review ("Review of the integrator, sc_core and T/H1 after extraction"). The input loop gain at 1 kHz at ss_cold was
+67.56 dB with the shunts and is 67.79 dB without them (``signoff sim
+signoff/rsd_cell.toml loop`` on the builds of commits 6e2e733 and a59f169).
+Without the shunts both solvers give the same loop.
+
+The post script fails a configuration whose loop gain departs by more than
+0.1 dB from its own fitted response at any point from 100 Hz to 10 kHz, and it
+fails a sweep that does not span that window or holds fewer than nine points
+in it. The fit is a dominant pole times one pole-zero pair, made to gain and
+phase together. The loop is judged against its own dominant pole and the
+leakage corner of its virtual ground, because the correct loop has both
+between 100 Hz and 10 kHz. The table gives the input loop gain at 100 Hz,
+1 kHz and 10 kHz on the extracted blocks (``signoff sim signoff/rsd_cell.toml
+loop`` at the five corners on the build of commit a59f169).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - 100 Hz
+     - 1 kHz
+     - 10 kHz
+   * - tt
+     - 65.84 dB
+     - 66.81 dB
+     - 65.19 dB
+   * - ss_hot
+     - 58.02 dB
+     - 60.64 dB
+     - 59.98 dB
+   * - ss_cold
+     - 67.73 dB
+     - 67.79 dB
+     - 66.13 dB
+   * - ff_hot
+     - 53.16 dB
+     - 63.30 dB
+     - 62.76 dB
+   * - ff_cold
+     - 64.02 dB
+     - 67.56 dB
+     - 66.40 dB
+
+The dominant pole lies inside the window, so T falls by 0.5 to 1.7 dB from
+1 kHz to 10 kHz in the transfer and hold copies and by up to 5.3 dB in reset.
+At tt and at the hot and fast corners, the open switches on vg (the vcm switch
+of C1's top plate and the transfer switch of C2) leak enough that T at 100 Hz
+lies 0.2 to 10.1 dB below its value at 1 kHz in the transfer and hold copies.
+A test against a single pole alone would therefore fail the design at four
+corners. A step, a ripple or a kink is caught. A load on the virtual ground
+that looks like leakage is not, which is why the deck keeps every shunt off vg
+and the solvers are compared at tt (see below). Every configuration departs
+from its fit by at most 0.041 dB (hold, ss_hot) in the same run.
 
 Results on the extracted OTA and sc_core
 ----------------------------------------
@@ -383,6 +448,19 @@ Checks of the figures
 - ``tests/test_loop_probe.py`` runs the same probe on ideal one-pole
   amplifiers with capacitive feedback and requires A0 β and the analytic phase
   margin within 0.01 dB and 0.01°, and the crossing within 0.1 %.
+- ``tests/test_loop_bench.py`` fails a loop with a 1 dB step anywhere from
+  150 to 900 Hz, a ripple of 0.101 dB (0.099 dB passes) and a sweep that
+  misses 100 Hz or 10 kHz, and passes a single pole with or without a leakage
+  corner.
+- ``tests/test_loop_hand.py`` runs the loop deck at tt on the schematic. The
+  input loop gain at 1 kHz must lie within 1 dB of A0 β from the deck's own
+  operating point: A0 from gm and gds of the pair, the cascodes, the mirror
+  and the second stage, and β from sc_core's capacitance on vg in the input
+  transfer plus the pair's gate-to-bulk and gate-to-drain capacitance. The
+  pair's source follows vg in the closed loop, so cgs is left out, and the test
+  requires that it follows by more than 0.7 at 1 kHz. The same deck on Sparse
+  must give every configuration's gain at 100 Hz, 1 kHz and 10 kHz within
+  0.01 dB and its phase margin within 0.01°.
 - ``tests/test_sizing.py`` compares the loop gain at tt with A0 β computed from
   the tables' gm and gds at the sized currents (within 3.5 dB, a factor of
   1.5), every predicted loop gain, crossing and phase margin with the loop
