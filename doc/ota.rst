@@ -143,10 +143,11 @@ the doubling and hold copies, both in the reset copy) sees only the leakage of
 its switches, about 1 pS at ss_cold. There every stepping method of ngspice
 failed, and ngspice took its transient fallback, in which the open-loop OTA
 drove the outputs to 0.83 to 0.91 V instead of vcm. The deck ties each such
-plate to vcm through 100 GΩ, the level at which the held charge keeps it in
-the cell. The plates inside sc_core are reached by their flattened names
-(``xsc0.t2``). The tie must stay well below the plate's leakage resistance, or
-the operating point fails again, and above the plate's own impedance at
+plate to vcm through 100 GΩ. This holds the plate near vcm where the leakage
+is small, while at the hot corners the leakage still pulls it toward vdd. The
+plates inside sc_core are reached by their flattened names (``xsc0.t2``). The
+tie must stay well below the plate's leakage resistance at ss_cold, or the
+operating point fails again, and above the plate's own impedance at
 100 Hz, or the plate is grounded in ac and the open switch's junction
 capacitance joins the virtual ground. Nothing is tied to the virtual ground
 itself. Each copy also has a ``.nodeset`` of its virtual ground, output and

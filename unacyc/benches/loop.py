@@ -29,8 +29,9 @@ BOTTOM = 100.0             # Hz, lowest frequency of the sweep
 PROBE_SHARE = 1e-3         # 1/(w^2 L C3) at BOTTOM
 
 # A plate that no closed switch reaches sees only leakage, about 1 pS at ss_cold, where the
-# operating point then fails every stepping method. A tie to vcm holds such a plate where its
-# held charge keeps it in the cell. The tie must stay well below that leakage resistance, and
+# operating point then fails every stepping method. A tie to vcm gives such a plate a dc path
+# and holds it near vcm where the leakage is small; at the hot corners the leakage still pulls
+# it toward vdd. The tie must stay well below the leakage resistance at ss_cold, and
 # above the plate's own impedance at BOTTOM, or the plate is grounded in ac there and the open
 # switch's junction joins the virtual ground. 1e11 Ohm meets both within a factor of about
 # three. Nothing is tied to the virtual ground itself.
