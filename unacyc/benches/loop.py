@@ -22,6 +22,42 @@ class MeasureError(ValueError):
 # switches of sc_core closed in each configuration; every other one is open
 CLOSED = {"input": ("s1t", "s1m"), "doubling": ("s2t", "s2m"), "hold": ("s2c", "s2a"), "reset": ("rst",)}
 
+# The probe inductor closes the loop at dc and parallels C3 at every frequency. At the bottom
+# of the sweep its admittance must stay below a thousandth of C3's, so that T there is within
+# 0.01 dB of the loop without it. The deck takes the least inductance that meets this.
+BOTTOM = 100.0             # Hz, lowest frequency of the sweep
+PROBE_SHARE = 1e-3         # 1/(w^2 L C3) at BOTTOM
+
+# A plate that no closed switch reaches sees only leakage, about 1 pS at ss_cold, where the
+# operating point then fails every stepping method. A tie to vcm gives such a plate a dc path
+# and holds it near vcm where the leakage is small; at the hot corners the leakage still pulls
+# it toward vdd. The tie must stay well below the leakage resistance at ss_cold, and
+# above the plate's own impedance at BOTTOM, or the plate is grounded in ac there and the open
+# switch's junction joins the virtual ground. 1e11 Ohm meets both within a factor of about
+# three. Nothing is tied to the virtual ground itself.
+TIE = 1e11                 # Ohm
+
+
+def probe_inductance(c3, bottom=BOTTOM, share=PROBE_SHARE):
+    """Smallest inductance, rounded up to one digit, whose admittance at bottom is share of C3's."""
+    least = 1 / (share * (2 * math.pi * bottom) ** 2 * c3)
+    scale = 10 ** math.floor(math.log10(least))
+    return math.ceil(least / scale - 1e-9) * scale
+
+
+def floating_plates(record, name):
+    """Plates of sc_core's capacitors that no closed switch reaches in one configuration.
+
+    C3's plates are left out: vg is closed at dc by the probe and vres is driven.
+    """
+    sc = record["blocks"]["sc_core"]
+    reached = set()
+    for device in sc["devices"]:
+        if device["g"].removesuffix("_b") in CLOSED[name]:
+            reached.update((device["d"], device["s"]))
+    plates = [net for capacitor in sc["capacitors"] for net in (capacitor["plus"], capacitor["minus"])]
+    return [net for net in plates if net not in reached and net not in ("vg", "vres")]
+
 
 def configuration(index, name, record):
     """One copy of the integrator loop held in one configuration.
@@ -29,7 +65,8 @@ def configuration(index, name, record):
     The OTA output drives node a, sc_core's vres sees node b, and the Tian
     probe sits between them. The inductor closes the loop at dc only, so
     that switch leakage into the virtual ground cannot push the operating
-    point to a rail, and it is an open circuit at 1 kHz.
+    point to a rail. Plates that float are tied to vcm (see TIE); a plate
+    inside sc_core is reached by its flattened name xsc<k>.<net>.
     """
     k = index
     sc = record["blocks"]["sc_core"]
@@ -48,8 +85,11 @@ def configuration(index, name, record):
              f"ib{k} vdd ibias{k} {ota['bias']['ibias']:g}",
              f"vz{k} a{k} b{k} dc 0 ac 1",
              f"iz{k} 0 b{k} dc 0 ac 0",
-             f"lop{k} b{k} vg{k} 1e12",
+             f"lop{k} b{k} vg{k} {probe_inductance(sc['values']['c3']):g}",
              f"xsc{k} {' '.join(nodes.get(port, port) for port in sc['ports'])} sc_core"]
+    for net in floating_plates(record, name):
+        node = nodes[net] if net in sc["ports"] else f"xsc{k}.{net}"
+        lines.append(f"rtie{k}{net} {node} vcm {TIE:g}")
 
     # T/H1's sampling switch on C1's driven plate, off
     lines.append(f"xs1i{k} u1{k} 0 vcm 0 {kit.NMOS} w={um(sw['input']['w'])} "
@@ -77,22 +117,20 @@ def deck(record, output=OUTPUT):
     """
     levels = record["levels"]
     lines = ["* loop gain of the integrator in four configurations, Tian probe at the OTA output",
-             # A plate of sc_core whose switches are all open sees only their leakage, about
-             # 1 pS at ss_cold, where every stepping method of the operating point then fails.
-             # A 100 GOhm shunt on every node gives such a plate a dc path; it moves the loop
-             # gain at 1 kHz by 0.02 dB at tt, where the operating point converges without it.
-             ".option rshunt=1e11",
+             # No rshunt: ngspice 45 stamps it on every node in ac with Sparse but not with KLU,
+             # and the virtual ground of the extracted blocks spans about 50 nodes.
+             ".options klu",
              "vsup vdd 0 {vdd}"]
     lines += [f"v{name}src {name} 0 {levels[name]:g}" for name in ("vcm", "vrefp", "vrefn", "vthp", "vthn")]
     for index, name in enumerate(CONFIGURATIONS):
         lines += configuration(index, name, record)
+    # each ac run finds its own operating point
     lines += [".control",
               "set num_threads=1",
-              "op",
-              "ac dec 40 100 10g"]
+              f"ac dec 40 {BOTTOM:g} 10g"]
     for index in range(len(CONFIGURATIONS)):
         lines += [f"alter vz{index} acmag=0", f"alter iz{index} acmag=1"]
-    lines += ["ac dec 40 100 10g"]
+    lines += [f"ac dec 40 {BOTTOM:g} 10g"]
     vectors = []
     for index, name in enumerate(CONFIGURATIONS):
         lines += [f"let vb_{name} = ac1.v(b{index})",
@@ -241,6 +279,90 @@ def gain_margin(frequency, gain, reference=1e3):
     return float(-np.max(magnitude[first:])), None
 
 
+# FLATNESS
+# The loop is judged against its own dominant pole and the leakage corner of its virtual
+# ground, because the correct loop has both between 100 Hz and 10 kHz.
+FLAT_FROM = 100.0          # Hz
+FLAT_TO = 1e4              # Hz
+FLAT_DB = 0.1              # largest departure from the fitted loop
+FLAT_POINTS = 9            # least number of points between FLAT_FROM and FLAT_TO
+DB = 20 / math.log(10)     # dB per neper, so that a phase in radians weighs like a gain in dB
+
+
+def _flat_model(frequency, parameters):
+    gain_db, pole, zero, corner = parameters
+    s = 1j * frequency
+    return 10 ** (gain_db / 20) * (s + 10 ** zero) / (s + 10 ** corner) / (1 + s / 10 ** pole)
+
+
+def flat_fit(frequency, gain, low=FLAT_FROM, high=FLAT_TO):
+    """The loop's own response fitted from low to high: its gain, its departure and the fit's corners.
+
+    The model is a dominant pole times the pole-zero pair that the off switches'
+    leakage makes with the capacitors on the virtual ground. Gain and phase are
+    fitted together, as ln T. Returns the frequencies of the window and the
+    departure of the measured gain from the fit in dB at each, and the fitted
+    dc gain (dB), pole, zero and leakage corner (Hz).
+    """
+    from scipy.optimize import least_squares
+
+    frequency, gain = _check(frequency, gain)
+    tolerance = 1e-6
+    if frequency[0] > low * (1 + tolerance) or frequency[-1] < high * (1 - tolerance):
+        raise MeasureError(f"the sweep from {frequency[0]:g} to {frequency[-1]:g} Hz does not span "
+                           f"{low:g} to {high:g} Hz")
+    inside = (frequency >= low * (1 - tolerance)) & (frequency <= high * (1 + tolerance))
+    if np.count_nonzero(inside) < FLAT_POINTS:
+        raise MeasureError(f"{np.count_nonzero(inside)} points from {low:g} to {high:g} Hz, "
+                           f"fewer than {FLAT_POINTS}")
+    f, t = frequency[inside], gain[inside]
+    if np.any(t == 0):
+        raise MeasureError("loop gain is zero in the flatness window")
+
+    s = 1j * f
+
+    def residual(parameters):
+        ratio = np.log(t / _flat_model(f, parameters)) * DB
+        return np.concatenate([ratio.real, ratio.imag])
+
+    def jacobian(parameters):
+        pole, zero, corner = 10.0 ** np.asarray(parameters[1:])
+        slopes = [np.full(f.size, 1 / DB + 0j),
+                  s * math.log(10) / (pole + s),
+                  zero * math.log(10) / (s + zero),
+                  -corner * math.log(10) / (s + corner)]
+        columns = np.array(slopes).T * -DB
+        return np.vstack([columns.real, columns.imag])
+
+    top = 20 * math.log10(float(np.max(np.abs(t))))
+    bounds = ([top - 60, math.log10(low) - 2, -3, -3], [top + 60, 12, 7, 7])
+    best = None
+    for corner in (0.0, math.log10(low), math.log10(high)):
+        start = [top, math.log10(high), corner, corner]
+        fit = least_squares(residual, start, jac=jacobian, bounds=bounds)
+        if best is None or fit.cost < best.cost:
+            best = fit
+    departure = np.log(np.abs(t / _flat_model(f, best.x))) * DB
+    gain_db, pole, zero, corner = best.x
+    return f, departure, {"gain_db": float(gain_db), "pole_hz": float(10 ** pole),
+                          "zero_hz": float(10 ** zero), "corner_hz": float(10 ** corner)}
+
+
+def flatness(frequency, gain, low=FLAT_FROM, high=FLAT_TO, limit=FLAT_DB):
+    """Largest departure in dB of the loop gain from its own fitted response, and its frequency.
+
+    A departure past limit raises MeasureError, because a figure read off such a
+    response cannot be trusted.
+    """
+    f, departure, _ = flat_fit(frequency, gain, low, high)
+    worst = int(np.argmax(np.abs(departure)))
+    if abs(departure[worst]) > limit:
+        raise MeasureError(f"loop gain departs {departure[worst]:+.3f} dB at {f[worst]:g} Hz from its own "
+                           f"dominant pole and leakage corner fitted from {low:g} to {high:g} Hz "
+                           f"(limit {limit:g} dB)")
+    return float(abs(departure[worst])), float(f[worst])
+
+
 # CLOSED-LOOP SETTLING
 
 SMALL = 0.03             # |T| at the end of the sweep, past which 1/(1 + T) is held at its last value
@@ -316,10 +438,14 @@ def figures(frequency, gains, at=1e3):
     for name, gain in gains.items():
         margin, crossing = phase_margin(frequency, gain, at)
         attenuation, _ = gain_margin(frequency, gain, at)
+        departure, _ = flatness(frequency, gain)
         each[name] = {"loop_gain_db": gain_db_at(frequency, gain, at),
+                      "loop_gain_100hz_db": gain_db_at(frequency, gain, FLAT_FROM),
+                      "loop_gain_10khz_db": gain_db_at(frequency, gain, FLAT_TO),
                       "phase_margin_deg": margin,
                       "gain_margin_db": attenuation,
-                      "crossing_hz": crossing}
+                      "crossing_hz": crossing,
+                      "flatness_db": departure}
     worst_gain = min(each, key=lambda name: each[name]["loop_gain_db"])
     worst_margin = min(each, key=lambda name: each[name]["phase_margin_deg"])
     worst_attenuation = min(each, key=lambda name: each[name]["gain_margin_db"])
@@ -405,9 +531,12 @@ def main():
         return 1
     for name, values in result["each"].items():
         print(f"loop_gain_{name}_db = {values['loop_gain_db']:.4f}")
+        print(f"loop_gain_{name}_100hz_db = {values['loop_gain_100hz_db']:.4f}")
+        print(f"loop_gain_{name}_10khz_db = {values['loop_gain_10khz_db']:.4f}")
         print(f"phase_margin_{name}_deg = {values['phase_margin_deg']:.4f}")
         print(f"gain_margin_{name}_db = {values['gain_margin_db']:.4f}")
         print(f"crossing_{name}_mhz = {values['crossing_hz'] / 1e6:.4f}")
+        print(f"flatness_{name}_db = {values['flatness_db']:.4f}")
     print(f"loop_gain_db = {result['loop_gain_db']:.4f}")
     print(f"phase_margin_deg = {result['phase_margin_deg']:.4f}")
     print(f"gain_margin_db = {result['gain_margin_db']:.4f}")
