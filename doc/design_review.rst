@@ -55,8 +55,9 @@ rest.
        prints the reset memory at every corner (tests/test_step_deck.py). The
        track bench belongs to T/H1.
      - The reset memory on the extracted ota and sc_core reads -0.97 mV at
-       ss_hot and 0.60 mV at ss_cold against 0.1 mV, and 0.04 to 0.09 mV at the
-       other corners (sign-off run of the build of commit 82a0b8c). The steered reset loop crosses at 30 MHz at
+       ss_hot and 0.56 mV at ss_cold against 0.1 mV, and 0.05 to 0.10 mV at the
+       other corners (``unacyc step --netlists`` on the sign-off's extraction,
+       bench of commit dd672ec). The steered reset loop crosses at 30 MHz at
        those corners and slews with 0.3 of the pair's current. Stays on
        pending for the track bench and the reset memory.
    * - DR-03
@@ -73,7 +74,8 @@ rest.
        (tests/test_step_deck.py::test_figures_of_synthetic_waveforms).
      - The hold error on the extracted blocks is 0.03 to 0.09 % at tt, ff_hot
        and ff_cold but 0.12 % and 0.25 % at ss_hot and ss_cold, past 0.1 %
-       (sign-off run of the build of commit 82a0b8c). Stays on pending for the hold error.
+       (``unacyc step --netlists`` on the sign-off's extraction, bench of
+       commit dd672ec). Stays on pending for the hold error.
    * - DR-04
      - serious
      - The kit's NMOS reaches a gm/gds of only 18 to 26 at gm/ID 12 and
@@ -308,8 +310,9 @@ integrator with the larger comparator load of R3-15.
        extracted ota and sc_core, with the ota_tail fault
        (tests/faults/ota_tail.patch). The OTA steers 0.7 of the pair's
        current in reset instead of switching its compensation, so CC fell
-       from 520 to 319 fF and the extracted integrator settles in 24.4 to
-       38.8 ns (sign-off run of the build of commit 82a0b8c). A copy with CC doubled settles in 39.8 to 65.5 ns on the
+       from 520 to 319 fF and the extracted integrator settles in 24.5 to
+       40.1 ns judged on vres itself (``unacyc step --netlists`` on the
+       sign-off's extraction, bench of commit dd672ec). A copy with CC doubled settles in 39.8 to 65.5 ns on the
        schematic (``python3 studies/compensation.py``). The current was not
        halved (67.1 to 72.0 µA), so the finding stays on pending as
        ``unacyc:review:R3-02``.
@@ -329,7 +332,9 @@ integrator with the larger comparator load of R3-15.
        tests/test_sizing.py::test_transfer_path_resistance_against_the_switch_table
        checks the series resistance of sc_core's transfer path against the
        switch table (``unacyc parasitics``). The step bench runs at ss_cold in
-       the sign-off and gives 31.8 ns on the extracted blocks (sign-off run of the build of commit 82a0b8c). Closed.
+       the sign-off and gives 31.4 ns on the extracted blocks (``unacyc step
+       --netlists`` on the sign-off's extraction, bench of commit dd672ec).
+       Closed.
    * - R3-04
      - serious
      - In the ss_cold loop run, dynamic gmin, true gmin and source stepping all
@@ -449,7 +454,8 @@ integrator with the larger comparator load of R3-15.
        tests/test_step_deck.py::test_droop_is_the_held_run_drift_past_its_own_transient.
      - The step bench prints the droop of the held run past its first 50 ns,
        0.55 to 0.93 mV over 200 ns on the extracted ota and sc_core
-       (sign-off run of the build of commit 82a0b8c), and takes it out of the settling figure. No row
+       (``unacyc step --netlists``, bench of commit dd672ec). Only the held
+       run's slope enters the settling figure (R4-01). No row
        bounds the droop itself, so the finding stays on pending as
        ``unacyc:review:R3-10``.
    * - R3-11
@@ -497,15 +503,16 @@ integrator with the larger comparator load of R3-15.
        0.1 % only after 55 ns and is 0.225 mV off at 48 ns. A straight line
        fitted over 100 to 200 ns reports 27.7 ns, and its slope passes for
        ordinary leakage.
-     - The drift is taken from a second held run with no step and subtracted,
-       and the final value is the mean of the last 20 ns. The run fails if the
-       slopes of the two tails differ by more than 0.05 mV in 200 ns.
+     - The drift is taken from a second held run with no step, and the final
+       value is the mean of the last 20 ns. The run fails if the slopes of the
+       two tails differ by more than 0.05 mV in 200 ns. R4-01 later kept only
+       the held run's slope.
      - A measurement test with this waveform, which must report a failure.
      - tests/test_step.py::test_slow_tail_of_the_review_fails (the waveform
        above must fail), test_tail_that_still_moves_unlike_the_held_run_fails,
        test_just_past_40_ns, test_slowest_of_both_signs_in_either_order and
        the missing and garbled cases. The step bench is the sign-off's bench
-       for the settling row, which is met at five corners (sign-off run of the build of commit 82a0b8c). Closed.
+       for the settling row (see R4-01 for the row's state). Closed.
    * - R3-15
      - serious
      - With 3.9 mV·µm per NMOS, the 4 µm by 0.5 µm comparator pair of the first
