@@ -612,3 +612,86 @@ integrator with the larger comparator load of R3-15.
        stage keep their currents. The reset loop keeps 8.4 dB of gain margin
        or more and 55.5° of phase margin or more after extraction
        (sign-off run of the build of commit 82a0b8c). Closed.
+
+Review after extraction
+-----------------------
+
+The integrator, sc_core and T/H1 were measured again after extraction with
+second simulations of their own, the sign-off's time was profiled, and the code
+was read. R4-01 to R4-04 come from that review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 7 30 27 18 12
+
+   * - Finding
+     - Severity
+     - Failing case
+     - Fix
+     - Covering test or run
+     - Status
+   * - R4-01
+     - serious
+     - At ss_hot vres dips by about 38 mV when the reset opens at the end of
+       phase 1 and is still recovering 30 ns into phase 2. The held run with
+       no step has the same dip, and the step bench subtracted the held run's
+       whole waveform, so the dip cancelled out of the figure while the
+       comparators see it. A deck with a 1 µs hold gave 39.8 ns for the
+       positive transfer on the extracted blocks where the bench said 38.0 ns.
+     - The held run gives only the drift slope. vres itself is judged against
+       its own final value, the mean of the last 20 ns carried back along that
+       slope, and the step is read before the first switch of the preceding
+       phase 1 opens. The slope check of R3-14 stays.
+     - tests/test_step.py::test_common_disturbance_counts_against_the_step
+       (a dip common to both runs must now count; the earlier measurement read
+       20.7 ns on it), test_just_past_40_ns_with_drift_and_a_dip and
+       test_step_is_read_before_the_phase_moves, and tests/test_step_hold.py,
+       which holds both transfers for 1 µs on the schematic at ss_hot with a
+       line fitted to the last 500 ns and requires the bench within 0.5 ns
+       (37.22 and 33.32 ns against 37.18 and 33.28 ns).
+     - On the extracted blocks the positive transfer settles in 40.14 ns at
+       ss_hot (``unacyc step --netlists`` on the sign-off's extraction, bench
+       of commit dd672ec), so the settling row is missed by 0.14 ns and
+       ``rsd_cell:spec:settling`` is on pending with its figures. Closed as a
+       bench finding.
+   * - R4-02
+     - minor
+     - At ss_cold and 0.8 V the driven plate of C1 jumps to about half the
+       step in 0.3 ns and then settles with τ = 1.37 ns. The bench fitted the
+       tail of the driven plate, which is the right figure, but the notes
+       called it a bandwidth without saying of what, and a 5-bit, 20 MHz
+       design stopped the fit ("not one exponential") at ss_cold.
+     - The bench measures the voltage across C1 (driven plate less top plate),
+       whose time constant is (R_boot + R_top) C1, and the row is defined as
+       its bandwidth in doc/bootstrap_switch.rst.
+     - tests/test_track.py::test_figure_is_the_voltage_across_c1,
+       test_two_pole_plates_give_the_slow_pole,
+       test_recorded_plates_of_the_fast_specification (a waveform of the
+       extracted 5-bit design), test_bandwidth_against_the_switches_by_hand
+       (op runs of both switches at 0.8 V at ss_cold and tt).
+     - The row holds at five corners (115.8 MHz at ss_cold on the extracted
+       blocks, ``unacyc track --netlists`` on the build of commit d2b021b), and
+       bootstrap_half still fails it (89.9 MHz). Closed.
+   * - R4-03
+     - serious
+     - In the input configuration at ss_cold the default solver gave 61.4,
+       67.6 and 66.1 dB at 100 Hz, 1 kHz and 10 kHz, KLU 67.8, 67.8 and
+       66.1 dB. The cause was the 100 GΩ shunt that ``.option rshunt`` puts on
+       every node: the default solver stamps it into the ac matrix and KLU does
+       not, and about 50 nodes of the extracted virtual ground carried one.
+     - KLU, no rshunt, 100 GΩ ties to vcm only on the plates that no closed
+       switch reaches, and a probe inductor of 3e10 H, the least whose
+       admittance at 100 Hz is a thousandth of C3's. A configuration fails when
+       any point from 100 Hz to 10 kHz departs by more than 0.1 dB from its own
+       fitted response, a dominant pole with one leakage pole-zero pair. The
+       off switches on vg really lower the loop gain at 100 Hz by up to 10 dB
+       at ff_hot, so a single pole alone would fail the correct design.
+     - tests/test_loop_bench.py (a 1 dB step from 150 to 900 Hz of either sign
+       fails, a ripple of 0.101 dB fails and 0.099 dB passes, a sweep that
+       misses 100 Hz or 10 kHz fails) and tests/test_loop_hand.py (the loop
+       gain at 1 kHz at tt on the schematic, 71.21 dB, against A0 β from the
+       deck's operating point, 71.1 dB, and the same deck on the default
+       solver within 0.01 dB).
+     - At ss_cold the input loop reads 67.73, 67.79 and 66.13 dB at 100 Hz,
+       1 kHz and 10 kHz on the extracted blocks (``signoff sim`` of the loop
+       bench on the build of commit a59f169). Closed.
