@@ -333,7 +333,7 @@ def test_bandwidth_against_the_switch_tables(record, schematic):
 
 # A SECOND SPECIFICATION
 
-FAST = CASES / "spec_5bit_20mhz.toml"
+SECOND_SPEC = CASES / "spec_5bit_20mhz.toml"
 
 
 # Listed miss (unacyc:miss:track-prediction-5bit): the model charges the driven plate's junctions through the
@@ -342,7 +342,7 @@ FAST = CASES / "spec_5bit_20mhz.toml"
                                        "159.7 MHz, a factor of 1.62")
 def test_second_specification_bandwidth_predicted_within_1_5(tmp_path):
     record_path = tmp_path / "record.json"
-    record = sizing.size(specification.read(FAST), specification.limits(LIMITS), BUILD / "tables", record_path)
+    record = sizing.size(specification.read(SECOND_SPEC), specification.limits(LIMITS), BUILD / "tables", record_path)
     nets = [path for path in netlist.write_all(record_path, tmp_path) if path.stem in ("sc_core", "bootstrap_switch")]
     corner = next(c for c in specification.corners(LIMITS) if c.name == "ss_cold")
     deck = sim.prepare(tmp_path / "run", sim.corner_deck(track.deck(record), corner, nets), "run.sp")
