@@ -35,8 +35,9 @@ def test_sample_cycle_by_hand():
     # cycle 1: phi1 from 101 to 149 ns, phi2 from 151 to 199 ns
     assert closed_between(points, "s1c", 120e-9) == 1 and closed_between(points, "rst", 120e-9) == 1
     assert closed_between(points, "s1t", 175e-9) == 1 and closed_between(points, "s1m", 175e-9) == 1
-    # the top plate opens half a nanosecond before the end of phi1, C3's reset at its end
-    assert closed_between(points, "s1c", 148.7e-9) == 0 and closed_between(points, "rst", 148.7e-9) == 1
+    # C3's reset opens 2 ns before the end of phi1, the top plate half a nanosecond before it
+    assert closed_between(points, "rst", 146.8e-9) == 1 and closed_between(points, "rst", 147.2e-9) == 0
+    assert closed_between(points, "s1c", 148.4e-9) == 1 and closed_between(points, "s1c", 148.7e-9) == 0
     # cycle 2 doubles with D = +1, so C2's driven plate goes to vrefp
     assert closed_between(points, "s2p", 275e-9) == 1 and closed_between(points, "s2m", 275e-9) == 0
 

@@ -2,6 +2,11 @@ from dataclasses import dataclass
 
 EDGE = 100e-12             # rise and fall of every control
 EARLY = 0.5e-9             # the virtual-ground side opens this much before the driven side
+# The reset opens this much before the end of phi1, so that the dip its release puts on vres (about
+# 37 mV at ss_hot) recovers in the hold loop before phase 2 starts. At the end of phi1 it cost the
+# positive transfer 40.1 ns at ss_hot on the extracted blocks, 2 ns early gives 39.2 ns; the price is
+# a shorter reset of C3, and the reset memory grows from -0.97 to -1.56 mV there.
+RELEASE = 2e-9
 # closed from time zero until the first cycle starts, so that no plate floats at the operating point
 IDLE = ("s1c", "s1m", "s2c", "s2m", "rst")
 
@@ -34,7 +39,7 @@ def closed(cycle):
         first["s2a"] = "late"
         second["s2t"] = second[f"s2{reference}"] = "late"
     if cycle.reset:
-        first["rst"] = "late"
+        first["rst"] = "release"
     return first, second
 
 
@@ -74,7 +79,7 @@ def waveforms(cycles, period, duty, gap, controls):
             for name, timing in phase.items():
                 if name not in points:
                     raise ValueError(f"control {name} is not a port of the block")
-                stop = end - (EARLY if timing == "early" else 0.0)
+                stop = end - {"early": EARLY, "release": RELEASE}.get(timing, 0.0)
                 points[name] += [(begin, 0), (begin + EDGE, 1), (stop, 1), (stop + EDGE, 0)]
     return points
 
