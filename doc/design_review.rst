@@ -648,12 +648,15 @@ was read. R4-01 to R4-04 come from that review.
        test_step_is_read_before_the_phase_moves, and tests/test_step_hold.py,
        which holds both transfers for 1 µs on the schematic at ss_hot with a
        line fitted to the last 500 ns and requires the bench within 0.5 ns
-       (37.22 and 33.32 ns against 37.18 and 33.28 ns).
-     - On the extracted blocks the positive transfer settles in 40.14 ns at
-       ss_hot (``unacyc step --netlists`` on the sign-off's extraction, bench
-       of commit dd672ec), so the settling row is missed by 0.14 ns and
-       ``rsd_cell:spec:settling`` is on pending with its figures. Closed as a
-       bench finding.
+       (36.64 and 33.87 ns against 36.48 and 33.98 ns on the build of
+       commit 77743bd).
+     - Judged on vres itself the positive transfer took 40.14 ns at ss_hot on
+       the extracted blocks (``unacyc step --netlists`` on the sign-off's
+       extraction, bench of commit dd672ec). The reset now opens 2 ns before
+       the end of phase 1, so that its disturbance recovers in the hold loop,
+       and the slowest case takes 39.17 ns there (build of commit 77743bd,
+       doc/ota.rst). The reset memory grew from -0.97 to -1.56 mV at ss_hot
+       (DR-02). Closed.
    * - R4-02
      - minor
      - At ss_cold and 0.8 V the driven plate of C1 jumps to about half the

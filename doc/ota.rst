@@ -304,8 +304,22 @@ past its first 50 ns, extended over the hold. Every copy starts from a guess of
 vcm on its virtual ground and output, because without it the operating point
 of the extracted blocks failed every stepping method at ss_cold.
 
-Extracted ota and sc_core (``unacyc step --netlists`` on the sign-off's
-extraction, bench of commit dd672ec, design unchanged since 6e2e733):
+The reset's release disturbs vres. At the end of phase 1 it pulled vres down
+by about 37 mV at ss_hot (600.4 mV before, 563.1 mV at the start of phase 2 in
+the held run), and the loop was still recovering from it when the transfer's
+own error had fallen below the band. Judged on vres itself the positive
+transfer then took 40.14 ns at ss_hot, past the 40 ns row, where the earlier
+figure, which subtracted the held run's waveform, read 38.0 ns. The reset
+therefore opens 2 ns before the end of phase 1 (``phases.RELEASE``), and the
+dip recovers in the hold loop, which crosses at 37.6 MHz at ss_hot, before the
+transfer starts. A release 1, 2, 4 and 8 ns early gave 39.6, 39.2, 38.9 and
+39.1 ns at ss_hot and a reset memory of -1.26, -1.56, -2.21 and -2.77 mV there,
+because the slow steered reset loop has less time to clear C3. We keep 2 ns,
+the least that leaves about 1 ns of the row, and the reset memory stays a
+listed miss (DR-02).
+
+Extracted ota and sc_core (``unacyc step --netlists
+build/signoff/rsd_cell/netlists`` on the build of commit 77743bd):
 
 .. list-table::
    :header-rows: 1
@@ -317,55 +331,48 @@ extraction, bench of commit dd672ec, design unchanged since 6e2e733):
      - Droop
      - Reset memory
    * - tt
-     - 31.5
-     - 31.5, 24.2, 30.3
-     - 0.092 %
-     - 0.84 mV
-     - 0.058 mV
+     - 30.4
+     - 30.4, 28.5, 30.3
+     - 0.095 %
+     - 0.83 mV
+     - 0.052 mV
    * - ss_hot
-     - 40.1
-     - 40.1, 28.8, 38.9
-     - 0.122 %
-     - 0.55 mV
-     - -0.971 mV
+     - 39.2
+     - 39.2, 36.4, 38.9
+     - 0.125 %
+     - 0.56 mV
+     - -1.561 mV
    * - ss_cold
-     - 31.4
-     - 31.4, 29.0, 27.6
-     - 0.253 %
-     - 0.76 mV
-     - 0.561 mV
+     - 31.5
+     - 31.5, 27.9, 27.6
+     - 0.261 %
+     - 0.75 mV
+     - 1.418 mV
    * - ff_hot
-     - 35.1
-     - 35.1, 24.7, 33.3
+     - 33.9
+     - 33.9, 31.9, 33.3
      - 0.030 %
-     - 0.62 mV
-     - -0.096 mV
+     - 0.61 mV
+     - -0.153 mV
    * - ff_cold
-     - 24.5
-     - 24.5, 23.0, 24.2
-     - 0.062 %
+     - 24.6
+     - 23.7, 24.6, 24.2
+     - 0.064 %
      - 0.93 mV
-     - -0.046 mV
+     - -0.057 mV
 
-Judged on vres itself the settling row (40 ns) misses at ss_hot by 0.14 ns, so
-``rsd_cell:spec:settling`` is pending. The earlier figure, which subtracted the
-held run's waveform, read 38.0 ns for the positive transfer there. The reset's
-release at the end of phase 1 pulls vres down by about 37 mV (600.4 mV before,
-563.1 mV at the start of phase 2 in the held run), and the loop is still
-recovering from it when the transfer's own error has fallen below the band.
-The positive transfer settles last. The negative transfer reads 28.8 ns
-against 38.2 ns before. The
-hold error exceeds the 0.1 % of DR-03 at ss_hot and ss_cold. The reset memory
-exceeds the 0.1 mV of DR-02 at ss_hot and ss_cold, because the steered reset
-loop crosses at 30 MHz there and slews C3's last residue with 0.3 of the
-pair's current, so it clears C3 to only 0.6 to 1.0 mV within phase 1. On the
-schematic the same figure is -0.21 mV at ss_hot and -0.19 mV at ss_cold
-(``unacyc step`` on the build of commit 6e2e733).
+The settling row (40 ns) is met at every corner, with 0.8 ns to spare at
+ss_hot, where the doubling alone takes 38.9 ns. The hold error exceeds the
+0.1 % of DR-03 at ss_hot and ss_cold. The reset memory exceeds the 0.1 mV of
+DR-02 at ss_hot and ss_cold, because the steered reset loop crosses at 30 MHz
+there and slews C3's last residue with 0.3 of the pair's current, so it clears
+C3 to only 1.4 to 1.6 mV within the shortened reset.
 
 A second simulation checks the measurement (``tests/test_step_hold.py``). On
 the schematic at ss_hot both transfers are held for 1 µs with no held run, and
 their final value is a line fitted to the last 500 ns. The bench's figures must
-agree within 0.5 ns, and read 37.22 and 33.32 ns against 37.18 and 33.28 ns.
+agree within 0.5 ns, and read 36.64 and 33.87 ns against 36.48 and 33.98 ns
+(build of commit 77743bd).
 
 The ota_tail fault (``tests/faults/ota_tail.patch``) draws the tail devices MT,
 MR1 and MR2 at a third of their widths. In the same sign-off run the faulted
