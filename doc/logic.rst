@@ -57,16 +57,16 @@ Timing
      - rising clk edge that starts φ1
      - 2 ns
 
+Both figures are budgets. They are to be confirmed by simulation at every
+corner once the cell is built. The testbenches of the cell will change the
+controls exactly at the setup and hold limits, so that a cell that needs more
+time fails its bench.
+
 The phase generator is to open C3's reset switch 2 ns before the end of φ1,
 ahead of the top-plate switches, which open 0.5 ns before it. The release
 disturbs vres by about 37 mV at ss_hot, and the 2 ns let that disturbance
 settle in the hold loop before the transfer starts (doc/ota.rst, section
 Settling). The benches drive the same edges (``unacyc/benches/phases.py``).
-
-Both figures are budgets. They are to be confirmed by simulation at every
-corner once the cell is built. The testbenches of the cell will change the
-controls exactly at the setup and hold limits, so that a cell that needs more
-time fails its bench.
 
 Decision latches
 ----------------
