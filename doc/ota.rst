@@ -221,7 +221,8 @@ Results on the extracted OTA and sc_core
 DRC, LVS and R-C extraction pass for ``ota`` (2749 µm²) and ``sc_core``
 (3914 µm²), and the loop rows and the project's ``gain_margin`` row are met at
 all five corners. The table gives the loop gain at 1 kHz, the phase margin, the
-gain margin and the crossing of each configuration.
+gain margin and the crossing of each configuration (sign-off run of the build
+of commit 77743bd, on the KLU loop bench).
 
 .. list-table::
    :header-rows: 1
@@ -232,32 +233,32 @@ gain margin and the crossing of each configuration.
      - Hold
      - Reset
    * - tt
-     - 66.6 dB, 81.3°, 10.8 dB, 30.6 MHz
-     - 66.7 dB, 81.1°, 10.6 dB, 31.5 MHz
-     - 69.4 dB, 76.8°, 8.1 dB, 47.4 MHz
+     - 66.8 dB, 81.3°, 10.8 dB, 30.6 MHz
+     - 67.0 dB, 81.1°, 10.6 dB, 31.5 MHz
+     - 69.5 dB, 76.8°, 8.1 dB, 47.4 MHz
      - 77.1 dB, 62.0°, 10.5 dB, 41.3 MHz
    * - ss_hot
-     - 60.1 dB, 82.7°, 12.2 dB, 24.2 MHz
-     - 60.5 dB, 82.4°, 12.0 dB, 25.0 MHz
-     - 64.2 dB, 77.4°, 10.1 dB, 37.6 MHz
+     - 60.6 dB, 82.7°, 12.2 dB, 24.2 MHz
+     - 60.9 dB, 82.4°, 12.0 dB, 25.0 MHz
+     - 64.7 dB, 77.4°, 10.1 dB, 37.6 MHz
      - 63.4 dB, 56.5°, 16.6 dB, 30.2 MHz
    * - ss_cold
-     - 67.6 dB, 87.9°, 7.6 dB, 34.6 MHz
-     - 67.8 dB, 87.4°, 7.5 dB, 35.6 MHz
-     - 70.2 dB, 79.9°, 7.2 dB, 52.0 MHz
+     - 67.8 dB, 87.9°, 7.6 dB, 34.6 MHz
+     - 68.0 dB, 87.4°, 7.5 dB, 35.6 MHz
+     - 70.3 dB, 79.9°, 7.2 dB, 52.1 MHz
      - 78.4 dB, 55.5°, 12.6 dB, 30.1 MHz
    * - ff_hot
-     - 62.5 dB, 79.8°, 11.6 dB, 28.5 MHz
-     - 62.9 dB, 79.5°, 11.3 dB, 29.4 MHz
-     - 66.3 dB, 74.5°, 8.3 dB, 44.0 MHz
+     - 63.3 dB, 79.8°, 11.6 dB, 28.5 MHz
+     - 63.6 dB, 79.5°, 11.3 dB, 29.4 MHz
+     - 66.8 dB, 74.5°, 8.3 dB, 44.0 MHz
      - 72.2 dB, 65.0°, 8.4 dB, 41.4 MHz
    * - ff_cold
-     - 67.2 dB, 79.5°, 10.8 dB, 39.7 MHz
-     - 67.4 dB, 79.2°, 10.5 dB, 40.9 MHz
-     - 69.5 dB, 74.0°, 7.7 dB, 60.9 MHz
+     - 67.6 dB, 79.5°, 10.8 dB, 39.7 MHz
+     - 67.7 dB, 79.2°, 10.5 dB, 40.9 MHz
+     - 69.7 dB, 74.0°, 7.7 dB, 60.9 MHz
      - 79.9 dB, 59.1°, 8.9 dB, 57.2 MHz
 
-The lowest loop gain is 60.1 dB (ss_hot, input transfer), the lowest phase
+The lowest loop gain is 60.6 dB (ss_hot, input transfer), the lowest phase
 margin 55.5° (ss_cold, reset) and the lowest gain margin 7.2 dB (ss_cold,
 hold). The phase margin meets the 55° row with 0.5° to spare and stays below
 the plan's 60° budget in reset at ss_hot, ss_cold and ff_cold. The extracted sc_core puts twice the estimated capacitance on the
