@@ -97,12 +97,29 @@ def test_level_before_after_the_start_fails():
         step.settling_time(time, value, *flat(), START, START + 1e-9)
 
 
-def test_slow_tail_of_the_review_fails():
+@pytest.mark.parametrize("held", [HELD, step.HELD])
+def test_slow_tail_of_the_review_fails(held):
     # 200 mV (1 - exp(-t/3 ns)) - 0.5 mV exp(-t/60 ns) settles to 0.1 % only after 55 ns; its tail
-    # still moves 0.07 mV over the 200 ns held, unlike the held run, so the run fails
-    time, value = waveform(lambda t: 0.2 * (1 - np.exp(-t / 3e-9)) - 0.5e-3 * np.exp(-t / 60e-9))
+    # still moves 0.07 mV in 200 ns at the end of a 200 ns hold (0.16 mV at the end of the bench's
+    # 120 ns), unlike the held run, so the run fails
+    time = np.linspace(0.0, START + held, 4001)
+    t = np.clip(time - START, 0.0, None)
+    value = np.where(time < START, 0.0, 0.2 * (1 - np.exp(-t / 3e-9)) - 0.5e-3 * np.exp(-t / 60e-9))
     with pytest.raises(step.MeasureError, match="still settling"):
-        step.settling_time(time, value, *flat(), START)
+        step.settling_time(time, value, time, np.zeros_like(time), START)
+
+
+@pytest.mark.parametrize("moved, fails", [(0.051e-3, True), (0.049e-3, False), (-0.051e-3, True)])
+def test_slope_limit_is_a_rate_whatever_the_hold(moved, fails):
+    # a tail drifting moved per 200 ns against a flat held run, over the bench's 120 ns hold
+    time = np.linspace(0.0, START + step.HELD, 4001)
+    t = np.clip(time - START, 0.0, None)
+    value = np.where(time < START, 0.0, single_pole(3e-9)(t) + moved * t / 200e-9)
+    if fails:
+        with pytest.raises(step.MeasureError, match="still settling"):
+            step.settling_time(time, value, time, np.zeros_like(time), START)
+    else:
+        step.settling_time(time, value, time, np.zeros_like(time), START)
 
 
 def test_slow_tail_over_a_longer_hold_reads_55_ns():

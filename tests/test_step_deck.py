@@ -34,13 +34,13 @@ def test_deck_holds_every_case_and_prints_its_marks(record):
 def test_second_conversion_follows_each_held_transfer(record):
     text = step.deck(record)
     assert "memory_positive" not in text and "memory_negative" not in text
-    # full scale until the held transfer is over at 352 ns, then vcm + vr/2, sampled from 353 ns on
-    assert "vin_positive vin_positive 0 pwl(0 0.8 3.52e-07 0.8 3.521e-07 0.7)" in text
-    assert "vin_negative vin_negative 0 pwl(0 0.4 3.52e-07 0.4 3.521e-07 0.7)" in text
-    # V(1) of the second conversion is read 0.1 ns before its phase 2 opens at 451 ns
-    assert "echo step_memory_read = 4.509e-07" in text
-    assert "echo step_end_transfer = 3.51e-07" in text and "echo step_end_doubling = 4.51e-07" in text
-    assert "tran 0.1n 4.52e-07" in text
+    # full scale until the held transfer is over at 272 ns, then vcm + vr/2, sampled from 273 ns on
+    assert "vin_positive vin_positive 0 pwl(0 0.8 2.72e-07 0.8 2.721e-07 0.7)" in text
+    assert "vin_negative vin_negative 0 pwl(0 0.4 2.72e-07 0.4 2.721e-07 0.7)" in text
+    # V(1) of the second conversion is read 0.1 ns before its phase 2 opens at 371 ns
+    assert "echo step_memory_read = 3.709e-07" in text
+    assert "echo step_end_transfer = 2.71e-07" in text and "echo step_end_doubling = 3.71e-07" in text
+    assert "tran 0.1n 3.72e-07" in text
 
 
 def test_every_copy_starts_from_a_guess_at_vcm(record):
@@ -50,14 +50,14 @@ def test_every_copy_starts_from_a_guess_at_vcm(record):
         assert f".nodeset v(vg_{name})={vcm:g} v(vres_{name})={vcm:g}" in text
 
 
-def test_held_phase_lasts_200_ns_and_moves_the_next_cycle():
+def test_held_phase_lasts_120_ns_and_moves_the_next_cycle():
     cycles = [phases.Cycle(), phases.Cycle(sample=True, reset=True, held=step.HELD), phases.Cycle(sample=True)]
     controls = ["s1c", "s1t", "s1n", "s1m", "s1p", "s2c", "s2m", "rst"]
     points = phases.waveforms(cycles, 100e-9, 0.5, 1e-9, controls)
-    assert [time for time, level in points["s1t"]][3] == pytest.approx(151e-9 + 200e-9)
-    # the next cycle starts at 352 ns, and T/H1 tracks again from 353 ns
-    assert [time for time, level in points["s1c"]][7] == pytest.approx(353e-9)
-    assert phases.starts(cycles, 100e-9, 0.5, 1e-9) == pytest.approx([0.0, 100e-9, 352e-9, 452e-9])
+    assert [time for time, level in points["s1t"]][3] == pytest.approx(151e-9 + 120e-9)
+    # the next cycle starts at 272 ns, and T/H1 tracks again from 273 ns
+    assert [time for time, level in points["s1c"]][7] == pytest.approx(273e-9)
+    assert phases.starts(cycles, 100e-9, 0.5, 1e-9) == pytest.approx([0.0, 100e-9, 272e-9, 372e-9])
 
 
 def synthetic(tau=3e-9, memory=(0.7, 0.7)):
@@ -206,7 +206,7 @@ def test_droop_is_the_held_run_drift_past_its_own_transient(rate):
     columns["v(vres_held)"] = columns["v(vres_held)"] + transient + drift
     for name in step.STEP_CASES:
         columns[f"v(vres_{name})"] = columns[f"v(vres_{name})"] + transient + drift
-    assert step.figures(columns, marks)["droop_mv"] == pytest.approx(rate * 201e-9 * 1e3, rel=0.01)
+    assert step.figures(columns, marks)["droop_mv"] == pytest.approx(rate * step.SPAN * 1e3, rel=1e-3)
 
 
 def test_droop_needs_a_held_phase_past_its_transient():

@@ -12,7 +12,8 @@ NAME = "step"
 OUTPUT = "step_v.txt"
 FRACTION = 1e-3            # settled within 0.1 % of the step
 TAIL = 20e-9               # the final value is the mean of the last 20 ns
-SLOPE_LIMIT = 0.05e-3      # the two tails' slopes may differ by 0.05 mV in the held time
+SPAN = 200e-9              # slopes and drift are given over this long, whatever the hold
+SLOPE_LIMIT = 0.05e-3      # the two tails' slopes may differ by 0.05 mV over SPAN
 SETTLED = 50e-9            # the held run's own transient is over this long after the phase starts
 
 
@@ -47,8 +48,8 @@ def settling_time(time, value, reference_time, reference, start, before=None, na
     waveform is never subtracted, because the release of the reset and the switch edges
     disturb vres in every conversion and the comparators see it. The step is measured from
     the level at before (default start), an instant before the phase's first switch moves.
-    The run fails if the two tails' slopes differ by more than SLOPE_LIMIT over the held
-    time, because a tail that still settles must not pass as drift.
+    The run fails if the two tails' slopes differ by more than SLOPE_LIMIT over SPAN,
+    because a tail that still settles must not pass as drift.
     """
     time, value = _checked(time, value, name)
     reference_time, reference = _checked(reference_time, reference, f"{name} reference")
@@ -58,11 +59,10 @@ def settling_time(time, value, reference_time, reference, start, before=None, na
     if reference_time[0] > time[0] or reference_time[-1] < time[-1]:
         raise MeasureError(f"{name}: the held run without a step does not span the step's run")
     slope = _tail_slope(reference_time, reference)
-    held = time[-1] - start
-    difference = (_tail_slope(time, value) - slope) * held
+    difference = (_tail_slope(time, value) - slope) * SPAN
     if abs(difference) > SLOPE_LIMIT:
         raise MeasureError(f"{name}: the tail's slope differs from the held run's by {difference * 1e3:.3f} mV "
-                           f"over {held * 1e9:.0f} ns, so it is still settling")
+                           f"over {SPAN * 1e9:.0f} ns, so it is still settling")
     tail = time >= time[-1] - TAIL
     final = float(np.mean(value[tail])) + slope * (time - float(np.mean(time[tail])))
     initial = float(value[int(np.searchsorted(time, before, side="right")) - 1])
@@ -84,18 +84,18 @@ def settling_time(time, value, reference_time, reference, start, before=None, na
 
 
 def drift(time, value, start):
-    """Change of the held run over the held phase, from its tail after it has settled.
+    """Change of the held run over SPAN, from its tail after it has settled.
 
     The held run starts phase 2 with a small transient of its own (the injection of the
-    reset and the transfer), so the line through its value at SETTLED after the start and
-    at the end is extended over the whole held phase.
+    reset and the transfer), so the slope of the line through its value at SETTLED after
+    the start and at the end is taken.
     """
     time, value = _checked(time, value, "held run")
     begin = start + SETTLED
     if not time[0] <= start < begin < time[-1]:
         raise MeasureError("held run: the held phase is shorter than its settling time")
     early = float(np.interp(begin, time, value))
-    return (value[-1] - early) * (time[-1] - start) / (time[-1] - begin)
+    return (value[-1] - early) * SPAN / (time[-1] - begin)
 
 
 def slowest(results):
@@ -108,7 +108,7 @@ def slowest(results):
 
 # DECK
 
-HELD = 200e-9
+HELD = 120e-9              # phase 2 of each case under test
 STEP_CASES = {"positive": 1.0, "negative": -1.0}    # input transfers at vcm plus or minus vr
 DOUBLED_INPUT = 0.5                                  # of vr: V(1) before the doubling with D = 0
 COMMON_INPUT = 0.5                                   # of vr: the second conversion's input after each transfer
