@@ -284,7 +284,7 @@ early and late edges of 100 ps) on the KLU solver:
 - full-scale input transfers of both signs and a held run at vcm,
 - a doubling with D = 0 from 100 to 200 mV and a held run that stays at 200 mV.
 
-Each transfer under test is held for 200 ns in phase 2 and measured up to the
+Each case under test is held for 120 ns in phase 2 and measured up to the
 instant where its switches start to open. The settling time runs from the
 start of phase 2 until vres itself stays within 0.1 % of the step around its
 final value. The final value is the mean of the last 20 ns, carried back along
@@ -293,15 +293,16 @@ run. Its waveform is not subtracted, because the release of the reset and the
 switch edges disturb vres in every conversion and the comparators see that
 disturbance. The step is read from vres just before the first switch of the
 preceding phase 1 opens, so that the disturbance does not change the band. A
-case whose tail slope differs from its held run's by more than 0.05 mV over the
-hold fails, so that a slow tail cannot pass as drift.
+case whose tail slope differs from its held run's by more than 0.05 mV in
+200 ns fails, so that a slow tail cannot pass as drift. The slope limit and the
+droop are rates over 200 ns, so neither moves with the length of the hold.
 
 After its held phase 2 each transfer copy resets and samples vcm + vr/2. The
 second conversion therefore starts with plus or minus vr on C3, the last
 residue of a full-scale conversion, and the reset memory is V(1) of the second
 conversion after the plus transfer less V(1) after the minus one. The bench
 also prints C2's hold error at the end of phase 1 and the droop of the held run
-past its first 50 ns, extended over the hold. Every copy starts from a guess of
+past its first 50 ns, per 200 ns. Every copy starts from a guess of
 vcm on its virtual ground and output, because without it the operating point
 of the extracted blocks failed every stepping method at ss_cold.
 
@@ -313,14 +314,51 @@ transfer then took 40.14 ns at ss_hot, past the 40 ns row, where the earlier
 figure, which subtracted the held run's waveform, read 38.0 ns. The reset
 therefore opens 2 ns before the end of phase 1 (``phases.RELEASE``), and the
 dip recovers in the hold loop, which crosses at 37.6 MHz at ss_hot, before the
-transfer starts. A release 1, 2, 4 and 8 ns early gave 39.6, 39.2, 38.9 and
-39.1 ns at ss_hot and a reset memory of -1.26, -1.56, -2.21 and -2.77 mV there,
-because the slow steered reset loop has less time to clear C3. We keep 2 ns,
-the least that leaves about 1 ns of the row, and the reset memory stays a
-listed miss (DR-02).
+transfer starts. ``python3 studies/reset_release.py
+build/signoff/rsd_cell/netlists`` (build of commit e7079f9) runs the step bench
+on the extracted blocks with the reset opening 0 to 8 ns early:
 
-Extracted ota and sc_core (``unacyc step --netlists
-build/signoff/rsd_cell/netlists`` on the build of commit 77743bd):
+.. list-table::
+   :header-rows: 1
+
+   * - Release
+     - ss_hot slowest (ns)
+     - ss_hot reset memory
+     - ss_cold slowest (ns)
+     - ss_cold reset memory
+   * - 0 ns
+     - 40.17
+     - -0.970 mV
+     - 31.38
+     - 0.555 mV
+   * - 1 ns
+     - 39.65
+     - -1.261 mV
+     - 31.43
+     - 0.969 mV
+   * - 2 ns
+     - 39.19
+     - -1.560 mV
+     - 31.48
+     - 1.412 mV
+   * - 4 ns
+     - 38.87
+     - -2.204 mV
+     - 31.47
+     - 2.502 mV
+   * - 8 ns
+     - 39.41
+     - -2.774 mV
+     - 31.44
+     - 4.870 mV
+
+An earlier release helps the positive transfer but slows the negative one, and
+the doubling stays at 38.9 ns, while the reset memory grows because the slow
+steered reset loop has less time to clear C3. We keep 2 ns, which leaves
+0.8 ns of the row, and the reset memory stays a listed miss (DR-02).
+
+Extracted ota and sc_core (``signoff sim signoff/rsd_cell.toml step`` at five
+corners on the build of commit e7079f9):
 
 .. list-table::
    :header-rows: 1
@@ -329,36 +367,36 @@ build/signoff/rsd_cell/netlists`` on the build of commit 77743bd):
      - Slowest (ns)
      - Positive, negative, doubling (ns)
      - Hold error
-     - Droop
+     - Droop (per 200 ns)
      - Reset memory
    * - tt
      - 30.4
-     - 30.4, 28.5, 30.3
-     - 0.095 %
+     - 30.4, 28.5, 30.2
+     - 0.096 %
      - 0.83 mV
      - 0.052 mV
    * - ss_hot
      - 39.2
      - 39.2, 36.4, 38.9
-     - 0.125 %
+     - 0.126 %
      - 0.56 mV
-     - -1.561 mV
+     - -1.560 mV
    * - ss_cold
      - 31.5
      - 31.5, 27.9, 27.6
-     - 0.261 %
+     - 0.263 %
      - 0.75 mV
-     - 1.418 mV
+     - 1.412 mV
    * - ff_hot
      - 33.9
      - 33.9, 31.9, 33.3
-     - 0.030 %
+     - 0.031 %
      - 0.61 mV
      - -0.153 mV
    * - ff_cold
      - 24.6
      - 23.7, 24.6, 24.2
-     - 0.064 %
+     - 0.065 %
      - 0.93 mV
      - -0.057 mV
 
