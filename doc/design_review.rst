@@ -54,11 +54,12 @@ rest.
        ss_cold only. The other three corners are not compared. The step bench
        prints the reset memory at every corner (tests/test_step_deck.py). The
        track bench belongs to T/H1.
-     - The reset memory on the extracted ota and sc_core reads -0.97 mV at
-       ss_hot and 0.56 mV at ss_cold against 0.1 mV, and 0.05 to 0.10 mV at the
-       other corners (``unacyc step --netlists`` on the sign-off's extraction,
-       bench of commit dd672ec). The steered reset loop crosses at 30 MHz at
-       those corners and slews with 0.3 of the pair's current. Stays on
+     - The reset memory on the extracted ota and sc_core reads -1.56 mV at
+       ss_hot and 1.41 mV at ss_cold against 0.1 mV, and 0.05 to 0.15 mV at the
+       other corners (``signoff sim`` of the step bench on the build of commit e7079f9). The steered reset loop crosses at 30 MHz at
+       those corners and slews with 0.3 of the pair's current, and the reset
+       opens 2 ns before the end of phase 1 (R4-01), which took the figure
+       from -0.97 and 0.56 mV. Stays on
        pending for the track bench and the reset memory.
    * - DR-03
      - serious
@@ -72,10 +73,9 @@ rest.
        corners, on the extracted OTA in ``signoff run``), and the hold error
        of C2's sample at the end of phase 1 from the step bench
        (tests/test_step_deck.py::test_figures_of_synthetic_waveforms).
-     - The hold error on the extracted blocks is 0.03 to 0.09 % at tt, ff_hot
-       and ff_cold but 0.12 % and 0.25 % at ss_hot and ss_cold, past 0.1 %
-       (``unacyc step --netlists`` on the sign-off's extraction, bench of
-       commit dd672ec). Stays on pending for the hold error.
+     - The hold error on the extracted blocks is 0.03 to 0.10 % at tt, ff_hot
+       and ff_cold but 0.13 % and 0.26 % at ss_hot and ss_cold, past 0.1 %
+       (``signoff sim`` of the step bench on the build of commit e7079f9). Stays on pending for the hold error.
    * - DR-04
      - serious
      - The kit's NMOS reaches a gm/gds of only 18 to 26 at gm/ID 12 and
@@ -310,9 +310,8 @@ integrator with the larger comparator load of R3-15.
        extracted ota and sc_core, with the ota_tail fault
        (tests/faults/ota_tail.patch). The OTA steers 0.7 of the pair's
        current in reset instead of switching its compensation, so CC fell
-       from 520 to 319 fF and the extracted integrator settles in 24.5 to
-       40.1 ns judged on vres itself (``unacyc step --netlists`` on the
-       sign-off's extraction, bench of commit dd672ec). A copy with CC doubled settles in 39.8 to 65.5 ns on the
+       from 520 to 319 fF and the extracted integrator settles in 24.6 to
+       39.2 ns judged on vres itself (``signoff sim`` of the step bench on the build of commit e7079f9). A copy with CC doubled settles in 39.8 to 65.5 ns on the
        schematic (``python3 studies/compensation.py``). The current was not
        halved (67.1 to 72.0 µA), so the finding stays on pending as
        ``unacyc:review:R3-02``.
@@ -332,8 +331,8 @@ integrator with the larger comparator load of R3-15.
        tests/test_sizing.py::test_transfer_path_resistance_against_the_switch_table
        checks the series resistance of sc_core's transfer path against the
        switch table (``unacyc parasitics``). The step bench runs at ss_cold in
-       the sign-off and gives 31.4 ns on the extracted blocks (``unacyc step
-       --netlists`` on the sign-off's extraction, bench of commit dd672ec).
+       the sign-off and gives 31.5 ns on the extracted blocks
+       (``signoff sim`` of the step bench on the build of commit e7079f9).
        Closed.
    * - R3-04
      - serious
@@ -453,8 +452,8 @@ integrator with the larger comparator load of R3-15.
      - The step bench and its measurement tests (see R3-14), and
        tests/test_step_deck.py::test_droop_is_the_held_run_drift_past_its_own_transient.
      - The step bench prints the droop of the held run past its first 50 ns,
-       0.55 to 0.93 mV over 200 ns on the extracted ota and sc_core
-       (``unacyc step --netlists``, bench of commit dd672ec). Only the held
+       0.56 to 0.93 mV per 200 ns on the extracted ota and sc_core
+       (``signoff sim`` of the step bench on the build of commit e7079f9). Only the held
        run's slope enters the settling figure (R4-01). No row
        bounds the droop itself, so the finding stays on pending as
        ``unacyc:review:R3-10``.
@@ -648,13 +647,13 @@ was read. R4-01 to R4-04 come from that review.
        test_step_is_read_before_the_phase_moves, and tests/test_step_hold.py,
        which holds both transfers for 1 µs on the schematic at ss_hot with a
        line fitted to the last 500 ns and requires the bench within 0.5 ns
-       (36.64 and 33.87 ns against 36.48 and 33.98 ns on the build of
-       commit 77743bd).
+       (36.64 and 33.88 ns against 36.48 and 33.98 ns on the build of
+       commit e7079f9).
      - Judged on vres itself the positive transfer took 40.14 ns at ss_hot on
        the extracted blocks (``unacyc step --netlists`` on the sign-off's
        extraction, bench of commit dd672ec). The reset now opens 2 ns before
        the end of phase 1, so that its disturbance recovers in the hold loop,
-       and the slowest case takes 39.17 ns there (build of commit 77743bd,
+       and the slowest case takes 39.19 ns there (``signoff sim`` of the step bench on the build of commit e7079f9,
        doc/ota.rst). The reset memory grew from -0.97 to -1.56 mV at ss_hot
        (DR-02). Closed.
    * - R4-02
