@@ -318,7 +318,8 @@ def fake_bench(monkeypatch, tmp_path, verb):
 def test_step_fails_when_a_corner_is_not_measured(tmp_path, monkeypatch, capsys):
     folder = fake_bench(monkeypatch, tmp_path, "step")
     settled = {"settle_ns": 38.0, "slowest_case": "positive", "settle_positive_ns": 38.0, "settle_negative_ns": 37.0,
-               "settle_doubling_ns": 36.0, "hold_error_pct": 0.05, "droop_mv": 0.5, "reset_memory_mv": 0.05}
+               "settle_doubling_ns": 36.0, "hold_error_pct": 0.05, "droop_mv": 0.5, "reset_memory_mv": 0.05,
+               "unsettled": {}}
 
     def read(run, log):
         if run.name == "ss_cold":
@@ -354,7 +355,8 @@ def test_track_fails_when_a_corner_is_not_measured(tmp_path, monkeypatch, capsys
 def test_step_passes_when_every_corner_is_measured(tmp_path, monkeypatch):
     folder = fake_bench(monkeypatch, tmp_path, "step")
     settled = {"settle_ns": 38.0, "slowest_case": "positive", "settle_positive_ns": 38.0, "settle_negative_ns": 37.0,
-               "settle_doubling_ns": 36.0, "hold_error_pct": 0.05, "droop_mv": 0.5, "reset_memory_mv": 0.05}
+               "settle_doubling_ns": 36.0, "hold_error_pct": 0.05, "droop_mv": 0.5, "reset_memory_mv": 0.05,
+               "unsettled": {}}
     monkeypatch.setattr(cli.step, "read", lambda run, log: ({}, {}))
     monkeypatch.setattr(cli.step, "figures", lambda columns, marks: settled)
     assert cli.main(["step", "--out", str(tmp_path)]) == 0

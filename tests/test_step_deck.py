@@ -213,3 +213,28 @@ def test_droop_needs_a_held_phase_past_its_transient():
     time = np.linspace(0.0, 60e-9, 601)
     with pytest.raises(step.MeasureError, match="shorter"):
         step.drift(time, np.full_like(time, 0.6), 20e-9)
+
+
+def slow_positive():
+    # the review's slow tail on the positive transfer: 0.5 mV with 60 ns, still moving at the end of the hold
+    columns, marks = synthetic()
+    time = columns["time"]
+    t = np.clip(time - 150e-9, 0.0, None)
+    columns["v(vres_positive)"] = columns["v(vres_positive)"] - np.where(time < 150e-9, 0.0, 0.5e-3 * np.exp(-t / 60e-9))
+    return columns, marks
+
+
+def test_case_still_settling_reports_its_hold_as_a_lower_bound():
+    result = step.figures(*slow_positive())
+    assert result["settle_positive_ns"] == pytest.approx(201.0) and result["slowest_case"] == "positive"
+    assert result["settle_ns"] > 40 and list(result["unsettled"]) == ["positive"]
+    assert "still settling" in result["unsettled"]["positive"]
+    assert step.figures(*synthetic())["unsettled"] == {}
+
+
+def test_post_prints_a_still_settling_case_as_its_hold(monkeypatch, capsys):
+    monkeypatch.setattr(step, "read", lambda folder: slow_positive())
+    assert step.main() == 0
+    printed = capsys.readouterr()
+    assert "settle_ns = 201.0000" in printed.out and "settle_positive_ns = 201.0000" in printed.out
+    assert "positive: the tail's slope differs" in printed.err and "lower bound" in printed.err

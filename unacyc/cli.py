@@ -246,7 +246,8 @@ def run_step(args, spec):
             failed.append(corner.name)
             continue
         lines.append(f"{corner.name:8s} slowest {figures['settle_ns']:6.2f} ({figures['slowest_case']})  "
-                     + "  ".join(f"{name} {figures[f'settle_{name}_ns']:6.2f}"
+                     + "  ".join(f"{name} {'>' if name in figures['unsettled'] else ' '}"
+                                 f"{figures[f'settle_{name}_ns']:6.2f}"
                                  for name in ("positive", "negative", "doubling"))
                      + f"  hold error {figures['hold_error_pct']:.3f} %  droop {figures['droop_mv']:.3f} mV"
                      + f"  reset memory {figures['reset_memory_mv']:.3f} mV")

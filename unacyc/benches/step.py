@@ -21,6 +21,14 @@ class MeasureError(ValueError):
     pass
 
 
+class Unsettled(MeasureError):
+    """The step had not settled by the end of its hold, which is then a lower bound of its settling time."""
+
+    def __init__(self, text, bound):
+        super().__init__(text)
+        self.bound = bound
+
+
 def _checked(time, value, name):
     time = np.asarray(time, dtype=float)
     value = np.asarray(value, dtype=float)
@@ -48,8 +56,9 @@ def settling_time(time, value, reference_time, reference, start, before=None, na
     waveform is never subtracted, because the release of the reset and the switch edges
     disturb vres in every conversion and the comparators see it. The step is measured from
     the level at before (default start), an instant before the phase's first switch moves.
-    The run fails if the two tails' slopes differ by more than SLOPE_LIMIT over SPAN,
-    because a tail that still settles must not pass as drift.
+    The step has not settled if the two tails' slopes differ by more than SLOPE_LIMIT over
+    SPAN, because a tail that still settles must not pass as drift, or if it leaves the band
+    inside the tail; Unsettled then carries the hold as a lower bound.
     """
     time, value = _checked(time, value, name)
     reference_time, reference = _checked(reference_time, reference, f"{name} reference")
@@ -61,8 +70,8 @@ def settling_time(time, value, reference_time, reference, start, before=None, na
     slope = _tail_slope(reference_time, reference)
     difference = (_tail_slope(time, value) - slope) * SPAN
     if abs(difference) > SLOPE_LIMIT:
-        raise MeasureError(f"{name}: the tail's slope differs from the held run's by {difference * 1e3:.3f} mV "
-                           f"over {SPAN * 1e9:.0f} ns, so it is still settling")
+        raise Unsettled(f"{name}: the tail's slope differs from the held run's by {difference * 1e3:.3f} mV "
+                        f"over {SPAN * 1e9:.0f} ns, so it is still settling", time[-1] - start)
     tail = time >= time[-1] - TAIL
     final = float(np.mean(value[tail])) + slope * (time - float(np.mean(time[tail])))
     initial = float(value[int(np.searchsorted(time, before, side="right")) - 1])
@@ -76,7 +85,8 @@ def settling_time(time, value, reference_time, reference, start, before=None, na
         return 0.0, step
     last = int(outside[-1])
     if last + 1 >= time.size or time[last + 1] >= time[-1] - TAIL:
-        raise MeasureError(f"{name}: the step does not settle within {band * 1e3:.3f} mV before its tail")
+        raise Unsettled(f"{name}: the step does not settle within {band * 1e3:.3f} mV before its tail",
+                        time[-1] - start)
     # the crossing into the band between the last point outside and the next one
     fraction = error[last] / (error[last] - error[last + 1])
     crossing = time[last] + fraction * (time[last + 1] - time[last])
@@ -260,12 +270,15 @@ def figures(columns, marks):
     window = {key: time <= marks[f"step_end_{key}"] for key in keys}
     cases = {name: ("transfer", "held") for name in STEP_CASES}
     cases["doubling"] = ("doubling", "doubling_held")
-    results = {}
+    results, unsettled = {}, {}
     for name, (key, reference) in cases.items():
         chosen = window[key]
-        results[name], _ = settling_time(time[chosen], columns[f"v(vres_{name})"][chosen], time[chosen],
-                                         columns[f"v(vres_{reference})"][chosen], marks[f"step_start_{key}"],
-                                         marks[f"step_before_{key}"], name)
+        try:
+            results[name], _ = settling_time(time[chosen], columns[f"v(vres_{name})"][chosen], time[chosen],
+                                             columns[f"v(vres_{reference})"][chosen], marks[f"step_start_{key}"],
+                                             marks[f"step_before_{key}"], name)
+        except Unsettled as error:
+            results[name], unsettled[name] = error.bound, str(error)
     case, slowest_time = slowest(results)
 
     vres = float(np.interp(marks["step_sample"], time, columns["v(vres_doubling)"]))
@@ -277,7 +290,7 @@ def figures(columns, marks):
     memory = {name: residue_at(time, columns[f"v(vres_{name})"], marks["step_memory_read"], marks["step_vcm"],
                                f"second conversion after the {name} transfer")
               for name in STEP_CASES}
-    return {"settle_ns": slowest_time * 1e9, "slowest_case": case,
+    return {"settle_ns": slowest_time * 1e9, "slowest_case": case, "unsettled": unsettled,
             **{f"settle_{name}_ns": value * 1e9 for name, value in results.items()},
             "hold_error_pct": 100 * (vres - plate) / (vres - marks["step_vcm"]),
             "droop_mv": droop * 1e3,
@@ -303,8 +316,10 @@ def main():
     except MeasureError as error:
         print(f"step: {error}", file=sys.stderr)
         return 1
+    for text in result["unsettled"].values():
+        print(f"step: {text}; its figure is the hold, a lower bound", file=sys.stderr)
     for name, value in result.items():
-        if name != "slowest_case":
+        if name not in ("slowest_case", "unsettled"):
             print(f"{name} = {value:.4f}")
     return 0
 
