@@ -697,3 +697,21 @@ was read. R4-01 to R4-04 come from that review.
      - At ss_cold the input loop reads 67.73, 67.79 and 66.13 dB at 100 Hz,
        1 kHz and 10 kHz on the extracted blocks (``signoff sim`` of the loop
        bench on the build of commit a59f169). Closed.
+   * - R4-04
+     - serious
+     - CI of commit 6e2e733 took 54 minutes with two jobs. The step bench held
+       81 % of the simulation time (seven copies of the extracted ota and
+       sc_core for 451 ns at a 0.1 ns step), and the ota_tail fault ran it again
+       at five corners on one core. The linearity Monte Carlo and its fault
+       would not fit the 60 minutes on 2 cores that CI allows.
+     - KLU on every transient deck and on the loop deck, the sign-off and
+       pytest on every core, a step bench of five copies held for 120 ns, and
+       the time of each part and each check printed by ``make test``.
+     - The ``time`` lines of ``make test`` (wall and CPU time of each part,
+       tests/test_make.py::test_part_records_the_cpu_time_of_what_it_ran) and
+       the check times from ``report.json`` (``python3 -m unacyc.times``,
+       tests/test_times.py); the budget table in doc/ci_budget.rst.
+     - The measured parts take 41 minutes of CPU against about 105 before,
+       and about 11.5 minutes on 8 cores. The faults take 23 minutes of CPU
+       against their 15, so the finding stays on pending as
+       ``unacyc:review:R4-04``.

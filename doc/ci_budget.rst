@@ -1,0 +1,106 @@
+CI budget
+=========
+
+CI runs ``bash .ci/run`` on a clean clone. It installs what is missing and
+calls ``make test``, which builds, runs pytest on every core (pytest-xdist)
+and then ``signoff run -j`` with every core of the machine. ``make test``
+prints the wall time and the CPU time of each part, and after the verdict the
+sign-off's own time of each check from its ``report.json``
+(``python3 -m unacyc.times``). CI must end within 60 minutes on a machine with
+2 cores, so the parts are budgeted in minutes of one core and measured in CPU
+seconds, which hold on any number of cores.
+
+The CPU time of a part is the user and system time of everything it ran, from
+the shell's ``times`` after the part ends. The sign-off's checks run one after
+the other with their runs spread over the cores, so the time of each bench is
+measured apart with ``signoff sim`` at five corners and bash's ``time``.
+
+Budget and measurement
+----------------------
+
+Measured on this project's 8-core machine with the three blocks of this
+release (ota, sc_core, bootstrap_switch):
+
+- install, build and pytest from the CI run of commit 6163366 (``time`` lines
+  of ``make test``),
+- the benches from ``signoff sim signoff/rsd_cell.toml BENCH --corner
+  tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5`` on the build of commit e7079f9,
+- DRC, LVS and extraction from ``signoff run signoff/rsd_cell.toml --only
+  drc,lvs,pex -j 8``, and the faults from ``--only faults -j 8``, both on the
+  build of commit bc6764f.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Budget (CPU min)
+     - Measured (CPU s)
+     - Wall time on 8 cores (s)
+   * - install, build and pytest
+     - 8
+     - 405 (build 39, pytest 366; the install is not counted)
+     - 121 (install 15, build 34, pytest 72)
+   * - DRC, LVS and extraction
+     - 3
+     - 22
+     - 7
+   * - loop, step and track at five corners
+     - 12
+     - 604 (loop 60, step 439, track 105)
+     - 110 (check spec)
+   * - comparator and logic benches
+     - 5
+     - not built
+     -
+   * - power at five corners
+     - 3
+     - not built
+     -
+   * - linearity, 40 samples and five nominal runs
+     - 34
+     - not built
+     -
+   * - faults
+     - 15
+     - 1405
+     - 444 (check faults)
+   * - reserve
+     - 20
+     -
+     -
+
+The measured parts add up to 2436 s of CPU (41 minutes) against about 105
+minutes before this release, and to about 11.5 minutes on 8 cores.
+
+The faults take 23 minutes against their 15. The sign-off runs the row of each
+fault once on the clean design and once on the faulted one, so the settling
+and track rows run three times in all (the spec check, the clean run and the
+faulted run), and each faulted copy is built again from its tables. The step
+bench is about three quarters of that. The line stays over budget, listed as
+``unacyc:review:R4-04``, and the next block must make the step bench or the
+ota_tail fault's row cheaper before it adds its own runs.
+
+Where the time went before
+--------------------------
+
+CI of commit 6e2e733 took 54 minutes with two jobs. The step bench held 81 %
+of the simulation time: seven copies of the extracted ota and sc_core for
+451 ns at a 0.1 ns largest step, about 330 s of a core a corner, on the
+default sparse solver. The ota_tail fault ran it again at five corners on one
+core, because a fault gets its share of the cores.
+
+What changed
+------------
+
+- Every transient deck and the loop deck run on KLU (``.options klu``). On the
+  track deck at ss_cold the figure did not move in its fourth decimal and the
+  run took 19.5 s against 29.8 s.
+- The step bench holds five copies instead of seven. The reset memory is read
+  from a second conversion that follows each held transfer, so the two copies
+  of its own are gone, and each case is held for 120 ns instead of 200 ns. The
+  slope check and the droop are rates over 200 ns, so neither gate moved with
+  the hold, and a long-hold deck of 1 µs agrees within 0.2 ns
+  (``tests/test_step_hold.py``). The bench keeps its 0.1 ns largest step.
+- The loop deck lost its shunts on every node, and one loop deck at ss_cold
+  takes about 15 s against 45 to 52 s.
+- ``make test`` gives the sign-off and pytest every core (``nproc``).
