@@ -42,7 +42,7 @@ After `.ci/run` the command is `build/venv/bin/unacyc` (or `unacyc` after `sourc
 | `unacyc offsets` | `build/offsets/report.txt`, the behavioural Monte Carlo of the threshold-shift split (see `doc/behaviour.rst`) |
 | `unacyc paper` | nothing; recomputes the reference paper's kT/C, LSB and Table 2 and flags the entry that does not follow (see `doc/paper.rst`) |
 
-`build/venv/bin/python studies/compensation.py [OUT]`, after `make build`, runs the schematic loop bench on the sized OTA and on the compensation variants of `doc/ota.rst`, and the schematic step bench on the sized OTA and on a copy with CC doubled, and writes `OUT/report.txt` (default `build/study`).
+`build/venv/bin/python studies/compensation.py [OUT]`, after `make build`, runs the schematic loop bench on the sized OTA and on the compensation variants of `doc/ota.rst`, and the schematic step bench on the sized OTA and on a copy with CC doubled, and writes `OUT/report.txt` (default `build/study`). `build/venv/bin/python studies/reset_release.py [NETLISTS] [OUT]` runs the step bench at ss_hot and ss_cold with the reset opening 0 to 8 ns before the end of phase 1, on the netlists in NETLISTS (default `build/netlist`; the sign-off's extraction is in `build/signoff/rsd_cell/netlists`), and writes `OUT/report.txt` (default `build/study_release`).
 
 Every verb prints the files it wrote, and `tables` and `size` show their progress. A step removes what it will rewrite and everything made from it before it starts, so a failed step leaves no older netlist or GDS behind. Every verb that reads the sizing record refuses a record made from another specification or limits file, and it does so before it removes anything, so the earlier netlists, GDS or reports stay as they were. `step` and `track` write a corner that could not be measured into their report with the reason and then exit non-zero, and `inject` and `stress` stop at the first such error. A specification that cannot be met (kT/C above a tenth of an LSB, an input range outside the supply, a supply range that differs from the corners, no time left to settle) stops every verb with a message that names its keys.
 
