@@ -21,13 +21,17 @@ Budget and measurement
 Measured on this project's 8-core machine with the three blocks of this
 release (ota, sc_core, bootstrap_switch):
 
-- install, build and pytest from the CI run of commit 6163366 (``time`` lines
+- the parts from the CI run of commit 7f6ba18 (the ``time`` and ``check`` lines
   of ``make test``),
 - the benches from ``signoff sim signoff/rsd_cell.toml BENCH --corner
   tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5`` on the build of commit e7079f9,
 - DRC, LVS and extraction from ``signoff run signoff/rsd_cell.toml --only
-  drc,lvs,pex -j 8``, and the faults from ``--only faults -j 8``, both on the
-  build of commit bc6764f.
+  drc,lvs,pex -j 8`` on the build of commit bc6764f.
+
+The faults are what is left of the sign-off's CPU time after the benches of
+the spec check and the layout checks. A whole run takes the clean figures of
+each fault's row from its spec check, while ``--only faults`` runs them again,
+which took 1405 s of CPU on the build of commit bc6764f.
 
 .. list-table::
    :header-rows: 1
@@ -38,16 +42,16 @@ release (ota, sc_core, bootstrap_switch):
      - Wall time on 8 cores (s)
    * - install, build and pytest
      - 8
-     - 405 (build 39, pytest 366; the install is not counted)
-     - 121 (install 15, build 34, pytest 72)
+     - 595 (build 37, pytest 558; the install is not counted)
+     - 154 (install 14, build 34, pytest 106)
    * - DRC, LVS and extraction
      - 3
      - 22
-     - 7
+     - 12
    * - loop, step and track at five corners
      - 12
      - 604 (loop 60, step 439, track 105)
-     - 110 (check spec)
+     - 117 (check spec)
    * - comparator and logic benches
      - 5
      - not built
@@ -62,23 +66,23 @@ release (ota, sc_core, bootstrap_switch):
      -
    * - faults
      - 15
-     - 1405
-     - 444 (check faults)
+     - about 770 (the sign-off's 1395 less 604 and 22)
+     - 331 (check faults)
    * - reserve
      - 20
      -
      -
 
-The measured parts add up to 2436 s of CPU (41 minutes) against about 105
-minutes before this release, and to about 11.5 minutes on 8 cores.
+The CI run took 1990 s of CPU (33 minutes, the install aside) against about
+105 minutes before this release, and 10 minutes on 8 cores.
 
-The faults take 23 minutes against their 15. The sign-off runs the row of each
-fault once on the clean design and once on the faulted one, so the settling
-and track rows run three times in all (the spec check, the clean run and the
-faulted run), and each faulted copy is built again from its tables. The step
-bench is about three quarters of that. The line stays over budget, listed as
-``unacyc:review:R4-04``, and the next block must make the step bench or the
-ota_tail fault's row cheaper before it adds its own runs.
+pytest's CPU time moves from run to run on this machine: 366 s in the CI run
+of commit 6163366, 558 s in that of 7f6ba18, and 673 s for the same tests
+run alone with ``-n 8`` on the build of 7f6ba18. Its line is therefore at or
+past its budget, listed as ``unacyc:review:R4-04``. The slowest tests are the
+stress check of the schematic step bench at five corners (80 s), the sizing of
+the second specification (37 s), the long-hold settling check (34 s) and the
+inject bench at every corner (34 s).
 
 Where the time went before
 --------------------------

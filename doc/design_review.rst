@@ -711,7 +711,8 @@ was read. R4-01 to R4-04 come from that review.
        tests/test_make.py::test_part_records_the_cpu_time_of_what_it_ran) and
        the check times from ``report.json`` (``python3 -m unacyc.times``,
        tests/test_times.py); the budget table in doc/ci_budget.rst.
-     - The measured parts take 41 minutes of CPU against about 105 before,
-       and about 11.5 minutes on 8 cores. The faults take 23 minutes of CPU
-       against their 15, so the finding stays on pending as
+     - The CI run of commit 7f6ba18 took 33 minutes of CPU against about 105
+       before, and 10 minutes on 8 cores. Every measured line is within its
+       budget except install, build and pytest, whose pytest took 366 to
+       673 s of CPU in three runs, so the finding stays on pending as
        ``unacyc:review:R4-04``.
