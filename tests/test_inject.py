@@ -97,46 +97,71 @@ def test_shift_needs_two_doublings_in_range(residues):
         inject.shift(residues, 0.2)
 
 
-def post(folder, text, vr="0.2"):
+def post(folder, text):
     (folder / "run.log").write_text(text)
-    env = {name: value for name, value in os.environ.items() if name != "SIGNOFF_VR"}
-    env["SIGNOFF_DIR"] = str(folder)
-    if vr is not None:
-        env["SIGNOFF_VR"] = vr
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
     return subprocess.run([sys.executable, "-m", "unacyc.benches.inject"], cwd=ROOT, env=env,
                           capture_output=True, text=True, timeout=60)
 
 
-def doubled_residues():
-    values = [5e-3 * 2 ** k + 0.4e-3 * (2 ** k - 1) for k in range(6)]
-    return "".join(f"residue_{k + 1} = {value:.9e}\n" for k, value in enumerate(values))
+def doubled_residues(gain=2.0, reference="inject_vr = 0.2\n"):
+    values = [5e-3 * gain ** k + 0.4e-3 * (gain ** k - 1) / (gain - 1) for k in range(6)]
+    return "".join(f"residue_{k + 1} = {value:.9e}\n" for k, value in enumerate(values)) + reference
+
+
+def printed(stdout):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1]) for line in stdout.splitlines()}
 
 
 def test_post_script_prints_the_shift(tmp_path):
     completed = post(tmp_path, doubled_residues())
     assert completed.returncode == 0, completed.stderr
     assert "injection_shift_mv = 0.4000" in completed.stdout and "doubling_gain = 2.00000" in completed.stdout
+    figures = printed(completed.stdout)
+    assert figures["injection_shift_abs_mv"] == pytest.approx(0.4) and figures["doubling_gain_error_pct"] < 1e-3
 
 
-@pytest.mark.parametrize("vr, message", [(None, "SIGNOFF_VR is not set"), ("0.2V", "not a residue reference"),
-                                         ("0", "not a residue reference"), ("nan", "not a residue reference")])
-def test_post_script_fails_without_the_residue_reference(tmp_path, vr, message):
-    completed = post(tmp_path, doubled_residues(), vr)
+@pytest.mark.parametrize("gain", [2 * (1 - 0.0036), 2 * (1 + 0.0036), 2 * (1 - 0.0034)])
+def test_gain_error_on_both_sides_of_2(tmp_path, gain):
+    # the row allows 0.35 %: 0.36 % low or high lies past it, 0.34 % low within it
+    figures = printed(post(tmp_path, doubled_residues(gain)).stdout)
+    assert figures["doubling_gain_error_pct"] == pytest.approx(100 * abs(gain - 2) / 2, abs=1e-3)
+    assert (figures["doubling_gain_error_pct"] > 0.35) == (abs(gain - 2) / 2 > 0.0035)
+
+
+@pytest.mark.parametrize("offset", [1.01e-3, -1.01e-3, 0.99e-3])
+def test_shift_magnitude_for_either_sign(offset):
+    residues = [5e-3 * 2 ** k + offset * (2 ** k - 1) for k in range(6)]
+    found, _, _ = inject.shift(residues, 0.2)
+    assert abs(found) * 1e3 == pytest.approx(abs(offset) * 1e3, abs=1e-6) and (abs(found) > 1e-3) == (abs(offset) > 1e-3)
+
+
+@pytest.mark.parametrize("reference, message", [("", "inject_vr"), ("inject_vr = 0.2V\n", "inject_vr"),
+                                                ("inject_vr = 0\n", "not a residue reference"),
+                                                ("inject_vr = nan\n", "inject_vr")])
+def test_post_script_fails_without_the_residue_reference(tmp_path, reference, message):
+    completed = post(tmp_path, doubled_residues(reference=reference))
     assert completed.returncode != 0 and message in completed.stderr
     assert "injection_shift_mv" not in completed.stdout
 
 
-@pytest.mark.parametrize("text", ["residue_1 = 1e-3\nresidue_2 = 2e-3\n", "residue_1 = x\n", ""])
+@pytest.mark.parametrize("text", ["residue_1 = 1e-3\nresidue_2 = 2e-3\ninject_vr = 0.2\n", "residue_1 = x\n", ""])
 def test_post_script_fails_without_six_residues(tmp_path, text):
     completed = post(tmp_path, text)
     assert completed.returncode != 0 and "injection_shift_mv" not in completed.stdout
 
 
 def test_post_script_fails_without_a_log(tmp_path):
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VR="0.2")
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path))
     completed = subprocess.run([sys.executable, "-m", "unacyc.benches.inject"], cwd=ROOT, env=env,
                                capture_output=True, text=True, timeout=60)
     assert completed.returncode != 0 and "file not found" in completed.stderr
+
+
+def test_deck_prints_its_residue_reference():
+    record = json.loads(RECORD.read_text())
+    vr = record["levels"]["vrefp"] - record["levels"]["vcm"]
+    assert f"echo inject_vr = {vr:g}" in inject.deck(record)
 
 
 # THE SCHEMATIC AT EVERY CORNER

@@ -11,6 +11,7 @@ from . import phases
 NAME = "inject"
 DECISIONS = 6
 NAMES = tuple(f"residue_{k + 1}" for k in range(DECISIONS))
+REFERENCE = "inject_vr"    # the residue reference, printed by the deck
 INPUT = 5e-3               # above vcm, so that the residues grow and the doubling gain shows
 
 
@@ -64,6 +65,7 @@ def deck(record):
               *[f"meas tran v{k + 1} find v(vres) at={time:.6g}" for k, time in enumerate(times)],
               *[f"let r{k + 1} = v{k + 1} - {levels['vcm']:g}" for k in range(len(times))],
               *[f"echo residue_{k + 1} = $&r{k + 1}" for k in range(len(times))],
+              f"echo {REFERENCE} = {levels['vrefp'] - levels['vcm']:g}",
               "quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -90,39 +92,36 @@ def shift(residues, limit):
 
 
 def read(path):
-    """The residues that the deck printed into the simulator's log."""
+    """The residues that the deck printed into the simulator's log, and its residue reference."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file not found")
     try:
-        values = sim.parse_values(path.read_text(errors="replace").splitlines(), NAMES, NAME, path)
+        values = sim.parse_values(path.read_text(errors="replace").splitlines(), (*NAMES, REFERENCE), NAME, path)
     except sim.SimError as error:
         raise MeasureError(str(error)) from None
-    return [values[name] for name in NAMES]
+    if values[REFERENCE] <= 0:
+        raise MeasureError(f"{path}: {REFERENCE} is {values[REFERENCE]:g}, not a residue reference in V")
+    return [values[name] for name in NAMES], values[REFERENCE]
 
 
-def reference():
-    """The residue reference in V from SIGNOFF_VR, which the bench's corner must set."""
-    text = os.environ.get("SIGNOFF_VR")
-    if text is None:
-        raise MeasureError("SIGNOFF_VR is not set; it gives the residue reference in V")
-    value = sim.finite_number(text)
-    if value is None or value <= 0:
-        raise MeasureError(f"SIGNOFF_VR is {text!r}, not a residue reference in V")
-    return value
+def gain_error(gain):
+    """Error of the doubling gain against 2, in % of 2."""
+    return 100 * abs(gain - 2) / 2
 
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        limit = reference()
-        residues = read(folder / "run.log")
+        residues, limit = read(folder / "run.log")
         offset, gain, deviation = shift(residues, limit)
     except MeasureError as error:
         print(f"inject: {error}", file=sys.stderr)
         return 1
     print(f"injection_shift_mv = {offset * 1e3:.4f}")
+    print(f"injection_shift_abs_mv = {abs(offset) * 1e3:.4f}")
     print(f"doubling_gain = {gain:.5f}")
+    print(f"doubling_gain_error_pct = {gain_error(gain):.4f}")
     print(f"fit_deviation_mv = {deviation * 1e3:.4f}")
     print(f"first_residue_mv = {residues[0] * 1e3:.4f}")
     return 0
