@@ -551,11 +551,13 @@ integrator with the larger comparator load of R3-15.
        channel charges at vcm, and
        tests/test_inject.py::test_mean_injection_shift_within_1_mv holds the
        shift within 1 mV on the schematic at every corner and at tt with
-       1.08 V. ``unacyc inject`` on the extracted ota and sc_core gives 1.07
-       to 1.83 mV, past the budget, because control wiring couples unequally
-       onto C1's top plate (doc/sc_core.rst). The behavioural Monte Carlo
+       1.08 V. The sign-off's row ``injection_shift`` holds the extracted
+       figure at five corners, which reads 1.66 to 3.01 mV, past the budget
+       (``signoff sim`` of the inject bench on the build of commit 6d2573f),
+       because control wiring couples unequally onto C1's top plate and the
+       extracted devices inject more (doc/sc_core.rst). The behavioural Monte Carlo
        carries a 1 mV mean (doc/behaviour.rst). Stays on pending as
-       ``unacyc:review:R3-16`` and ``unacyc:miss:injection-extracted``.
+       ``unacyc:review:R3-16`` and ``rsd_cell:spec:injection_shift``.
    * - R3-17
      - serious
      - A Monte Carlo of 100 copies of the redesigned NMOS-input OTA at tt gives

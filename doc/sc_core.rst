@@ -101,11 +101,16 @@ Injection
 The bench ``inject`` (``unacyc/benches/inject.py``) converts vcm with D = 0 in
 every cycle, with the OTA and sc_core driven through the phases that the logic
 cell will make (non-overlapping, 1 ns gaps, 100 ps edges, the top-plate
-switches opening 0.5 ns before the rest). Each doubling then gives
-V' = 2 V + s, where s is the mean threshold shift from the charge injected onto
-the virtual ground and the OTA's offset. The bench prints s
-(``injection_shift_mv``), and ``tests/test_inject.py`` holds it within 1 mV on
-the schematic at every corner and at tt with 1.08 V.
+switches opening 0.5 ns before the rest and the reset 2 ns before the end of
+phase 1). Each doubling then gives V' = g V + s, where s is the mean threshold
+shift from the charge injected onto the virtual ground and the OTA's offset,
+and g the doubling gain. The bench prints s (``injection_shift_mv``, and its
+magnitude ``injection_shift_abs_mv``), g and its error against 2
+(``doubling_gain_error_pct``). ``tests/test_inject.py`` holds s within 1 mV on
+the schematic at every corner and at tt with 1.08 V, and the sign-off runs the
+bench on the extracted ota and sc_core at five corners for the project's rows
+``injection_shift`` (1 mV in magnitude) and ``doubling_gain_error``
+(0.35 %).
 
 Layout
 ------
@@ -162,6 +167,14 @@ the build of commit 0003318, followed by the two verbs named.
      - 1.998 to 1.9995
      - 1.946 to 1.953
      - 2 within 0.35 %
+
+With the reset released 2 ns early and the sign-off's own extraction of the
+present layout, the rows ``injection_shift`` and ``doubling_gain_error`` read
+1.66 to 3.01 mV and 0.20 to 1.00 % at five corners (``signoff sim
+signoff/rsd_cell.toml inject`` on the build of commit 6d2573f), and the
+schematic -0.58 to 0.51 mV and a gain of 1.9944 to 1.9994 (``unacyc inject``
+on the same build). Both rows are listed in ``signoff/pending`` with these
+figures.
 
 The extracted block misses three of these. The wiring on the virtual ground
 doubles Cp against the sizing model, which allows only 2 % of the capacitors
