@@ -52,6 +52,10 @@ which took 1405 s of CPU on the build of commit bc6764f.
      - 12
      - 604 (loop 60, step 439, track 105)
      - 117 (check spec)
+   * - inject at five corners (from the reserve)
+     -
+     - 179
+     - 44 (``signoff sim``, build of commit 6d2573f)
    * - comparator and logic benches
      - 5
      - not built
@@ -70,11 +74,14 @@ which took 1405 s of CPU on the build of commit bc6764f.
      - 331 (check faults)
    * - reserve
      - 20
-     -
+     - 179 (inject)
      -
 
 The CI run took 1990 s of CPU (33 minutes, the install aside) against about
-105 minutes before this release, and 10 minutes on 8 cores.
+105 minutes before this release, and 10 minutes on 8 cores. The inject bench
+joined the sign-off after that run, for the rows ``injection_shift`` and
+``doubling_gain_error``, and takes 179 s of CPU at five corners from the
+reserve.
 
 pytest's CPU time moves from run to run on this machine: 366 s in the CI run
 of commit 6163366, 558 s in that of 7f6ba18, and 673 s for the same tests
