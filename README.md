@@ -93,4 +93,4 @@ Python 3.11 with numpy, scipy, optuna, klayout, pytest and pytest-xdist, all fro
 
 ## Status
 
-The cell is not signed off. Three blocks are sized, drawn and extracted: the integrator OTA, sc_core (the integrator's capacitor array and switches) and bootstrap_switch (T/H1's bootstrapped sampling switch and its pump). Their DRC, LVS and R-C extraction pass in the sign-off, the layout check passes on the OTA and sc_core, and the loop gain and phase margin rows hold at all five corners on the extracted OTA and sc_core. The track bandwidth row holds at all five corners on the extracted bootstrap_switch and sc_core (see `doc/bootstrap_switch.rst`). The project's gain-margin row is met on the same extracted blocks at all five corners, and the phase margin with 0.5° to spare at ss_cold. The settling row, judged on vres itself, is met at all five corners with 0.8 ns to spare at ss_hot, after the reset was made to open 2 ns before the end of phase 1 (see `doc/ota.rst` and `doc/sc_core.rst` for the figures and the runs that made them). The time of each part of the CI against its budget is in `doc/ci_budget.rst`. The behavioural model, the threshold-shift split and the paper's arithmetic are in `doc/behaviour.rst` and `doc/paper.rst`. Every other block, row and view, and every failing case of our own, is listed in `signoff/pending` with its reason.
+The cell is not signed off. Three blocks are sized, drawn and extracted: the integrator OTA, sc_core (the integrator's capacitor array and switches) and bootstrap_switch (T/H1's bootstrapped sampling switch and its pump). Their DRC, LVS and R-C extraction pass in the sign-off, the layout check passes on the OTA and sc_core, and the loop gain and phase margin rows hold at all five corners on the extracted OTA and sc_core. The track bandwidth row holds at all five corners on the extracted bootstrap_switch and sc_core (see `doc/bootstrap_switch.rst`). The project's gain-margin row is met on the same extracted blocks at all five corners, and the phase margin with 0.5° to spare at ss_cold. The settling row, judged on vres itself, is met at all five corners with 0.8 ns to spare at ss_hot, after the reset was made to open 2 ns before the end of phase 1 (see `doc/ota.rst` and `doc/sc_core.rst` for the figures and the runs that made them). The project's rows `doubling_gain_error` and `injection_shift` hold the doubling gain and the mean threshold shift of the extracted integrator at five corners; both are missed and listed (see `doc/sc_core.rst`). The time of each part of the CI against its budget is in `doc/ci_budget.rst`. The behavioural model, the threshold-shift split and the paper's arithmetic are in `doc/behaviour.rst` and `doc/paper.rst`. Every other block, row and view, and every failing case of our own, is listed in `signoff/pending` with its reason.
