@@ -21,10 +21,11 @@ Budget and measurement
 Measured on this project's 8-core machine with the three blocks of this
 release (ota, sc_core, bootstrap_switch):
 
-- the parts from the CI run of commit 7f6ba18 (the ``time`` and ``check`` lines
-  of ``make test``),
+- the parts from the CI runs of commits 7f6ba18 and 19fdf8b (the ``time``
+  and ``check`` lines of ``make test``); 19fdf8b adds the inject bench,
 - the benches from ``signoff sim signoff/rsd_cell.toml BENCH --corner
-  tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5`` on the build of commit e7079f9,
+  tt,ss_hot,ss_cold,ff_hot,ff_cold -j 5`` on the builds of commits e7079f9
+  (loop, step, track) and 6d2573f (inject),
 - DRC, LVS and extraction from ``signoff run signoff/rsd_cell.toml --only
   drc,lvs,pex -j 8`` on the build of commit bc6764f.
 
@@ -33,29 +34,35 @@ the spec check and the layout checks. A whole run takes the clean figures of
 each fault's row from its spec check, while ``--only faults`` runs them again,
 which took 1405 s of CPU on the build of commit bc6764f.
 
+The same work takes up to 40 % more CPU time from one run to the next on this
+shared machine: the sign-off took 1395 s in the CI run of 7f6ba18 and 1968 s
+in that of 19fdf8b, of which the inject bench accounts for 179 s, and pytest
+366, 558, 596 and 673 s in four runs. The table gives both CI runs.
+
 .. list-table::
    :header-rows: 1
 
    * - Part
      - Budget (CPU min)
-     - Measured (CPU s)
-     - Wall time on 8 cores (s)
+     - Measured (CPU s), 7f6ba18 and 19fdf8b
+     - Wall time on 8 cores (s), 19fdf8b
    * - install, build and pytest
      - 8
-     - 595 (build 37, pytest 558; the install is not counted)
-     - 154 (install 14, build 34, pytest 106)
+     - 595 and 641 (build 37 and 45, pytest 558 and 596; the install is not
+       counted)
+     - 177 (install 21, build 40, pytest 116)
    * - DRC, LVS and extraction
      - 3
      - 22
-     - 12
+     - 14
    * - loop, step and track at five corners
      - 12
      - 604 (loop 60, step 439, track 105)
-     - 117 (check spec)
+     - 150 (check spec, with inject)
    * - inject at five corners (from the reserve)
      -
      - 179
-     - 44 (``signoff sim``, build of commit 6d2573f)
+     - in the check spec
    * - comparator and logic benches
      - 5
      - not built
@@ -70,26 +77,23 @@ which took 1405 s of CPU on the build of commit bc6764f.
      -
    * - faults
      - 15
-     - about 770 (the sign-off's 1395 less 604 and 22)
-     - 331 (check faults)
+     - about 770 and 1160 (the sign-off's 1395 and 1968 less the benches and
+       the layout checks)
+     - 415 (check faults)
    * - reserve
      - 20
      - 179 (inject)
      -
 
-The CI run took 1990 s of CPU (33 minutes, the install aside) against about
-105 minutes before this release, and 10 minutes on 8 cores. The inject bench
-joined the sign-off after that run, for the rows ``injection_shift`` and
-``doubling_gain_error``, and takes 179 s of CPU at five corners from the
-reserve.
-
-pytest's CPU time moves from run to run on this machine: 366 s in the CI run
-of commit 6163366, 558 s in that of 7f6ba18, and 673 s for the same tests
-run alone with ``-n 8`` on the build of 7f6ba18. Its line is therefore at or
-past its budget, listed as ``unacyc:review:R4-04``. The slowest tests are the
+The CI run of 19fdf8b took 2609 s of CPU (43 minutes, the install aside)
+against about 105 minutes before this release, and 12.4 minutes on 8 cores.
+Two lines reach or pass their budget in one of the runs: install, build and
+pytest (595 and 641 s against 480 s) and the faults (770 and 1160 s against
+900 s). Both are listed as ``unacyc:review:R4-04``. The slowest tests are the
 stress check of the schematic step bench at five corners (80 s), the sizing of
 the second specification (37 s), the long-hold settling check (34 s) and the
-inject bench at every corner (34 s).
+inject bench at every corner (34 s). The faults run the settling row again on
+the faulted copy, where the step bench costs the most.
 
 Where the time went before
 --------------------------

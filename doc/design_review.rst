@@ -713,8 +713,8 @@ was read. R4-01 to R4-04 come from that review.
        tests/test_make.py::test_part_records_the_cpu_time_of_what_it_ran) and
        the check times from ``report.json`` (``python3 -m unacyc.times``,
        tests/test_times.py); the budget table in doc/ci_budget.rst.
-     - The CI run of commit 7f6ba18 took 33 minutes of CPU against about 105
-       before, and 10 minutes on 8 cores. Every measured line is within its
-       budget except install, build and pytest, whose pytest took 366 to
-       673 s of CPU in three runs, so the finding stays on pending as
-       ``unacyc:review:R4-04``.
+     - The CI runs of commits 7f6ba18 and 19fdf8b took 33 and 43 minutes of
+       CPU against about 105 before, and 10 and 12.4 minutes on 8 cores.
+       Install, build and pytest (595 and 641 s) and the faults (about 770 and
+       1160 s) reach or pass their lines in one of the runs, so the finding
+       stays on pending as ``unacyc:review:R4-04``.
