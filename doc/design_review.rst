@@ -493,8 +493,9 @@ integrator with the larger comparator load of R3-15.
        is drawn with, and tests/test_tables.py::test_switch_resistance_against_op_slope
        checks them at that width. vcm stays at the specification's 0.60 V,
        outside 0.52 to 0.59 V, and is not searched. The step bench prints the
-       reset memory and runs at ss_cold in the sign-off (0.60 mV at ss_cold on
-       the extracted blocks, sign-off run of the build of commit 82a0b8c). Stays on pending as
+       reset memory and runs at ss_cold in the sign-off (1.41 mV at ss_cold on
+       the extracted blocks, ``signoff sim`` of the step bench on the build of
+       commit e7079f9). Stays on pending as
        ``unacyc:review:R3-13``.
    * - R3-14
      - serious
