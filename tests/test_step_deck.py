@@ -26,8 +26,8 @@ def test_deck_holds_every_case_and_prints_its_marks(record):
         assert f"xota_{name} " in text and f"xsc_{name} " in text
     # the held transfer starts at 150 ns and the held doubling at 250 ns
     assert "echo step_start_transfer = 1.5e-07" in text and "echo step_start_doubling = 2.5e-07" in text
-    # each step is read before the first switch of phase 1 opens: the reset, released 2 ns before 149 ns
-    assert "echo step_before_transfer = 1.469e-07" in text and "echo step_before_doubling = 2.469e-07" in text
+    # each step is read before the first switch of phase 1 opens: the reset 2 ns before 149 ns, C2's top plate at 248.5 ns
+    assert "echo step_before_transfer = 1.469e-07" in text and "echo step_before_doubling = 2.484e-07" in text
     assert "vin_held vin_held 0 0.6" in text and ".options klu" in text
 
 
@@ -79,7 +79,7 @@ def synthetic(tau=3e-9, memory=(0.7, 0.7)):
                "v(vres_doubling_held)": np.full_like(time, vcm + 0.2),
                "v(xsc_doubling.u2)": rise(250e-9, vcm + 0.1, vcm + 0.2) - 1e-6}
     marks = {"step_start_transfer": 150e-9, "step_start_doubling": 250e-9, "step_end_transfer": 351e-9,
-             "step_end_doubling": 451e-9, "step_before_transfer": 146.9e-9, "step_before_doubling": 246.9e-9,
+             "step_end_doubling": 451e-9, "step_before_transfer": 146.9e-9, "step_before_doubling": 248.4e-9,
              "step_sample": 248.9e-9, "step_memory_read": 450.9e-9, "step_vcm": vcm}
     return columns, marks
 
@@ -145,7 +145,7 @@ def case_folder(tmp_path, vectors=None, log=None):
 def test_case_files_are_read(tmp_path):
     columns, marks = step.read(case_folder(tmp_path))
     assert columns["v(vres_negative)"].size == 12 and marks["step_memory_read"] == pytest.approx(450.9e-9)
-    assert marks["step_before_doubling"] == pytest.approx(246.9e-9)
+    assert marks["step_before_doubling"] == pytest.approx(248.4e-9)
 
 
 def test_missing_vector_fails(tmp_path):
@@ -238,3 +238,12 @@ def test_post_prints_a_still_settling_case_as_its_hold(monkeypatch, capsys):
     printed = capsys.readouterr()
     assert "settle_ns = 201.0000" in printed.out and "settle_positive_ns = 201.0000" in printed.out
     assert "positive: the tail's slope differs" in printed.err and "lower bound" in printed.err
+
+
+def test_first_opening_of_phase_1_follows_the_switches_of_the_cycle():
+    cycles = [phases.Cycle(), phases.Cycle(sample=True, reset=True), phases.Cycle(double=True)]
+    # phase 1 ends at 149 and 249 ns: the reset opens RELEASE sooner, C2's top plate EARLY sooner
+    assert phases.first_opening(cycles, 100e-9, 0.5, 1e-9, 1) == pytest.approx(149e-9 - phases.RELEASE)
+    assert phases.first_opening(cycles, 100e-9, 0.5, 1e-9, 2) == pytest.approx(249e-9 - phases.EARLY)
+    with pytest.raises(ValueError):
+        phases.first_opening(cycles, 100e-9, 0.5, 1e-9, 0)

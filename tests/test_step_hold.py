@@ -39,7 +39,8 @@ def long_hold_deck(record):
               "set wr_singlescale", "set wr_vecnames",
               f"wrdata long_v.txt {' '.join(f'v(vres_{name})' for name in step.STEP_CASES)}",
               "echo long_done = 1", "quit", ".endc", ".end"]
-    return "\n".join(lines) + "\n", period + duty * period, ends[-1] - gap
+    before = phases.first_opening(cycles, period, duty, gap, 1) - 0.1e-9
+    return "\n".join(lines) + "\n", before, period + duty * period, ends[-1] - gap
 
 
 def settled_by_line(time, value, start, before, end):
@@ -61,14 +62,13 @@ def runs(tmp_path_factory):
     record = json.loads(RECORD.read_text())
     corner = next(item for item in specification.corners(LIMITS) if item.name == CORNER)
     folder = tmp_path_factory.mktemp("hold")
-    long_text, start, end = long_hold_deck(record)
+    long_text, before, start, end = long_hold_deck(record)
     decks = {"bench": (step.deck(record), ("step_bench_done",)), "long": (long_text, ("long_done",))}
     jobs = {name: sim.Job(sim.prepare(folder / name, sim.corner_deck(text, corner, NETLISTS), "run.sp"), names)
             for name, (text, names) in decks.items()}
     sim.run_many(list(jobs.values()), 2)
     bench = step.figures(*step.read(folder / "bench"))
     columns = sim.read_vectors(folder / "long" / "long_v.txt", ["time", *(f"v(vres_{name})" for name in step.STEP_CASES)])
-    before = start - record["timing"]["gap_s"] - phases.EARLY - 0.1e-9
     long_hold = {name: settled_by_line(columns["time"], columns[f"v(vres_{name})"], start, before, end)
                  for name in step.STEP_CASES}
     return bench, long_hold

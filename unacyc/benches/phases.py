@@ -57,6 +57,20 @@ def starts(cycles, period, duty, gap):
     return result
 
 
+def _lead(timing):
+    """How much sooner than its phase's end a switch of this timing opens."""
+    return {"early": EARLY, "release": RELEASE}.get(timing, 0.0)
+
+
+def first_opening(cycles, period, duty, gap, index):
+    """Instant at which the first switch of phase 1 of cycle index opens."""
+    first, _ = closed(cycles[index])
+    if not first:
+        raise ValueError(f"cycle {index} closes no switch in phase 1")
+    end = starts(cycles, period, duty, gap)[index] + duty * period - gap
+    return end - max(_lead(timing) for timing in first.values())
+
+
 def waveforms(cycles, period, duty, gap, controls):
     """PWL points of every control and its complement over the cycles.
 
@@ -79,7 +93,7 @@ def waveforms(cycles, period, duty, gap, controls):
             for name, timing in phase.items():
                 if name not in points:
                     raise ValueError(f"control {name} is not a port of the block")
-                stop = end - {"early": EARLY, "release": RELEASE}.get(timing, 0.0)
+                stop = end - _lead(timing)
                 points[name] += [(begin, 0), (begin + EDGE, 1), (stop, 1), (stop + EDGE, 0)]
     return points
 

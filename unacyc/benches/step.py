@@ -208,13 +208,13 @@ def deck(record):
     lines += _copy("doubling_held", record, f"{levels['vcm'] + vr:g}", "h")
 
     # each held phase 2 is measured from the clock edge up to the instant its switches start to open,
-    # and its step from the level just before the first switch of the preceding phase 1 opens (the
-    # reset, released early, or a top plate)
+    # and its step from the level just before the first switch of the preceding phase 1 opens
     high = duty * period
     doubling_starts = phases.starts(doubling, period, duty, gap)
     starts = {"transfer": held_ends[1] + high, "doubling": doubling_starts[2] + high}
     ends = {"transfer": held_ends[2] - gap, "doubling": doubling_starts[3] - gap}
-    before = {name: start - gap - max(phases.EARLY, phases.RELEASE) - 0.1e-9 for name, start in starts.items()}
+    before = {"transfer": phases.first_opening(transfer, period, duty, gap, 1) - 0.1e-9,
+              "doubling": phases.first_opening(doubling, period, duty, gap, 2) - 0.1e-9}
     read_memory = held_ends[3] - gap - 0.1e-9
     stop = max(ends["doubling"], held_ends[3])
     vectors = " ".join(f"v(vres_{name})" for name in COPIES)
