@@ -114,7 +114,7 @@ What changed
   from a second conversion that follows each held transfer, so the two copies
   of its own are gone, and each case is held for 120 ns instead of 200 ns. The
   slope check and the droop are rates over 200 ns, so neither gate moved with
-  the hold, and a long-hold deck of 1 µs agrees within 0.2 ns
+  the hold, and a long-hold deck of 1 µs agrees within 0.1 ns
   (``tests/test_step_hold.py``). The bench keeps its 0.1 ns largest step.
 - The loop deck lost its shunts on every node, and one loop deck at ss_cold
   takes about 15 s against 45 to 52 s.

@@ -650,8 +650,8 @@ was read. R4-01 to R4-04 come from that review.
        test_step_is_read_before_the_phase_moves, and tests/test_step_hold.py,
        which holds both transfers for 1 µs on the schematic at ss_hot with a
        line fitted to the last 500 ns and requires the bench within 0.5 ns
-       (36.64 and 33.88 ns against 36.48 and 33.98 ns on the build of
-       commit e7079f9).
+       (36.64 and 33.88 ns against 36.58 and 33.78 ns on the build of
+       commit d7a00e3).
      - Judged on vres itself the positive transfer took 40.14 ns at ss_hot on
        the extracted blocks (``unacyc step --netlists`` on the sign-off's
        extraction, bench of commit dd672ec). The reset now opens 2 ns before

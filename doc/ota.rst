@@ -410,8 +410,8 @@ C3 to only 1.4 to 1.6 mV within the shortened reset.
 A second simulation checks the measurement (``tests/test_step_hold.py``). On
 the schematic at ss_hot both transfers are held for 1 µs with no held run, and
 their final value is a line fitted to the last 500 ns. The bench's figures must
-agree within 0.5 ns, and read 36.64 and 33.88 ns against 36.48 and 33.98 ns
-(build of commit e7079f9).
+agree within 0.5 ns, and read 36.64 and 33.88 ns against 36.58 and 33.78 ns
+(build of commit d7a00e3).
 
 The ota_tail fault (``tests/faults/ota_tail.patch``) draws the tail devices MT,
 MR1 and MR2 at a third of their widths. In the same sign-off run the faulted
