@@ -26,8 +26,8 @@ Ports
      - C1's driven plate (sc_core's u1)
    * - trk, trk_b
      - in
-     - the track phase and its complement, as the logic cell drives them (the
-       benches drive them like sc_core's s1c)
+     - the track phase and its complement, driven like sc_core's s1c. trk_b
+       switches at the same instant as trk.
    * - vdd, vss
      - supply
      -
@@ -76,8 +76,13 @@ vdd, so MTOP is off. When trk rises, MXN pulls x down to cbn, MTOP connects g
 to cbp, MIN lifts cbn to vin, and g rides at vin plus the boost that Cb keeps
 after charge sharing.
 
-Three choices keep every device within 1.32 V through the edges of the track
-phase. They were found with the stress check below:
+Three choices keep every device within 1.32 V at the rising edge of trk, with
+trk_b switching at the same instant as trk. The falling edge of the track phase
+is not checked. There trk reaches ground while g is still boosted, and runs of
+the extracted blocks with both edges together were seen to put more than 1.32 V
+across the gate and source of MPRE. A trk_b driven one inverter ahead of trk
+was seen to put more than 1.32 V across the drain and source of MXN and MXG at
+the rising edge. The three choices were found with the stress check below:
 
 - MXP takes its gate from trk and its source from vdd. With its source on cbp
   and its gate on g, it fought MXN when trk rose, and the pump did not start.
@@ -301,4 +306,6 @@ the table, from ``unacyc stress`` on the build of commit d6a1d34.
 The largest |Vgs| is vdd on MDN in hold at every corner, the largest off-state
 |Vgb| is vdd on MCS, and no junction is forward-biased by more than 0.05 V. The
 step bench shows no violation either. ``tests/test_stress.py`` runs both
-benches at five corners on the schematic in CI.
+benches at five corners on the schematic in CI. The track bench holds trk high
+once it has risen and the step bench has a transmission gate in place of T/H1,
+so ``unacyc stress`` does not cover the falling edge of trk.

@@ -56,11 +56,14 @@ Timing
    * - hold of sample, double, reset
      - rising clk edge that starts φ1
      - 2 ns
+   * - skew of each complement against its control
+     - the control's edge
+     - none in the benches. One inverter delay was seen to fail.
 
-Both figures are budgets. They are to be confirmed by simulation at every
-corner once the cell is built. The testbenches of the cell will change the
-controls exactly at the setup and hold limits, so that a cell that needs more
-time fails its bench.
+The setup and hold figures are budgets. They are to be confirmed by
+simulation at every corner once the cell is built. The testbenches of the cell
+will change the controls exactly at the setup and hold limits, so that a cell
+that needs more time fails its bench.
 
 The phase generator is to open C3's reset switch 2 ns before the end of φ1,
 ahead of the top-plate switches, which open 0.5 ns before it. The release

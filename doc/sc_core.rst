@@ -51,7 +51,12 @@ Ports
      - PMOS wells and NMOS substrate
 
 Every control is active high. The logic cell is to drive each control and its
-complement, so sc_core holds no inverter.
+complement, so sc_core holds no inverter. Each complement must switch at the
+same instant as its control, as the benches drive them, and the figures of
+this note hold only then. With every complement driven one inverter ahead of
+its control, the threshold shift of each doubling was seen to move past the
+cliff of the behavioural model (note on the behavioural model, section
+"Linearity of the model") at tt, and that model's converter then lost a code.
 
 Sizing
 ------
@@ -101,8 +106,9 @@ Injection
 The bench ``inject`` (``unacyc/benches/inject.py``) converts vcm with D = 0 in
 every cycle, with the OTA and sc_core driven through the phases that the logic
 cell will make (non-overlapping, 1 ns gaps, 100 ps edges, the top-plate
-switches opening 0.5 ns before the rest and the reset 2 ns before the end of
-phase 1). Each doubling then gives V' = g V + s, where s is the mean threshold
+switches opening 0.5 ns before the rest, the reset 2 ns before the end of
+phase 1, and each complement switching at the same instant as its control).
+Each doubling then gives V' = g V + s, where s is the mean threshold
 shift from the charge injected onto the virtual ground and the OTA's offset,
 and g the doubling gain. The bench prints s (``injection_shift_mv``, and its
 magnitude ``injection_shift_abs_mv``), g and its error against 2
