@@ -55,8 +55,9 @@ complement, so sc_core holds no inverter. Each complement must switch at the
 same instant as its control, as the benches drive them, and the figures of
 this note hold only then. With every complement driven one inverter ahead of
 its control, the threshold shift of each doubling was seen to move past the
-cliff of the behavioural model (note on the behavioural model, section
-"Linearity of the model") at tt, and that model's converter then lost a code.
+cliff of the behavioural model at tt ("Behavioural model and the
+threshold-shift budget", section "Linearity of the model"), and that model's
+converter then lost a code.
 
 Sizing
 ------
