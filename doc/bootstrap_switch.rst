@@ -76,13 +76,14 @@ vdd, so MTOP is off. When trk rises, MXN pulls x down to cbn, MTOP connects g
 to cbp, MIN lifts cbn to vin, and g rides at vin plus the boost that Cb keeps
 after charge sharing.
 
-Three choices keep every device within 1.32 V at the rising edge of trk, with
-trk_b switching at the same instant as trk. The falling edge of the track phase
-is not checked. There trk reaches ground while g is still boosted, and runs of
-the extracted blocks with both edges together were seen to put more than 1.32 V
-across the gate and source of MPRE. A trk_b driven one inverter ahead of trk
-was seen to put more than 1.32 V across the drain and source of MXN and MXG at
-the rising edge. The three choices were found with the stress check below:
+Three choices keep every device within 1.32 V on the schematic at the rising
+edge of trk, with trk_b switching at the same instant as trk. The falling edge
+of the track phase is not checked. There trk reaches ground while g is still
+boosted, and runs of the extracted blocks with both edges together were seen to
+put more than 1.32 V across the gate and source of MPRE. A trk_b driven one
+inverter ahead of trk was seen to put more than 1.32 V across the drain and
+source of MXN and MXG at the rising edge. The three choices were found with the
+stress check below:
 
 - MXP takes its gate from trk and its source from vdd. With its source on cbp
   and its gate on g, it fought MXN when trk rose, and the pump did not start.
